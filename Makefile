@@ -1,0 +1,50 @@
+# estlock build, benches and tests
+
+SIGNOFF_CONFIG := signoff/estlock.toml
+CORNER ?= tt
+
+.PHONY: all deps tools meas loop osc behav plots test test-unit signoff clean
+
+all: meas
+
+include mk/meas.mk
+
+# packages and tools
+deps:
+	@if ! dpkg -s libfftw3-dev libeigen3-dev g++ make gnuplot-nox >/dev/null 2>&1; then \
+	    apt-get update && apt-get install -y libfftw3-dev libeigen3-dev g++ make gnuplot-nox; \
+	fi
+
+tools:
+	@for tool in ngspice signoff; do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+	@test -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || { echo "missing kit: asap7 under PDK_ROOT" >&2; exit 1; }
+
+# main job: the whole transistor loop at one corner
+loop: deps tools meas
+	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
+
+osc: deps tools
+	signoff sim $(SIGNOFF_CONFIG) osc --corner $(CORNER)
+
+# loop constants with behavioural blocks
+behav: meas
+	mkdir -p build/behav
+	cd build/behav && printf 'set num_threads=1\n' > .spiceinit && ngspice -b ../../benches/behav/loop.sp > loop.log 2>&1
+	build/bin/estmeas loop --wave build/behav/loop.txt --ref "v(refa)" --fb "v(fba)" --clk "v(clka)" \
+	    --supply "i(vsupply)" --n 16 --vdd 0.7 --cycles 16 --trajectory build/behav/trajectory.csv
+
+plots:
+	gnuplot scripts/plots.gp
+
+# unit tests, then the whole sign-off
+test: deps tools test-unit signoff
+
+test-unit: test-meas
+
+signoff: meas
+	signoff run $(SIGNOFF_CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, against the specification alone. Each finding
+below is a concrete case that broke the plan, with the fix that went into the plan and the bench or
+run that now covers it. A later review of the plan added the cases S1 to S3. "Exists" says whether the
+covering test or run is in the tree and in CI today; a part that is not built yet is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 25 7
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - exists
+   * - R1
+     - high
+     - Lock required the monitor code near its centre and the trim ran only after lock. At ff a
+       15% pump mismatch holds the code at 13, so neither lock nor loss of lock is ever declared.
+     - Lock means a stationary loop (count 64 ± 1, code off its ends and within one step of its
+       own mean for 64 cycles). The trim follows and sets its own flag within 256 steps.
+     - Logic bench and model cold start at ff with ±15% and ±28% integral pump mismatch.
+     - no (logic and model pending)
+   * - R2
+     - high
+     - Binary-weighted band capacitors give uneven steps, and the top pair overlaps by only
+       2 to 3% at ss.
+     - Eight geometric bands from seven thermometer segments, at least 8% overlap at tt and
+       6% at ss.
+     - Osc bench printing every adjacent overlap at tt, ss and ff and with the wire load doubled.
+       Fault ``band_segments_swapped`` plants a decoder slip against it.
+     - yes
+   * - R3
+     - high
+     - Gates are 1.28 times slower at ss and 0.83 times the delay at ff, so a band set sized at tt
+       misses 6.4 GHz at ss.
+     - Bands sized at tt for the ss and ff shifts. Dividers count up to the ring's top at ff.
+     - Osc bench at ss and ff, and the divider bench at its top frequency at every corner.
+     - yes
+   * - R4
+     - high
+     - With only C1 held during the band search, the proportional pump forms a type-I loop
+       through vbp and most bands count alike.
+     - est_pfd has an enable. The logic holds the PFD in reset for the whole search and releases
+       it together with vctrl.
+     - est_pfd's enable is in the pfd bench (``en_blocks``). The model cold start with band 0
+       15% above the target is pending.
+     - partly
+   * - R5
+     - high
+     - Three-trial bisection never measures band 0, and 32-cycle counts can keep a band 8% off.
+     - Three successive-approximation trials, a fourth on the other neighbour, 64-cycle counts,
+       no-band judged at both ends.
+     - Logic bench cases at both ends and at 1.08 times a band centre.
+     - no (logic pending)
+   * - R6
+     - high
+     - After loss of lock or a write of N, acquisition restarted in the same band from a railed
+       vctrl and cycled for ever.
+     - Restart the whole sequence from the preset with the pumps off. Three restarts without lock
+       set fail.
+     - Logic bench and model runs writing N = 12 while locked at 16.
+     - no (logic pending)
+   * - R7
+     - high
+     - ζ = 1.0 with slow parasitic poles peaks by 1.6 dB, and C1's -20% at ff lowers ζ further.
+     - ζ at least 1.25 at tt and 1.1 at ff. C2 pole and bias bandwidth at least 10 ω_c at ss.
+     - Loop constants set with the behavioural loop from the measured oscillator gain. The model
+       bench printing ζ, peaking and bandwidth per N is pending.
+     - partly
+   * - R8
+     - high
+     - The whole transistor loop may take 40 to 75 minutes a corner.
+     - Time a 2 ns run first, start from the preset state with the step applied, and use the
+       two-run form at a corner that would exceed 30 minutes.
+     - Timing runs recorded in the run log (``doc/runs.rst``).
+     - yes
+   * - R9
+     - high
+     - The monitor bench needs 1 ps resolution over ±70 ps on a large deck, for several seeds.
+     - 8 seeds, up to 4 side by side, 2 ps steps at a 1 ns period, one seed at ss timed first.
+     - Monitor bench and its timing.
+     - no (monitor bench pending)
+   * - R10
+     - high
+     - Comparing 5% settling times cannot resolve a 20% error in ω_n or ζ.
+     - Fit ω_n and ζ to the per-cycle phase-error trajectories of model and transistors.
+     - Unit tests of the fit on analytic trajectories.
+     - no (model pending)
+   * - R11
+     - medium
+     - Arbiters cleared between edges and read on the rising edge give codes near 0 or 3.
+     - Capture on the falling reference edge, clear after capture.
+     - Capture bench on transistors at every corner, printing the captured code at several skews.
+     - yes
+   * - R12
+     - medium
+     - An untrimmed proportional pump leaves a net charge on vbp every cycle.
+     - The trim moves the DN current of both pumps. The loop deck carries one mismatch seed on
+       every transistor.
+     - Loop bench spur with the seed at every corner. The model's spur against skew is pending.
+     - partly
+   * - R13
+     - medium
+     - Without mismatch in the loop run, the static phase error never sees the monitor offset.
+     - The loop deck's fixed seed, and the spread over the monitor bench's seeds in the datasheet.
+     - Loop bench with the seed (exists). spe_ps from the model's trim code is pending.
+     - partly
+   * - S1
+     - high
+     - No bench checked that the dividers count right. A divider that stalls above 7 GHz at ff
+       sends the band search to band 7 and every row still passes.
+     - A divider bench counts the divider chain at all three ratios at 4.8 GHz and at the top
+       frequency plus margin, and a row of the project's configuration fails on any miscount.
+     - Divider bench, row ``divider_count``.
+     - yes
+   * - S2
+     - medium
+     - A 19% error in both ω_n and ζ passes a 20% row on each, while the settling differs by
+       about 30% and the circuit's bandwidth is 1.36 times the model's.
+     - The model comparison must also print the largest relative difference of the times at which
+       the two trajectories reach fixed levels (50%, 1/e and the zero crossing).
+     - Model bench and loop comparison.
+     - no (model pending)
+   * - S3
+     - high
+     - Loss of lock armed before lock restarts a healthy acquisition, and with lock detection
+       alone a dead pump waits in step 4 for ever.
+     - lol is armed only after locked is set, and step 4 gets a timeout of 512 reference cycles
+       that restarts the sequence and counts towards fail.
+     - Logic bench cases with a slow acquisition and a dead pump.
+     - no (logic pending)

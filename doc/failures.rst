@@ -1,0 +1,150 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that went
+in. Figures are from schematic runs in ngspice at the corner named.
+
+Oscillator core
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The ring ran 1.5 to 4 times too fast at the first sizing (near 45 GHz, self-loaded).
+     - Cells at 40 nm have too little capacitance for the band plan.
+     - Every ring device at 80 nm, a wide input pair for gate capacitance, a small fixed capacitor.
+   * - The frequency drifted by 3% over several ns in the high bands.
+     - The open plates of the band capacitors floated and charged through the switch junctions.
+     - 200 kΩ from every plate to vss.
+   * - vbn stayed at 68 mV with en low.
+     - With a foot switch the amplifier's pair still led the mirror current into vbn.
+     - Enable header on the mirror supply instead of the foot.
+   * - The replica sat 54 mV above vctrl at 0.38 V.
+     - The grounded-source pair drew 100 µA at the top of the window and saturated the mirror.
+     - 10 kΩ source resistor as the amplifier's tail.
+   * - Band steps were uneven (8.7% to 11.2%).
+     - Switch resistance and the residue of the open switches change each segment's effect.
+     - Segment sizes corrected from the measured steps.
+   * - range_high at ss with doubled wires read 6.20 GHz.
+     - Each output sees seven open plates whose wire capacitance doubles.
+     - Fixed capacitor from 1.6 fF to 0.6 fF and segments scaled by 0.89.
+   * - The osc bench's transient operating point failed at some points.
+     - An .ic on op and on made the operating point hard to find.
+     - The ring is started by a 100 µA, 20 ps current pulse.
+
+Charge pumps
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - est_cpi delivered 0.38 fC of extra DN charge per event (about 190 ps of static phase error,
+       far beyond the trim).
+     - At turn-off the charge on the source nodes of the 65-fin source-switched DN array kept
+       flowing into vctrl.
+     - The trim moved into the static NMOS reference, and the switched DN source is one small
+       device (net +0.012 fC at tt).
+   * - The trim range was -23% to +18% instead of about ±30%.
+     - The DN segments shared one source switch, and the weak-inversion PMOS units saw the
+       switch drop change with the code.
+     - Trim moved into the NMOS reference, one switch fin per unit.
+   * - DN was 20% low at the bottom of the window.
+     - The PMOS diode ran at a higher current density than the ring load.
+     - Diode made pmos_slvt at 80 nm at the ring load's density, so its gate follows vctrl.
+   * - The pump bench's dc operating point failed at every point.
+     - The source node between an off switch and an off current source has no dc path.
+     - ``rshunt`` of 10 GΩ in the pump bench (0.05 nA of error at 0.5 V).
+
+Phase detector
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The reset overlap was 90 ps at tt with the outputs taken from QN.
+     - The kit flip-flop takes 65 ps from RESETN to QN and 58 ps from CLK to QN at tt.
+     - The outputs are gated by the delayed reset (NOR and NAND), which gives 41.6 ps.
+   * - The pfd bench stopped with "timestep too small" at 7.99 ns.
+     - Reference and feedback sources had breakpoints a rounding error apart.
+     - Feedback edges placed 0.3 ps behind the reference source. The skew is measured at the pins.
+
+Dividers
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - est_div2 did not divide, both outputs equal.
+     - The latch pair is exactly symmetric and the simulation sat at the balanced point.
+     - A 200 kΩ leak on one master node gives a few mV of offset.
+   * - est_div2 followed its input (ratio 1) from 3 to 6 GHz.
+     - The hold pair's loop gain was near one, so the latches lost state at each handover.
+     - Hold pair three times the input pair.
+   * - est_div2 self-oscillated at low input frequency.
+     - Diode loads or a collapsed swing left too little hold gain during the slow clock crossing.
+     - Triode loads only, and clock devices sized to the ring's I_D window.
+   * - est_div2 self-oscillated at 3 GHz with vbn about 0.36 V.
+     - The clock devices were sized for vbn of 0.40 to 0.47 V, above the ring's window.
+     - Resized from the oscillator's bias figures and checked over 33 to 127 µA of I_D.
+   * - The dc operating point of est_div678 failed with a static clock.
+     - The dynamic TSPC nodes float at dc.
+     - Benches start with est_d2c in front (clock at its trip point), or from a stored state.
+
+Phase-error monitor
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - Every captured code read 0.
+     - A transmission gate into a weakly kept latch gave too short a window, and the latch pulled
+       the arbiter's low output up to 0.25 V.
+     - The capture cell is written by two-stack pull-downs driven from the arbiter outputs, so the
+       arbiters see gate loads only.
+   * - The arbiters would lose their state before the falling-edge capture.
+     - With an odd divide ratio fb falls before the reference does.
+     - Hold latches on both line inputs, released by a delayed copy of the reference after capture.
+   * - tau read 17.3 ps at ss with the wire load doubled.
+     - Line inverters of one fin are slowed by the doubled wire.
+     - Line inverters of two fins: 10.4 ps at ss, 64 ps for ten steps at ff.
+
+Loop bench
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The whole deck had no dc operating point (gmin and source stepping failed, singular matrix
+       at flip-flop and pump source nodes).
+     - Floating dynamic and switched nodes, with kit flip-flops and TSPC stages in one deck.
+     - The deck starts from zero once with ``uic``, and every later run starts from the node
+       voltages the previous run ended with (``wrnodev``).
+   * - In the first preset, vbp sat 46 mV above vctrl as soon as it was left free, and the ring ran
+       8% slower than the preset had measured.
+     - The preset forced vbp to vctrl, but the mismatch seed offsets the half-buffer replica, so
+       the real vbp differs from vctrl.
+     - The preset forces vctrl only and leaves vbp to the bias generator.

@@ -1,0 +1,242 @@
+#include "meas/cli.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+
+#include "meas/crossing.hpp"
+#include "meas/integral.hpp"
+#include "meas/loop.hpp"
+#include "meas/wave.hpp"
+
+namespace meas {
+
+namespace {
+
+constexpr int exit_error = 2;
+
+class UsageError : public MeasError {
+public:
+    using MeasError::MeasError;
+};
+
+const char* usage_text =
+    "usage:\n"
+    "  estmeas freq --wave F --signal COL --level V [--from T0] [--to T1]\n"
+    "  estmeas loop --wave F --ref COL --fb COL --clk COL --supply COL --n N --vdd V\n"
+    "               [--cycles K] [--trajectory OUT.csv]\n"
+    "  estmeas edges --wave F --signal COL --level V [--from T0] [--to T1] [--falling] [--times]\n"
+    "  estmeas mean --wave F --signal COL [--from T0] [--to T1]\n";
+
+class Options {
+public:
+    Options(const std::vector<std::string>& args, const std::set<std::string>& valued,
+            const std::set<std::string>& flags)
+    {
+        for (std::size_t i = 1; i < args.size(); ++i) {
+            const std::string& key = args[i];
+            if (flags.count(key)) {
+                set(key, "");
+            } else if (valued.count(key)) {
+                if (i + 1 >= args.size())
+                    throw UsageError(key + " needs a value");
+                set(key, args[++i]);
+            } else {
+                throw UsageError("unknown argument '" + key + "'");
+            }
+        }
+    }
+
+    bool has(const std::string& key) const { return values_.count(key) != 0; }
+
+    std::string text(const std::string& key) const
+    {
+        const auto found = values_.find(key);
+        if (found == values_.end())
+            throw UsageError("missing " + key);
+        return found->second;
+    }
+
+    double number(const std::string& key) const
+    {
+        const std::string value = text(key);
+        char* end = nullptr;
+        errno = 0;
+        const double result = std::strtod(value.c_str(), &end);
+        if (value.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(result))
+            throw UsageError(key + " '" + value + "' is not a number");
+        return result;
+    }
+
+    double number(const std::string& key, double fallback) const
+    {
+        return has(key) ? number(key) : fallback;
+    }
+
+    int integer(const std::string& key) const
+    {
+        const std::string value = text(key);
+        char* end = nullptr;
+        errno = 0;
+        const long result = std::strtol(value.c_str(), &end, 10);
+        if (value.empty() || *end != '\0' || errno == ERANGE || result < 1 || result > 1000000)
+            throw UsageError(key + " '" + value + "' is not a positive integer");
+        return static_cast<int>(result);
+    }
+
+private:
+    void set(const std::string& key, const std::string& value)
+    {
+        if (!values_.emplace(key, value).second)
+            throw UsageError(key + " given twice");
+    }
+
+    std::map<std::string, std::string> values_;
+};
+
+std::string line(const std::string& name, const char* format, double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, format, value);
+    return name + " = " + text + "\n";
+}
+
+std::string line(const std::string& name, long value)
+{
+    return name + " = " + std::to_string(value) + "\n";
+}
+
+std::string run_freq(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--wave", "--signal", "--level", "--from", "--to"}, {});
+    const double from = options.number("--from", whole_file_start);
+    const double to = options.number("--to", whole_file_end);
+    const double level = options.number("--level");
+    const std::string signal = options.text("--signal");
+    const Wave wave = read_wave(options.text("--wave"));
+
+    const auto edges = rising_edges(wave.time, wave.column(signal), level, from, to);
+    if (edges.size() < 3)
+        throw MeasError(std::to_string(edges.size()) + " rising edges on " + signal
+                        + " in range, need at least 3");
+    const double freq = static_cast<double>(edges.size() - 1) / (edges.back() - edges.front());
+    return line("freq_ghz", "%.6f", freq * 1e-9) + line("edges", static_cast<long>(edges.size()));
+}
+
+std::string run_edges(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--wave", "--signal", "--level", "--from", "--to"}, {"--falling", "--times"});
+    const double from = options.number("--from", whole_file_start);
+    const double to = options.number("--to", whole_file_end);
+    const double level = options.number("--level");
+    const std::string signal = options.text("--signal");
+    const Wave wave = read_wave(options.text("--wave"));
+
+    const auto& y = wave.column(signal);
+    const auto edges = options.has("--falling") ? falling_edges(wave.time, y, level, from, to)
+                                                : rising_edges(wave.time, y, level, from, to);
+    std::string text = line("edges", static_cast<long>(edges.size()));
+    if (options.has("--times"))
+        for (std::size_t k = 0; k < edges.size(); ++k)
+            text += line("edge_" + std::to_string(k + 1), "%.9e", edges[k]);
+    return text;
+}
+
+std::string run_mean(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--wave", "--signal", "--from", "--to"}, {});
+    const std::string signal = options.text("--signal");
+    const Wave wave = read_wave(options.text("--wave"));
+    const double from = std::max(options.number("--from", whole_file_start), wave.time.front());
+    const double to = std::min(options.number("--to", whole_file_end), wave.time.back());
+    if (!(to > from))
+        throw MeasError("empty time range for the mean of " + signal);
+    return line("mean", "%.6e", mean_over(wave.time, wave.column(signal), from, to));
+}
+
+void write_trajectory(const std::vector<PhaseError>& trajectory, const std::string& path)
+{
+    std::ofstream file(path);
+    if (!file)
+        throw MeasError("cannot write '" + path + "'");
+    file << "k,t_ref_ns,phase_error_ps\n";
+    char text[96];
+    for (const auto& sample : trajectory) {
+        if (!sample.matched)
+            continue;
+        std::snprintf(text, sizeof text, "%zu,%.6f,%.4f\n", sample.k, sample.t_ref * 1e9, sample.error * 1e12);
+        file << text;
+    }
+    file.close();
+    if (!file)
+        throw MeasError("cannot write '" + path + "'");
+}
+
+std::string run_loop(const std::vector<std::string>& args)
+{
+    const Options options(args,
+                          {"--wave", "--ref", "--fb", "--clk", "--supply", "--n", "--vdd", "--cycles",
+                           "--trajectory"},
+                          {});
+    LoopColumns columns;
+    columns.ref = options.text("--ref");
+    columns.fb = options.text("--fb");
+    columns.clk = options.text("--clk");
+    columns.supply = options.text("--supply");
+    LoopSettings settings;
+    settings.n = options.integer("--n");
+    settings.vdd = options.number("--vdd");
+    settings.cycles = options.has("--cycles") ? options.integer("--cycles") : 16;
+    const Wave wave = read_wave(options.text("--wave"));
+
+    const auto figures = measure_loop(wave, columns, settings);
+    if (options.has("--trajectory"))
+        write_trajectory(figures.trajectory, options.text("--trajectory"));
+
+    return line("locked", figures.locked ? 1L : 0L)
+           + line("cycle_count_min", static_cast<long>(figures.cycle_count_min))
+           + line("cycle_count_max", static_cast<long>(figures.cycle_count_max))
+           + line("phase_error_ps", "%.3f", figures.phase_error_ps)
+           + line("phase_drift_ps", "%.3f", figures.phase_drift_ps)
+           + line("spur_dbc", "%.2f", figures.spur.worst_dbc)
+           + line("spur_lower_dbc", "%.2f", figures.spur.lower_dbc)
+           + line("spur_upper_dbc", "%.2f", figures.spur.upper_dbc)
+           + line("power_mw", "%.4f", figures.power_mw);
+}
+
+}
+
+int run_estmeas(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    try {
+        if (args.empty())
+            throw UsageError("no command");
+        const std::string& command = args[0];
+        std::string result;
+        if (command == "freq")
+            result = run_freq(args);
+        else if (command == "loop")
+            result = run_loop(args);
+        else if (command == "edges")
+            result = run_edges(args);
+        else if (command == "mean")
+            result = run_mean(args);
+        else
+            throw UsageError("unknown command '" + command + "'");
+        out << result << std::flush;
+        return 0;
+    } catch (const UsageError& error) {
+        err << "estmeas: " << error.what() << "\n" << usage_text;
+    } catch (const std::exception& error) {
+        err << "estmeas: " << error.what() << "\n";
+    }
+    return exit_error;
+}
+
+}

@@ -1,0 +1,195 @@
+#include "meas/loop.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <limits>
+
+#include "meas/crossing.hpp"
+#include "meas/integral.hpp"
+#include "meas/spectrum.hpp"
+
+namespace meas {
+
+namespace {
+
+constexpr int samples_per_clk_period = 64;
+constexpr double lock_drift_limit = 2e-12;
+
+// keeps a spotless synthetic spectrum finite
+constexpr double spur_floor_dbc = -300.0;
+
+double nearest_offset(const std::vector<double>& edges, double t)
+{
+    auto after = std::lower_bound(edges.begin(), edges.end(), t);
+    double best = std::numeric_limits<double>::infinity();
+    if (after != edges.end())
+        best = *after - t;
+    if (after != edges.begin() && t - *(after - 1) < std::fabs(best))
+        best = *(after - 1) - t;
+    return best;
+}
+
+double dbc(double power, double carrier)
+{
+    if (power <= 0.0)
+        return spur_floor_dbc;
+    return std::max(spur_floor_dbc, 10.0 * std::log10(power / carrier));
+}
+
+std::string time_ns(double t)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.4f ns", t * 1e9);
+    return text;
+}
+
+}
+
+std::vector<PhaseError> phase_errors(const std::vector<double>& ref, const std::vector<double>& fb)
+{
+    if (ref.size() < 2)
+        throw MeasError("phase error needs at least 2 reference edges");
+    const double half_period = 0.5 * (ref.back() - ref.front()) / static_cast<double>(ref.size() - 1);
+
+    std::vector<PhaseError> errors;
+    for (std::size_t k = 0; k < ref.size(); ++k) {
+        const double error = nearest_offset(fb, ref[k]);
+        errors.push_back({k, ref[k], error, std::fabs(error) < half_period});
+    }
+    return errors;
+}
+
+std::vector<int> edges_per_cycle(const std::vector<double>& clk, const std::vector<double>& ref,
+                                 std::size_t first, std::size_t last)
+{
+    // count between boundaries half a clock period away from the typical clk edge, because
+    // a clk edge that sits on a reference edge would move between cycles with 1 fs of noise
+    const double period_estimate = (ref[last] - ref[first]) / static_cast<double>(last - first);
+    std::vector<double> delays;
+    for (std::size_t j = first; j < last; ++j) {
+        const auto next = std::lower_bound(clk.begin(), clk.end(), ref[j]);
+        if (next != clk.end() && *next < ref[j + 1])
+            delays.push_back(*next - ref[j]);
+    }
+    double shift = 0.0;
+    if (delays.size() > 1 && clk.size() > 1) {
+        std::nth_element(delays.begin(), delays.begin() + delays.size() / 2, delays.end());
+        const auto edge = std::lower_bound(clk.begin(), clk.end(), ref[first]);
+        if (edge != clk.end() && edge + 1 != clk.end()) {
+            const double clk_period = *(edge + 1) - *edge;
+            if (clk_period < 0.5 * period_estimate)
+                shift = delays[delays.size() / 2] - 0.5 * clk_period;
+        }
+    }
+
+    std::vector<int> counts;
+    for (std::size_t j = first; j < last; ++j) {
+        const auto begin = std::lower_bound(clk.begin(), clk.end(), ref[j] + shift);
+        const auto end = std::lower_bound(clk.begin(), clk.end(), ref[j + 1] + shift);
+        counts.push_back(static_cast<int>(end - begin));
+    }
+    return counts;
+}
+
+Spur reference_spur(const std::vector<double>& t, const std::vector<double>& clk,
+                    double start, double span, int n, int cycles)
+{
+    const std::size_t carrier_nominal = static_cast<std::size_t>(n) * cycles;
+    const std::size_t count = samples_per_clk_period * carrier_nominal;
+    // each sample is the mean of clk over its own bin, not a point value, because point
+    // sampling aliases the edge harmonics onto the spurs (+1.2 dB at beta = 0.01)
+    auto samples = bin_means(t, clk, start, span, count);
+
+    double mean = 0.0;
+    for (double sample : samples)
+        mean += sample;
+    mean /= static_cast<double>(count);
+    for (double& sample : samples)
+        sample -= mean;
+
+    // carrier at f = N * f_ref is bin N * K, the spurs K bins either side
+    const auto power = power_spectrum(samples);
+    std::size_t carrier = carrier_nominal - 2;
+    for (std::size_t bin = carrier_nominal - 2; bin <= carrier_nominal + 2; ++bin)
+        if (power[bin] > power[carrier])
+            carrier = bin;
+
+    const double p_carrier = band_power(power, carrier);
+    if (!(p_carrier > 0.0))
+        throw MeasError("clk has no carrier at N * f_ref");
+    const double p_lower = band_power(power, carrier - cycles);
+    const double p_upper = band_power(power, carrier + cycles);
+
+    Spur spur;
+    spur.lower_dbc = dbc(p_lower, p_carrier);
+    spur.upper_dbc = dbc(p_upper, p_carrier);
+    spur.worst_dbc = dbc(std::max(p_lower, p_upper), p_carrier);
+    return spur;
+}
+
+double supply_power(const std::vector<double>& t, const std::vector<double>& current, double vdd,
+                    double from, double to)
+{
+    return -vdd * mean_over(t, current, from, to);
+}
+
+LoopFigures measure_loop(const Wave& wave, const LoopColumns& columns, const LoopSettings& settings)
+{
+    const int n = settings.n;
+    const int cycles = settings.cycles;
+    if (n < 2)
+        throw MeasError("N must be at least 2");
+    if (cycles < 1)
+        throw MeasError("cycles must be at least 1");
+    if (!(settings.vdd > 0.0))
+        throw MeasError("vdd must be positive");
+
+    const auto& t = wave.time;
+    const double level = 0.5 * settings.vdd;
+    const auto ref = rising_edges(t, wave.column(columns.ref), level);
+    const auto fb = rising_edges(t, wave.column(columns.fb), level);
+    const auto clk = rising_edges(t, wave.column(columns.clk), level);
+    const auto& supply = wave.column(columns.supply);
+
+    if (ref.size() < static_cast<std::size_t>(cycles) + 2)
+        throw MeasError(std::to_string(ref.size()) + " rising edges on " + columns.ref + ", need "
+                        + std::to_string(cycles + 2) + " for " + std::to_string(cycles) + " cycles");
+    if (fb.empty())
+        throw MeasError("no rising edge on " + columns.fb);
+
+    // window of the last K reference cycles
+    const std::size_t last = ref.size() - 1;
+    const std::size_t first = last - cycles;
+    const double start = ref[first];
+    const double span = ref[last] - start;
+
+    LoopFigures figures;
+    figures.trajectory = phase_errors(ref, fb);
+    double error_sum = 0.0;
+    double error_min = std::numeric_limits<double>::infinity();
+    double error_max = -error_min;
+    for (std::size_t k = first; k <= last; ++k) {
+        const auto& sample = figures.trajectory[k];
+        if (!sample.matched)
+            throw MeasError("no " + columns.fb + " edge within half a reference period of the "
+                            + columns.ref + " edge at " + time_ns(sample.t_ref));
+        error_sum += sample.error;
+        error_min = std::min(error_min, sample.error);
+        error_max = std::max(error_max, sample.error);
+    }
+    figures.phase_error_ps = error_sum / static_cast<double>(cycles + 1) * 1e12;
+    figures.phase_drift_ps = (error_max - error_min) * 1e12;
+
+    const auto counts = edges_per_cycle(clk, ref, first, last);
+    figures.cycle_count_min = *std::min_element(counts.begin(), counts.end());
+    figures.cycle_count_max = *std::max_element(counts.begin(), counts.end());
+    figures.locked = figures.cycle_count_min == n && figures.cycle_count_max == n
+                     && error_max - error_min < lock_drift_limit;
+
+    figures.spur = reference_spur(t, wave.column(columns.clk), start, span, n, cycles);
+    figures.power_mw = supply_power(t, supply, settings.vdd, start, ref[last]) * 1e3;
+    return figures;
+}
+
+}

@@ -1,0 +1,65 @@
+#pragma once
+
+#include <cstddef>
+#include <string>
+#include <vector>
+
+#include "meas/wave.hpp"
+
+namespace meas {
+
+struct PhaseError {
+    std::size_t k;
+    double t_ref;
+    double error;   // t_fb - t_ref, positive when the reference leads
+    bool matched;   // an fb edge lies within half a reference period
+};
+
+// e_k = t_fb(k) - t_ref(k), with t_fb(k) the fb edge nearest to t_ref(k)
+std::vector<PhaseError> phase_errors(const std::vector<double>& ref, const std::vector<double>& fb);
+
+// clk edges in [ref[j], ref[j + 1]) for j = first .. last - 1
+std::vector<int> edges_per_cycle(const std::vector<double>& clk, const std::vector<double>& ref,
+                                 std::size_t first, std::size_t last);
+
+struct Spur {
+    double lower_dbc;
+    double upper_dbc;
+    double worst_dbc;
+};
+
+// clk spectrum over start .. start + span, which holds `cycles` reference cycles
+Spur reference_spur(const std::vector<double>& t, const std::vector<double>& clk,
+                    double start, double span, int n, int cycles);
+
+// vdd * mean(-i), ngspice's source current being negative when it delivers power
+double supply_power(const std::vector<double>& t, const std::vector<double>& current, double vdd,
+                    double from, double to);
+
+struct LoopColumns {
+    std::string ref;
+    std::string fb;
+    std::string clk;
+    std::string supply;
+};
+
+struct LoopSettings {
+    int n = 16;
+    double vdd = 0.7;
+    int cycles = 16;
+};
+
+struct LoopFigures {
+    bool locked;
+    int cycle_count_min;
+    int cycle_count_max;
+    double phase_error_ps;
+    double phase_drift_ps;
+    Spur spur;
+    double power_mw;
+    std::vector<PhaseError> trajectory;
+};
+
+LoopFigures measure_loop(const Wave& wave, const LoopColumns& columns, const LoopSettings& settings);
+
+}

@@ -1,0 +1,552 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "meas/cli.hpp"
+#include "meas/crossing.hpp"
+#include "meas/integral.hpp"
+#include "meas/loop.hpp"
+#include "meas/wave.hpp"
+#include "synthetic.hpp"
+
+namespace fs = std::filesystem;
+using synthetic::LoopCase;
+
+namespace {
+
+fs::path cases_dir = "tests/cases";
+fs::path scratch_dir;
+
+struct Failure : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+void expect(bool condition, const std::string& what)
+{
+    if (!condition)
+        throw Failure(what);
+}
+
+void expect_near(double value, double expected, double tolerance, const std::string& what)
+{
+    if (!(std::fabs(value - expected) <= tolerance)) {
+        std::ostringstream text;
+        text << what << " = " << value << ", expected " << expected << " +- " << tolerance;
+        throw Failure(text.str());
+    }
+}
+
+struct Run {
+    int status;
+    std::string out;
+    std::string err;
+};
+
+Run estmeas(const std::vector<std::string>& args)
+{
+    std::ostringstream out;
+    std::ostringstream err;
+    const int status = meas::run_estmeas(args, out, err);
+    return {status, out.str(), err.str()};
+}
+
+// every stdout line must read `name = number`
+std::map<std::string, double> results(const Run& run)
+{
+    expect(run.status == 0, "estmeas exit " + std::to_string(run.status) + ": " + run.err);
+    std::map<std::string, double> values;
+    std::istringstream lines(run.out);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream fields(line);
+        std::string name, equals, number, rest;
+        fields >> name >> equals >> number;
+        expect(equals == "=" && !(fields >> rest), "unparsed output line '" + line + "'");
+        char* end = nullptr;
+        const double value = std::strtod(number.c_str(), &end);
+        expect(!number.empty() && *end == '\0', "unparsed value in '" + line + "'");
+        values[name] = value;
+    }
+    return values;
+}
+
+double get(const std::map<std::string, double>& values, const std::string& name)
+{
+    const auto found = values.find(name);
+    expect(found != values.end(), "no " + name + " in output");
+    return found->second;
+}
+
+void expect_refused(const std::vector<std::string>& args, const std::string& what)
+{
+    const Run run = estmeas(args);
+    expect(run.status == 2, what + ": exit " + std::to_string(run.status) + ", expected 2");
+    expect(run.out.empty(), what + ": stdout not empty");
+    expect(!run.err.empty(), what + ": no message on stderr");
+}
+
+std::string scratch(const std::string& name)
+{
+    return (scratch_dir / name).string();
+}
+
+std::string case_file(const std::string& name)
+{
+    const fs::path path = cases_dir / name;
+    expect(fs::exists(path), "missing test case " + path.string());
+    return path.string();
+}
+
+meas::LoopFigures loop_figures(const LoopCase& c, int cycles = 16)
+{
+    return meas::measure_loop(synthetic::loop_wave(c), {"v(ref)", "v(fb)", "v(clk)", "i(vdd)"},
+                              {c.n, c.vdd, cycles});
+}
+
+double sideband_dbc(double amplitude)
+{
+    return 20.0 * std::log10(std::fabs(amplitude) / 2.0);
+}
+
+// frequency
+
+void test_edge_times()
+{
+    synthetic::PulseTrain pulse;
+    pulse.rises = {100e-12, 400e-12};
+    pulse.rise_time = 10e-12;
+    pulse.fall_time = 30e-12;
+    pulse.width = 100e-12;
+    const auto t = synthetic::time_grid(600e-12, 0.3e-12, 1.7e-12, pulse.corners(), 7);
+    std::vector<double> y;
+    for (double x : t)
+        y.push_back(pulse.value(x));
+
+    const auto rising = meas::rising_edges(t, y, 0.35);
+    const auto falling = meas::falling_edges(t, y, 0.35);
+    expect(rising.size() == 2 && falling.size() == 2, "two rising and two falling edges");
+    expect_near(rising[0] * 1e12, 100.0, 1e-6, "first rising edge ps");
+    expect_near(rising[1] * 1e12, 400.0, 1e-6, "second rising edge ps");
+    expect_near(falling[0] * 1e12, 100.0 + 5.0 + 100.0 + 15.0, 1e-6, "first falling edge ps");
+
+    // level at the top sample counts as crossed
+    const auto at_top = meas::rising_edges({0.0, 1.0, 2.0}, {0.0, 0.7, 0.7}, 0.7);
+    expect(at_top.size() == 1 && at_top[0] == 1.0, "y0 < level <= y1 is a rising edge");
+}
+
+meas::Wave clock_wave(double freq, double end, std::uint32_t seed)
+{
+    synthetic::PulseTrain clock;
+    const double period = 1.0 / freq;
+    clock.rise_time = clock.fall_time = 3e-12;
+    clock.width = 0.3 * period - 3e-12;
+    for (double t = 20e-12; t < end; t += period)
+        clock.rises.push_back(t);
+
+    meas::Wave wave;
+    wave.time = synthetic::time_grid(end, 0.4e-12, 2.5e-12, {}, seed);
+    wave.names = {"v(clk)"};
+    wave.columns.assign(1, {});
+    for (double t : wave.time)
+        wave.columns[0].push_back(clock.value(t));
+    return wave;
+}
+
+void test_freq_known_clock()
+{
+    meas::write_wave(clock_wave(6.4e9, 10e-9, 3), scratch("clock.txt"));
+    const auto values = results(estmeas({"freq", "--wave", scratch("clock.txt"), "--signal", "v(clk)",
+                                         "--level", "0.35"}));
+    expect_near(get(values, "freq_ghz"), 6.4, 6.4e-3, "freq_ghz");
+    expect(get(values, "edges") == 64, "64 rising edges in 10 ns");
+}
+
+void test_freq_range_uses_rising_edges()
+{
+    // rising edges at 1113.75 .. 1895 ps and falling ones at 1004.375 .. 1941.875 ps in range
+    meas::write_wave(clock_wave(6.4e9, 10e-9, 4), scratch("clock_range.txt"));
+    const std::vector<std::string> base = {"--wave", scratch("clock_range.txt"), "--signal", "v(clk)",
+                                           "--level", "0.35", "--from", "1.0e-9", "--to", "1.99e-9"};
+    std::vector<std::string> freq = {"freq"}, rising = {"edges"}, falling = {"edges"};
+    freq.insert(freq.end(), base.begin(), base.end());
+    rising.insert(rising.end(), base.begin(), base.end());
+    falling.insert(falling.end(), base.begin(), base.end());
+    falling.push_back("--falling");
+
+    const auto values = results(estmeas(freq));
+    expect_near(get(values, "freq_ghz"), 6.4, 6.4e-3, "freq_ghz over a range");
+    expect(get(values, "edges") == 6, "6 rising edges in range");
+    expect(get(results(estmeas(rising)), "edges") == 6, "edges: 6 rising");
+    expect(get(results(estmeas(falling)), "edges") == 7, "edges --falling: 7 falling");
+}
+
+// loop: lock and phase
+
+void test_loop_locked_cli()
+{
+    LoopCase c;
+    meas::write_wave(synthetic::loop_wave(c), scratch("locked.txt"));
+    const auto values = results(estmeas({"loop", "--wave", scratch("locked.txt"), "--ref", "v(ref)", "--fb",
+                                         "v(fb)", "--clk", "v(clk)", "--supply", "i(vdd)", "--n", "16",
+                                         "--vdd", "0.7", "--trajectory", scratch("trajectory.csv")}));
+    expect(get(values, "locked") == 1, "locked");
+    expect(get(values, "cycle_count_min") == 16 && get(values, "cycle_count_max") == 16, "16 clk edges a cycle");
+    expect_near(get(values, "phase_error_ps"), 37.0, 0.1, "phase_error_ps");
+    expect_near(get(values, "phase_drift_ps"), 0.0, 0.01, "phase_drift_ps");
+    expect_near(get(values, "power_mw"), 3.5, 3.5e-3, "power_mw");
+    expect(get(values, "spur_dbc") < -70.0, "spur of a clean clock below -70 dBc");
+    expect(values.size() == 9, "9 result lines");
+
+    std::ifstream csv(scratch("trajectory.csv"));
+    std::string line;
+    std::getline(csv, line);
+    expect(line == "k,t_ref_ns,phase_error_ps", "trajectory header");
+    int rows = 0;
+    while (std::getline(csv, line)) {
+        int k;
+        double t_ns, error_ps;
+        expect(std::sscanf(line.c_str(), "%d,%lf,%lf", &k, &t_ns, &error_ps) == 3, "trajectory row " + line);
+        expect(k == rows, "trajectory k in order");
+        expect_near(t_ns, 1.0 + 2.5 * k, 1e-5, "trajectory t_ref_ns");
+        expect_near(error_ps, 37.0, 0.01, "trajectory phase_error_ps");
+        ++rows;
+    }
+    expect(rows == c.ref_cycles + 1, "one trajectory row per reference edge");
+}
+
+void test_loop_phase_sign()
+{
+    LoopCase c;
+    c.fb_lag = -37e-12;
+    const auto figures = loop_figures(c);
+    expect_near(figures.phase_error_ps, -37.0, 0.1, "phase_error_ps with fb early");
+    expect(figures.locked, "locked with fb early");
+}
+
+void test_nearest_fb_edge()
+{
+    // unequal neighbours in both orders
+    const auto before_closer = meas::phase_errors({0.0, 1e-9}, {-30e-12, 50e-12, 0.97e-9, 1.05e-9});
+    expect_near(before_closer[0].error * 1e12, -30.0, 1e-9, "nearest fb edge before");
+    expect_near(before_closer[1].error * 1e12, -30.0, 1e-9, "nearest fb edge before, second");
+    const auto after_closer = meas::phase_errors({0.0, 1e-9}, {-50e-12, 30e-12, 0.95e-9, 1.03e-9});
+    expect_near(after_closer[0].error * 1e12, 30.0, 1e-9, "nearest fb edge after");
+    expect_near(after_closer[1].error * 1e12, 30.0, 1e-9, "nearest fb edge after, second");
+}
+
+void test_loop_cycle_count()
+{
+    // first and last cycle of the window, which holds reference cycles 4 .. 19
+    LoopCase short_cycle;
+    short_cycle.counts[4] = 15;
+    const auto slow = loop_figures(short_cycle);
+    expect(!slow.locked, "15 edges in one cycle is not locked");
+    expect(slow.cycle_count_min == 15 && slow.cycle_count_max == 16, "counts 15 .. 16");
+
+    LoopCase long_cycle;
+    long_cycle.counts[19] = 17;
+    const auto fast = loop_figures(long_cycle);
+    expect(!fast.locked, "17 edges in one cycle is not locked");
+    expect(fast.cycle_count_min == 16 && fast.cycle_count_max == 17, "counts 16 .. 17");
+
+    LoopCase before_window;
+    before_window.counts[3] = 15;
+    const auto settled = loop_figures(before_window);
+    expect(settled.locked, "a slip before the window leaves the loop locked");
+    expect(settled.cycle_count_min == 16, "window excludes cycle 3");
+
+    LoopCase short_window;
+    short_window.counts[11] = 15;
+    expect(loop_figures(short_window, 8).locked, "an 8-cycle window excludes cycle 11");
+    expect(!loop_figures(short_window, 9).locked, "a 9-cycle window holds cycle 11");
+}
+
+void test_count_clk_on_reference_edge()
+{
+    // clk edges land 0.3 ps either side of the reference edges, alternately
+    const double ref_period = 2.5e-9;
+    const int n = 16;
+    std::vector<double> ref;
+    for (int k = 0; k <= 8; ++k)
+        ref.push_back(1e-9 + k * ref_period);
+    std::vector<double> clk;
+    for (int k = 0; k <= 8 * n; ++k) {
+        double t = 1e-9 + k * ref_period / n;
+        if (k % n == 0)
+            t += (k / n) % 2 ? -0.3e-12 : 0.3e-12;
+        clk.push_back(t);
+    }
+    const auto counts = meas::edges_per_cycle(clk, ref, 0, 8);
+    for (int count : counts)
+        expect(count == n, "16 edges in every cycle with clk on the reference edge");
+
+    clk.erase(clk.begin() + 3 * n + 5);
+    const auto missing = meas::edges_per_cycle(clk, ref, 0, 8);
+    expect(*std::min_element(missing.begin(), missing.end()) == n - 1, "a missing edge still counts 15");
+}
+
+void test_loop_drift()
+{
+    for (double drift : {5e-12, -5e-12}) {
+        LoopCase c;
+        c.window_drift = drift;
+        const auto figures = loop_figures(c);
+        const std::string what = "drift " + std::to_string(drift * 1e12) + " ps";
+        expect(!figures.locked, what + " is not locked");
+        expect_near(figures.phase_drift_ps, 5.0, 0.01, what + ": phase_drift_ps");
+        expect_near(figures.phase_error_ps, 37.0 + 0.5 * drift * 1e12, 0.1, what + ": phase_error_ps");
+    }
+
+    LoopCase small;
+    small.window_drift = 1.5e-12;
+    const auto figures = loop_figures(small);
+    expect(figures.locked, "1.5 ps drift is locked");
+    expect_near(figures.phase_drift_ps, 1.5, 0.01, "phase_drift_ps");
+}
+
+// loop: spur
+
+void test_spur_phase_modulation()
+{
+    for (double beta : {0.01, 0.04}) {
+        LoopCase c;
+        c.pm_index = beta;
+        const auto figures = loop_figures(c);
+        const std::string what = "beta " + std::to_string(beta);
+        expect(figures.locked, what + ": locked");
+        expect_near(figures.spur.worst_dbc, sideband_dbc(beta), 0.5, what + ": spur_dbc");
+        expect_near(figures.spur.lower_dbc, sideband_dbc(beta), 0.5, what + ": spur_lower_dbc");
+        expect_near(figures.spur.upper_dbc, sideband_dbc(beta), 0.5, what + ": spur_upper_dbc");
+    }
+}
+
+void test_spur_picks_larger_sideband()
+{
+    // PM and AM add in the upper sideband and cancel in part in the lower one when the AM is positive
+    const double beta = 0.04;
+    for (double am : {0.02, -0.02}) {
+        LoopCase c;
+        c.pm_index = beta;
+        c.am_depth = am;
+        const auto figures = loop_figures(c);
+        const double upper = sideband_dbc(beta + am);
+        const double lower = sideband_dbc(beta - am);
+        const std::string what = "am " + std::to_string(am);
+        expect_near(figures.spur.upper_dbc, upper, 0.5, what + ": spur_upper_dbc");
+        expect_near(figures.spur.lower_dbc, lower, 0.5, what + ": spur_lower_dbc");
+        expect_near(figures.spur.worst_dbc, std::max(upper, lower), 0.5, what + ": spur_dbc");
+    }
+}
+
+// loop: power
+
+void test_power()
+{
+    LoopCase constant;
+    constant.current = -5e-3;
+    expect_near(loop_figures(constant).power_mw, 3.5, 3.5e-3, "power_mw, 5 mA delivered");
+
+    LoopCase sink;
+    sink.current = 5e-3;
+    expect_near(loop_figures(sink).power_mw, -3.5, 3.5e-3, "power_mw, 5 mA absorbed");
+
+    LoopCase square;
+    square.square_current = true;
+    const double expected = -0.7 * synthetic::SquareCurrent::mean() * 1e3;
+    expect_near(expected, 5.5216, 1e-4, "square current reference value");
+    expect_near(loop_figures(square).power_mw, expected, expected * 1e-3, "power_mw, square current");
+}
+
+void test_mean_over()
+{
+    // ramp y = t on an uneven grid, window ends between samples
+    const std::vector<double> t = {0.0, 0.1, 0.35, 0.4, 0.9, 1.0};
+    expect_near(meas::mean_over(t, t, 0.05, 0.95), 0.5, 1e-12, "mean of a ramp");
+    expect_near(meas::mean_over(t, t, 0.2, 0.3), 0.25, 1e-12, "mean inside one step");
+}
+
+// garbled input
+
+void test_small_case_reference()
+{
+    const auto values = results(estmeas({"freq", "--wave", case_file("small_wave.txt"), "--signal", "v(a)",
+                                         "--level", "0.35"}));
+    expect_near(get(values, "freq_ghz"), 1.0, 1e-9, "freq_ghz of small_wave.txt");
+    expect(get(values, "edges") == 3, "3 edges in small_wave.txt");
+}
+
+void test_repeated_time_accepted()
+{
+    const auto values = results(estmeas({"edges", "--wave", case_file("time_repeated.txt"), "--signal", "v(a)",
+                                          "--level", "0.35"}));
+    expect(get(values, "edges") == 3, "3 rising edges, one across a repeated time point");
+}
+
+void test_edge_times_listed()
+{
+    const auto values = results(estmeas({"edges", "--wave", case_file("time_repeated.txt"), "--signal", "v(a)",
+                                          "--level", "0.35", "--times"}));
+    expect(get(values, "edges") == 3, "3 edges listed");
+    expect_near(get(values, "edge_1"), 0.5e-9, 1e-15, "first rising edge mid-ramp");
+    expect_near(get(values, "edge_2"), 1.3e-9, 1e-15, "second rising edge after the repeated time");
+    const auto falling = results(estmeas({"edges", "--wave", case_file("time_repeated.txt"), "--signal", "v(a)",
+                                           "--level", "0.35", "--times", "--falling"}));
+    expect_near(get(falling, "edge_1"), 1.0e-9, 1e-15, "first falling edge");
+}
+
+void test_mean_of_column()
+{
+    // v(b) of the case file holds 0.7 to 0.55 ns and 0.5 from the repeated time at 1.05 ns to 1.55 ns
+    const auto early = results(estmeas({"mean", "--wave", case_file("time_repeated.txt"), "--signal", "v(b)",
+                                         "--to", "0.5e-9"}));
+    expect_near(get(early, "mean"), 0.7, 1e-9, "mean of a constant stretch");
+    const auto late = results(estmeas({"mean", "--wave", case_file("time_repeated.txt"), "--signal", "v(b)",
+                                        "--from", "1.1e-9", "--to", "1.5e-9"}));
+    expect_near(get(late, "mean"), 0.5, 1e-9, "mean after the step at a repeated time");
+    expect_refused({"mean", "--wave", case_file("time_repeated.txt"), "--signal", "v(b)", "--from", "2e-9",
+                    "--to", "1e-9"},
+                   "empty range");
+    expect_refused({"mean", "--wave", case_file("nan_value.txt"), "--signal", "v(a)"}, "garbled file");
+}
+
+void test_garbled_files()
+{
+    const std::vector<std::string> garbled = {
+        "empty.txt", "no_header.txt", "bad_token.txt", "short_row.txt", "long_row.txt",
+        "time_backwards.txt", "nan_value.txt", "one_row.txt", "two_edges.txt",
+    };
+    for (const auto& name : garbled)
+        expect_refused({"freq", "--wave", case_file(name), "--signal", "v(a)", "--level", "0.35"}, name);
+    expect_refused({"freq", "--wave", scratch("no_such_file.txt"), "--signal", "v(a)", "--level", "0.35"},
+                   "missing file");
+    expect_refused({"freq", "--wave", case_file("small_wave.txt"), "--signal", "v(nope)", "--level", "0.35"},
+                   "missing column");
+    expect_refused({"edges", "--wave", case_file("bad_token.txt"), "--signal", "v(a)", "--level", "0.35"},
+                   "edges on bad_token.txt");
+}
+
+void test_bad_arguments()
+{
+    const std::string wave = case_file("small_wave.txt");
+    expect_refused({}, "no command");
+    expect_refused({"period", "--wave", wave}, "unknown command");
+    expect_refused({"freq", "--wave", wave, "--signal", "v(a)"}, "missing --level");
+    expect_refused({"freq", "--wave", wave, "--signal", "v(a)", "--level", "half"}, "garbled --level");
+    expect_refused({"freq", "--wave", wave, "--signal", "v(a)", "--level", "0.35", "--slope", "1"},
+                   "unknown option");
+    expect_refused({"freq", "--wave", wave, "--signal", "v(a)", "--level", "0.35", "--level", "0.3"},
+                   "repeated option");
+    expect_refused({"freq", "--wave", wave, "--signal", "v(a)", "--level", "0.35", "--from", "1.5e-9"},
+                   "too few edges after --from");
+}
+
+void test_loop_refused()
+{
+    LoopCase c;
+    meas::write_wave(synthetic::loop_wave(c), scratch("loop_ok.txt"));
+    const std::vector<std::string> base = {"loop", "--wave", scratch("loop_ok.txt"), "--ref", "v(ref)", "--fb",
+                                           "v(fb)", "--clk", "v(clk)", "--supply", "i(vdd)", "--vdd", "0.7"};
+    auto with = [&](std::vector<std::string> extra) {
+        auto args = base;
+        args.insert(args.end(), extra.begin(), extra.end());
+        return args;
+    };
+    expect(estmeas(with({"--n", "16"})).status == 0, "reference run passes");
+    expect_refused(with({"--n", "16", "--cycles", "20"}), "K + 2 reference edges needed");
+    expect_refused(with({"--n", "0"}), "--n 0");
+    expect_refused(with({"--n", "16", "--cycles", "x"}), "garbled --cycles");
+    expect_refused(with({}), "missing --n");
+
+    auto no_supply = with({"--n", "16"});
+    no_supply[10] = "i(vsupply)";
+    expect_refused(no_supply, "missing supply column");
+
+    // fb stuck low
+    auto wave = synthetic::loop_wave(c);
+    for (double& v : wave.columns[1])
+        v = 0.0;
+    meas::write_wave(wave, scratch("loop_no_fb.txt"));
+    auto no_fb = with({"--n", "16"});
+    no_fb[2] = scratch("loop_no_fb.txt");
+    expect_refused(no_fb, "fb without edges");
+
+    // fb edges only in the first half of the file
+    wave = synthetic::loop_wave(c);
+    for (std::size_t i = 0; i < wave.time.size(); ++i)
+        if (wave.time[i] > 25e-9)
+            wave.columns[1][i] = 0.0;
+    meas::write_wave(wave, scratch("loop_fb_lost.txt"));
+    auto fb_lost = with({"--n", "16"});
+    fb_lost[2] = scratch("loop_fb_lost.txt");
+    expect_refused(fb_lost, "fb lost inside the window");
+
+    auto bad_trajectory = with({"--n", "16", "--trajectory", scratch("no_dir/trajectory.csv")});
+    expect_refused(bad_trajectory, "unwritable trajectory");
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc > 1)
+        cases_dir = argv[1];
+
+    char pattern[] = "/tmp/meas_tests.XXXXXX";
+    if (!mkdtemp(pattern)) {
+        std::cout << "FAIL setup: cannot make a scratch folder\n0 passed, 1 failed\n";
+        return 1;
+    }
+    scratch_dir = pattern;
+
+    const std::vector<std::pair<std::string, std::function<void()>>> tests = {
+        {"edge_times", test_edge_times},
+        {"freq_known_clock", test_freq_known_clock},
+        {"freq_range_uses_rising_edges", test_freq_range_uses_rising_edges},
+        {"loop_locked_cli", test_loop_locked_cli},
+        {"loop_phase_sign", test_loop_phase_sign},
+        {"nearest_fb_edge", test_nearest_fb_edge},
+        {"loop_cycle_count", test_loop_cycle_count},
+        {"count_clk_on_reference_edge", test_count_clk_on_reference_edge},
+        {"loop_drift", test_loop_drift},
+        {"spur_phase_modulation", test_spur_phase_modulation},
+        {"spur_picks_larger_sideband", test_spur_picks_larger_sideband},
+        {"power", test_power},
+        {"mean_over", test_mean_over},
+        {"small_case_reference", test_small_case_reference},
+        {"repeated_time_accepted", test_repeated_time_accepted},
+        {"edge_times_listed", test_edge_times_listed},
+        {"mean_of_column", test_mean_of_column},
+        {"garbled_files", test_garbled_files},
+        {"bad_arguments", test_bad_arguments},
+        {"loop_refused", test_loop_refused},
+    };
+
+    int passed = 0;
+    int failed = 0;
+    for (const auto& [name, body] : tests) {
+        try {
+            body();
+            std::cout << "PASS " << name << "\n";
+            ++passed;
+        } catch (const std::exception& error) {
+            std::cout << "FAIL " << name << ": " << error.what() << "\n";
+            ++failed;
+        }
+        std::cout.flush();
+    }
+
+    std::error_code ignored;
+    fs::remove_all(scratch_dir, ignored);
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed > 0 ? 1 : 0;
+}

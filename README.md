@@ -1,0 +1,60 @@
+# estlock
+
+estlock is a self-biased ring PLL that multiplies a 400 MHz reference by N = 12, 14 or 16 to a
+4.8, 5.6 or 6.4 GHz CMOS clock, the forwarded transmit clock of a die-to-die link at 9.6, 11.2 and
+12.8 Gb/s a lane. It is designed at transistor level on the ASAP7 predictive models in ngspice, at
+0.7 V ±5% from 0 to 85 °C. The pump currents are mirrored from the oscillator's own bias and the
+loop resistor is the output resistance of the bias generator (Maneatis and Horowitz, "Low-Jitter
+Process-Independent DLL and PLL Based on Self-Biased Techniques", IEEE JSSC, 1996), so the
+bandwidth stays a fixed fraction of the reference. A delay-line monitor reads the skew between
+reference and feedback on every cycle, for a pump trim that nulls the static phase error.
+
+```
+ ref ─▶ est_refbuf ─┬─────────────▶ est_pfd ─up/dn─▶ est_cpi ─▶ vctrl (C1, est_hold) ─▶ est_bias
+                    │                  ▲ en         est_cpp ─▶ vbp (C2) ◀──────────────────┤ vbp, vbn
+                    │                  │ fb                                                 ▼
+                    └─▶ est_monitor ◀──┴── est_div678 ◀── est_d2c ◀── est_div2 ◀──── est_ring ─▶ est_d2c ─▶ clk_out
+                          │ m[19:0]          ▲ s1 s0                                   ▲ b[2:0]
+                          ▼                  │                                          │
+                    control logic (reference clock): band search, lock, trim, registers
+```
+
+This is the first cut of the whole loop. Every analog block is a transistor circuit and the loop
+locks at the typical corner. The loop model, the monitor bench, the control logic and its flow are
+not built yet, and every row that waits for them is listed in `signoff/pending`.
+
+## Results
+
+Figures are from the schematic (pre-layout transistor netlists in ngspice); none is from the model
+or an extraction yet. Each names the bench and corner that printed it in the last sign-off run.
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do the whole set-up on a fresh machine, from the repository root:
+
+| command | what it does |
+|---|---|
+| `make loop` | installs the packages, builds the measurement code and runs the main job: the whole transistor loop at tt (`CORNER=ss` or `ff` for another corner), printing its figures |
+| `make test` | installs the packages, builds everything, runs the unit tests and then `signoff run signoff/estlock.toml` |
+
+The project needs the machine's `signoff` command, ngspice 45, and the ASAP7 kit under
+`$PDK_ROOT`. `make test` stops with a message where one of them is missing. `signoff` is the
+project's sign-off: the last line of its run is its verdict, and only `SIGNOFF PASS` is signed off.
+Today the verdict is `SIGNOFF OPEN`, with the open items of `signoff/pending`.
+
+Other targets: `make osc` runs the oscillator bench at one corner, `make behav` runs the loop with
+behavioural blocks that set the loop constants, and `make plots` redraws the plots in `doc/` from
+the last runs.
+
+## Layout of the tree
+
+| folder | contents |
+|---|---|
+| `spice/` | one block a file, and the top `estlock.sp` |
+| `benches/` | ngspice decks of the benches, the loop bench command and the behavioural loop |
+| `src/meas/` | C++17 measurement code of the command benches (`estmeas`) |
+| `tests/` | unit tests, their inputs, and the planted faults |
+| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `doc/` | datasheet, design review, failure notes, run log and plots |
