@@ -48,7 +48,18 @@ set count = 0
 
 * each ratio at 4.8 ghz and at the top frequency
 * The ring reaches 4.8 ghz with i_d as low as 45 ua (band 7) and its top with 127 ua.
-foreach f 4.8e9 11.7e9
+* The top is the ring's highest frequency over the control window at this corner plus 10%
+* (12.4, 9.3 and 16.3 ghz in the osc bench at tt, ss and ff), told apart by the supply.
+let ftop = 13.7e9
+if vsupply > 0.72
+  let ftop = 17.9e9
+end
+if vsupply < 0.68
+  let ftop = 10.3e9
+end
+let ftop_ghz = ftop / 1e9
+echo ftop_ghz = $&ftop_ghz
+foreach f 4.8e9 $&ftop
   set tag = f4g8
   set rb = 8e3
   if $f > 5e9

@@ -38,7 +38,8 @@ covering test or run is in the tree and in CI today; a part that is not built ye
      - high
      - Gates are 1.28 times slower at ss and 0.83 times the delay at ff, so a band set sized at tt
        misses 6.4 GHz at ss.
-     - Bands sized at tt for the ss and ff shifts. Dividers count up to the ring's top at ff.
+     - Bands sized at tt for the ss and ff shifts. Dividers count up to the ring's top at each
+       corner plus 10% (17.9 GHz at ff).
      - Osc bench at ss and ff, and the divider bench at its top frequency at every corner.
      - yes
    * - R4
@@ -114,8 +115,9 @@ covering test or run is in the tree and in CI today; a part that is not built ye
      - high
      - No bench checked that the dividers count right. A divider that stalls above 7 GHz at ff
        sends the band search to band 7 and every row still passes.
-     - A divider bench counts the divider chain at all three ratios at 4.8 GHz and at the top
-       frequency plus margin, and a row of the project's configuration fails on any miscount.
+     - A divider bench counts the divider chain at all three ratios at 4.8 GHz and at the ring's
+       highest frequency at the corner plus 10%, and a row of the project's configuration fails on
+       any miscount.
      - Divider bench, row ``divider_count``.
      - yes
    * - S2
