@@ -3,9 +3,13 @@
 
 * x_p scales with the fins of Nup1, Nup2 and Nupsw; keep Npd/Ndn and Npdsw/Ndnsw at 50 over those fins
 * up sink
+* The sink gates sit behind their own rc, because the switch edges couple through their gate
+* capacitance into vbn, whose kicks made the divide-by-2 on vbn miscount in the closed loop.
+rf vbn vbnf {10k*rscale} $ 80 mhz with cf, well above the loop bandwidth
+cf vbnf vss {200f*cscale} $ holds the sink gates through a switch edge
 Nupsw upsrc up vss vss nmos_slvt l=20n nfin=105 $ source switch, one fin a fin of the sink like the reference
-Nup1 upa vbn upsrc vss nmos_lvt l=80n nfin=105 $ tail length, x_p = 1.5 because the ring gains only a third of its vctrl gain from vbp alone
-Nup2 vbp vbn upa vss nmos_lvt l=80n nfin=105 $ stacked for output resistance
+Nup1 upa vbnf upsrc vss nmos_lvt l=80n nfin=105 $ tail length, x_p = 1.5 because the ring gains only a third of its vctrl gain from vbp alone
+Nup2 vbp vbnf upa vss nmos_lvt l=80n nfin=105 $ stacked for output resistance
 
 * trimmed reference, one fin of the two-stack is 2% of the nominal current
 Ninv4p t4b t4 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
@@ -36,6 +40,7 @@ Ndnsw dnsrc dnb vdd vdd pmos_slvt l=20n nfin=42 $ source switch, two fins a sour
 Ndn vbp pg dnsrc vdd pmos_slvt l=80n nfin=21 $ 10:21 copy of the diode, dn equals up
 
 cw_upsrc upsrc vss {cwire}
+cw_vbnf vbnf vss {cwire}
 cw_upa upa vss {cwire}
 cw_t4b t4b vss {cwire}
 cw_rfixs rfixs vss {cwire}
