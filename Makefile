@@ -44,6 +44,8 @@ test: deps tools test-unit signoff
 test-unit: test-meas
 
 signoff: meas
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 	signoff run $(SIGNOFF_CONFIG)
 
 clean:

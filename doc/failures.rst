@@ -148,3 +148,22 @@ Loop bench
      - The preset forced vbp to vctrl, but the mismatch seed offsets the half-buffer replica, so
        the real vbp differs from vctrl.
      - The preset forces vctrl only and leaves vbp to the bias generator.
+   * - With the proportional pump at 0.49 of I_D, the phase error fell by only 8 ps a cycle after
+       the 100 ps step, where the behavioural loop had fallen by 40% a cycle.
+     - The loop constants were set from the ring's gain against vctrl (-34.6 GHz/V), but the
+       proportional pump moves vbp alone, which gains only -10.9 GHz/V because vbn does not
+       follow.
+     - The behavioural ring takes the two gains apart, and the proportional pump carries 1.48 of
+       I_D.
+   * - With the larger proportional pump the divider counted 15, then 13, a few cycles after the
+       step, and the loop slipped cycles.
+     - The sink switch edges coupled through the gate capacitance of the 105-fin sink into vbn,
+       which also biases the divide-by-2.
+     - The sink gates of both pumps sit behind 10 kΩ and 200 fF of their own.
+   * - At ff the whole deck stops with "timestep too small" 2 to 3 ns into the warm-up at a 4 ps
+       step, reported at the reference buffer's input stage. It stops the same way without
+       mismatch, without KLU, with a ramped supply, with Gear integration, with a 50 Ω reference
+       source, with other cells in the buffer and with the monitor taken out.
+     - Not found. A 2 ps step runs, which points at the step.
+     - Open. The ff loop run is listed as pending.
+

@@ -5,8 +5,8 @@
 * up sink
 * The sink gates sit behind their own rc, because the switch edges couple through their gate
 * capacitance into vbn, whose kicks made the divide-by-2 on vbn miscount in the closed loop.
-rf vbn vbnf {10k*rscale} $ 80 mhz with cf, well above the loop bandwidth
-cf vbnf vss {200f*cscale} $ holds the sink gates through a switch edge
+rf vbn vbnf {10k*rscale} $ 320 mhz with cf, well above the loop bandwidth
+cf vbnf vss {50f*cscale} $ holds the sink gates through a switch edge, small for the bias slew
 Nupsw upsrc up vss vss nmos_slvt l=20n nfin=105 $ source switch, one fin a fin of the sink like the reference
 Nup1 upa vbnf upsrc vss nmos_lvt l=80n nfin=105 $ tail length, x_p = 1.5 because the ring gains only a third of its vctrl gain from vbp alone
 Nup2 vbp vbnf upa vss nmos_lvt l=80n nfin=105 $ stacked for output resistance
