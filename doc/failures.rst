@@ -160,6 +160,17 @@ Loop bench
      - The sink switch edges coupled through the gate capacitance of the 105-fin sink into vbn,
        which also biases the divide-by-2.
      - The sink gates of both pumps sit behind 10 kΩ and 200 fF of their own.
+   * - With 200 fF behind each pump's gate resistor, vbn took over 10 ns to rise from zero at ss
+       and the preset measured the ring before its bias had settled.
+     - The bias amplifier runs on about 10 µA and slews about 1 pF of gates on vbn, so every
+       femtofarad added there slows it.
+     - 50 fF behind the 10 kΩ (a 320 MHz corner) and a 20 ns warm-up. The bias amplifier's slew
+       and bandwidth on its real load are still to be checked against 10 ω_c at ss.
+   * - The whole deck stopped at tt with "timestep too small" in a preset run and 38 ns into the
+       closed loop.
+     - The kit flip-flops in reset and the off stacks of kit gates leave floating nodes, and the
+       shunt of 10 GΩ was too weak to hold them.
+     - 100 MΩ from every node to ground in the loop deck (7 nA at most, 0.1 mV on C1 over a run).
    * - At ff the whole deck stops with "timestep too small" 2 to 3 ns into the warm-up at a 4 ps
        step, reported at the reference buffer's input stage. It stops the same way without
        mismatch, without KLU, with a ramped supply, with Gear integration, with a 50 Ω reference
