@@ -166,7 +166,49 @@ Divider chain, phase detector and monitor
 Locked loop
 -----------
 
-LOOP_TABLE
+The whole transistor deck (731 transistors, one mismatch seed of 30 mV for one fin) starts from
+the preset state at N = 16 with the reference 100 ps early and runs 170 ns. The figures are over the
+last 8 reference cycles, from the sign-off run in ``doc/runs.rst``. The loop does not hold lock yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - limit
+   * - band, preset vctrl
+     - 6, 0.312 V
+     - 7, 0.288 V
+     - 2, 0.310 V
+     -
+   * - locked (exactly 16 clocks a cycle and under 2 ps of drift)
+     - 0
+     - 0
+     - stalled
+     - 1
+   * - phase drift over the window (ps)
+     - 61
+     - 11
+     - stalled
+     - under 2
+   * - reference spur (dBc)
+     - -22.9
+     - -29.3
+     - stalled
+     - at most -32
+   * - supply power (mW)
+     - 0.41
+     - 0.30
+     - stalled
+     - at most 20 at tt
+
+At tt the phase error falls from 100 ps at about 2 ps/ns, crosses zero at 62 ns, reaches -80 ps
+at 122 ns and is back at +32 ps at 173 ns (``doc/lock_tt.png``). At ss it rises to 150 ps and
+decays to 23 ps by 165 ns. Both runs count exactly 16 clocks in every cycle of the window, so the
+divider chain holds, but the proportional path acts far more weakly than the behavioural loop
+predicts.
 
 Static phase error
 ------------------

@@ -177,4 +177,11 @@ Loop bench
        source, with other cells in the buffer and with the monitor taken out.
      - Not found. A 2 ps step runs, which points at the step.
      - Open. The ff loop run is listed as pending.
+   * - The whole loop does not hold lock at tt. The phase error falls from 100 ps at about
+       2 ps/ns and swings through -80 ps and back within 170 ns, like a loop with almost no
+       proportional path.
+     - Not found yet. The behavioural loop with the same constants settles in about 150 ns, and a
+       22 ns closed-loop run with 200 fF behind the pump gate resistor halved the phase error every
+       cycle. The gate filter was cut to 50 fF for the bias slew before the full run.
+     - Open, listed as pending (lock_typical).
 

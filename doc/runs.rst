@@ -44,16 +44,41 @@ that the behavioural loop asks for (175 ns after the step for a 16-cycle window,
 8-cycle window) would take 50 to 55 minutes, over the 40 minutes set for a corner. The simulated
 time was cut first. The loop bench measures over the last 8 reference cycles instead of 16
 (``locked`` still needs exactly N clock cycles in each of them and less than 2 ps of phase drift),
-runs 150 ns after the step, and uses 6 ns open-loop runs for the preset. Its maximum step is 4 ps
-(39 steps a cycle at 6.4 GHz), which moved the ring's frequency by under 0.4% against a 2 ps step in
-the timing runs, the same in the preset and in the closed loop. The bench's limit is 60 minutes.
+runs 170 ns after the step, and uses 6 ns open-loop runs for the preset. Its maximum step is 3 ps
+(52 steps a cycle at 6.4 GHz). A 4 ps step ran about 1.3 times faster but stalled now and then
+with "timestep too small", and a run that stalls at 3 ps is run once more at 2 ps.
 
-The 5.5 ms of CPU a transistor a simulated ns at a 3 ps step puts the monitor (458 transistors) at
+About 25 ms of CPU a transistor a simulated ns at a 3 ps step puts the monitor (458 transistors) at
 about 60% of the loop run. A monitor of 250 transistors with dynamic capture nodes passed the
-capture bench at ss but had no dc operating point at tt and lost a stored zero through leakage at
-ss and 85 °C, so the 458-transistor monitor stays.
+capture bench at ss but had no dc operating point at tt and could not hold a captured zero for a
+reference period at ss and 85 °C, so the 458-transistor monitor stays.
 
 Loop runs
 ---------
 
-LOOP_RUNS
+The sign-off run on a clean clone of the commit "Loop bench: 3 ps step, one rerun at 2 ps for a
+run that stalls" ran the loop bench at all three corners side by side with the other benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - preset
+     - closed loop, 170 ns
+     - result
+   * - tt
+     - band 6 at 0.31195 V (6.398 GHz open loop), 10 min
+     - 44 min at the 3 ps step (pass 1 included)
+     - locked 0, drift 61 ps, spur -22.9 dBc, 0.41 mW
+   * - ss
+     - band 7 at 0.28844 V (6.401 GHz), 10 min
+     - 42 min
+     - locked 0, drift 11 ps, spur -29.3 dBc, 0.30 mW
+   * - ff
+     - band 2 at 0.31048 V, warm-up rerun at 2 ps
+     - stalled at 3 ps, rerun at 2 ps still running when this was written
+     - none
+
+The tt run took 54 minutes in all, over the 40 minutes aimed at, with the other benches sharing
+the cores. The bench's limit is 100 minutes, which leaves room for one rerun of the closed loop at
+2 ps.

@@ -19,16 +19,35 @@ reference and feedback on every cycle, for a pump trim that nulls the static pha
                     control logic (reference clock): band search, lock, trim, registers
 ```
 
-This is the first cut of the whole loop. Every analog block is a transistor circuit and the loop
-locks at the typical corner. The loop model, the monitor bench, the control logic and its flow are
-not built yet, and every row that waits for them is listed in `signoff/pending`.
+This is the first cut of the whole loop. Every analog block is a transistor circuit, and the whole
+transistor loop runs in ngspice from a preset state with the reference 100 ps early. It does not
+hold lock yet: at tt the phase error swings through -80 ps and back within the 170 ns run, because
+the proportional path acts far more weakly than in the behavioural loop (`doc/failures.rst`). The
+loop model, the monitor bench, the control logic and its flow are not built yet. Every unmet row
+and every missing part is listed in `signoff/pending`.
 
 ## Results
 
 Figures are from the schematic (pre-layout transistor netlists in ngspice); none is from the model
-or an extraction yet. Each names the bench and corner that printed it in the last sign-off run.
+or an extraction yet. Each names its bench. The loop figures are from the sign-off run described in
+`doc/runs.rst`, the others from `signoff sim` runs of the same decks at each corner.
 
-RESULTS_TABLE
+| figure | tt | ss | ff | limit | run |
+|---|---|---|---|---|---|
+| lowest frequency of band 0 (GHz) | 2.49 | 1.69 | 4.34 | at most 4.8 | osc, schematic |
+| highest frequency of band 7 (GHz) | 12.45 | 9.34 | 16.27 | at least 6.4 | osc, schematic |
+| least overlap of adjacent bands (%) | 78.2 | 63.3 | 74.2 | at least 5 | osc, schematic |
+| divider miscounts at 4.8 GHz and at the ring's top plus 10% | 0 | 0 | 0 | 0 | divider, schematic |
+| phase detector reset overlap (ps) | 41.6 | 55.7 | 33.3 | | pfd, schematic |
+| monitor tap delay (ps) | 7.9 | 10.4 | 6.4 | at most 15 at ss | capture, schematic |
+| whole loop locked at N = 16 (1 = yes) | 0 | 0 | stalls | at least 1 | loop, schematic |
+| reference spur (dBc) | -22.9 | -29.3 | stalls | at most -32 | loop, schematic |
+| supply power, last 8 reference cycles (mW) | 0.41 | 0.30 | | at most 20 at tt | loop, schematic |
+
+At ff the whole-deck transient stalls at a 3 ps step, and the loop bench's rerun at 2 ps did not
+finish within the recorded run. Rows of the model, the monitor bench and the logic are not measured
+yet. `doc/datasheet.rst` has the figures in more detail, and `doc/lock_tt.png` and
+`doc/tuning_tt.png` show the loop run and the tuning curves.
 
 ## Use
 
