@@ -61,7 +61,8 @@ Two commands do the whole set-up on a fresh machine, from the repository root:
 The project needs the machine's `signoff` command, ngspice 45, and the ASAP7 kit under
 `$PDK_ROOT`. `make test` stops with a message where one of them is missing. `signoff` is the
 project's sign-off: the last line of its run is its verdict, and only `SIGNOFF PASS` is signed off.
-Today the verdict is `SIGNOFF OPEN`, with the open items of `signoff/pending`.
+The project is not signed off: the open items are in `signoff/pending`, and the last recorded
+sign-off run is in `doc/runs.rst`.
 
 Other targets: `make osc` runs the oscillator bench at one corner, `make behav` runs the loop with
 behavioural blocks that set the loop constants, and `make plots` redraws the plots in `doc/` from
