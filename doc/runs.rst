@@ -80,6 +80,8 @@ run that stalls" ran the loop bench at all three corners side by side with the o
      - none
 
 In that run lock_typical was measured unmet while the row was not yet on the pending list, so the
-run cannot end better than ``SIGNOFF FAIL``. The row was listed afterwards with the figures above. The tt run took 54 minutes in all, over the 40 minutes aimed at, with the other benches sharing
+run cannot end better than ``SIGNOFF FAIL``. The row was listed afterwards with the figures above.
+
+The tt run took 54 minutes in all, over the 40 minutes aimed at, with the other benches sharing
 the cores. The bench's limit is 100 minutes, which leaves room for one rerun of the closed loop at
 2 ps.
