@@ -83,5 +83,5 @@ In that run lock_typical was measured unmet while the row was not yet on the pen
 run cannot end better than ``SIGNOFF FAIL``. The row was listed afterwards with the figures above.
 
 The tt run took 54 minutes in all, over the 40 minutes aimed at, with the other benches sharing
-the cores. The bench's limit is 100 minutes, which leaves room for one rerun of the closed loop at
-2 ps.
+the cores. The bench's limit is 80 minutes, so that the ff run, whose closed loop reruns at 2 ps, stops
+before the whole CI run reaches its 120 minutes.
