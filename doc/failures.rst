@@ -180,11 +180,12 @@ Loop bench
    * - The whole loop does not hold lock at tt. The phase error falls from 100 ps at about
        2 ps/ns and swings through -80 ps and back within 170 ns, like a loop with almost no
        proportional path.
-     - Not found yet. The behavioural loop with the same constants settles in about 150 ns. A
-       26 ns rerun from the same state with 200 fF instead of 50 fF behind the pump gate resistor
-       corrects faster in the first cycles (169, 103, 75, 63 ps) but then slows to about 3 ps a
-       cycle too. The first suspect is the phase detector's drive, sized for about 5 fins of pump
-       switch, against the 110 fins of NMOS switch on up and 44 fins of PMOS switch on dnb that the
-       pumps now present, which would shorten every pump pulse.
+     - Not found yet. The behavioural loop with the same constants settles in about 150 ns. In
+       26 ns reruns from the same state, the first cycle after the step corrects by about 12 ps and
+       every later one by about 1 ps. 200 fF instead of 50 fF behind the pump gate resistor
+       corrects faster at first (169, 103, 75, 63 ps) and then slows to about 3 ps a cycle too. A
+       phase detector output stage four times stronger changed nothing (100, 89, 88, 88 ps), so
+       the drive into the pump switches is not the cause. The pump pulses after the first cycle
+       are the next thing to look at.
      - Open, listed as pending (lock_typical).
 
