@@ -185,7 +185,10 @@ Loop bench
        every later one by about 1 ps. 200 fF instead of 50 fF behind the pump gate resistor
        corrects faster at first (169, 103, 75, 63 ps) and then slows to about 3 ps a cycle too. A
        phase detector output stage four times stronger changed nothing (100, 89, 88, 88 ps), so
-       the drive into the pump switches is not the cause. The pump pulses after the first cycle
-       are the next thing to look at.
+       the drive into the pump switches is not the cause. The pulses are right (about 123 ps of UP
+       against 30 ps of DN a cycle at 88 ps of error), and vbp dips by 12 mV each cycle, which the
+       static gain of -10.9 GHz/V turns into about 10 ps of correction, yet the phase error moves
+       by about 1 ps. The ring's dynamic response to vbp, and the 100 mV kick on the DN mirror
+       gate of est_cpp, are the next things to look at.
      - Open, listed as pending (lock_typical).
 
