@@ -186,22 +186,22 @@ last 8 reference cycles, from the sign-off run in ``doc/runs.rst``. The loop doe
    * - locked (exactly 16 clocks a cycle and under 2 ps of drift)
      - 0
      - 0
-     - stalled
+     - 0
      - 1
    * - phase drift over the window (ps)
      - 61
      - 11
-     - stalled
+     - 4.5
      - under 2
    * - reference spur (dBc)
      - -22.9
      - -29.3
-     - stalled
+     - -25.6
      - at most -32
    * - supply power (mW)
      - 0.41
      - 0.30
-     - stalled
+     - 0.69
      - at most 20 at tt
 
 At tt the phase error falls from 100 ps at about 2 ps/ns, crosses zero at 62 ns, reaches -80 ps
@@ -214,6 +214,4 @@ Static phase error
 ------------------
 
 The static phase error before and after trim is not given yet. The trim code comes from the loop
-model, which is not built, and the loop bench runs with the trim at 0. The skew at the phase
-detector in the locked window of the loop bench is given above for reference; it is the untrimmed
-error of one mismatch seed, not the static phase error after trim that the specification bounds.
+model, which is not built, and the loop bench runs with the trim at 0 and does not settle yet.

@@ -76,12 +76,13 @@ run that stalls" ran the loop bench at all three corners side by side with the o
      - locked 0, drift 11 ps, spur -29.3 dBc, 0.30 mW
    * - ff
      - band 2 at 0.31048 V, warm-up rerun at 2 ps
-     - stalled at 3 ps, rerun at 2 ps still running when this was written
-     - none
+     - stalled at 3 ps, rerun at 2 ps, 81 min in all
+     - locked 0, drift 4.5 ps, spur -25.6 dBc, 0.69 mW
 
-In that run lock_typical was measured unmet while the row was not yet on the pending list, so the
-run cannot end better than ``SIGNOFF FAIL``. The row was listed afterwards with the figures above.
+The run ended ``SIGNOFF FAIL`` after 77 minutes of benches. lock_typical was measured unmet while
+the row was not yet on the pending list, and the power row refused 0.41 mW as a figure that seemed
+to lack its unit's prefix. The row was listed afterwards with the figures above, and the loop bench
+now declares ``power_mw`` as printed in mW.
 
 The tt run took 54 minutes in all, over the 40 minutes aimed at, with the other benches sharing
-the cores. The bench's limit is 80 minutes, so that the ff run, whose closed loop reruns at 2 ps, stops
-before the whole CI run reaches its 120 minutes.
+the cores. The bench's limit is 100 minutes, which the ff run with its rerun at 2 ps needed 81 of.

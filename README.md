@@ -40,12 +40,12 @@ or an extraction yet. Each names its bench. The loop figures are from the sign-o
 | divider miscounts at 4.8 GHz and at the ring's top plus 10% | 0 | 0 | 0 | 0 | divider, schematic |
 | phase detector reset overlap (ps) | 41.6 | 55.7 | 33.3 | | pfd, schematic |
 | monitor tap delay (ps) | 7.9 | 10.4 | 6.4 | at most 15 at ss | capture, schematic |
-| whole loop locked at N = 16 (1 = yes) | 0 | 0 | stalls | at least 1 | loop, schematic |
-| reference spur (dBc) | -22.9 | -29.3 | stalls | at most -32 | loop, schematic |
-| supply power, last 8 reference cycles (mW) | 0.41 | 0.30 | | at most 20 at tt | loop, schematic |
+| whole loop locked at N = 16 (1 = yes) | 0 | 0 | 0 | at least 1 | loop, schematic |
+| reference spur (dBc) | -22.9 | -29.3 | -25.6 | at most -32 | loop, schematic |
+| supply power, last 8 reference cycles (mW) | 0.41 | 0.30 | 0.69 | at most 20 at tt | loop, schematic |
 
-At ff the whole-deck transient stalls at a 3 ps step, and the loop bench's rerun at 2 ps did not
-finish within the recorded run. Rows of the model, the monitor bench and the logic are not measured
+At ff the whole-deck transient stalls at a 3 ps step, so the loop bench ran its closed loop again
+at 2 ps there. Rows of the model, the monitor bench and the logic are not measured
 yet. `doc/datasheet.rst` has the figures in more detail, and `doc/lock_tt.png` and
 `doc/tuning_tt.png` show the loop run and the tuning curves.
 
