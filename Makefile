@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/estlock.toml
 CORNER ?= tt
 
-.PHONY: all deps tools meas loop osc behav plots test test-unit signoff clean
+.PHONY: all deps tools meas loop osc monitor behav plots test test-unit test-mismatch signoff clean
 
 all: meas
 
@@ -28,6 +28,9 @@ loop: deps tools meas
 osc: deps tools
 	signoff sim $(SIGNOFF_CONFIG) osc --corner $(CORNER)
 
+monitor: deps tools meas
+	signoff sim $(SIGNOFF_CONFIG) monitor --corner $(CORNER)
+
 # loop constants with behavioural blocks
 behav: meas
 	mkdir -p build/behav
@@ -41,7 +44,11 @@ plots:
 # unit tests, then the whole sign-off
 test: deps tools test-unit signoff
 
-test-unit: test-meas
+test-unit: test-meas test-mismatch
+
+# every monitor tap draws its own offsets under the mismatch netlist
+test-mismatch: tools
+	tests/monitor_mismatch
 
 signoff: meas
 	@echo "open items (signoff/pending):"
