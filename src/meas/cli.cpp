@@ -13,6 +13,7 @@
 #include "meas/crossing.hpp"
 #include "meas/integral.hpp"
 #include "meas/loop.hpp"
+#include "meas/monitor.hpp"
 #include "meas/wave.hpp"
 
 namespace meas {
@@ -32,7 +33,8 @@ const char* usage_text =
     "  estmeas loop --wave F --ref COL --fb COL --clk COL --supply COL --n N --vdd V\n"
     "               [--cycles K] [--trajectory OUT.csv]\n"
     "  estmeas edges --wave F --signal COL --level V [--from T0] [--to T1] [--falling] [--times]\n"
-    "  estmeas mean --wave F --signal COL [--from T0] [--to T1]\n";
+    "  estmeas mean --wave F --signal COL [--from T0] [--to T1]\n"
+    "  estmeas monitor --waves F1,F2,... --seeds S1,S2,... --vdd V [--from T0] [--table OUT.csv]\n";
 
 class Options {
 public:
@@ -210,6 +212,38 @@ std::string run_loop(const std::vector<std::string>& args)
            + line("power_mw", "%.4f", figures.power_mw);
 }
 
+// one wave a seed, window +-60 ps, 20 code bits
+std::string run_monitor(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--waves", "--seeds", "--vdd", "--from", "--table"}, {});
+    const auto waves = split_list(options.text("--waves"));
+    const auto seeds = split_list(options.text("--seeds"), true);
+    if (waves.size() != seeds.size())
+        throw UsageError(std::to_string(waves.size()) + " waves for " + std::to_string(seeds.size()) + " seeds");
+    MonitorColumns columns{"v(ref)", "v(fb)", {}};
+    for (int bit = 0; bit < 20; ++bit)
+        columns.bits.push_back("v(m" + std::to_string(bit) + ")");
+    const MonitorSettings settings{options.number("--vdd"), options.number("--from", whole_file_start), 50e-12};
+
+    std::string text;
+    std::vector<MonitorSeed> runs;
+    for (std::size_t i = 0; i < waves.size(); ++i) {
+        const auto points = read_monitor_codes(read_wave(waves[i]), columns, settings);
+        runs.push_back({seeds[i], points, monitor_figures(points, -60e-12, 60e-12)});
+        const auto& figures = runs.back().figures;
+        const std::string name = "seed_" + seeds[i] + "_";
+        text += line(name + "step_ps", "%.2f", figures.step * 1e12) + line(name + "monotonic", figures.monotonic)
+                + line(name + "code_min", figures.code_min) + line(name + "code_max", figures.code_max);
+        if (figures.has_offset)
+            text += line(name + "offset_ps", "%.2f", figures.offset * 1e12);
+    }
+    if (options.has("--table"))
+        write_monitor_table(runs, options.text("--table"));
+    const auto worst = worst_monitor(runs);
+    return text + line("step_ps", "%.2f", worst.step * 1e12) + line("monotonic", worst.monotonic)
+           + line("step_worst_seed", std::stol(runs[worst.step_index].seed));
+}
+
 }
 
 int run_estmeas(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
@@ -227,6 +261,8 @@ int run_estmeas(const std::vector<std::string>& args, std::ostream& out, std::os
             result = run_edges(args);
         else if (command == "mean")
             result = run_mean(args);
+        else if (command == "monitor")
+            result = run_monitor(args);
         else
             throw UsageError("unknown command '" + command + "'");
         out << result << std::flush;

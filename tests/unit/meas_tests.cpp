@@ -16,11 +16,13 @@
 #include "meas/crossing.hpp"
 #include "meas/integral.hpp"
 #include "meas/loop.hpp"
+#include "meas/monitor.hpp"
 #include "meas/wave.hpp"
 #include "synthetic.hpp"
 
 namespace fs = std::filesystem;
 using synthetic::LoopCase;
+using synthetic::MonitorCase;
 
 namespace {
 
@@ -494,6 +496,142 @@ void test_loop_refused()
     expect_refused(bad_trajectory, "unwritable trajectory");
 }
 
+
+// monitor
+
+// code boundaries every 12 ps, the centre one at +1 ps
+std::vector<double> even_boundaries()
+{
+    std::vector<double> boundaries;
+    for (int j = 0; j <= 10; ++j)
+        boundaries.push_back((-59.0 + 12.0 * j) * 1e-12);
+    return boundaries;
+}
+
+std::vector<meas::MonitorPoint> monitor_points(const MonitorCase& c)
+{
+    meas::MonitorColumns columns{"v(ref)", "v(fb)", {}};
+    for (int bit = 0; bit < c.bits; ++bit)
+        columns.bits.push_back("v(m" + std::to_string(bit) + ")");
+    return meas::read_monitor_codes(synthetic::monitor_wave(c), columns, {c.vdd, meas::whole_file_start, 50e-12});
+}
+
+std::string monitor_file(const MonitorCase& c, const std::string& name)
+{
+    meas::write_wave(synthetic::monitor_wave(c), scratch(name));
+    return scratch(name);
+}
+
+void test_monitor_staircase()
+{
+    const auto c = synthetic::monitor_staircase(even_boundaries(), 5);
+    const auto points = monitor_points(c);
+    expect(points.size() == c.skews.size(), "one point a period");
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        expect_near(points[k].skew * 1e12, c.skews[k] * 1e12, 1e-3, "skew of period " + std::to_string(k));
+        expect(points[k].code == c.codes[k], "code of period " + std::to_string(k));
+    }
+    const auto figures = meas::monitor_figures(points, -60e-12, 60e-12);
+    expect_near(figures.step * 1e12, 12.0, 1e-3, "step_ps of a 12 ps staircase");
+    expect(figures.monotonic, "staircase is monotonic");
+    expect(figures.has_offset, "staircase passes from 10 to 11");
+    expect_near(figures.offset * 1e12, 1.0, 1e-3, "offset_ps at the centre boundary");
+    expect(figures.code_min == 5 + 1 && figures.code_max == 5 + 10, "codes 6 to 15 inside the window");
+}
+
+void test_monitor_wide_step()
+{
+    auto boundaries = even_boundaries();
+    boundaries.erase(boundaries.begin() + 5);   // the one at +1 ps
+    const auto figures = meas::monitor_figures(monitor_points(synthetic::monitor_staircase(boundaries, 5)),
+                                               -60e-12, 60e-12);
+    expect_near(figures.step * 1e12, 24.0, 1e-3, "step_ps with one boundary missing");
+    expect(figures.monotonic, "wide step is still monotonic");
+    expect_near(figures.offset * 1e12, 13.0, 1e-3, "offset_ps moves to the next boundary");
+}
+
+void test_monitor_falling_code()
+{
+    auto c = synthetic::monitor_staircase(even_boundaries(), 5);
+    c.codes[45] -= 1;   // +20 ps reads one below both neighbours
+    const auto figures = meas::monitor_figures(monitor_points(c), -60e-12, 60e-12);
+    expect(!figures.monotonic, "a falling code reads monotonic 0");
+
+    auto outside = synthetic::monitor_staircase(even_boundaries(), 5);
+    outside.codes[2] += 1;   // -66 ps, outside the window
+    expect(meas::monitor_figures(monitor_points(outside), -60e-12, 60e-12).monotonic,
+           "a fall outside -60 to +60 ps is not judged");
+}
+
+void test_monitor_worst_seed()
+{
+    const std::string even = monitor_file(synthetic::monitor_staircase(even_boundaries(), 5), "monitor_even.txt");
+    auto boundaries = even_boundaries();
+    boundaries.erase(boundaries.begin() + 5);
+    const std::string wide = monitor_file(synthetic::monitor_staircase(boundaries, 5), "monitor_wide.txt");
+    auto c = synthetic::monitor_staircase(even_boundaries(), 5);
+    c.codes[45] -= 1;
+    const std::string falling = monitor_file(c, "monitor_falling.txt");
+
+    auto run = [](const std::string& first, const std::string& second, const std::string& seeds) {
+        return results(estmeas({"monitor", "--waves", first + "," + second, "--seeds", seeds, "--vdd", "0.7"}));
+    };
+    for (const auto& values : {run(even, wide, "3,8"), run(wide, even, "8,3")}) {
+        expect_near(get(values, "step_ps"), 24.0, 1e-3, "worst step_ps");
+        expect(get(values, "step_worst_seed") == 8, "seed 8 sets the step");
+        expect_near(get(values, "seed_3_step_ps"), 12.0, 1e-3, "seed 3 step_ps");
+        expect(get(values, "monotonic") == 1, "both seeds monotonic");
+    }
+    for (const auto& values : {run(even, falling, "1,2"), run(falling, even, "2,1")}) {
+        expect(get(values, "monotonic") == 0, "one falling seed makes monotonic 0");
+        expect(get(values, "seed_1_monotonic") == 1 && get(values, "seed_2_monotonic") == 0, "each seed's own");
+    }
+}
+
+void test_monitor_refused()
+{
+    const auto good = synthetic::monitor_staircase(even_boundaries(), 5);
+    const std::string wave = monitor_file(good, "monitor_good.txt");
+    auto monitor = [](const std::string& waves, const std::string& seeds) {
+        return std::vector<std::string>{"monitor", "--waves", waves, "--seeds", seeds, "--vdd", "0.7"};
+    };
+    expect(estmeas(monitor(wave, "1")).status == 0, "reference run passes");
+    expect_refused(monitor(scratch("no_such_wave.txt"), "1"), "missing wave");
+    expect_refused(monitor(case_file("bad_token.txt"), "1"), "garbled wave");
+    expect_refused(monitor(case_file("small_wave.txt"), "1"), "wave without code bits");
+    expect_refused(monitor(wave + "," + wave, "1"), "two waves for one seed");
+    expect_refused(monitor(wave, "x"), "seed that is not a number");
+    expect_refused(monitor(wave + ",", "1,2"), "empty wave name");
+    expect_refused({"monitor", "--waves", wave, "--seeds", "1"}, "missing --vdd");
+
+    // a bit halfway between the rails when it is read
+    auto wave_data = synthetic::monitor_wave(good);
+    const double read = 1e-9 + 31 * 1e-9 - 50e-12;
+    for (std::size_t i = 0; i < wave_data.time.size(); ++i)
+        if (std::fabs(wave_data.time[i] - read) < 100e-12)
+            wave_data.columns[2 + 4][i] = 0.35;
+    meas::write_wave(wave_data, scratch("monitor_mid_bit.txt"));
+    expect_refused(monitor(scratch("monitor_mid_bit.txt"), "1"), "bit at mid-rail");
+
+    // one feedback edge missing
+    auto no_fb = good;
+    no_fb.skews[20] = 600e-12;
+    expect_refused(monitor(monitor_file(no_fb, "monitor_no_fb.txt"), "1"), "period without a feedback edge");
+
+    // skew falls between two periods
+    auto swapped = good;
+    std::swap(swapped.skews[30], swapped.skews[31]);
+    expect_refused(monitor(monitor_file(swapped, "monitor_swapped.txt"), "1"), "skew not rising");
+
+    // sweep short of the window
+    MonitorCase narrow;
+    for (int k = 0; k <= 50; ++k) {
+        narrow.skews.push_back((-50.0 + 2.0 * k) * 1e-12);
+        narrow.codes.push_back(10);
+    }
+    expect_refused(monitor(monitor_file(narrow, "monitor_narrow.txt"), "1"), "sweep inside the window");
+}
+
 }
 
 int main(int argc, char** argv)
@@ -529,6 +667,11 @@ int main(int argc, char** argv)
         {"garbled_files", test_garbled_files},
         {"bad_arguments", test_bad_arguments},
         {"loop_refused", test_loop_refused},
+        {"monitor_staircase", test_monitor_staircase},
+        {"monitor_wide_step", test_monitor_wide_step},
+        {"monitor_falling_code", test_monitor_falling_code},
+        {"monitor_worst_seed", test_monitor_worst_seed},
+        {"monitor_refused", test_monitor_refused},
     };
 
     int passed = 0;

@@ -5,6 +5,7 @@
 #include <cstdint>
 #include <map>
 #include <random>
+#include <string>
 #include <vector>
 
 #include "meas/wave.hpp"
@@ -207,6 +208,82 @@ inline meas::Wave loop_wave(const LoopCase& c, std::uint32_t seed = 1)
         wave.columns[1].push_back(fb.value(t));
         wave.columns[2].push_back(clock.value(clk_phase(t), am));
         wave.columns[3].push_back(c.square_current ? supply.value(t) : c.current);
+    }
+    return wave;
+}
+
+// monitor sweep: one skew and one captured code a reference period, and one more reference
+// edge that closes the last period
+struct MonitorCase {
+    double vdd = 0.7;
+    double period = 1e-9;
+    double first_ref = 1e-9;
+    double capture = 0.55;         // code of a period appears this fraction of a period after its edge
+    int bits = 20;
+    std::vector<double> skews;     // t_fb - t_ref
+    std::vector<int> codes;
+};
+
+// skews from -70 to +70 ps in 2 ps steps, code = base + number of boundaries below the skew
+inline MonitorCase monitor_staircase(const std::vector<double>& boundaries, int base)
+{
+    MonitorCase c;
+    for (int k = 0; k <= 70; ++k) {
+        const double skew = (-70.0 + 2.0 * k) * 1e-12;
+        c.skews.push_back(skew);
+        c.codes.push_back(base + static_cast<int>(std::count_if(boundaries.begin(), boundaries.end(),
+                                                                 [skew](double b) { return b < skew; })));
+    }
+    return c;
+}
+
+inline meas::Wave monitor_wave(const MonitorCase& c, std::uint32_t seed = 1)
+{
+    const std::size_t periods = c.skews.size();
+    const double edge = 10e-12;
+    const double end = c.first_ref + (periods + 0.3) * c.period;
+
+    PulseTrain ref;
+    ref.high = c.vdd;
+    ref.width = 0.5 * c.period - ref.rise_time;
+    for (std::size_t k = 0; k <= periods; ++k)
+        ref.rises.push_back(c.first_ref + k * c.period);
+    PulseTrain fb = ref;
+    fb.rises.pop_back();
+    for (std::size_t k = 0; k < periods; ++k)
+        fb.rises[k] += c.skews[k];
+
+    std::vector<double> captures;
+    for (std::size_t k = 0; k < periods; ++k)
+        captures.push_back(ref.rises[k] + c.capture * c.period);
+    auto bit_value = [&](int bit, double t) {
+        const auto after = std::upper_bound(captures.begin(), captures.end(), t);
+        if (after == captures.begin())
+            return 0.0;
+        const std::size_t k = static_cast<std::size_t>(after - captures.begin()) - 1;
+        const double now = bit < c.codes[k] ? c.vdd : 0.0;
+        const double before = k > 0 && bit < c.codes[k - 1] ? c.vdd : 0.0;
+        const double x = (t - captures[k]) / edge;
+        return x >= 1.0 ? now : before + (now - before) * x;
+    };
+
+    auto corners = ref.corners();
+    const auto fb_corners = fb.corners();
+    corners.insert(corners.end(), fb_corners.begin(), fb_corners.end());
+    for (double t : captures)
+        corners.insert(corners.end(), {t, t + edge});
+
+    meas::Wave wave;
+    wave.time = time_grid(end, 4e-12, 16e-12, corners, seed);
+    wave.names = {"v(ref)", "v(fb)"};
+    for (int bit = 0; bit < c.bits; ++bit)
+        wave.names.push_back("v(m" + std::to_string(bit) + ")");
+    wave.columns.assign(wave.names.size(), {});
+    for (double t : wave.time) {
+        wave.columns[0].push_back(ref.value(t));
+        wave.columns[1].push_back(fb.value(t));
+        for (int bit = 0; bit < c.bits; ++bit)
+            wave.columns[2 + bit].push_back(bit_value(bit, t));
     }
     return wave;
 }
