@@ -8,18 +8,18 @@ xholdref ref r0 hold vdd vss est_monitor_hold
 xholdfb fb f0 hold vdd vss est_monitor_hold
 
 * load matching
-Nfdumn f0x f0 vss vss nmos_lvt l=20n nfin=1 $ r0 feeds one arbiter more than f0
-Nfdump f0x f0 vdd vdd pmos_lvt l=20n nfin=1
+Nfdumn f0x f0 vss vss nmos_lvt l=20n nfin=2 $ r0 feeds one arbiter more than f0
+Nfdump f0x f0 vdd vdd pmos_lvt l=20n nfin=2
 Nfbdumn fbx fb vss vss nmos_lvt l=20n nfin=1 $ matches the timing chain on ref
 Nfbdump fbx fb vdd vdd pmos_lvt l=20n nfin=1
 
 * first feedback step
 * f0 meets the reference taps 10 to 19 directly and reaches the feedback taps 9 to 0 through one
 * to ten steps, so bit k is set when the reference leads by more than (k - 10) steps.
-Nf1an f1m f0 vss vss nmos_lvt l=20n nfin=2 $ same as a tap's line step
-Nf1ap f1m f0 vdd vdd pmos_lvt l=20n nfin=2
-Nf1bn f1 f1m vss vss nmos_lvt l=20n nfin=2
-Nf1bp f1 f1m vdd vdd pmos_lvt l=20n nfin=2
+Nf1an f1m f0 vss vss nmos_lvt l=20n nfin=3 $ same as a tap's line step
+Nf1ap f1m f0 vdd vdd pmos_lvt l=20n nfin=3
+Nf1bn f1 f1m vss vss nmos_lvt l=20n nfin=3
+Nf1bp f1 f1m vdd vdd pmos_lvt l=20n nfin=3
 
 * feedback taps, line step from f(10-k) to f(11-k)
 xtap0 f10 f11 r0 f10 cap m0 vdd vss est_monitor_tap
@@ -104,20 +104,20 @@ cw_cap cap vss {cwire}
 .subckt est_monitor_tap lin lout ra fa cap m vdd vss
 
 * line step
-Nsan sm lin vss vss nmos_lvt l=20n nfin=2 $ half step, two fins so the wire load matters less
-Nsap sm lin vdd vdd pmos_lvt l=20n nfin=2
-Nsbn lout sm vss vss nmos_lvt l=20n nfin=2
-Nsbp lout sm vdd vdd pmos_lvt l=20n nfin=2
+Nsan sm lin vss vss nmos_lvt l=20n nfin=3 $ half step, 9.6 ps a step at ss and ten steps 61 ps at ff
+Nsap sm lin vdd vdd pmos_lvt l=20n nfin=3
+Nsbn lout sm vss vss nmos_lvt l=20n nfin=3
+Nsbp lout sm vdd vdd pmos_lvt l=20n nfin=3
 
 * arbiter, q falls when the reference side arrives first
-Nqna q p qs vss nmos_lvt l=20n nfin=1 $ minimum, one light load on the line
-Nqnb qs ra vss vss nmos_lvt l=20n nfin=1
-Nqpa q p vdd vdd pmos_lvt l=20n nfin=1
-Nqpb q ra vdd vdd pmos_lvt l=20n nfin=1
-Npna p q ps vss nmos_lvt l=20n nfin=1
-Npnb ps fa vss vss nmos_lvt l=20n nfin=1
-Nppa p q vdd vdd pmos_lvt l=20n nfin=1
-Nppb p fa vdd vdd pmos_lvt l=20n nfin=1
+Nqna q p qs vss nmos_lvt l=20n nfin=2 $ two fins, the arbiter offsets set the widest code step
+Nqnb qs ra vss vss nmos_lvt l=20n nfin=2
+Nqpa q p vdd vdd pmos_lvt l=20n nfin=2
+Nqpb q ra vdd vdd pmos_lvt l=20n nfin=2
+Npna p q ps vss nmos_lvt l=20n nfin=2
+Npnb ps fa vss vss nmos_lvt l=20n nfin=2
+Nppa p q vdd vdd pmos_lvt l=20n nfin=2
+Nppb p fa vdd vdd pmos_lvt l=20n nfin=2
 
 * capture cell, m high when the reference side won
 * The arbiter outputs drive only the gates of the write stacks, because a pass gate into the
@@ -150,8 +150,8 @@ Nnh ns hold vss vss nmos_lvt l=20n nfin=2
 Npd pt in vdd vdd pmos_lvt l=20n nfin=2
 Npq inb out pt vdd pmos_lvt l=20n nfin=2
 Nph inb hold pt vdd pmos_lvt l=20n nfin=2
-Non out inb vss vss nmos_lvt l=20n nfin=4 $ drives eleven arbiter inputs and a line step
-Nop out inb vdd vdd pmos_lvt l=20n nfin=4
+Non out inb vss vss nmos_lvt l=20n nfin=12 $ eleven arbiters and a step; a slow edge here widens their offsets
+Nop out inb vdd vdd pmos_lvt l=20n nfin=12
 cw_inb inb vss {cwire}
 cw_ns ns vss {cwire}
 cw_pt pt vss {cwire}
