@@ -139,7 +139,6 @@ MonitorFigures monitor_figures(const std::vector<MonitorPoint>& points, double w
         figures.code_min = first ? point.code : std::min(figures.code_min, point.code);
         figures.code_max = first ? point.code : std::max(figures.code_max, point.code);
         first = false;
-        ++figures.points;
     }
     return figures;
 }

@@ -34,7 +34,6 @@ struct MonitorFigures {
     bool has_offset = false;
     int code_min = 0;
     int code_max = 0;
-    std::size_t points = 0; // periods inside the window
 };
 
 struct MonitorSeed {
