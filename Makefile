@@ -8,6 +8,7 @@ CORNER ?= tt
 all: meas
 
 include mk/meas.mk
+include mk/logic.mk
 
 # packages and tools
 deps:
@@ -41,7 +42,7 @@ plots:
 # unit tests, then the whole sign-off
 test: deps tools test-unit signoff
 
-test-unit: test-meas
+test-unit: test-meas lint-logic test-logic test-reset
 
 signoff: meas
 	@echo "open items (signoff/pending):"
