@@ -129,7 +129,7 @@ module est_ctrl_tb;
         data = reg_rdata;
     endtask
 
-    // waits at most limit cycles; returns the cycles waited, or -1
+    // cycles waited, or -1 after limit cycles
     task automatic wait_locked(input int limit, output int waited);
         waited = 0;
         while (!locked && waited < limit) begin
@@ -165,7 +165,7 @@ module est_ctrl_tb;
         endcase
     endfunction
 
-    // band whose centre counts nearest 64 in the stand-in, ties to the lower band
+    // band whose centre counts nearest 64, ties to the lower band
     function automatic int nearest_band(input int ratio);
         real target_ghz;
         real error;
@@ -187,7 +187,7 @@ module est_ctrl_tb;
         trim_value = $signed(trim);
     endfunction
 
-    // cold start: locked, then trimmed, no other flag
+    // cold start
     task automatic cold_start(input logic [1:0] ratio_code, input real mismatch);
         int lock_cycles;
         int trim_cycles;
@@ -218,7 +218,7 @@ module est_ctrl_tb;
                            band, lock_cycles, trim_cycles, trim_value()));
     endtask
 
-    // the target beyond an end band: no_band, and the sequence stays put
+    // target beyond an end band
     task automatic beyond_end(input string name, input real band0_ghz, input int end_band);
         int flag_cycles;
         int releases_at_flag;
@@ -241,7 +241,7 @@ module est_ctrl_tb;
                            count));
     endtask
 
-    // the target reachable only near the edge of an end band's control window
+    // target near the edge of an end band's window
     task automatic edge_of_end(input string name, input real band0_ghz, input int end_band);
         int lock_cycles;
         start_case(name);
@@ -388,7 +388,7 @@ module est_ctrl_tb;
         end_case("both writes ignored");
     endtask
 
-    // loss of lock: a large step of the ring's frequency while locked
+    // loss of lock after a 25% step of the ring's frequency
     task automatic loss_of_lock;
         int lock_cycles;
         int relock_cycles;

@@ -73,8 +73,9 @@ module loop_standin (
         fb_period_ps = ratio() * 1000.0 / ring_ghz();
     endfunction
 
-    // divided clock: each half period from the present vctrl, the proportional kick
-    // taken on the next rising edge
+    // divided clock
+    // Each half period follows the present vctrl, and the proportional kick of a pulse moves
+    // the first rising edge that is scheduled after the pulse ends.
     initial begin : divided_clock
         real half;
         fb_clk = 1'b0;
@@ -94,7 +95,7 @@ module loop_standin (
 
     always @(posedge ref_clk) if (bias_en && nsel == 2'b11) bad_ratio_seen = 1'b1;
 
-    // ideal phase detector and both pumps; a pulse acts when it ends
+    // ideal phase detector and both pumps, acting at the end of each pulse
     task automatic pulse_end(input real late_ps);
         real up_width;
         real dn_width;
@@ -140,8 +141,7 @@ module loop_standin (
         end
     end
 
-    // monitor: 10 for a small early feedback, 11 for a small late one, captured on the
-    // falling reference edge
+    // monitor code from the skew, captured on the falling reference edge
     always @(negedge ref_clk) begin
         code = 11 + $rtoi($floor((fb_time - ref_time) / tau_ps));
         if (code < 0) code = 0;

@@ -109,7 +109,7 @@ module reset_tb;
         reg_we    = unknown_or_random(1);
     endtask
 
-    // after release: valid random inputs, a round's own monitor pattern and write rate
+    // valid inputs after release, with each round's monitor pattern and write rate
     task automatic drive_valid(input int mode);
         int code;
         case (mode)
@@ -137,7 +137,7 @@ module reset_tb;
     endtask
 
     task automatic run_round(input int mode);
-        // during reset: clocks running, every input unknown or random
+        // reset with the clocks running and every input unknown or random
         @(negedge ref_clk);
         rst_n = 1'b0;
         repeat (8) begin
@@ -169,7 +169,7 @@ module reset_tb;
     endtask
 
     initial begin
-        // before reset: everything unknown, clocks included
+        // everything unknown before reset, clocks included
         rst_n = 1'bx;
         drive_unknown();
         #10000;
