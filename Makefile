@@ -3,11 +3,12 @@
 SIGNOFF_CONFIG := signoff/estlock.toml
 CORNER ?= tt
 
-.PHONY: all deps tools meas loop osc behav plots test test-unit signoff clean
+.PHONY: all deps tools meas model loop osc behav plots test test-unit signoff clean
 
-all: meas
+all: meas model
 
 include mk/meas.mk
+include mk/model.mk
 
 # packages and tools
 deps:
@@ -41,7 +42,7 @@ plots:
 # unit tests, then the whole sign-off
 test: deps tools test-unit signoff
 
-test-unit: test-meas
+test-unit: test-meas test-model
 
 signoff: meas
 	@echo "open items (signoff/pending):"

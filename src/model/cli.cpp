@@ -1,0 +1,220 @@
+#include "model/cli.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+#include <set>
+
+#include "model/fit.hpp"
+#include "model/params.hpp"
+#include "model/runs.hpp"
+
+namespace model {
+
+namespace {
+
+constexpr int exit_error = 2;
+constexpr double pi = 3.14159265358979323846;
+
+class UsageError : public ModelError {
+public:
+    using ModelError::ModelError;
+};
+
+const char* usage_text =
+    "usage:\n"
+    "  estmodel step --params F --n N --band B --trim T --skew S --cycles K [--trajectory OUT.csv]\n"
+    "  estmodel response --params F --n N --band B [--trim T] [--step S] [--settle K] [--cycles K]\n"
+    "  estmodel compare --model A.csv --transistor B.csv [--short C.csv --short-model D.csv]\n";
+
+class Options {
+public:
+    Options(const std::vector<std::string>& args, const std::set<std::string>& known)
+    {
+        for (std::size_t i = 1; i < args.size(); ++i) {
+            const std::string& key = args[i];
+            if (!known.count(key))
+                throw UsageError("unknown argument '" + key + "'");
+            if (i + 1 >= args.size())
+                throw UsageError(key + " needs a value");
+            if (!values_.emplace(key, args[++i]).second)
+                throw UsageError(key + " given twice");
+        }
+    }
+
+    bool has(const std::string& key) const { return values_.count(key) != 0; }
+
+    std::string text(const std::string& key) const
+    {
+        const auto found = values_.find(key);
+        if (found == values_.end())
+            throw UsageError("missing " + key);
+        return found->second;
+    }
+
+    double number(const std::string& key, double fallback = std::nan("")) const
+    {
+        if (!has(key) && !std::isnan(fallback))
+            return fallback;
+        const std::string value = text(key);
+        char* end = nullptr;
+        errno = 0;
+        const double result = std::strtod(value.c_str(), &end);
+        if (value.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(result))
+            throw UsageError(key + " '" + value + "' is not a number");
+        return result;
+    }
+
+    int integer(const std::string& key, int low, int high, int fallback) const
+    {
+        if (!has(key) && fallback >= low)
+            return fallback;
+        const std::string value = text(key);
+        char* end = nullptr;
+        errno = 0;
+        const long result = std::strtol(value.c_str(), &end, 10);
+        if (value.empty() || *end != '\0' || errno == ERANGE || result < low || result > high)
+            throw UsageError(key + " '" + value + "' is not a whole number in " + std::to_string(low) + " .. "
+                             + std::to_string(high));
+        return static_cast<int>(result);
+    }
+
+    int integer(const std::string& key, int low, int high) const { return integer(key, low, high, low - 1); }
+
+private:
+    std::map<std::string, std::string> values_;
+};
+
+std::string line(const std::string& name, const char* format, double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, format, value);
+    return name + " = " + text + "\n";
+}
+
+Setting setting_from(const Options& options)
+{
+    Setting setting;
+    setting.n = options.integer("--n", 1, 64);
+    if (setting.n != 12 && setting.n != 14 && setting.n != 16)
+        throw UsageError("--n must be 12, 14 or 16");
+    setting.band = options.integer("--band", 0, band_count - 1);
+    setting.trim = options.integer("--trim", trim_min, trim_max, 0);
+    return setting;
+}
+
+std::string fit_lines(const SecondOrderFit& fit)
+{
+    return line("omega_n_rad_per_s", "%.6e", fit.omega_n) + line("fn_mhz", "%.4f", fit.omega_n / (2.0 * pi) * 1e-6)
+           + line("zeta", "%.4f", fit.zeta) + line("fit_final_error_ps", "%.4f", fit.final_error * 1e12)
+           + line("fit_rms_ps", "%.4f", fit.rms * 1e12);
+}
+
+std::string run_step(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--params", "--n", "--band", "--trim", "--skew", "--cycles", "--trajectory"});
+    const Setting setting = setting_from(options);
+    if (!options.has("--trim"))
+        throw UsageError("missing --trim");
+    const double skew = options.number("--skew");
+    const int cycles = options.integer("--cycles", 10, 100000);
+    const Params params = read_params(options.text("--params"));
+
+    const Trajectory trajectory = step_run(params, setting, skew, cycles);
+    if (options.has("--trajectory"))
+        write_trajectory(trajectory, options.text("--trajectory"));
+
+    const auto& e = trajectory.error;
+    const Settle settle = settle_time(trajectory, skew);
+    const Settling figures = settling(trajectory);
+    const std::vector<double> first_ten(e.begin(), e.begin() + std::min<std::size_t>(10, e.size()));
+    const LoopEquationFit ten = fit_loop_equation(first_ten);
+
+    return line("cycles", "%.0f", static_cast<double>(cycles)) + line("first_error_ps", "%.4f", e.front() * 1e12)
+           + line("final_error_ps", "%.4f", settle.final_error * 1e12)
+           + line("min_error_ps", "%.4f", *std::min_element(e.begin(), e.end()) * 1e12)
+           + line("max_error_ps", "%.4f", *std::max_element(e.begin(), e.end()) * 1e12)
+           + line("settled", "%.0f", settle.settled ? 1.0 : 0.0) + line("settle_ns", "%.4f", settle.time * 1e9)
+           + fit_lines(figures.fit) + line("t_half_ns", "%.4f", figures.crossings.half * 1e9)
+           + line("t_inverse_e_ns", "%.4f", figures.crossings.inverse_e * 1e9)
+           + line("t_zero_ns", "%.4f", figures.crossings.zero * 1e9) + line("g", "%.5f", ten.g)
+           + line("h", "%.6f", ten.h) + line("d_ps", "%.4f", ten.d * 1e12)
+           + line("loop_fit_rms_ps", "%.4f", ten.rms * 1e12);
+}
+
+std::string run_response(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--params", "--n", "--band", "--trim", "--step", "--settle", "--cycles"});
+    const Setting setting = setting_from(options);
+    const double step = options.number("--step", 5e-12);
+    const int settle = options.integer("--settle", 0, 100000, 400);
+    const int cycles = options.integer("--cycles", 16, 100000, 800);
+    const Params params = read_params(options.text("--params"));
+
+    const ClosedLoop response = closed_loop(params, setting, step, settle, cycles);
+    return line("bandwidth_mhz", "%.4f", response.transfer.bandwidth_hz * 1e-6)
+           + line("peaking_db", "%.4f", response.transfer.peaking_db) + fit_lines(response.fit)
+           + line("fit_bandwidth_mhz", "%.4f", type2_bandwidth(response.fit.omega_n, response.fit.zeta) / (2.0 * pi) * 1e-6)
+           + line("fit_peaking_db", "%.4f", type2_peaking_db(response.fit.zeta));
+}
+
+std::string run_compare(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--model", "--transistor", "--short", "--short-model"});
+    if (options.has("--short") != options.has("--short-model"))
+        throw UsageError("--short and --short-model go together");
+    const Trajectory model_run = read_trajectory(options.text("--model"));
+    const Trajectory transistor_run = read_trajectory(options.text("--transistor"));
+    Trajectory short_model, short_transistor;
+    const bool with_short = options.has("--short");
+    if (with_short) {
+        short_transistor = read_trajectory(options.text("--short"));
+        short_model = read_trajectory(options.text("--short-model"));
+    }
+
+    const Comparison comparison = compare_runs(model_run, transistor_run, with_short ? &short_model : nullptr,
+                                               with_short ? &short_transistor : nullptr);
+    std::string text;
+    for (const auto& difference : comparison.differences) {
+        const bool is_time = difference.name.rfind("t_", 0) == 0;
+        const std::string unit = difference.name == "omega_n" ? "_rad_per_s" : is_time ? "_ns" : "";
+        const double scale = is_time ? 1e9 : 1.0;
+        const char* format = difference.name == "omega_n" ? "%.6e" : "%.6f";
+        text += line(difference.name + "_model" + unit, format, difference.model * scale)
+                + line(difference.name + "_transistor" + unit, format, difference.transistor * scale)
+                + line(difference.name + "_error_pct", "%.3f", difference.error_pct);
+    }
+    return text + line("model_error_pct", "%.3f", comparison.model_error_pct);
+}
+
+}
+
+int run_estmodel(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    try {
+        if (args.empty())
+            throw UsageError("no command");
+        const std::string& command = args[0];
+        std::string result;
+        if (command == "step")
+            result = run_step(args);
+        else if (command == "response")
+            result = run_response(args);
+        else if (command == "compare")
+            result = run_compare(args);
+        else
+            throw UsageError("unknown command '" + command + "'");
+        out << result << std::flush;
+        return 0;
+    } catch (const UsageError& error) {
+        err << "estmodel: " << error.what() << "\n" << usage_text;
+    } catch (const std::exception& error) {
+        err << "estmodel: " << error.what() << "\n";
+    }
+    return exit_error;
+}
+
+}
