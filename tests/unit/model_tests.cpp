@@ -1,0 +1,766 @@
+#include <algorithm>
+#include <cmath>
+#include <complex>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "model/cli.hpp"
+#include "model/fit.hpp"
+#include "model/loop.hpp"
+#include "model/params.hpp"
+#include "model/runs.hpp"
+
+namespace fs = std::filesystem;
+using namespace model;
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+constexpr double ps = 1e-12;
+constexpr double period = 2.5e-9;
+
+fs::path cases_dir = "tests/cases";
+fs::path scratch_dir;
+
+struct Failure : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+void expect(bool condition, const std::string& what)
+{
+    if (!condition)
+        throw Failure(what);
+}
+
+void expect_near(double value, double expected, double tolerance, const std::string& what)
+{
+    if (!(std::fabs(value - expected) <= tolerance)) {
+        std::ostringstream text;
+        text << what << " = " << value << ", expected " << expected << " +- " << tolerance;
+        throw Failure(text.str());
+    }
+}
+
+void expect_relative(double value, double expected, double share, const std::string& what)
+{
+    expect_near(value, expected, share * std::fabs(expected), what);
+}
+
+// the message of the ModelError that `body` must throw
+std::string refusal(const std::function<void()>& body, const std::string& what)
+{
+    try {
+        body();
+    } catch (const ModelError& error) {
+        return error.what();
+    }
+    throw Failure(what + " was accepted");
+}
+
+void expect_contains(const std::string& text, const std::string& part, const std::string& what)
+{
+    expect(text.find(part) != std::string::npos, what + ": '" + text + "' does not name '" + part + "'");
+}
+
+std::string case_file(const std::string& name)
+{
+    const fs::path path = cases_dir / name;
+    expect(fs::exists(path), "missing test case " + path.string());
+    return path.string();
+}
+
+std::string scratch(const std::string& name)
+{
+    return (scratch_dir / name).string();
+}
+
+std::string write_scratch(const std::string& name, const std::string& text)
+{
+    std::ofstream file(scratch(name));
+    file << text;
+    return scratch(name);
+}
+
+std::string example_text()
+{
+    std::ifstream file(case_file("model_example.txt"));
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+// the example with equal gains on both sides of vbp's rest
+Params example()
+{
+    Params p = read_params(case_file("model_example.txt"));
+    p.k_vbp_above = p.k_vbp_below;
+    return p;
+}
+
+const Setting band4 = {4, 0, 16};
+
+double ring_frequency() { return 16 * 400e6; }
+
+// gains of the per-cycle loop from the parameters: proportional kick and integral step
+double theory_g(const Params& p)
+{
+    return std::fabs(p.k_vbp_below) * p.i_cpp_up * p.r_out / ring_frequency();
+}
+
+double theory_h(const Params& p)
+{
+    const double v = p.bands[4].vctrl_for(ring_frequency());
+    const double slope = (p.bands[4].at(v + 1e-4) - p.bands[4].at(v - 1e-4)) / 2e-4;
+    return std::fabs(slope) * p.i_cpi_up * p.period() / (p.c1 * ring_frequency());
+}
+
+// -3 dB bandwidth of the sampled loop whose integral step acts within the cycle of its event
+double sampled_loop_bandwidth(double g, double h)
+{
+    for (double f = 1e5; f < 2e8; f *= 1.0002) {
+        const std::complex<double> z = std::polar(1.0, 2.0 * pi * f * period);
+        const std::complex<double> transfer = (g * (z - 1.0) + h * z) / ((z - 1.0) * (z - 1.0) + g * (z - 1.0) + h * z);
+        if (std::abs(transfer) < std::sqrt(0.5))
+            return f;
+    }
+    throw Failure("no -3 dB point below 200 MHz");
+}
+
+Trajectory analytic(double omega_n, double zeta, double step, double offset, int cycles)
+{
+    Trajectory t;
+    for (int k = 0; k < cycles; ++k) {
+        t.time.push_back(k * period);
+        t.error.push_back(step * phase_step_shape(omega_n, zeta, k * period) + offset);
+    }
+    return t;
+}
+
+// e[k+1] = (1 - g) e[k] - s[k] + d, s[k+1] = s[k] + h e[k]
+std::vector<double> loop_equation(double g, double h, double d, double first, int cycles)
+{
+    std::vector<double> e = {first};
+    double s = 0.0;
+    for (int k = 0; k + 1 < cycles; ++k) {
+        e.push_back((1.0 - g) * e[k] - s + d);
+        s += h * e[k];
+    }
+    return e;
+}
+
+struct Run {
+    int status;
+    std::string out;
+    std::string err;
+};
+
+Run estmodel(const std::vector<std::string>& args)
+{
+    std::ostringstream out;
+    std::ostringstream err;
+    const int status = run_estmodel(args, out, err);
+    return {status, out.str(), err.str()};
+}
+
+std::map<std::string, double> results(const Run& run)
+{
+    expect(run.status == 0, "estmodel exit " + std::to_string(run.status) + ": " + run.err);
+    std::map<std::string, double> values;
+    std::istringstream lines(run.out);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream fields(line);
+        std::string name, equals, number, rest;
+        fields >> name >> equals >> number;
+        expect(equals == "=" && !(fields >> rest), "unparsed output line '" + line + "'");
+        char* end = nullptr;
+        const double value = std::strtod(number.c_str(), &end);
+        expect(!number.empty() && *end == '\0' && std::isfinite(value), "unparsed value in '" + line + "'");
+        values[name] = value;
+    }
+    return values;
+}
+
+double get(const std::map<std::string, double>& values, const std::string& name)
+{
+    const auto found = values.find(name);
+    expect(found != values.end(), "no " + name + " in output");
+    return found->second;
+}
+
+void expect_refused(const std::vector<std::string>& args, const std::string& what)
+{
+    const Run run = estmodel(args);
+    expect(run.status == 2, what + ": exit " + std::to_string(run.status) + ", expected 2");
+    expect(run.out.empty(), what + ": stdout not empty");
+    expect(!run.err.empty(), what + ": no message on stderr");
+}
+
+// records every edge it sees and applies control changes at the n-th edge of a kind
+class ScriptedController : public Controller {
+public:
+    explicit ScriptedController(Controls start) : start_(start) {}
+
+    std::map<std::pair<EdgeKind, int>, std::function<void(Controls&)>> changes;
+    std::vector<Edge> edges;
+
+    Controls initial() const { return start_; }
+
+    Controls on_edge(const Edge& edge, const Controls& current) override
+    {
+        edges.push_back(edge);
+        Controls next = current;
+        const int count = ++counts_[edge.kind];
+        const auto change = changes.find({edge.kind, count});
+        if (change != changes.end())
+            change->second(next);
+        return next;
+    }
+
+private:
+    Controls start_;
+    std::map<EdgeKind, int> counts_;
+};
+
+Controls band4_controls(bool pumps)
+{
+    Controls c;
+    c.band = 4;
+    c.n = 16;
+    c.pump_en = pumps;
+    return c;
+}
+
+// parameters
+
+void test_example_parameters()
+{
+    const Params p = read_params(case_file("model_example.txt"));
+    expect_near(p.c1, 5e-12, 1e-18, "c1");
+    expect_near(p.k_vbp_above, -3.5e9, 1.0, "k_vbp_above");
+    expect_near(p.dn_ratio(5), 1.095, 1e-12, "trim +5");
+    expect_near(p.dn_ratio(-16), 1.0 - 16 * 0.019, 1e-12, "trim -16");
+    expect_near(p.bands[4].at(0.31), 0.5 * (6.540e9 + 5.893e9), 1.0, "band 4 between points");
+    expect_near(p.bands[4].vctrl_for(6.540e9), 0.30, 1e-12, "band 4 inverse");
+    expect(std::isnan(p.bands[4].vctrl_for(12e9)), "band 4 cannot reach 12 GHz");
+    refusal([&] { p.dn_ratio(16); }, "trim +16");
+}
+
+void test_parameters_refused()
+{
+    const std::string text = example_text();
+    auto replaced = [&](const std::string& from, const std::string& to) {
+        std::string changed = text;
+        const auto at = changed.find(from);
+        expect(at != std::string::npos, "example has no '" + from + "'");
+        return changed.replace(at, from.size(), to);
+    };
+    auto line_of = [&](const std::string& part) {
+        const auto at = text.find(part);
+        return std::to_string(std::count(text.begin(), text.begin() + at, '\n') + 1);
+    };
+
+    auto message = refusal([&] { parse_params(replaced("c1_f = 5e-12\n", ""), "p.txt"); }, "missing c1_f");
+    expect_contains(message, "missing c1_f", "missing name");
+
+    message = refusal([&] { parse_params(replaced("r_out_ohm = 1560", "r_out_ohm = 1.56k"), "p.txt"); }, "1.56k");
+    expect_contains(message, "p.txt:" + line_of("r_out_ohm") + ":", "garbled number");
+    expect_contains(message, "'1.56k'", "garbled number");
+
+    message = refusal([&] { parse_params(replaced("t_div_s", "t_divider_s"), "p.txt"); }, "unknown name");
+    expect_contains(message, "p.txt:" + line_of("t_div_s") + ":", "unknown name");
+    expect_contains(message, "t_divider_s", "unknown name");
+
+    message = refusal([&] { parse_params(text + "c2_f = 1e-12\n", "p.txt"); }, "repeated name");
+    expect_contains(message, "twice", "repeated name");
+    message = refusal([&] { parse_params(replaced("0.30:6.540e9", "0.30:5.000e9"), "p.txt"); }, "non-monotonic band");
+    expect_contains(message, "p.txt:" + line_of("band4_points") + ":", "non-monotonic band");
+    refusal([&] { parse_params(replaced("0.22:6.427e9 ", ""), "p.txt"); }, "band short of the window");
+    refusal([&] { parse_params(replaced("0.24:5.791e9", "0.24=5.791e9"), "p.txt"); }, "garbled point");
+    refusal([&] { parse_params(replaced("monitor_offsets_s = 0 ", "monitor_offsets_s = "), "p.txt"); },
+            "19 monitor offsets");
+    refusal([&] { parse_params(replaced("c2_f = 0.3e-12", "c2_f = -0.3e-12"), "p.txt"); }, "negative c2");
+    refusal([&] { parse_params(replaced("k_vbp_below_hz_per_v = -10.9e9", "k_vbp_below_hz_per_v = 10.9e9"), "p.txt"); },
+            "positive k_vbp below rest");
+    refusal([&] { parse_params(text + "vbp_slow_share = 0.2\n", "p.txt"); }, "slow share without its tau");
+    refusal([&] { read_params(scratch("none.txt")); }, "missing file");
+
+    std::string table = "trim_ratios =";
+    for (int code = trim_min; code <= trim_max; ++code)
+        table += " " + std::to_string(1.0 + 0.03 * code);
+    refusal([&] { parse_params(text + table + "\n", "p.txt"); }, "trim step and table both");
+    const Params p = parse_params(replaced("trim_step = 0.019", table) + "vbp_slow_share = 0.25\nvbp_slow_tau_s = 4e-9\n",
+                                  "p.txt");
+    expect_near(p.dn_ratio(-3), 0.91, 1e-6, "trim table code -3");
+    expect_near(p.vbp_slow_share, 0.25, 1e-12, "slow share");
+}
+
+// trajectories on file
+
+void test_trajectory_files()
+{
+    const Trajectory t = analytic(4e7, 1.3, 100 * ps, 0.0, 12);
+    write_trajectory(t, scratch("round.csv"));
+    const Trajectory back = read_trajectory(scratch("round.csv"));
+    expect(back.error.size() == 12, "12 rows back");
+    expect_near(back.error[5], t.error[5], 1e-17, "error back");
+    expect_near(back.time[11], t.time[11], 1e-17, "time back");
+
+    const std::string header = "k,t_ref_ns,phase_error_ps\n";
+    auto message = refusal([&] { read_trajectory(write_scratch("empty.csv", "")); }, "empty csv");
+    expect_contains(message, "empty", "empty csv");
+    refusal([&] { read_trajectory(write_scratch("header.csv", header)); }, "header only");
+    message = refusal([&] { read_trajectory(write_scratch("garbled.csv", header + "1,2.5,100\n2,5.0,8x.1\n")); },
+                      "garbled csv");
+    expect_contains(message, "garbled.csv:3:", "garbled csv");
+    refusal([&] { read_trajectory(write_scratch("fields.csv", header + "1,2.5\n")); }, "two fields");
+    refusal([&] { read_trajectory(write_scratch("gap.csv", header + "1,2.5,100\n3,7.5,80\n")); }, "k gap");
+    refusal([&] { read_trajectory(write_scratch("back.csv", header + "1,2.5,100\n2,2.5,80\n")); }, "time repeated");
+    refusal([&] { read_trajectory(write_scratch("noheader.csv", "1,2.5,100\n2,5.0,80\n")); }, "no header");
+    refusal([&] { read_trajectory(write_scratch("nan.csv", header + "1,2.5,nan\n")); }, "nan");
+    refusal([&] { read_trajectory(scratch("absent.csv")); }, "absent csv");
+}
+
+// second-order fit and crossings
+
+void test_second_order_fit()
+{
+    const double omega_n = 2.0 * pi * 6.6e6;
+    for (double zeta : {0.7, 1.0, 1.27, 2.0}) {
+        const SecondOrderFit fit = fit_second_order(analytic(omega_n, zeta, 100 * ps, 1.5 * ps, 120));
+        const std::string name = "zeta " + std::to_string(zeta);
+        expect_relative(fit.omega_n, omega_n, 0.02, name + ": omega_n");
+        expect_relative(fit.zeta, zeta, 0.02, name + ": zeta");
+        expect_near(fit.final_error, 1.5 * ps, 0.05 * ps, name + ": final error");
+    }
+
+    // p1, p2 = omega_n (-zeta +- sqrt(zeta^2 - 1)); the error crosses its final value at ln(p2/p1)/(p1 - p2)
+    const double zeta = 1.25;
+    const double p1 = omega_n * (-zeta + std::sqrt(zeta * zeta - 1.0));
+    const double p2 = omega_n * (-zeta - std::sqrt(zeta * zeta - 1.0));
+    const Crossings c = level_crossings(analytic(omega_n, zeta, 100 * ps, 0.0, 200), 0.0);
+    expect_near(c.zero, std::log(p2 / p1) / (p1 - p2), 0.03e-9, "zero crossing");
+    expect(c.half < c.inverse_e && c.inverse_e < c.zero, "crossings in order");
+    refusal([&] { level_crossings(analytic(omega_n, zeta, 100 * ps, 0.0, 6), 0.0); }, "no zero crossing");
+    refusal([&] { fit_second_order(analytic(omega_n, zeta, 100 * ps, 0.0, 7)); }, "7 cycles");
+}
+
+void test_factor_of_two_caught()
+{
+    const double omega_n = 2.0 * pi * 6.6e6;
+    const Trajectory base = analytic(omega_n, 1.27, 100 * ps, 0.0, 150);
+    expect(compare_runs(base, base).model_error_pct < 0.1, "identical runs agree");
+    for (const auto& [name, other] : {std::pair<std::string, Trajectory>{"omega_n", analytic(2 * omega_n, 1.27, 100 * ps, 0.0, 150)},
+                                      {"zeta", analytic(omega_n, 2 * 1.27, 100 * ps, 0.0, 150)}}) {
+        expect(compare_runs(other, base).model_error_pct > 40.0, name + " doubled in the model");
+        expect(compare_runs(base, other).model_error_pct > 40.0, name + " doubled in the transistors");
+    }
+}
+
+// design review R10: a final-value offset must pass, a damping error must not
+void test_offset_passes_damping_fails()
+{
+    const double omega_n = 2.0 * pi * 6.6e6;
+    const Trajectory clean = analytic(omega_n, 1.2, 100 * ps, 0.0, 150);
+    const Trajectory offset = analytic(omega_n, 1.2, 100 * ps, 2 * ps, 150);
+    expect(compare_runs(offset, clean).model_error_pct < 20.0, "2 ps offset in the model passes");
+    expect(compare_runs(clean, offset).model_error_pct < 20.0, "2 ps offset in the transistors passes");
+
+    const Trajectory low = analytic(omega_n, 0.9, 100 * ps, 0.0, 150);
+    const Trajectory high = analytic(omega_n, 1.4, 100 * ps, 0.0, 150);
+    expect(compare_runs(low, high).model_error_pct > 20.0, "zeta 0.9 against 1.4 fails");
+    expect(compare_runs(high, low).model_error_pct > 20.0, "zeta 1.4 against 0.9 fails");
+}
+
+void test_worst_in_both_orders()
+{
+    const double omega_n = 2.0 * pi * 6.6e6;
+    const Trajectory base = analytic(omega_n, 1.27, 100 * ps, 0.0, 150);
+    const Trajectory fast = analytic(1.3 * omega_n, 1.05 * 1.27, 100 * ps, 0.0, 150);
+    const Trajectory damped = analytic(1.05 * omega_n, 1.3 * 1.27, 100 * ps, 0.0, 150);
+    for (const auto* model : {&fast, &damped}) {
+        const Comparison c = compare_runs(*model, base);
+        double worst = 0.0;
+        for (const auto& d : c.differences)
+            worst = std::max(worst, d.error_pct);
+        expect_near(c.model_error_pct, worst, 1e-9, "model_error_pct is the largest difference");
+        expect(c.model_error_pct >= 29.0, "a 30% difference is the worst");
+    }
+    expect_near(compare_runs(fast, base).differences[0].error_pct, 30.0, 0.6, "omega_n 30% off");
+    expect_near(compare_runs(damped, base).differences[1].error_pct, 30.0, 0.6, "zeta 30% off");
+}
+
+// per-cycle loop equation
+
+void test_loop_equation_fit()
+{
+    const auto e = loop_equation(0.26, 0.011, 0.5 * ps, 100 * ps, 10);
+    const LoopEquationFit fit = fit_loop_equation(e);
+    expect_relative(fit.g, 0.26, 1e-6, "g");
+    expect_relative(fit.h, 0.011, 1e-6, "h");
+    expect_near(fit.d, 0.5 * ps, 1e-6 * ps, "d");
+    expect(fit.rms < 1e-6 * ps, "residue of an exact trajectory");
+
+    // half the proportional gain on transistors must fail the comparison, either way round
+    const Trajectory base = analytic(2.0 * pi * 6.6e6, 1.27, 100 * ps, 0.0, 150);
+    Trajectory model_short, transistor_short;
+    for (int k = 0; k < 10; ++k) {
+        model_short.time.push_back(k * period);
+        transistor_short.time.push_back(k * period);
+    }
+    model_short.error = e;
+    transistor_short.error = loop_equation(0.13, 0.011, 0.5 * ps, 100 * ps, 10);
+    const Comparison weak = compare_runs(base, base, &model_short, &transistor_short);
+    expect_near(weak.differences[5].error_pct, 100.0, 1e-3, "g of the model twice the transistors'");
+    expect(weak.model_error_pct > 20.0, "weak transistor path fails");
+    expect_near(compare_runs(base, base, &transistor_short, &model_short).model_error_pct, 50.0, 1e-3,
+                "g of the model half the transistors'");
+
+    refusal([&] { fit_loop_equation(std::vector<double>(e.begin(), e.begin() + 4)); }, "4 cycles");
+    refusal([&] { fit_loop_equation(loop_equation(0.26, 0.0, 0.0, 100 * ps, 10)); }, "a pure geometric decay");
+    refusal([&] { compare_runs(base, base, &model_short, nullptr); }, "an unpaired short run");
+}
+
+// simulator
+
+void test_monitor_code()
+{
+    Params p = example();
+    const int expected[] = {3, 7, 10, 14, 18};
+    const double skews[] = {-60, -30, 0, 30, 60};
+    for (int i = 0; i < 5; ++i)
+        expect(monitor_code(p, skews[i] * ps) == expected[i], "code at " + std::to_string(skews[i]) + " ps");
+    expect(monitor_code(p, never) == 20, "no feedback edge reads 20");
+    expect(monitor_code(p, -1e-9) == 0, "feedback far ahead reads 0");
+    p.monitor_offset[12] = 6 * ps;
+    expect(monitor_code(p, 17 * ps) == 12, "offset of tap 12 moves its threshold to 21.8 ps");
+    expect(monitor_code(p, 22 * ps) == 13, "above the moved threshold");
+
+    // captured in the loop, pumps off so that the skew stays
+    for (const double skew : {30.0, -30.0}) {
+        FixedController controller(4, 0, 16, never);
+        Loop loop(p, controller, Reference{p.period(), 1, skew * ps}, locked_state(p, 4, 16), controller.initial());
+        loop.run(20.6 * p.period());
+        expect(loop.monitor_codes().size() == 20, "a code a reference cycle");
+        for (int code : loop.monitor_codes())
+            expect(code == (skew > 0 ? 14 : 7), "captured code at " + std::to_string(skew) + " ps");
+    }
+}
+
+void test_locked_start_stays()
+{
+    Params p = example();
+    p.i_cpp_dn = p.i_cpp_up;
+    FixedController open(4, 0, 16, never);
+    Loop loop(p, open, Reference{p.period(), 1, 0.0}, locked_state(p, 4, 16), open.initial());
+    loop.run(100.5 * p.period());
+    const auto& fb = loop.feedback_edges();
+    expect(fb.size() == 100, "100 feedback edges");
+    for (std::size_t k = 0; k < fb.size(); ++k)
+        expect_near(fb[k], (k + 1) * p.period(), 2e-15, "open-loop feedback edge " + std::to_string(k + 1));
+
+    const Trajectory closed = step_run(p, band4, 0.0, 200);
+    for (double e : closed.error)
+        expect(std::fabs(e) < 0.01 * ps, "locked start with matched pumps stays at zero error");
+}
+
+void test_proportional_kick()
+{
+    Params p = example();
+    p.i_cpi_up = p.i_cpi_dn = 0.0;
+    p.i_cpp_dn = p.i_cpp_up;
+    p.t_ov = 0.0;
+    const Trajectory t = step_run(p, band4, 100 * ps, 6);
+    for (int k = 1; k < 5; ++k)
+        expect_relative(1.0 - t.error[k + 1] / t.error[k], theory_g(p), 0.01, "proportional share of cycle "
+                                                                               + std::to_string(k + 1));
+    expect_near(t.error[0], 100 * ps, 0.01 * ps, "first error is the step");
+}
+
+void test_integral_step()
+{
+    Params p = example();
+    p.i_cpp_up = p.i_cpp_dn = 0.0;
+    const double skew = 100 * ps;
+    FixedController controller(4, 0, 16, 0.0);
+    const LoopState start = locked_state(p, 4, 16);
+    Loop loop(p, controller, Reference{p.period(), 1, skew}, start, controller.initial());
+    loop.run(1.5 * p.period());
+    const double charge = p.i_cpi_up * (loop.phase_errors()[0]);
+    expect_relative(start.vctrl - loop.state().vctrl, charge / p.c1, 0.001, "vctrl step of one UP event");
+}
+
+void test_trim_sets_static_error()
+{
+    for (const int trim : {5, -5}) {
+        Params p = example();
+        p.trim_ratio[trim - trim_min] = 1.0 + 0.02 * trim;
+        const Setting setting = {4, trim, 16};
+        const Trajectory t = step_run(p, setting, 0.0, 1200);
+        const double ratio = 1.0 + 0.02 * trim;
+        const double expected = trim > 0 ? p.t_ov * (ratio - 1.0) : -p.t_ov * (1.0 / ratio - 1.0);
+        expect_near(t.error.back(), expected, 0.05 * ps, "static error at trim " + std::to_string(trim));
+    }
+}
+
+void test_pump_sign_swapped_diverges()
+{
+    Params p = example();
+    const Trajectory right = step_run(p, band4, 100 * ps, 60);
+    for (double* current : {&p.i_cpi_up, &p.i_cpi_dn, &p.i_cpp_up, &p.i_cpp_dn})
+        *current = -*current;
+    const Trajectory swapped = step_run(p, band4, 100 * ps, 60);
+
+    double right_peak = 0.0, swapped_peak = 0.0;
+    for (int k = 0; k < 60; ++k) {
+        right_peak = std::max(right_peak, std::fabs(right.error[k]));
+        swapped_peak = std::max(swapped_peak, std::fabs(swapped.error[k]));
+    }
+    expect(right_peak <= 100.01 * ps && std::fabs(right.error.back()) < 2 * ps, "right signs settle");
+    expect(swapped.error[3] > swapped.error[0], "swapped pumps push the error up");
+    expect(swapped_peak > 500 * ps, "swapped pumps diverge");
+}
+
+// design review R25: a ring that speeds up above vbp's rest as well as below it
+void test_wrong_sign_above_rest()
+{
+    // gains typed from the first loop's vbp sweep with its seed: -7.0 GHz/V below 355 mV, +6.1 above
+    Params p = example();
+    p.k_vbp_below = -7.0e9;
+    p.k_vbp_above = -7.0e9;
+    const Trajectory right = step_run(p, band4, 100 * ps, 400);
+    p.k_vbp_above = 6.1e9;
+    const Trajectory wrong = step_run(p, band4, 100 * ps, 400);
+
+    const Settle right_settle = settle_time(right, 100 * ps);
+    const Settle wrong_settle = settle_time(wrong, 100 * ps);
+    const double right_low = *std::min_element(right.error.begin(), right.error.end());
+    const double wrong_low = *std::min_element(wrong.error.begin(), wrong.error.end());
+    expect(right_settle.settled, "right signs settle within 400 cycles");
+    expect(right_low > -25 * ps, "right signs undershoot little");
+    expect(wrong_low < -50 * ps, "the wrong sign swings far past zero");
+    expect(!wrong_settle.settled || wrong_settle.time > 3.0 * right_settle.time, "the wrong sign settles far later");
+}
+
+void test_bandwidth_follows_proportional_path()
+{
+    Params p = example();
+    p.i_cpp_dn = p.i_cpp_up;
+    const ClosedLoop base = closed_loop(p, band4, 5 * ps, 200, 800);
+    p.i_cpp_up *= 2.0;
+    p.i_cpp_dn *= 2.0;
+    const ClosedLoop doubled = closed_loop(p, band4, 5 * ps, 200, 800);
+
+    const double g = theory_g(example());
+    const double h = theory_h(p);
+    const double expected_base = sampled_loop_bandwidth(g, h);
+    const double expected_doubled = sampled_loop_bandwidth(2.0 * g, h);
+    expect_relative(base.transfer.bandwidth_hz, expected_base, 0.03, "bandwidth against the sampled loop");
+    expect_relative(doubled.transfer.bandwidth_hz, expected_doubled, 0.03, "doubled proportional path");
+    expect_relative(doubled.transfer.bandwidth_hz / base.transfer.bandwidth_hz, expected_doubled / expected_base,
+                    0.03, "bandwidth ratio");
+    expect(doubled.fit.zeta > 1.7 * base.fit.zeta, "damping rises with the proportional path");
+    expect(doubled.transfer.peaking_db < base.transfer.peaking_db, "peaking falls with more damping");
+}
+
+void test_controller_interface()
+{
+    Params p = example();
+    ScriptedController controller(band4_controls(false));
+    controller.changes[{EdgeKind::feedback, 8}] = [](Controls& c) { c.pump_en = true; };
+    Loop loop(p, controller, Reference{p.period(), 1, 50 * ps}, locked_state(p, 4, 16), controller.initial());
+    loop.run(40.5 * p.period());
+    const auto errors = loop.phase_errors();
+    for (int k = 0; k < 8; ++k)
+        expect_near(errors[k], 50 * ps, 0.01 * ps, "open loop before the pumps run");
+    expect(errors[12] < 40 * ps, "the loop corrects once the pumps run");
+
+    int references = 0, feedbacks = 0;
+    for (const Edge& edge : controller.edges)
+        (edge.kind == EdgeKind::reference ? references : feedbacks)++;
+    expect(references == 40 && feedbacks == 40, "the controller sees every edge");
+    expect(controller.edges[2].kind == EdgeKind::reference && controller.edges[2].monitor_code == 17,
+           "the code captured at 50 ps reaches the controller on the next reference edge");
+}
+
+void test_bias_start_and_divider_ratio()
+{
+    Params p = example();
+    Controls start = band4_controls(false);
+    start.bias_en = false;
+    ScriptedController controller(start);
+    controller.changes[{EdgeKind::reference, 4}] = [](Controls& c) { c.bias_en = true; };
+    controller.changes[{EdgeKind::reference, 100}] = [](Controls& c) { c.n = 12; };
+    LoopState state = locked_state(p, 4, 16);
+    state.ring_running = false;
+    state.ring_phase = 0.0;
+    Loop loop(p, controller, Reference{p.period(), 1, 0.0}, state, controller.initial());
+    loop.run(120.5 * p.period());
+
+    const auto& fb = loop.feedback_edges();
+    const double ring_start = 4 * p.period() + p.t_bias;
+    expect(!fb.empty() && fb.front() > ring_start, "no feedback edge before the bias has started");
+    expect_near(fb.front() - ring_start, 16.0 / p.bands[4].at(state.vctrl) + p.t_div, 1e-14,
+                "first feedback edge N ring cycles after start-up");
+    expect_near(fb.back() - fb[fb.size() - 2], 12.0 / p.bands[4].at(state.vctrl), 1e-14, "divide by 12 after the write");
+}
+
+void test_hold_and_window()
+{
+    Params p = example();
+    Controls held = band4_controls(false);
+    held.vctrl_hold = true;
+    ScriptedController controller(held);
+    LoopState state = locked_state(p, 4, 16);
+    state.vctrl = 0.34;
+    Loop loop(p, controller, Reference{p.period(), 1, 0.0}, state, held);
+    loop.run(p.tau_hold);
+    expect_near(loop.state().vctrl, p.vctrl_hold + 0.04 * std::exp(-1.0), 1e-9, "vctrl relaxes to the preset");
+
+    p.i_cpi_up = 10e-3;
+    FixedController strong(4, 0, 16, 0.0);
+    Loop railed(p, strong, Reference{p.period(), 1, 100 * ps}, locked_state(p, 4, 16), strong.initial());
+    railed.run(1.5 * p.period());
+    expect_near(railed.state().vctrl, p.vctrl_lo, 1e-15, "vctrl stops at the window's low edge");
+}
+
+void test_ring_frequency_sign_guard()
+{
+    Params p = example();
+    p.k_vbp_above = -1e13;
+    refusal([&] { step_run(p, band4, -100 * ps, 4); }, "a ring driven below zero frequency");
+    refusal([&] { locked_state(p, 7, 12); }, "band 7 cannot reach 4.8 GHz");
+    refusal([&] { step_run(example(), band4, 1.3e-9, 4); }, "a step over half a period");
+}
+
+// command line
+
+void test_cli_step_and_compare()
+{
+    const std::string params = case_file("model_example.txt");
+    const Run step = estmodel({"step", "--params", params, "--n", "16", "--band", "4", "--trim", "0", "--skew",
+                               "100e-12", "--cycles", "200", "--trajectory", scratch("model.csv")});
+    const auto values = results(step);
+    expect_near(get(values, "first_error_ps"), 100.0, 0.01, "first error");
+    expect(get(values, "settled") == 1.0, "the example settles");
+    expect(get(values, "t_half_ns") < get(values, "t_zero_ns"), "half before zero");
+    expect(get(values, "g") > 0.2 && get(values, "g") < 0.3, "ten-cycle g near 0.25");
+    const Trajectory written = read_trajectory(scratch("model.csv"));
+    expect(written.error.size() == 200, "200 cycles written");
+
+    const Run same = estmodel({"compare", "--model", scratch("model.csv"), "--transistor", scratch("model.csv"),
+                               "--short", scratch("model.csv"), "--short-model", scratch("model.csv")});
+    expect_near(get(results(same), "model_error_pct"), 0.0, 1e-9, "a run against itself");
+    expect(results(same).count("g_error_pct") == 1, "g compared");
+
+    write_trajectory(analytic(2.0 * pi * 6.6e6, 0.9, 100 * ps, 0.0, 150), scratch("low.csv"));
+    write_trajectory(analytic(2.0 * pi * 6.6e6, 1.4, 100 * ps, 0.0, 150), scratch("high.csv"));
+    const auto apart = results(estmodel({"compare", "--model", scratch("low.csv"), "--transistor", scratch("high.csv")}));
+    expect(get(apart, "model_error_pct") > 20.0, "zeta 0.9 against 1.4 through the command");
+    expect(apart.count("g_error_pct") == 0, "no g without the short runs");
+
+    const auto response = results(estmodel({"response", "--params", params, "--n", "16", "--band", "4"}));
+    expect(get(response, "bandwidth_mhz") > 5.0 && get(response, "bandwidth_mhz") < 50.0, "response bandwidth");
+}
+
+void test_cli_refused()
+{
+    const std::string params = case_file("model_example.txt");
+    const std::vector<std::string> step = {"step", "--params", params, "--band", "4", "--trim", "0",
+                                           "--skew", "100e-12", "--cycles", "50"};
+    auto with = [&](std::vector<std::string> extra) {
+        auto args = step;
+        args.insert(args.end(), extra.begin(), extra.end());
+        return args;
+    };
+    expect(estmodel(with({"--n", "16"})).status == 0, "reference run passes");
+    expect_refused({}, "no command");
+    expect_refused({"settle"}, "unknown command");
+    expect_refused(with({}), "missing --n");
+    expect_refused(with({"--n", "13"}), "N = 13");
+    expect_refused(with({"--n", "16", "--speed", "1"}), "unknown option");
+    expect_refused(with({"--n", "16", "--n", "16"}), "repeated option");
+    expect_refused(with({"--n", "16", "--trajectory", scratch("no_dir/t.csv")}), "unwritable trajectory");
+    auto garbled = with({"--n", "16"});
+    garbled[8] = "100ps";
+    expect_refused(garbled, "garbled --skew");
+    auto no_file = with({"--n", "16"});
+    no_file[2] = scratch("absent.txt");
+    expect_refused(no_file, "missing parameter file");
+    expect_refused({"compare", "--model", scratch("absent.csv"), "--transistor", scratch("absent.csv")},
+                   "missing trajectories");
+    write_scratch("empty_run.csv", "");
+    expect_refused({"compare", "--model", scratch("empty_run.csv"), "--transistor", scratch("empty_run.csv")},
+                   "empty trajectories");
+    write_trajectory(analytic(4e7, 1.2, 100 * ps, 0.0, 100), scratch("ok.csv"));
+    expect_refused({"compare", "--model", scratch("ok.csv"), "--transistor", scratch("ok.csv"), "--short",
+                    scratch("ok.csv")},
+                   "--short without --short-model");
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc > 1)
+        cases_dir = argv[1];
+
+    char pattern[] = "/tmp/model_tests.XXXXXX";
+    if (!mkdtemp(pattern)) {
+        std::cout << "FAIL setup: cannot make a scratch folder\n0 passed, 1 failed\n";
+        return 1;
+    }
+    scratch_dir = pattern;
+
+    const std::vector<std::pair<std::string, std::function<void()>>> tests = {
+        {"example_parameters", test_example_parameters},
+        {"parameters_refused", test_parameters_refused},
+        {"trajectory_files", test_trajectory_files},
+        {"second_order_fit", test_second_order_fit},
+        {"factor_of_two_caught", test_factor_of_two_caught},
+        {"offset_passes_damping_fails", test_offset_passes_damping_fails},
+        {"worst_in_both_orders", test_worst_in_both_orders},
+        {"loop_equation_fit", test_loop_equation_fit},
+        {"monitor_code", test_monitor_code},
+        {"locked_start_stays", test_locked_start_stays},
+        {"proportional_kick", test_proportional_kick},
+        {"integral_step", test_integral_step},
+        {"trim_sets_static_error", test_trim_sets_static_error},
+        {"pump_sign_swapped_diverges", test_pump_sign_swapped_diverges},
+        {"wrong_sign_above_rest", test_wrong_sign_above_rest},
+        {"bandwidth_follows_proportional_path", test_bandwidth_follows_proportional_path},
+        {"controller_interface", test_controller_interface},
+        {"bias_start_and_divider_ratio", test_bias_start_and_divider_ratio},
+        {"hold_and_window", test_hold_and_window},
+        {"ring_frequency_sign_guard", test_ring_frequency_sign_guard},
+        {"cli_step_and_compare", test_cli_step_and_compare},
+        {"cli_refused", test_cli_refused},
+    };
+
+    int passed = 0;
+    int failed = 0;
+    for (const auto& [name, body] : tests) {
+        try {
+            body();
+            std::cout << "PASS " << name << "\n";
+            ++passed;
+        } catch (const std::exception& error) {
+            std::cout << "FAIL " << name << ": " << error.what() << "\n";
+            ++failed;
+        }
+        std::cout.flush();
+    }
+
+    std::error_code ignored;
+    fs::remove_all(scratch_dir, ignored);
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed > 0 ? 1 : 0;
+}
