@@ -498,6 +498,37 @@ void test_integral_step()
     expect_relative(start.vctrl - loop.state().vctrl, charge / p.c1, 0.001, "vctrl step of one UP event");
 }
 
+void test_vbp_fast_and_slow_parts()
+{
+    Params p = example();
+    p.i_cpi_up = p.i_cpi_dn = 0.0;
+    p.i_cpp_dn = p.i_cpp_up;
+    p.vbp_slow_share = 0.3;
+    p.vbp_slow_tau = 4e-9;
+    FixedController controller(4, 0, 16, 0.0);
+    Loop loop(p, controller, Reference{p.period(), 1, 100 * ps}, locked_state(p, 4, 16), controller.initial());
+    loop.run(3.5e-9);
+
+    // UP alone from the reference edge to the feedback edge, then both pumps cancel until reset
+    const double up_from = loop.reference_edges()[0];
+    const double up_to = loop.feedback_edges()[0];
+    const double drive = p.i_cpp_up * p.r_out;
+    const double tau_fast = p.r_out * p.c2;
+    auto part = [&](double share, double tau) {
+        return -share * drive * -std::expm1(-(up_to - up_from) / tau) * std::exp(-(3.5e-9 - up_to) / tau);
+    };
+    expect_relative(loop.state().vbp_fast, part(0.7, tau_fast), 1e-6, "fast part of vbp");
+    expect_relative(loop.state().vbp_slow, part(0.3, p.vbp_slow_tau), 1e-6, "slow part of vbp");
+
+    // a slow part takes its share of the kick out of the first cycle: by the next divider output,
+    // 2.35 ns after the pulse, the fast part has given 99.3% of its charge and the slow part 44.4%
+    const Trajectory with_slow = step_run(p, band4, 100 * ps, 3);
+    p.vbp_slow_share = 0.0;
+    const Trajectory fast_only = step_run(p, band4, 100 * ps, 3);
+    const double missing = 0.3 * (0.9934 - 0.4442) * theory_g(p) * with_slow.error[0];
+    expect_near(with_slow.error[1] - fast_only.error[1], missing, 0.3 * ps, "first-cycle correction with a slow part");
+}
+
 void test_trim_sets_static_error()
 {
     for (const int trim : {5, -5}) {
@@ -733,6 +764,7 @@ int main(int argc, char** argv)
         {"locked_start_stays", test_locked_start_stays},
         {"proportional_kick", test_proportional_kick},
         {"integral_step", test_integral_step},
+        {"vbp_fast_and_slow_parts", test_vbp_fast_and_slow_parts},
         {"trim_sets_static_error", test_trim_sets_static_error},
         {"pump_sign_swapped_diverges", test_pump_sign_swapped_diverges},
         {"wrong_sign_above_rest", test_wrong_sign_above_rest},
