@@ -1,0 +1,191 @@
+Loop model
+==========
+
+The loop model (``src/model``, command ``estmodel``) is an event-driven simulator of the estlock
+loop. Its events are the reference edges, the feedback edges, the phase detector's reset and the
+monitor's capture on the falling reference edge. Between two events the pumps and controls are
+constant, so vctrl, vbp and the ring phase are integrated in closed form, and the next divider
+output is found by solving the closed-form ring phase for the N-th cycle. 1200 reference cycles
+(3 µs at N = 16) take about 7 ms on this machine.
+
+Loop equations
+--------------
+
+vctrl sits on C1 and is held inside the control window ``[vctrl_lo_v, vctrl_hi_v]``:
+
+    C1 dvctrl/dt = I_cpi_dn · r(trim) · DN − I_cpi_up · UP
+
+While vctrl_hold is asserted, vctrl relaxes towards ``vctrl_hold_v`` with ``tau_hold_s`` (the pump
+term shifts the end value by I · tau_hold / C1).
+
+vbp is carried as its deviation from rest, δ = vbp − vbp_rest(vctrl), with
+vbp_rest = ``vbp_rest_offset_v`` + ``vbp_rest_slope`` · vctrl. The pump current I_p = I_cpp_dn · r(trim)
+· DN − I_cpp_up · UP drives a fast part with time constant R_out · C2 and an optional slow part with
+``vbp_slow_tau_s``. Their end values are (1 − s) · I_p · R_out and s · I_p · R_out, where s is
+``vbp_slow_share``, so the charge of a pulse gives the same total area of δ either way. With s = 0
+this is C2 dvbp/dt = −(vbp − vbp_rest)/R_out + I_p, including the lag of vbp behind its rest while
+vctrl ramps. While vctrl is held that lag is left out, because tau_hold is far longer than R_out · C2.
+
+The ring runs at
+
+    f = F_band(vctrl) + K · δ,   K = ``k_vbp_below_hz_per_v`` for δ < 0, ``k_vbp_above_hz_per_v`` for δ > 0
+
+where F_band is the band's tuning curve, linear between its points. Each span between events is
+cut where vctrl crosses a point of the curve, meets the window's edge, or where δ changes sign, so
+every piece integrates exactly. The divider output is solved on its piece by a bracketed Newton
+iteration to 1e-16 s, and the feedback edge follows it by ``t_div_s``.
+
+The phase detector sets UP on a reference edge and DN on a feedback edge, and resets both
+``t_ov_s`` after the later of the two. An edge that arrives while the reset is pending is lost.
+pump_en low holds both in reset. The DN currents of both pumps are scaled by
+r(trim) = 1 + ``trim_step`` · trim, or by the per-code table ``trim_ratios``. The pumps carry no
+current until the ring runs, which is ``t_bias_s`` after bias_en rises.
+
+The monitor compares each reference edge with the first feedback edge since the previous capture.
+Its code is the number of thresholds θ_k = (k − 10) · ``monitor_tau_s`` + offset_k (k = 0 to 19)
+that lie below the skew t_fb − t_ref, and it is captured half a reference period after the
+reference edge. Without a feedback edge the code is 20.
+
+Controller interface
+--------------------
+
+A controller (``model::Controller``) is called at every reference and feedback edge, after the
+phase detector has taken that edge, with the edge's kind and time and the last captured monitor
+code. It returns the controls below, which act from that instant, as the logic's outputs do after
+their clock edge. ``FixedController`` keeps the band, trim and N and enables the pumps from the
+first edge at or after a given time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - control
+     - effect
+   * - band
+     - tuning curve in use
+   * - trim
+     - DN current ratio of both pumps, -16 to 15
+   * - n
+     - divide ratio of the next count
+   * - pump_en
+     - phase detector enable
+   * - vctrl_hold
+     - vctrl relaxes to the preset
+   * - bias_en
+     - the ring and pumps start ``t_bias_s`` after it rises and stop when it falls
+
+Parameter file
+--------------
+
+One ``name = value`` a line, ``#`` starts a comment. Every value is in SI units. An unknown name, a
+repeated name, an unparsable value or a value out of range fails with the file and line; a missing
+name fails with its name. Exactly one of ``trim_step`` and ``trim_ratios`` is given, and the slow
+part's two names are given together or not at all. ``tests/cases/model_example.txt`` is an
+example typed from the first loop's recorded figures; it is not a fit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - meaning
+   * - ``f_ref_hz``
+     - reference frequency
+   * - ``c1_f``, ``c2_f``
+     - capacitors on vctrl and on vbp
+   * - ``r_out_ohm``
+     - output resistance of the bias generator at vbp
+   * - ``vbp_slow_share``, ``vbp_slow_tau_s``
+     - share of vbp's response in its slow part, and its time constant (optional)
+   * - ``vbp_rest_offset_v``, ``vbp_rest_slope``
+     - vbp at rest against vctrl, offset plus slope
+   * - ``k_vbp_below_hz_per_v``, ``k_vbp_above_hz_per_v``
+     - ring frequency against vbp below and above its rest (negative when a higher vbp slows the ring)
+   * - ``vctrl_lo_v``, ``vctrl_hi_v``
+     - control window
+   * - ``vctrl_hold_v``, ``tau_hold_s``
+     - preset of vctrl while held, and the time constant of the hold switch
+   * - ``i_cpi_up_a``, ``i_cpi_dn_a``
+     - integral pump currents at trim 0
+   * - ``i_cpp_up_a``, ``i_cpp_dn_a``
+     - proportional pump currents at trim 0
+   * - ``trim_step``
+     - DN current step a trim code
+   * - ``trim_ratios``
+     - 32 DN current ratios for codes -16 to 15 (instead of ``trim_step``)
+   * - ``t_ov_s``
+     - phase detector reset overlap
+   * - ``t_div_s``
+     - delay from the N-th ring cycle to the feedback edge, shorter than a reference period
+   * - ``t_bias_s``
+     - bias start-up time before the ring runs
+   * - ``monitor_tau_s``
+     - monitor tap step
+   * - ``monitor_offsets_s``
+     - 20 threshold offsets of taps 0 to 19
+   * - ``band0_points`` … ``band7_points``
+     - tuning curve of each band as ``vctrl:frequency`` pairs of rising vctrl and falling
+       frequency, covering the control window
+
+Commands
+--------
+
+Each command prints ``name = value`` lines, and exits with 2 and a message on any error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - prints
+   * - ``estmodel step --params F --n N --band B --trim T --skew S --cycles K [--trajectory OUT.csv]``
+     - Starts locked (vctrl on the band's curve at N · f_ref, vbp at rest, the feedback edge on the
+       reference edge) and moves the reference S earlier from its first edge. Writes the error at
+       every reference edge to the csv, then prints ``first_error_ps``, ``final_error_ps`` (mean of
+       the last 8 cycles), ``min_error_ps``, ``max_error_ps``, ``settle_ns`` and ``settled``
+       (within 2% of the step of the final error, over at least the last quarter of the run),
+       the fitted ``omega_n_rad_per_s``, ``fn_mhz``, ``zeta``, ``fit_final_error_ps`` and
+       ``fit_rms_ps``, the crossings ``t_half_ns``, ``t_inverse_e_ns`` and ``t_zero_ns``, and
+       ``g``, ``h``, ``d_ps`` and ``loop_fit_rms_ps`` fitted to the first ten cycles.
+   * - ``estmodel response --params F --n N --band B [--trim T] [--step S] [--settle K] [--cycles K]``
+     - Runs the locked loop for ``--settle`` cycles (400) and then again with a reference step of S
+       (5 ps), and differences the two over ``--cycles`` cycles (800). The output's step response
+       gives the reference-to-output transfer, which prints ``bandwidth_mhz`` (-3 dB) and
+       ``peaking_db``. The same differenced response gives the fitted ``omega_n_rad_per_s``,
+       ``fn_mhz`` and ``zeta``, and ``fit_bandwidth_mhz`` and ``fit_peaking_db`` of a second-order
+       loop with those values.
+   * - ``estmodel compare --model A.csv --transistor B.csv [--short C.csv --short-model D.csv]``
+     - Fits both settling trajectories and prints, for ``omega_n``, ``zeta``, ``t_half``,
+       ``t_inverse_e`` and ``t_zero``, the model's and the transistors' values and their
+       difference in percent of the transistors' value. With the ten-cycle runs (C from the
+       transistors, D from the model) it does the same for ``g`` and ``h``. ``model_error_pct`` is
+       the largest of these differences.
+
+Trajectories are csv files with the header ``k,t_ref_ns,phase_error_ps``, as ``estmeas loop
+--trajectory`` writes them. k must count up by one and the time must rise; the first row is the
+first reference edge after the step.
+
+Fits
+----
+
+The second-order fit takes the error of a type-II loop after a reference phase step,
+e(t) = A · (p1 e^(p1 t) − p2 e^(p2 t)) / (p1 − p2) + c with p1, p2 = ω_n (−ζ ± sqrt(ζ² − 1)), and
+fits ω_n and ζ by least squares (A and c are solved for each pair), from a grid followed by a
+simplex search. The level crossings are the times from the first row at which the error, measured
+from the fitted final value c, falls to a half, to 1/e and through zero of its first value, so an
+offset of the final value does not move them.
+
+The per-cycle loop equation e[k+1] = (1 − g) e[k] − s[k] + d, s[k+1] = s[k] + h e[k], s[0] = 0 is
+fitted by linear least squares to at least 5 cycles; a trajectory that does not determine all three
+(a pure geometric decay) is refused. In the model, and in the transistor loop, the vctrl step of
+an event already moves the next feedback edge, one cycle earlier than the equation places it. The
+fitted g therefore carries about one h as well (0.265 against 0.249 for the example), and model and
+transistors are fitted the same way. Over ten cycles of a 100 ps step, h is sensitive to the timing
+noise of the edges. In a trial on the equation's own trajectories (g = 0.26, h = 0.011) with
+Gaussian noise added to every error, 0.1 ps rms spread the fitted h by about 25% and g by 3.5%
+(one standard deviation over 200 draws), and 0.01 ps spread h by about 2.5%.
+
+Not modelled
+------------
+
+The controller is the fixed one; the Verilated est_ctrl is not connected yet, and no parameter is
+fitted from a bench yet. Noise is not modelled. The ring's gain against vbp is two straight lines
+meeting at rest, so a curve with its minimum away from rest (the first loop's with its seed) is
+only represented by its slopes next to rest.

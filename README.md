@@ -23,8 +23,9 @@ This is the first cut of the whole loop. Every analog block is a transistor circ
 transistor loop runs in ngspice from a preset state with the reference 100 ps early. It does not
 hold lock yet: at tt the phase error swings through -80 ps and back within the 170 ns run, because
 the proportional path acts far more weakly than in the behavioural loop (`doc/failures.rst`). The
-loop model, the monitor bench, the control logic and its flow are not built yet. Every unmet row
-and every missing part is listed in `signoff/pending`.
+loop model's simulator and fits are built (`doc/model.rst`) but not yet fitted from the benches or
+joined to the control logic. The monitor bench, the control logic and its flow are not built yet.
+Every unmet row and every missing part is listed in `signoff/pending`.
 
 ## Results
 
@@ -64,9 +65,9 @@ project's sign-off: the last line of its run is its verdict, and only `SIGNOFF P
 The project is not signed off: the open items are in `signoff/pending`, and the last recorded
 sign-off run is in `doc/runs.rst`.
 
-Other targets: `make osc` runs the oscillator bench at one corner, `make behav` runs the loop with
-behavioural blocks that set the loop constants, and `make plots` redraws the plots in `doc/` from
-the last runs.
+Other targets: `make model` builds the loop model (`build/bin/estmodel`), `make osc` runs the
+oscillator bench at one corner, `make behav` runs the loop with behavioural blocks that set the
+loop constants, and `make plots` redraws the plots in `doc/` from the last runs.
 
 ## Layout of the tree
 
@@ -75,6 +76,7 @@ the last runs.
 | `spice/` | one block a file, and the top `estlock.sp` |
 | `benches/` | ngspice decks of the benches, the loop bench command and the behavioural loop |
 | `src/meas/` | C++17 measurement code of the command benches (`estmeas`) |
+| `src/model/` | C++17 loop model, its fits and the model-against-transistor comparison (`estmodel`) |
 | `tests/` | unit tests, their inputs, and the planted faults |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `doc/` | datasheet, design review, failure notes, run log and plots |
