@@ -17,6 +17,7 @@
 #include "model/loop.hpp"
 #include "model/params.hpp"
 #include "model/runs.hpp"
+#include "model/span.hpp"
 
 namespace fs = std::filesystem;
 using namespace model;
@@ -431,6 +432,198 @@ void test_loop_equation_fit()
 
 // simulator
 
+void test_span_against_quadrature()
+{
+    // UP on for 10 ns, vctrl ramping through a curve point, and vbp's fast part far below its end
+    // while the slow part sits above it, so the deviation goes -, +, - within the span
+    Params p = example();
+    p.k_vbp_above = 3e9;
+    p.vbp_slow_share = 0.5;
+    p.vbp_slow_tau = 10e-9;
+    LoopState state;
+    state.vctrl = 0.305;
+    state.vbp_fast = -0.3;
+    state.vbp_slow = 0.2;
+    const double i_int = -3.5e-6;
+    const double i_prop = -p.i_cpp_up;
+    const Span span(p, band4_controls(true), state, i_int, i_prop);
+
+    const double slope = i_int / p.c1;
+    const double tau_fast = p.r_out * p.c2;
+    const double fast_end = 0.5 * i_prop * p.r_out - tau_fast * slope;
+    const double slow_end = 0.5 * i_prop * p.r_out;
+    auto deviation = [&](double t) {
+        return fast_end + (state.vbp_fast - fast_end) * std::exp(-t / tau_fast)
+               + slow_end + (state.vbp_slow - slow_end) * std::exp(-t / p.vbp_slow_tau);
+    };
+    auto frequency = [&](double t) {
+        const double d = deviation(t);
+        return p.bands[4].at(state.vctrl + slope * t) + (d < 0.0 ? p.k_vbp_below : p.k_vbp_above) * d;
+    };
+    expect(deviation(0.0) < 0.0 && deviation(1e-9) > 0.0 && deviation(10e-9) < 0.0, "deviation goes -, +, -");
+    expect(state.vctrl + slope * 10e-9 < 0.30, "vctrl passes the point at 0.30 V");
+
+    const int steps = 1000000;
+    const double h = 10e-9 / steps;
+    double cycles = 0.0, at_seven = 0.0;
+    for (int i = 0; i < steps; ++i) {
+        cycles += h * frequency((i + 0.5) * h);
+        if (i + 1 == 7 * steps / 10)
+            at_seven = cycles;
+    }
+    expect_near(span.phase(10e-9), cycles, 1e-6, "ring cycles over the span");
+    expect_near(span.time_of_phase(at_seven, 10e-9), 7e-9, 1e-15, "time of 70% of the span's cycles");
+    expect(span.time_of_phase(cycles + 0.01, 10e-9) == never, "no crossing beyond the span");
+
+    // held: vctrl relaxes from 0.36 V through the point at 0.34 V
+    Controls held = band4_controls(false);
+    held.vctrl_hold = true;
+    state = LoopState();
+    state.vctrl = 0.36;
+    const Span relaxing(p, held, state, 0.0, 0.0);
+    double held_cycles = 0.0;
+    for (int i = 0; i < steps; ++i)
+        held_cycles += h * p.bands[4].at(p.vctrl_hold + 0.06 * std::exp(-(i + 0.5) * h / p.tau_hold));
+    expect_near(relaxing.phase(10e-9), held_cycles, 1e-6, "ring cycles while vctrl is held");
+}
+
+// the same loop stepped by the midpoint rule, trim 0 and pumps on, as a reference for the closed form
+std::vector<double> stepped_feedback_edges(const Params& p, const Setting& setting, double skew, int cycles)
+{
+    const LoopState start = locked_state(p, setting.band, setting.n);
+    const TuningCurve& curve = p.bands[setting.band];
+    const double tau_fast = p.r_out * p.c2;
+    const double share = p.vbp_slow_share;
+    double t = 0.0, v = start.vctrl, fast = 0.0, slow = 0.0, phase = start.ring_phase;
+    bool up = false, dn = false;
+    double reset_at = never;
+    std::vector<double> pending, edges;
+    long k = 1;
+    auto reference_edge = [&](long i) { return i * p.period() - skew; };
+
+    const double end = (cycles + 0.5) * p.period();
+    while (t < end) {
+        const double next = std::min({reference_edge(k), reset_at, pending.empty() ? never : pending.front(), end});
+        double step = std::min(0.1e-12, next - t);
+        const double i_int = (dn ? p.i_cpi_dn : 0.0) - (up ? p.i_cpi_up : 0.0);
+        const double i_prop = (dn ? p.i_cpp_dn : 0.0) - (up ? p.i_cpp_up : 0.0);
+        const double rate = i_int / p.c1;
+        auto slope = [&](double x) {
+            return (x >= p.vctrl_hi && rate > 0.0) || (x <= p.vctrl_lo && rate < 0.0) ? 0.0 : rate;
+        };
+
+        // a step ends where vctrl meets the window's edge
+        const double edge = rate > 0.0 ? p.vctrl_hi : p.vctrl_lo;
+        if (rate != 0.0 && v != edge && (edge - v) / rate < step)
+            step = (edge - v) / rate;
+        auto rates = [&](double x, double f, double s, double& dv, double& df, double& ds, double& dphase) {
+            dv = slope(x);
+            df = -(f - (1.0 - share) * i_prop * p.r_out) / tau_fast - p.vbp_rest_slope * dv;
+            ds = -(s - share * i_prop * p.r_out) / p.vbp_slow_tau;
+            const double deviation = f + s;
+            dphase = curve.at(x) + (deviation < 0.0 ? p.k_vbp_below : p.k_vbp_above) * deviation;
+        };
+        double dv, df, ds, dphase;
+        rates(v, fast, slow, dv, df, ds, dphase);
+        rates(v + 0.5 * step * dv, fast + 0.5 * step * df, slow + 0.5 * step * ds, dv, df, ds, dphase);
+        v = std::clamp(v + step * dv, p.vctrl_lo, p.vctrl_hi);
+        if (rate != 0.0 && std::fabs(v - edge) < 1e-15)
+            v = edge;
+        fast += step * df;
+        slow += step * ds;
+        const double before = phase;
+        phase += step * dphase;
+        if (phase >= setting.n) {
+            pending.push_back(t + step * (setting.n - before) / (phase - before) + p.t_div);
+            phase -= setting.n;
+        }
+        t = t + step >= next ? next : t + step;
+
+        if (reset_at <= t) {
+            up = dn = false;
+            reset_at = never;
+        }
+        while (!pending.empty() && pending.front() <= t) {
+            edges.push_back(pending.front());
+            pending.erase(pending.begin());
+            if (reset_at == never && (dn = true) && up)
+                reset_at = t + p.t_ov;
+        }
+        if (reference_edge(k) <= t) {
+            ++k;
+            if (reset_at == never && (up = true) && dn)
+                reset_at = t + p.t_ov;
+        }
+    }
+    return edges;
+}
+
+std::vector<double> event_feedback_edges(const Params& p, const Setting& setting, double skew, int cycles,
+                                         double& lowest_vctrl)
+{
+    FixedController controller(setting.band, setting.trim, setting.n, 0.0);
+    Loop loop(p, controller, Reference{p.period(), 1, skew}, locked_state(p, setting.band, setting.n),
+              controller.initial());
+    lowest_vctrl = loop.state().vctrl;
+    for (int k = 1; k <= cycles; ++k) {
+        loop.run((k + 0.5) * p.period());
+        lowest_vctrl = std::min(lowest_vctrl, loop.state().vctrl);
+    }
+    return loop.feedback_edges();
+}
+
+void expect_same_edges(const std::vector<double>& closed, const std::vector<double>& stepped, const std::string& what)
+{
+    expect(closed.size() == stepped.size(), what + ": " + std::to_string(closed.size()) + " feedback edges against "
+                                                + std::to_string(stepped.size()));
+    for (std::size_t i = 0; i < closed.size(); ++i)
+        expect_near(closed[i], stepped[i], 0.002 * ps, what + ": feedback edge " + std::to_string(i + 1));
+}
+
+void test_closed_form_against_stepped()
+{
+    // both signs of vbp's gain, a slow part, a tuning curve with a kink just above the locked vctrl
+    Params p = example();
+    p.k_vbp_above = 3e9;
+    p.vbp_slow_share = 0.4;
+    p.vbp_slow_tau = 2e-9;
+    const TuningCurve& curve = p.bands[4];
+    const double kink = curve.vctrl_for(ring_frequency()) - 50e-6;
+    std::vector<double> v = curve.points(), f;
+    for (double x : v)
+        f.push_back(curve.at(x));
+    const auto at = std::upper_bound(v.begin(), v.end(), kink) - v.begin();
+    f.insert(f.begin() + at, 1.0002 * curve.at(kink));
+    v.insert(v.begin() + at, kink);
+    p.bands[4] = TuningCurve(v, f);
+
+    double lowest = 0.0;
+    const auto closed = event_feedback_edges(p, band4, 100 * ps, 20, lowest);
+    expect(locked_state(p, 4, 16).vctrl > kink && lowest < kink, "vctrl crosses the kink");
+    const Trajectory t = step_run(p, band4, 100 * ps, 20);
+    expect(*std::min_element(t.error.begin(), t.error.end()) < -5 * ps, "vbp passes above its rest");
+    expect_same_edges(closed, stepped_feedback_edges(p, band4, 100 * ps, 20), "kinked curve and slow part");
+
+    // vctrl driven onto the window's low edge
+    Params strong = example();
+    strong.i_cpi_up = 2e-3;
+    double lowest_strong = 0.0;
+    const auto railed = event_feedback_edges(strong, band4, 100 * ps, 6, lowest_strong);
+    expect(lowest_strong >= strong.vctrl_lo && lowest_strong < strong.vctrl_lo + 1e-4, "vctrl held at the window's edge");
+    expect_same_edges(railed, stepped_feedback_edges(strong, band4, 100 * ps, 6), "vctrl on the window's edge");
+
+    // vbp's lag behind a fast vctrl ramp against a slow part of the other sign: the deviation rises,
+    // turns and falls through zero within one UP pulse
+    Params turning = example();
+    turning.k_vbp_above = 3e9;
+    turning.i_cpi_up = 1e-3;
+    turning.vbp_slow_share = 0.6;
+    turning.vbp_slow_tau = 2e-9;
+    double lowest_turning = 0.0;
+    const auto turned = event_feedback_edges(turning, band4, 600 * ps, 6, lowest_turning);
+    expect_same_edges(turned, stepped_feedback_edges(turning, band4, 600 * ps, 6), "deviation turning in a pulse");
+}
+
 void test_monitor_code()
 {
     Params p = example();
@@ -760,6 +953,8 @@ int main(int argc, char** argv)
         {"offset_passes_damping_fails", test_offset_passes_damping_fails},
         {"worst_in_both_orders", test_worst_in_both_orders},
         {"loop_equation_fit", test_loop_equation_fit},
+        {"span_against_quadrature", test_span_against_quadrature},
+        {"closed_form_against_stepped", test_closed_form_against_stepped},
         {"monitor_code", test_monitor_code},
         {"locked_start_stays", test_locked_start_stays},
         {"proportional_kick", test_proportional_kick},
