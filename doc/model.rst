@@ -6,7 +6,7 @@ loop. Its events are the reference edges, the feedback edges, the phase detector
 monitor's capture on the falling reference edge. Between two events the pumps and controls are
 constant, so vctrl, vbp and the ring phase are integrated in closed form, and the next divider
 output is found by solving the closed-form ring phase for the N-th cycle. 1200 reference cycles
-(3 µs at N = 16) take about 7 ms on this machine.
+(3 µs at N = 16) take 4 to 8 ms on this machine.
 
 Loop equations
 --------------
