@@ -30,9 +30,10 @@ rc vcs vctrl {rsrc}
 c1 vctrl 0 {17p*cscale}
 
 * bias generator and ring, with the loop filter capacitor on vbp
-xbias en vctrl vbp vbn vdd 0 est_bias
-xring vbp vbn b0 b1 b2 op on vdd 0 est_ring
-c2 vbp 0 {0.5p*cscale}
+xbias en vctrl vbp vbn vtail vdd 0 est_bias
+xring vbp vtail b0 b1 b2 op on vdd 0 est_ring
+c2 vtail 0 {0.5p*cscale}
+cbp vbp 0 {0.2p*cscale}
 
 * real loads: divide-by-2 and output buffer, each with its next stage
 xdiv2 vbn op on hp hn vddl 0 est_div2
@@ -49,6 +50,7 @@ cw_b2 b2 0 {cwire}
 cw_vctrl vctrl 0 {cwire}
 cw_vbp vbp 0 {cwire}
 cw_vbn vbn 0 {cwire}
+cw_vtail vtail 0 {cwire}
 cw_op op 0 {cwire}
 cw_on on 0 {cwire}
 cw_hp hp 0 {cwire}
@@ -64,7 +66,7 @@ ikick 0 op pulse(0 100u 5p 5p 5p 20p)
 * the clock buffer at their balanced points Newton diverged at some ff points. Set the
 * latch to one state and the ring and bias near the window centre.
 .nodeset v(xdiv2.mp)=0.6 v(xdiv2.mn)=0.2 v(hp)=0.6 v(hn)=0.2
-.nodeset v(op)=0.48 v(on)=0.48 v(vbn)=0.37 v(vbp)=0.30
+.nodeset v(op)=0.45 v(on)=0.45 v(vbn)=0.37 v(vtail)=0.37 v(vbp)=0.30
 
 .control
 set wr_singlescale

@@ -19,7 +19,7 @@ $(MEAS_OBJ_DIR)/%.o: src/meas/%.cpp $(MEAS_HEADERS)
 	@mkdir -p $(@D)
 	$(MEAS_CXX) $(MEAS_CXXFLAGS) -Isrc -c $< -o $@
 
-$(MEAS_OBJ_DIR)/meas_tests.o: tests/unit/meas_tests.cpp tests/unit/synthetic.hpp $(MEAS_HEADERS)
+$(MEAS_OBJ_DIR)/meas_tests.o: tests/unit/meas_tests.cpp tests/unit/synthetic.hpp tests/unit/kick_tests.hpp $(MEAS_HEADERS)
 	@mkdir -p $(@D)
 	$(MEAS_CXX) $(MEAS_CXXFLAGS) -Isrc -c $< -o $@
 

@@ -1,5 +1,5 @@
 * est_cpi
-.subckt est_cpi vbn vbp up upb dn dnb t0 t1 t2 t3 t4 vctrl vdd vss
+.subckt est_cpi vbn up upb dn dnb t0 t1 t2 t3 t4 vctrl vdd vss
 
 * x_i scales with the fins of Nup1, Nup2 and Nupsw; keep Npd/Ndn and Npdsw/Ndnsw at 50 over those fins
 * up sink
@@ -8,30 +8,13 @@
 rf vbn vbnf {10k*rscale} $ 320 mhz with cf, well above the loop bandwidth
 cf vbnf vss {50f*cscale} $ holds the sink gates through a switch edge, small for the bias slew
 Nupsw upsrc up vss vss nmos_slvt l=20n nfin=5 $ source switch, one fin a fin of the sink like the reference
-Nup1 upa vbnf upsrc vss nmos_lvt l=80n nfin=5 $ tail length, two-stack sets about i_d/14
+Nup1 upa vbnf upsrc vss nmos_lvt l=80n nfin=5 $ tail length, two-stack sets x_i
 Nup2 vctrl vbnf upa vss nmos_lvt l=80n nfin=5 $ stacked for output resistance
 
-* trimmed reference, one fin of the two-stack is 2% of the nominal current
+* trimmed reference, 50 + t fins
 Ninv4p t4b t4 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
 Ninv4n t4b t4 vss vss nmos_lvt l=20n nfin=1 $ static, minimum
-Nrfixsw rfixs vdd vss vss nmos_slvt l=20n nfin=34 $ always-on copy of a trim switch, one fin a unit
-Nrfix1 rfixa vbn rfixs vss nmos_lvt l=80n nfin=34 $ 68% fixed part
-Nrfix2 pg vbn rfixa vss nmos_lvt l=80n nfin=34 $ stacked like the up sink
-Nrt4sw rt4s t4b vss vss nmos_slvt l=20n nfin=16 $ trim switch, one fin a unit
-Nrt41 rt4a vbn rt4s vss nmos_lvt l=80n nfin=16 $ 32%, on while t4 is low
-Nrt42 pg vbn rt4a vss nmos_lvt l=80n nfin=16 $ stacked like the up sink
-Nrt3sw rt3s t3 vss vss nmos_slvt l=20n nfin=8 $ trim switch, one fin a unit
-Nrt31 rt3a vbn rt3s vss nmos_lvt l=80n nfin=8 $ 16%
-Nrt32 pg vbn rt3a vss nmos_lvt l=80n nfin=8 $ stacked like the up sink
-Nrt2sw rt2s t2 vss vss nmos_slvt l=20n nfin=4 $ trim switch, one fin a unit
-Nrt21 rt2a vbn rt2s vss nmos_lvt l=80n nfin=4 $ 8%
-Nrt22 pg vbn rt2a vss nmos_lvt l=80n nfin=4 $ stacked like the up sink
-Nrt1sw rt1s t1 vss vss nmos_slvt l=20n nfin=2 $ trim switch, one fin a unit
-Nrt11 rt1a vbn rt1s vss nmos_lvt l=80n nfin=2 $ 4%
-Nrt12 pg vbn rt1a vss nmos_lvt l=80n nfin=2 $ stacked like the up sink
-Nrt0sw rt0s t0 vss vss nmos_slvt l=20n nfin=1 $ trim switch, one fin a unit
-Nrt01 rt0a vbn rt0s vss nmos_lvt l=80n nfin=1 $ 2%
-Nrt02 pg vbn rt0a vss nmos_lvt l=80n nfin=1 $ stacked like the up sink
+xref vbn t0 t1 t2 t3 t4b pg vss est_trimref
 
 * dn mirror, 10:1 so the nominal dn equals up
 Npdsw pda vss vdd vdd pmos_slvt l=20n nfin=20 $ replica of the dn switch, two fins a diode fin for a small drop
@@ -43,19 +26,7 @@ cw_upsrc upsrc vss {cwire}
 cw_vbnf vbnf vss {cwire}
 cw_upa upa vss {cwire}
 cw_t4b t4b vss {cwire}
-cw_rfixs rfixs vss {cwire}
-cw_rfixa rfixa vss {cwire}
 cw_pg pg vss {cwire}
-cw_rt4s rt4s vss {cwire}
-cw_rt4a rt4a vss {cwire}
-cw_rt3s rt3s vss {cwire}
-cw_rt3a rt3a vss {cwire}
-cw_rt2s rt2s vss {cwire}
-cw_rt2a rt2a vss {cwire}
-cw_rt1s rt1s vss {cwire}
-cw_rt1a rt1a vss {cwire}
-cw_rt0s rt0s vss {cwire}
-cw_rt0a rt0a vss {cwire}
 cw_pda pda vss {cwire}
 cw_dnsrc dnsrc vss {cwire}
 .ends est_cpi

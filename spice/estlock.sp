@@ -2,20 +2,27 @@
 .subckt estlock ref clk_out fb bias_en vctrl_hold pump_en b0 b1 b2 t0 t1 t2 t3 t4 s0 s1
 + m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 m19 vdd vss
 
-* reference path and phase detector
-xrefbuf ref refin vdd vss est_refbuf
-xpfd pump_en refin fb up upb dn dnb vdd vss est_pfd
+* Blocks are placed in this order in every deck that carries the mismatch seed, because
+* agauss draws follow the order of instances: bias, hold, pumps, detector and reference
+* buffer, then the ring and its loads, then the monitor.
+
+* bias
+xbias bias_en vctrl vbp vbn vtail vdd vss est_bias
 
 * pumps and loop filter
-xcpi vbn vbp up upb dn dnb t0 t1 t2 t3 t4 vctrl vdd vss est_cpi
-xcpp vbn vbp up upb dn dnb t0 t1 t2 t3 t4 vdd vss est_cpp
-c1 vctrl vss {5p*cscale} $ integral capacitor, omega_n = 2 pi 6.6 MHz with x_i = 1/16
-c2 vbp vss {0.3p*cscale} $ pole with the 1.55 kohm bias output at 2 pi 340 MHz, 10 omega_c
 xhold vctrl_hold vctrl vdd vss est_hold
+xcpi vbn up upb dn dnb t0 t1 t2 t3 t4 vctrl vdd vss est_cpi
+xcpp vbn up upb dn dnb t0 t1 t2 t3 t4 vtail vdd vss est_cpp
+c1 vctrl vss {5p*cscale} $ integral capacitor
+c2 vtail vss {0.5p*cscale} $ with 1/gm of the tail buffer, a pole above 10 omega_c at ss
+cbp vbp vss {0.2p*cscale} $ quiets vbp, which no pump drives
 
-* bias and oscillator
-xbias bias_en vctrl vbp vbn vdd vss est_bias
-xring vbp vbn b0 b1 b2 op on vdd vss est_ring
+* phase detector and reference path
+xpfd pump_en refin fb up upb dn dnb vdd vss est_pfd
+xrefbuf ref refin vdd vss est_refbuf
+
+* oscillator and output
+xring vbp vtail b0 b1 b2 op on vdd vss est_ring
 xclkbuf op on clk_out vdd vss est_d2c
 
 * feedback divider
@@ -33,6 +40,7 @@ cw_dn dn vss {cwire}
 cw_dnb dnb vss {cwire}
 cw_vbn vbn vss {cwire}
 cw_vbp vbp vss {cwire}
+cw_vtail vtail vss {cwire}
 cw_vctrl vctrl vss {cwire}
 cw_op op vss {cwire}
 cw_on on vss {cwire}

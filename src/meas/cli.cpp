@@ -12,6 +12,7 @@
 
 #include "meas/crossing.hpp"
 #include "meas/integral.hpp"
+#include "meas/kick.hpp"
 #include "meas/loop.hpp"
 #include "meas/wave.hpp"
 
@@ -32,7 +33,10 @@ const char* usage_text =
     "  estmeas loop --wave F --ref COL --fb COL --clk COL --supply COL --n N --vdd V\n"
     "               [--cycles K] [--trajectory OUT.csv]\n"
     "  estmeas edges --wave F --signal COL --level V [--from T0] [--to T1] [--falling] [--times]\n"
-    "  estmeas mean --wave F --signal COL [--from T0] [--to T1]\n";
+    "  estmeas mean --wave F --signal COL [--from T0] [--to T1]\n"
+    "  estmeas kick --wave F --ref COL --clk COL --node COL --level V --skew S\n"
+    "               --baseline-from T0 --baseline-to T1 --train-from T2 [--cycles K]\n"
+    "  estmeas monotonic --table F (--rising | --falling)\n";
 
 class Options {
 public:
@@ -160,6 +164,61 @@ std::string run_mean(const std::vector<std::string>& args)
     return line("mean", "%.6e", mean_over(wave.time, wave.column(signal), from, to));
 }
 
+std::string run_kick(const std::vector<std::string>& args)
+{
+    const Options options(args,
+                          {"--wave", "--ref", "--clk", "--node", "--level", "--skew", "--baseline-from",
+                           "--baseline-to", "--train-from", "--cycles"},
+                          {});
+    KickSettings settings;
+    settings.skew = options.number("--skew");
+    settings.baseline_from = options.number("--baseline-from");
+    settings.baseline_to = options.number("--baseline-to");
+    settings.train_from = options.number("--train-from");
+    if (options.has("--cycles"))
+        settings.cycles = options.integer("--cycles");
+    const double level = options.number("--level");
+    const Wave wave = read_wave(options.text("--wave"));
+
+    const auto ref = rising_edges(wave.time, wave.column(options.text("--ref")), level);
+    const auto clk = rising_edges(wave.time, wave.column(options.text("--clk")), level);
+    const auto figures = measure_kick(ref, clk, wave.time, wave.column(options.text("--node")), settings);
+
+    std::string text = line("g_first", "%.4f", figures.g_first) + line("g_steady", "%.4f", figures.g_steady)
+                       + line("h", "%.5f", figures.h) + line("fit_rms_ps", "%.3f", figures.fit_rms * 1e12)
+                       + line("node_fast_first_mv_ns", "%.4f", figures.fast_first * 1e12)
+                       + line("node_fast_mv_ns", "%.4f", figures.fast_steady * 1e12)
+                       + line("node_slow_mv_ns", "%.4f", figures.slow_steady * 1e12);
+    for (std::size_t k = 0; k < figures.advance.size(); ++k)
+        text += line("advance_" + std::to_string(k) + "_ps", "%.3f", figures.advance[k] * 1e12);
+    return text;
+}
+
+std::string run_monotonic(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--table"}, {"--rising", "--falling"});
+    if (options.has("--rising") == options.has("--falling"))
+        throw UsageError("give exactly one of --rising and --falling");
+    const std::string path = options.text("--table");
+    std::ifstream file(path);
+    if (!file)
+        throw MeasError("cannot read '" + path + "'");
+    std::vector<double> x, y;
+    std::string text;
+    while (std::getline(file, text)) {
+        std::istringstream fields(text);
+        double a, b;
+        std::string rest;
+        if (!(fields >> a >> b) || (fields >> rest) || !std::isfinite(a) || !std::isfinite(b))
+            throw MeasError("'" + path + "': line " + std::to_string(x.size() + 1) + " is not two numbers");
+        x.push_back(a);
+        y.push_back(b);
+    }
+    const auto result = check_monotonic(x, y, options.has("--rising"));
+    return line("monotonic", result.monotonic ? 1L : 0L) + line("slope_min", "%.6g", result.slope_min)
+           + line("slope_max", "%.6g", result.slope_max);
+}
+
 void write_trajectory(const std::vector<PhaseError>& trajectory, const std::string& path)
 {
     std::ofstream file(path);
@@ -227,6 +286,10 @@ int run_estmeas(const std::vector<std::string>& args, std::ostream& out, std::os
             result = run_edges(args);
         else if (command == "mean")
             result = run_mean(args);
+        else if (command == "kick")
+            result = run_kick(args);
+        else if (command == "monotonic")
+            result = run_monotonic(args);
         else
             throw UsageError("unknown command '" + command + "'");
         out << result << std::flush;

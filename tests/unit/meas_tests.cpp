@@ -18,6 +18,7 @@
 #include "meas/loop.hpp"
 #include "meas/wave.hpp"
 #include "synthetic.hpp"
+#include "kick_tests.hpp"
 
 namespace fs = std::filesystem;
 using synthetic::LoopCase;
@@ -494,6 +495,133 @@ void test_loop_refused()
     expect_refused(bad_trajectory, "unwritable trajectory");
 }
 
+void test_kick_known_gains()
+{
+    // g = 0.26 and h = 0.01 at a 50 ps skew
+    kick_case::Ring ring;
+    const double skew = 50e-12, g = 0.26, h = 0.01;
+    for (int j = 0; j < 41; ++j)
+        ring.advance.push_back(g * skew + h * skew * j);
+    const auto ref = ring.ref_edges(56);
+    const auto clk = ring.clk_edges(ref.back() + 1e-9);
+    const std::vector<double> t = {0, 200e-9}, node = {0.3, 0.3};
+    const auto figures = meas::measure_kick(ref, clk, t, node, kick_case::settings(skew));
+    expect_near(figures.g_first, g, 0.002, "g_first");
+    expect_near(figures.g_steady, g, 0.002, "g_steady");
+    expect_near(figures.h, h, 0.0002, "h");
+    expect_near(figures.advance[10] * 1e12, (g + 10 * h) * 50, 0.05, "advance of cycle 10");
+}
+
+void test_kick_sign_of_slowing()
+{
+    // a negative skew that slows the ring reads a positive gain, one that speeds it a negative one
+    kick_case::Ring slowed, sped;
+    for (int j = 0; j < 41; ++j) {
+        slowed.advance.push_back(-0.2 * 40e-12);
+        sped.advance.push_back(0.2 * 40e-12);
+    }
+    const auto ref = slowed.ref_edges(56);
+    const std::vector<double> t = {0, 200e-9}, node = {0.3, 0.3};
+    const auto good = meas::measure_kick(ref, slowed.clk_edges(ref.back() + 1e-9), t, node, kick_case::settings(-40e-12));
+    const auto bad = meas::measure_kick(ref, sped.clk_edges(ref.back() + 1e-9), t, node, kick_case::settings(-40e-12));
+    expect_near(good.g_steady, 0.2, 0.002, "g of a slowed ring");
+    expect_near(bad.g_steady, -0.2, 0.002, "g of a ring sped the wrong way");
+    expect_near(good.h, 0, 1e-4, "h without integral path");
+}
+
+void test_kick_first_cycle_apart()
+{
+    // a first cycle twice the steady one is read as such
+    kick_case::Ring ring;
+    for (int j = 0; j < 41; ++j)
+        ring.advance.push_back((j == 0 ? 0.3 : 0.15) * 50e-12);
+    const auto ref = ring.ref_edges(56);
+    const std::vector<double> t = {0, 200e-9}, node = {0.3, 0.3};
+    const auto figures = meas::measure_kick(ref, ring.clk_edges(ref.back() + 1e-9), t, node, kick_case::settings(50e-12));
+    expect_near(figures.g_first, 0.3, 0.003, "g_first");
+    expect_near(figures.g_steady, 0.15, 0.002, "g_steady");
+}
+
+void test_kick_node_parts()
+{
+    // a 10 mV, 0.2 ns bump after every train edge and a 2 mV level late in each cycle
+    kick_case::Ring ring;
+    for (int j = 0; j < 41; ++j)
+        ring.advance.push_back(0.1 * 50e-12);
+    const auto ref = ring.ref_edges(56);
+    std::vector<double> t, node;
+    for (double x = 0; x < ref.back() + 1e-9; x += 1e-12) {
+        double v = 0.35;
+        for (int j = 0; j < 41; ++j) {
+            const double start = ring.ref_edge(ring.train_start + j);
+            if (x >= start && x < start + 0.2e-9)
+                v += 0.010;
+            if (x >= start + 1.5e-9 && x < start + 2.0e-9)
+                v += 0.002;
+        }
+        t.push_back(x);
+        node.push_back(v);
+    }
+    const auto figures = meas::measure_kick(ref, ring.clk_edges(ref.back() + 1e-9), t, node, kick_case::settings(50e-12));
+    expect_near(figures.fast_steady * 1e12, 2.0, 0.02, "fast part, mV ns");
+    expect_near(figures.fast_first * 1e12, 2.0, 0.02, "fast part of the first cycle, mV ns");
+    expect_near(figures.slow_steady * 1e12, 1.0, 0.02, "slow part, mV ns");
+}
+
+void test_kick_refused()
+{
+    kick_case::Ring ring;
+    for (int j = 0; j < 41; ++j)
+        ring.advance.push_back(0);
+    const auto ref = ring.ref_edges(56);
+    const auto clk = ring.clk_edges(ref.back() + 1e-9);
+    const std::vector<double> t = {0, 200e-9}, node = {0.3, 0.3};
+    bool refused = false;
+    try {
+        meas::measure_kick(ref, clk, t, node, kick_case::settings(0));
+    } catch (const meas::MeasError&) {
+        refused = true;
+    }
+    expect(refused, "zero skew refused");
+    refused = false;
+    try {
+        meas::measure_kick(std::vector<double>(ref.begin(), ref.begin() + 40), clk, t, node, kick_case::settings(50e-12));
+    } catch (const meas::MeasError&) {
+        refused = true;
+    }
+    expect(refused, "short train refused");
+    expect_refused({"kick", "--wave", case_file("nan_value.txt"), "--ref", "v(a)", "--clk", "v(a)", "--node", "v(a)",
+                    "--level", "0.35", "--skew", "5e-11", "--baseline-from", "0", "--baseline-to", "1e-9",
+                    "--train-from", "1e-9"},
+                   "garbled wave");
+}
+
+void test_monotonic_table()
+{
+    const auto write = [](const std::string& name, const std::string& text) {
+        std::ofstream(scratch(name)) << text;
+        return scratch(name);
+    };
+    const auto rising = results(estmeas({"monotonic", "--table", write("rising.txt", "0.30 6.0\n0.31 6.5\n0.32 6.6\n"), "--rising"}));
+    expect(rising.at("monotonic") == 1, "rising table is monotonic");
+    expect_near(rising.at("slope_min"), 10, 1e-6, "least slope, last pair");
+    expect_near(rising.at("slope_max"), 50, 1e-6, "largest slope, first pair");
+    const auto other = results(estmeas({"monotonic", "--table", write("rising2.txt", "0.30 6.0\n0.31 6.1\n0.32 6.6\n"), "--rising"}));
+    expect_near(other.at("slope_min"), 10, 1e-6, "least slope, first pair");
+    expect_near(other.at("slope_max"), 50, 1e-6, "largest slope, last pair");
+    const auto dip = results(estmeas({"monotonic", "--table", write("dip.txt", "0.30 6.0\n0.31 5.9\n0.32 6.6\n"), "--rising"}));
+    expect(dip.at("monotonic") == 0, "a dip is not monotonic");
+    const auto falling = results(estmeas({"monotonic", "--table", write("falling.txt", "0.30 6.6\n0.31 6.5\n0.32 6.0\n"), "--falling"}));
+    expect(falling.at("monotonic") == 1, "falling table with --falling");
+    const auto wrong = results(estmeas({"monotonic", "--table", scratch("falling.txt"), "--rising"}));
+    expect(wrong.at("monotonic") == 0, "falling table with --rising");
+    expect_refused({"monotonic", "--table", write("text.txt", "0.30 6.0\n0.31 six\n0.32 6.6\n"), "--rising"}, "garbled table");
+    expect_refused({"monotonic", "--table", write("two.txt", "0.30 6.0\n0.31 6.1\n"), "--rising"}, "two points");
+    expect_refused({"monotonic", "--table", scratch("no_table.txt"), "--rising"}, "missing table");
+    expect_refused({"monotonic", "--table", scratch("rising.txt")}, "no direction");
+}
+
+
 }
 
 int main(int argc, char** argv)
@@ -529,6 +657,12 @@ int main(int argc, char** argv)
         {"garbled_files", test_garbled_files},
         {"bad_arguments", test_bad_arguments},
         {"loop_refused", test_loop_refused},
+        {"kick_known_gains", test_kick_known_gains},
+        {"kick_sign_of_slowing", test_kick_sign_of_slowing},
+        {"kick_first_cycle_apart", test_kick_first_cycle_apart},
+        {"kick_node_parts", test_kick_node_parts},
+        {"kick_refused", test_kick_refused},
+        {"monotonic_table", test_monotonic_table},
     };
 
     int passed = 0;

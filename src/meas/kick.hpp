@@ -1,0 +1,47 @@
+#pragma once
+
+#include <cstddef>
+#include <vector>
+
+namespace meas {
+
+// ring cycles elapsed at time t, interpolated between rising edges
+double ring_phase(const std::vector<double>& edges, double t);
+
+struct KickSettings {
+    double skew = 0;            // t_fb - t_ref of every train cycle
+    double baseline_from = 0;   // reference edges in [from, to) set the free-running rate
+    double baseline_to = 0;
+    double train_from = 0;      // first train reference edge at or after this time
+    int cycles = 40;
+    int steady_first = 5;       // steady-state fit over cycles steady_first .. cycles - 1
+    double fast_span = 1e-9;    // node integral split at this time after each reference edge
+    double lead = 0.3e-9;       // ring phase read this long before each reference edge, where it runs steady
+};
+
+struct KickFigures {
+    std::vector<double> advance;  // ring time gained in each train cycle against the baseline rate
+    double g_first;               // advance of the first train cycle over the skew
+    double g_steady;              // fitted intercept of the steady cycles over the skew
+    double h;                     // fitted growth of the advance a cycle over the skew
+    double fit_rms;               // residue of the steady fit, seconds
+    double fast_first;            // node integral over the fast span of the first cycle, V s
+    double fast_steady;           // mean of the same over the steady cycles
+    double slow_steady;           // mean node integral over the rest of each steady cycle, V s
+};
+
+// ref and clk are rising-edge times; node is sampled on t
+KickFigures measure_kick(const std::vector<double>& ref, const std::vector<double>& clk,
+                         const std::vector<double>& t, const std::vector<double>& node,
+                         const KickSettings& settings);
+
+struct Monotonic {
+    bool monotonic;
+    double slope_min;
+    double slope_max;
+};
+
+// successive slopes of y against x, which must rise; rising selects the sign y must follow
+Monotonic check_monotonic(const std::vector<double>& x, const std::vector<double>& y, bool rising);
+
+}
