@@ -29,6 +29,26 @@ Oscillator core
    * - Band steps were uneven (8.7% to 11.2%).
      - Switch resistance and the residue of the open switches change each segment's effect.
      - Segment sizes corrected from the measured steps.
+   * - The first loop's proportional path corrected with the wrong sign once its error crossed
+       zero: with the mismatch seed the ring's frequency against vbp has its minimum where vbp
+       rests (design review R25).
+     - The loads run in weak and moderate inversion at 0.7 V, so the ring oscillates with a
+       small swing about a common mode one threshold below vdd. There the load's conductance,
+       which sets the frequency, has its minimum where the load carries the replica's current,
+       and moving vbp either way raises it. Narrowing the input pair to 16 fins at 20 nm and
+       putting 4 fF of fixed capacitance on every node left the minimum where it was (6.52,
+       6.47, 6.52 GHz at vbp 302, 312, 322 mV in band 6 at tt), so gate capacitance was not
+       the cause. The minimum follows vctrl (8.17 GHz at 270 mV, 5.06 GHz at 350 mV, each at
+       vbp = vctrl).
+     - The proportional pump drives a buffered copy of vbn, vtail, on which the ring's tails
+       hang, because the ring's frequency against its tail bias rises with one sign. The ring's
+       tails are 1.5 times the replica's, so the cells run above the load's conductance minimum
+       and the frequency rises monotonically over +-25 mV of vtail at tt, ss and ff with and
+       without the seed (kick bench).
+   * - With the tails at 1.5 times the replica, band 0 at ff started at 5.43 GHz.
+     - More tail current raises every band, most at the bottom.
+     - Fixed capacitor 1.25 fF and every band segment 1.87 times its first size: 4.34 GHz at ff,
+       8.85 GHz at the top of band 7 at ss.
    * - range_high at ss with doubled wires read 6.20 GHz.
      - Each output sees seven open plates whose wire capacitance doubles.
      - Fixed capacitor from 1.6 fF to 0.6 fF and segments scaled by 0.89.

@@ -1,4 +1,5 @@
 MEAS_CXX ?= g++
+MEAS_INCLUDES := -Isrc -isystem /usr/include/eigen3
 MEAS_CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 MEAS_LIBS := -lfftw3 -lm
 
@@ -17,11 +18,11 @@ test-meas: meas
 
 $(MEAS_OBJ_DIR)/%.o: src/meas/%.cpp $(MEAS_HEADERS)
 	@mkdir -p $(@D)
-	$(MEAS_CXX) $(MEAS_CXXFLAGS) -Isrc -c $< -o $@
+	$(MEAS_CXX) $(MEAS_CXXFLAGS) $(MEAS_INCLUDES) -c $< -o $@
 
 $(MEAS_OBJ_DIR)/meas_tests.o: tests/unit/meas_tests.cpp tests/unit/synthetic.hpp tests/unit/kick_tests.hpp $(MEAS_HEADERS)
 	@mkdir -p $(@D)
-	$(MEAS_CXX) $(MEAS_CXXFLAGS) -Isrc -c $< -o $@
+	$(MEAS_CXX) $(MEAS_CXXFLAGS) $(MEAS_INCLUDES) -c $< -o $@
 
 $(MEAS_BIN_DIR)/estmeas: $(MEAS_OBJ_DIR)/estmeas.o $(MEAS_LIB_OBJECTS)
 	@mkdir -p $(@D)

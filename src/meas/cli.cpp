@@ -14,6 +14,7 @@
 #include "meas/integral.hpp"
 #include "meas/kick.hpp"
 #include "meas/loop.hpp"
+#include "meas/ringfit.hpp"
 #include "meas/wave.hpp"
 
 namespace meas {
@@ -36,7 +37,10 @@ const char* usage_text =
     "  estmeas mean --wave F --signal COL [--from T0] [--to T1]\n"
     "  estmeas kick --wave F --ref COL --clk COL --node COL --level V --skew S\n"
     "               --baseline-from T0 --baseline-to T1 --train-from T2 [--cycles K]\n"
-    "  estmeas monotonic --table F (--rising | --falling)\n";
+    "  estmeas monotonic --table F (--rising | --falling)\n"
+    "  estmeas ringfit --table F --vtail V --vbp V [--check F]\n"
+    "  estmeas settle --wave F --ref COL --fb COL --phase COL --freq F --n N --vdd V\n"
+    "               [--cycles K] [--trajectory OUT.csv]\n";
 
 class Options {
 public:
@@ -219,6 +223,47 @@ std::string run_monotonic(const std::vector<std::string>& args)
            + line("slope_max", "%.6g", result.slope_max);
 }
 
+std::vector<RingPoint> read_ring_points(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasError("cannot read '" + path + "'");
+    std::vector<RingPoint> points;
+    std::string text;
+    while (std::getline(file, text)) {
+        std::istringstream fields(text);
+        RingPoint p;
+        std::string rest;
+        if (!(fields >> p.vtail >> p.vbp >> p.freq) || (fields >> rest) || !std::isfinite(p.vtail)
+            || !std::isfinite(p.vbp) || !std::isfinite(p.freq) || !(p.freq > 0))
+            throw MeasError("'" + path + "': line " + std::to_string(points.size() + 1)
+                            + " is not vtail, vbp and a positive frequency");
+        points.push_back(p);
+    }
+    return points;
+}
+
+// the behavioural ring's frequency against its ports, and its error at check points
+std::string run_ringfit(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--table", "--vtail", "--vbp", "--check"}, {});
+    const auto fit = fit_ring(read_ring_points(options.text("--table")), options.number("--vtail"),
+                              options.number("--vbp"));
+    std::string text = line("f0", "%.9g", fit.f0) + line("a1", "%.9g", fit.a1) + line("a2", "%.9g", fit.a2)
+                       + line("b", "%.9g", fit.b);
+    double worst = 0;
+    for (const auto& p : read_ring_points(options.text("--table")))
+        worst = std::max(worst, std::fabs(fit.at(p.vtail, p.vbp) / p.freq - 1));
+    text += line("fit_error_pct", "%.5f", 100 * worst);
+    if (options.has("--check")) {
+        double check = 0;
+        for (const auto& p : read_ring_points(options.text("--check")))
+            check = std::max(check, std::fabs(fit.at(p.vtail, p.vbp) / p.freq - 1));
+        text += line("check_error_pct", "%.5f", 100 * check);
+    }
+    return text;
+}
+
 void write_trajectory(const std::vector<PhaseError>& trajectory, const std::string& path)
 {
     std::ofstream file(path);
@@ -269,6 +314,31 @@ std::string run_loop(const std::vector<std::string>& args)
            + line("power_mw", "%.4f", figures.power_mw);
 }
 
+
+std::string run_settle(const std::vector<std::string>& args)
+{
+    const Options options(args,
+                          {"--wave", "--ref", "--fb", "--phase", "--freq", "--n", "--vdd", "--cycles",
+                           "--trajectory"},
+                          {});
+    LoopSettings settings;
+    settings.n = options.integer("--n");
+    settings.vdd = options.number("--vdd");
+    settings.cycles = options.has("--cycles") ? options.integer("--cycles") : 16;
+    const Wave wave = read_wave(options.text("--wave"));
+
+    const auto figures = measure_settle(wave, options.text("--ref"), options.text("--fb"), options.text("--phase"),
+                                        options.number("--freq"), settings);
+    if (options.has("--trajectory"))
+        write_trajectory(figures.trajectory, options.text("--trajectory"));
+
+    return line("locked", figures.locked ? 1L : 0L)
+           + line("cycle_count_min", static_cast<long>(figures.cycle_count_min))
+           + line("cycle_count_max", static_cast<long>(figures.cycle_count_max))
+           + line("phase_error_ps", "%.3f", figures.phase_error_ps)
+           + line("phase_drift_ps", "%.3f", figures.phase_drift_ps);
+}
+
 }
 
 int run_estmeas(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
@@ -290,6 +360,10 @@ int run_estmeas(const std::vector<std::string>& args, std::ostream& out, std::os
             result = run_kick(args);
         else if (command == "monotonic")
             result = run_monotonic(args);
+        else if (command == "ringfit")
+            result = run_ringfit(args);
+        else if (command == "settle")
+            result = run_settle(args);
         else
             throw UsageError("unknown command '" + command + "'");
         out << result << std::flush;

@@ -134,37 +134,25 @@ double supply_power(const std::vector<double>& t, const std::vector<double>& cur
     return -vdd * mean_over(t, current, from, to);
 }
 
-LoopFigures measure_loop(const Wave& wave, const LoopColumns& columns, const LoopSettings& settings)
+namespace {
+
+struct Window {
+    std::size_t first;
+    std::size_t last;
+};
+
+// phase errors over the last K reference cycles, every one matched
+Window judge_window(LoopFigures& figures, const std::vector<double>& ref, const std::vector<double>& fb,
+                    const std::string& ref_name, const std::string& fb_name, int cycles)
 {
-    const int n = settings.n;
-    const int cycles = settings.cycles;
-    if (n < 2)
-        throw MeasError("N must be at least 2");
-    if (cycles < 1)
-        throw MeasError("cycles must be at least 1");
-    if (!(settings.vdd > 0.0))
-        throw MeasError("vdd must be positive");
-
-    const auto& t = wave.time;
-    const double level = 0.5 * settings.vdd;
-    const auto ref = rising_edges(t, wave.column(columns.ref), level);
-    const auto fb = rising_edges(t, wave.column(columns.fb), level);
-    const auto clk = rising_edges(t, wave.column(columns.clk), level);
-    const auto& supply = wave.column(columns.supply);
-
     if (ref.size() < static_cast<std::size_t>(cycles) + 2)
-        throw MeasError(std::to_string(ref.size()) + " rising edges on " + columns.ref + ", need "
+        throw MeasError(std::to_string(ref.size()) + " rising edges on " + ref_name + ", need "
                         + std::to_string(cycles + 2) + " for " + std::to_string(cycles) + " cycles");
     if (fb.empty())
-        throw MeasError("no rising edge on " + columns.fb);
-
-    // window of the last K reference cycles
+        throw MeasError("no rising edge on " + fb_name);
     const std::size_t last = ref.size() - 1;
     const std::size_t first = last - cycles;
-    const double start = ref[first];
-    const double span = ref[last] - start;
 
-    LoopFigures figures;
     figures.trajectory = phase_errors(ref, fb);
     double error_sum = 0.0;
     double error_min = std::numeric_limits<double>::infinity();
@@ -172,23 +160,102 @@ LoopFigures measure_loop(const Wave& wave, const LoopColumns& columns, const Loo
     for (std::size_t k = first; k <= last; ++k) {
         const auto& sample = figures.trajectory[k];
         if (!sample.matched)
-            throw MeasError("no " + columns.fb + " edge within half a reference period of the "
-                            + columns.ref + " edge at " + time_ns(sample.t_ref));
+            throw MeasError("no " + fb_name + " edge within half a reference period of the " + ref_name
+                            + " edge at " + time_ns(sample.t_ref));
         error_sum += sample.error;
         error_min = std::min(error_min, sample.error);
         error_max = std::max(error_max, sample.error);
     }
     figures.phase_error_ps = error_sum / static_cast<double>(cycles + 1) * 1e12;
     figures.phase_drift_ps = (error_max - error_min) * 1e12;
+    return {first, last};
+}
 
-    const auto counts = edges_per_cycle(clk, ref, first, last);
+void judge_counts(LoopFigures& figures, const std::vector<int>& counts, int n)
+{
     figures.cycle_count_min = *std::min_element(counts.begin(), counts.end());
     figures.cycle_count_max = *std::max_element(counts.begin(), counts.end());
     figures.locked = figures.cycle_count_min == n && figures.cycle_count_max == n
-                     && error_max - error_min < lock_drift_limit;
+                     && figures.phase_drift_ps * 1e-12 < lock_drift_limit;
+}
 
-    figures.spur = reference_spur(t, wave.column(columns.clk), start, span, n, cycles);
-    figures.power_mw = supply_power(t, supply, settings.vdd, start, ref[last]) * 1e3;
+void check_settings(const LoopSettings& settings)
+{
+    if (settings.n < 2)
+        throw MeasError("N must be at least 2");
+    if (settings.cycles < 1)
+        throw MeasError("cycles must be at least 1");
+    if (!(settings.vdd > 0.0))
+        throw MeasError("vdd must be positive");
+}
+
+}
+
+LoopFigures measure_loop(const Wave& wave, const LoopColumns& columns, const LoopSettings& settings)
+{
+    check_settings(settings);
+    const auto& t = wave.time;
+    const double level = 0.5 * settings.vdd;
+    const auto ref = rising_edges(t, wave.column(columns.ref), level);
+    const auto fb = rising_edges(t, wave.column(columns.fb), level);
+    const auto clk = rising_edges(t, wave.column(columns.clk), level);
+    const auto& supply = wave.column(columns.supply);
+
+    LoopFigures figures;
+    const auto window = judge_window(figures, ref, fb, columns.ref, columns.fb, settings.cycles);
+    judge_counts(figures, edges_per_cycle(clk, ref, window.first, window.last), settings.n);
+
+    const double start = ref[window.first];
+    const double span = ref[window.last] - start;
+    figures.spur = reference_spur(t, wave.column(columns.clk), start, span, settings.n, settings.cycles);
+    figures.power_mw = supply_power(t, supply, settings.vdd, start, ref[window.last]) * 1e3;
+    return figures;
+}
+
+std::vector<int> phase_counts(const std::vector<double>& t, const std::vector<double>& phase, double freq,
+                              const std::vector<double>& ref, std::size_t first, std::size_t last)
+{
+    if (!(freq > 0.0))
+        throw MeasError("the clock frequency must be positive");
+    std::vector<double> cycles;
+    for (std::size_t j = first; j <= last; ++j) {
+        if (ref[j] < t.front() || ref[j] > t.back())
+            throw MeasError("reference edge outside the phase column");
+        const auto next = std::lower_bound(t.begin(), t.end(), ref[j]);
+        const std::size_t i = std::max<std::size_t>(1, static_cast<std::size_t>(next - t.begin()));
+        const double share = t[i] > t[i - 1] ? (ref[j] - t[i - 1]) / (t[i] - t[i - 1]) : 1.0;
+        cycles.push_back(freq * ref[j] + phase[i - 1] + share * (phase[i] - phase[i - 1]));
+    }
+
+    // count between boundaries half a cycle away from where the reference edges fall, because a
+    // boundary at an edge would move a count between cycles with rounding
+    double sum_cos = 0.0, sum_sin = 0.0;
+    for (double c : cycles) {
+        sum_cos += std::cos(2 * M_PI * c);
+        sum_sin += std::sin(2 * M_PI * c);
+    }
+    const double boundary = std::atan2(sum_sin, sum_cos) / (2 * M_PI) + 0.5;
+    std::vector<int> counts;
+    for (std::size_t j = 1; j < cycles.size(); ++j)
+        counts.push_back(static_cast<int>(std::floor(cycles[j] - boundary) - std::floor(cycles[j - 1] - boundary)));
+    return counts;
+}
+
+LoopFigures measure_settle(const Wave& wave, const std::string& ref_column, const std::string& fb_column,
+                           const std::string& phase_column, double freq, const LoopSettings& settings)
+{
+    check_settings(settings);
+    const auto& t = wave.time;
+    const double level = 0.5 * settings.vdd;
+    const auto ref = rising_edges(t, wave.column(ref_column), level);
+    const auto fb = rising_edges(t, wave.column(fb_column), level);
+
+    LoopFigures figures;
+    const auto window = judge_window(figures, ref, fb, ref_column, fb_column, settings.cycles);
+    judge_counts(figures, phase_counts(t, wave.column(phase_column), freq, ref, window.first, window.last),
+                 settings.n);
+    figures.spur = {0.0, 0.0, 0.0};
+    figures.power_mw = 0.0;
     return figures;
 }
 

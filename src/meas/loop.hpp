@@ -62,4 +62,13 @@ struct LoopFigures {
 
 LoopFigures measure_loop(const Wave& wave, const LoopColumns& columns, const LoopSettings& settings);
 
+// clock cycles counted from a phase column: the clock has run freq * t + phase(t) cycles at t
+std::vector<int> phase_counts(const std::vector<double>& t, const std::vector<double>& phase, double freq,
+                              const std::vector<double>& ref, std::size_t first, std::size_t last);
+
+// settling run with a behavioural clock given as its phase: lock, drift and static phase error
+// over the last `cycles` reference cycles; no spur or power
+LoopFigures measure_settle(const Wave& wave, const std::string& ref_column, const std::string& fb_column,
+                           const std::string& phase_column, double freq, const LoopSettings& settings);
+
 }

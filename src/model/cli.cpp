@@ -28,7 +28,8 @@ const char* usage_text =
     "usage:\n"
     "  estmodel step --params F --n N --band B --trim T --skew S --cycles K [--trajectory OUT.csv]\n"
     "  estmodel response --params F --n N --band B [--trim T] [--step S] [--settle K] [--cycles K]\n"
-    "  estmodel compare --model A.csv --transistor B.csv [--short C.csv --short-model D.csv]\n";
+    "  estmodel compare --model A.csv --transistor B.csv [--short C.csv --short-model D.csv]\n"
+    "  estmodel fit --trajectory F [--cycles K]\n";
 
 class Options {
 public:
@@ -161,6 +162,21 @@ std::string run_response(const std::vector<std::string>& args)
            + line("fit_peaking_db", "%.4f", type2_peaking_db(response.fit.zeta));
 }
 
+// the per-cycle loop equation fitted to the first cycles of a measured trajectory
+std::string run_fit(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--trajectory", "--cycles"});
+    const Trajectory trajectory = read_trajectory(options.text("--trajectory"));
+    const int cycles = options.integer("--cycles", 4, 100000, 10);
+    if (trajectory.error.size() < static_cast<std::size_t>(cycles))
+        throw UsageError("the trajectory holds " + std::to_string(trajectory.error.size()) + " cycles, fewer than "
+                         + std::to_string(cycles));
+    const std::vector<double> first(trajectory.error.begin(), trajectory.error.begin() + cycles);
+    const LoopEquationFit fit = fit_loop_equation(first);
+    return line("g", "%.5f", fit.g) + line("h", "%.6f", fit.h) + line("d_ps", "%.4f", fit.d * 1e12)
+           + line("loop_fit_rms_ps", "%.4f", fit.rms * 1e12);
+}
+
 std::string run_compare(const std::vector<std::string>& args)
 {
     const Options options(args, {"--model", "--transistor", "--short", "--short-model"});
@@ -205,6 +221,8 @@ int run_estmodel(const std::vector<std::string>& args, std::ostream& out, std::o
             result = run_response(args);
         else if (command == "compare")
             result = run_compare(args);
+        else if (command == "fit")
+            result = run_fit(args);
         else
             throw UsageError("unknown command '" + command + "'");
         out << result << std::flush;

@@ -16,6 +16,7 @@
 #include "meas/crossing.hpp"
 #include "meas/integral.hpp"
 #include "meas/loop.hpp"
+#include "meas/ringfit.hpp"
 #include "meas/wave.hpp"
 #include "synthetic.hpp"
 #include "kick_tests.hpp"
@@ -622,6 +623,88 @@ void test_monotonic_table()
 }
 
 
+void test_ring_fit()
+{
+    // a known surface, recovered exactly, and its check point error
+    const auto surface = [](double vt, double vbp) {
+        return 6.4e9 + 60e9 * (vt - 0.35) - 4e11 * (vt - 0.35) * (vt - 0.35) - 12e9 * (vbp - 0.29);
+    };
+    std::ofstream table(scratch("ring.txt"));
+    for (double dvt : {-0.01, -0.005, 0.0, 0.005, 0.01})
+        table << 0.35 + dvt << " 0.29 " << surface(0.35 + dvt, 0.29) << "\n";
+    table << "0.344 0.30 " << surface(0.344, 0.30) << "\n0.356 0.28 " << surface(0.356, 0.28) << "\n";
+    table.close();
+    std::ofstream(scratch("check.txt")) << "0.35 0.29 " << surface(0.35, 0.29) * 1.001 << "\n";
+    const auto values = results(estmeas({"ringfit", "--table", scratch("ring.txt"), "--vtail", "0.35", "--vbp",
+                                         "0.29", "--check", scratch("check.txt")}));
+    expect_near(values.at("f0"), 6.4e9, 1e3, "f0");
+    expect_near(values.at("a1"), 60e9, 1e5, "gain against vtail");
+    expect_near(values.at("a2"), -4e11, 1e8, "curvature");
+    expect_near(values.at("b"), -12e9, 1e5, "gain against vbp");
+    expect_near(values.at("fit_error_pct"), 0, 1e-6, "fit error");
+    expect_near(values.at("check_error_pct"), 100 * (1 - 1 / 1.001), 1e-4, "check point 0.1% off");
+    std::ofstream(scratch("flat.txt")) << "0.35 0.29 6.4e9\n0.355 0.29 6.7e9\n0.36 0.29 6.9e9\n0.345 0.29 6.1e9\n0.34 0.29 5.8e9\n";
+    expect_refused({"ringfit", "--table", scratch("flat.txt"), "--vtail", "0.35", "--vbp", "0.29"}, "vbp never moves");
+    std::ofstream(scratch("bad.txt")) << "0.35 0.29 6.4e9\n0.355 x 6.7e9\n";
+    expect_refused({"ringfit", "--table", scratch("bad.txt"), "--vtail", "0.35", "--vbp", "0.29"}, "garbled table");
+    expect_refused({"ringfit", "--table", scratch("none.txt"), "--vtail", "0.35", "--vbp", "0.29"}, "missing table");
+}
+
+
+meas::Wave settle_wave(double lag, double drift, double slip_at, double phase_offset)
+{
+    // square reference and feedback at 400 MHz from 1 ns, feedback `lag` late plus a linear drift
+    // over the last 16 cycles, and a phase column that jumps by one cycle at slip_at
+    meas::Wave wave;
+    wave.names = {"v(ref)", "v(fb)", "v(phi)"};
+    wave.columns.resize(3);
+    const double period = 2.5e-9, first = 1e-9, end = 60e-9;
+    for (double x = 0; x <= end; x += 1e-12) {
+        const double k = std::floor((x - first) / period);
+        const double in_ref = x - first - k * period;
+        const double extra = k >= 6 ? drift * (k - 6) / 16 : 0;
+        const double in_fb = x - first - lag - extra - std::floor((x - first - lag - extra) / period) * period;
+        wave.time.push_back(x);
+        wave.columns[0].push_back(x >= first && in_ref < period / 2 ? 0.7 : 0.0);
+        wave.columns[1].push_back(x >= first + lag && in_fb < period / 2 ? 0.7 : 0.0);
+        wave.columns[2].push_back(phase_offset + (x >= slip_at ? 1.0 : 0.0));
+    }
+    return wave;
+}
+
+void test_settle_counts_and_error()
+{
+    meas::LoopSettings settings;
+    settings.n = 16;
+    settings.cycles = 16;
+    const auto locked = meas::measure_settle(settle_wave(20e-12, 0, 1, 0), "v(ref)", "v(fb)", "v(phi)", 6.4e9, settings);
+    expect(locked.locked, "steady settle run is locked");
+    expect(locked.cycle_count_min == 16 && locked.cycle_count_max == 16, "16 cycles a reference cycle");
+    expect_near(locked.phase_error_ps, 20, 0.05, "static phase error");
+    const auto shifted = meas::measure_settle(settle_wave(-20e-12, 0, 1, 0.5), "v(ref)", "v(fb)", "v(phi)", 6.4e9, settings);
+    expect(shifted.locked && shifted.cycle_count_min == 16, "half-cycle phase offset still counts 16");
+    expect_near(shifted.phase_error_ps, -20, 0.05, "early feedback reads negative");
+    const auto slipped = meas::measure_settle(settle_wave(20e-12, 0, 30.1e-9, 0), "v(ref)", "v(fb)", "v(phi)", 6.4e9, settings);
+    expect(!slipped.locked && slipped.cycle_count_max == 17, "a slipped cycle counts 17");
+    const auto drifting = meas::measure_settle(settle_wave(20e-12, 3e-12, 1, 0), "v(ref)", "v(fb)", "v(phi)", 6.4e9, settings);
+    expect(!drifting.locked, "3 ps of drift is not locked");
+    expect_near(drifting.phase_drift_ps, 3, 0.05, "drift");
+    settings.n = 12;
+    const auto wrong_n = meas::measure_settle(settle_wave(20e-12, 0, 1, 0), "v(ref)", "v(fb)", "v(phi)", 6.4e9, settings);
+    expect(!wrong_n.locked, "16 cycles are not N = 12");
+    bool refused = false;
+    try {
+        meas::measure_settle(settle_wave(20e-12, 0, 1, 0), "v(ref)", "v(fb)", "v(nope)", 6.4e9, settings);
+    } catch (const meas::MeasError&) {
+        refused = true;
+    }
+    expect(refused, "missing phase column refused");
+    expect_refused({"settle", "--wave", case_file("nan_value.txt"), "--ref", "v(a)", "--fb", "v(a)", "--phase", "v(a)",
+                    "--freq", "6.4e9", "--n", "16", "--vdd", "0.7"},
+                   "garbled wave");
+}
+
+
 }
 
 int main(int argc, char** argv)
@@ -663,6 +746,8 @@ int main(int argc, char** argv)
         {"kick_node_parts", test_kick_node_parts},
         {"kick_refused", test_kick_refused},
         {"monotonic_table", test_monotonic_table},
+        {"ring_fit", test_ring_fit},
+        {"settle_counts_and_error", test_settle_counts_and_error},
     };
 
     int passed = 0;

@@ -891,6 +891,11 @@ void test_cli_step_and_compare()
     expect(get(apart, "model_error_pct") > 20.0, "zeta 0.9 against 1.4 through the command");
     expect(apart.count("g_error_pct") == 0, "no g without the short runs");
 
+    const auto fitted = results(estmodel({"fit", "--trajectory", scratch("model.csv")}));
+    expect_near(get(fitted, "g"), get(values, "g"), 1e-4, "fit of the first ten cycles matches step's own");
+    expect_near(get(fitted, "h"), get(values, "h"), 1e-5, "h of the first ten cycles matches step's own");
+    expect_refused({"fit", "--trajectory", scratch("model.csv"), "--cycles", "300"}, "more cycles than written");
+
     const auto response = results(estmodel({"response", "--params", params, "--n", "16", "--band", "4"}));
     expect(get(response, "bandwidth_mhz") > 5.0 && get(response, "bandwidth_mhz") < 50.0, "response bandwidth");
 }

@@ -1,0 +1,217 @@
+# shared by the kick and loop benches; source it from the project root with `bench` set
+
+fail() { echo "$bench: $*" >&2; exit 1; }
+
+root=$(pwd)
+estmeas=$root/build/bin/estmeas
+top=$root/spice/estlock.sp
+[ -x "$estmeas" ] || fail "build/bin/estmeas is missing (run make meas)"
+[ -f "$top" ] || fail "spice/estlock.sp is missing"
+for name in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER PDK_ROOT; do
+    [ -n "${!name:-}" ] || fail "$name is not set"
+done
+[ -f "$SIGNOFF_HEADER" ] || fail "header $SIGNOFF_HEADER is missing"
+[ -f "$SIGNOFF_NETLIST" ] || fail "netlist $SIGNOFF_NETLIST is missing"
+command -v ngspice >/dev/null || fail "ngspice is not on PATH"
+cd "$SIGNOFF_DIR"
+
+vdd=$SIGNOFF_VDD
+half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+fref=400e6
+target=6.4
+sigma1=0.030
+window_lo=0.22
+window_hi=0.38
+band_step=1.12
+point_ns=20
+max_step=3p
+retry_step=2p
+failure_pattern="^Error|aborted|[Tt]imestep too small|singular matrix"
+
+# the loop's seed: the header's, else our own; .option seed makes agauss repeatable
+seed=$(sed -n 's/^\.option .*seed=\([0-9][0-9]*\).*/\1/p' "$SIGNOFF_HEADER" | head -n 1)
+seed_option=""
+if [ -z "$seed" ]; then
+    seed=11
+    seed_option=".option seed=$seed"
+fi
+
+cat > .spiceinit <<EOF
+set num_threads=1
+osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
+EOF
+
+cp "$SIGNOFF_NETLIST" cells_nominal.spice
+awk -v sigma="$sigma1" -f "$root/benches/mismatch.awk" "$SIGNOFF_NETLIST" > cells_seed.spice \
+    || fail "mismatch netlist could not be written"
+
+# loop filter values as the top netlist has them
+filter_value() {
+    sed -n "s/^$1 $2 vss \({[^}]*}\).*/\1/p" "$top" | head -n 1
+}
+c1=$(filter_value c1 vctrl)
+c2=$(filter_value c2 vtail)
+cbp=$(filter_value cbp vbp)
+[ -n "$c1" ] && [ -n "$c2" ] && [ -n "$cbp" ] || fail "c1, c2 or cbp not found in $top"
+
+# A run that stalls with "timestep too small" is run once more at a smaller step, because the
+# kit flip-flops in reset stall the 3 ps step now and then. Any other failure stops the bench.
+run_spice() {
+    local name=$1
+    if ngspice -b "$name.sp" > "$name.log" 2>&1 && ! grep -qE "$failure_pattern" "$name.log"; then
+        return 0
+    fi
+    grep -qE "[Tt]imestep too small" "$name.log" || fail "ngspice failed on $name (see $SIGNOFF_DIR/$name.log)"
+    echo "$bench: $name stalled at the $max_step step, run again at $retry_step" >&2
+    mv "$name.log" "$name.stalled.log"
+    sed -i "s/ 0 $max_step uic\$/ 0 $retry_step uic/" "$name.sp"
+    ngspice -b "$name.sp" > "$name.log" 2>&1 || fail "ngspice failed on $name (see $SIGNOFF_DIR/$name.log)"
+    if grep -qE "$failure_pattern" "$name.log"; then
+        fail "ngspice reported a failure in $name at the $retry_step step (see $SIGNOFF_DIR/$name.log)"
+    fi
+}
+
+band_sources() {
+    local band=$1
+    local b0=$(( band & 1 )) b1=$(( (band >> 1) & 1 )) b2=$(( (band >> 2) & 1 ))
+    cat <<EOF
+vb0 b0s 0 {${b0}*vdd}
+rb0 b0s b0 1k
+vb1 b1s 0 {${b1}*vdd}
+rb1 b1s b1 1k
+vb2 b2s 0 {${b2}*vdd}
+rb2 b2s b2 1k
+EOF
+}
+
+# every block but the monitor, in the top's order, so that the seed gives each device the
+# offset that it has in the whole deck; $1 cells, $2 band, then the deck's own lines on stdin
+core_deck() {
+    local cells=$1 band=$2
+    cat <<EOF
+$bench bench
+.include $SIGNOFF_HEADER
+$seed_option
+.include $cells
+.option method=trap
+
+vdd vdd 0 {vdd}
+ven ens 0 {vdd}
+ren ens en 1k
+vs0 s0 0 0
+vs1 s1 0 {vdd}
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+vhold hold 0 0
+EOF
+    band_sources "$band"
+    cat <<EOF
+
+xbias en vctrl vbp vbn vtail vdd 0 est_bias
+xhold hold vctrl vdd 0 est_hold
+xcpi vbn up upb dn dnb t0 t1 t2 t3 t4 vctrl vdd 0 est_cpi
+xcpp vbn up upb dn dnb t0 t1 t2 t3 t4 vtail vdd 0 est_cpp
+c2 vtail 0 $c2
+cbp vbp 0 $cbp
+xpfd pump_en ref fb up upb dn dnb vdd 0 est_pfd
+xrefbuf refin ref vdd 0 est_refbuf
+xring vbp vtail b0 b1 b2 op on vdd 0 est_ring
+
+* loads: output buffer, the divider chain, and copies of the monitor's input gates
+xclkbuf op on clk vdd 0 est_d2c
+xclkload 0 vdd clk clkb INVx2_ASAP7_75t_R
+xdiv2 vbn op on hp hn vdd 0 est_div2
+xhalfbuf hp hn half vdd 0 est_d2c
+xdiv678 half s0 s1 fbdiv vdd 0 est_div678
+xfbload 0 vdd fbdiv fbdivb INVx1_ASAP7_75t_R
+Nmrn 0 ref 0 0 nmos_lvt l=20n nfin=3
+Nmrp vdd ref vdd vdd pmos_lvt l=20n nfin=3
+Nmfn 0 fb 0 0 nmos_lvt l=20n nfin=3
+Nmfp vdd fb vdd vdd pmos_lvt l=20n nfin=3
+EOF
+    cat
+    echo ".end"
+}
+
+column_mean() {
+    "$estmeas" mean --wave "$1" --signal "$2" --from "$3" --to "$4" | awk -F' = ' '$1 == "mean" { print $2 }'
+}
+
+frequency() {
+    "$estmeas" freq --wave "$1" --signal "v(clk)" --level "$half" --from "$2" --to "$3" \
+        | awk -F' = ' '$1 == "freq_ghz" { print $2 }'
+}
+
+# open-loop point from zero with vctrl forced and the pumps off, vtail forced when $5 is given;
+# prints the frequency in GHz, vtail and vbp, measured once the bias and ring period are flat
+open_point() {
+    local cells=$1 band=$2 v=$3 tag=$4 vt=${5:-}
+    {
+        echo "vforce vctrl 0 $v"
+        [ -n "$vt" ] && echo "vtforce vtail 0 $vt"
+        echo "vpump pump_en 0 0"
+        echo "vrefs refin 0 0"
+        echo "vfbs fb 0 0"
+        echo ".ic v(op)=$vdd v(on)=0"
+        echo ".control"
+        echo "set wr_singlescale"
+        echo "set wr_vecnames"
+        echo "tran 1p ${point_ns}n 0 $max_step uic"
+        echo "wrdata $tag.txt v(clk) v(vtail) v(vbp)"
+        echo ".endc"
+    } | core_deck "$cells" "$band" > "$tag.sp"
+    run_spice "$tag"
+    local early=$(( point_ns - 6 )) late=$(( point_ns - 3 ))
+    local f_early f_late vt_mean vbp_mean
+    f_early=$(frequency "$tag.txt" "${early}e-9" "${late}e-9")
+    f_late=$(frequency "$tag.txt" "${late}e-9" "${point_ns}e-9")
+    [ -n "$f_early" ] && [ -n "$f_late" ] || fail "no frequency in $tag"
+    awk -v a="$f_early" -v b="$f_late" 'BEGIN { e = a / b - 1; exit !(e < 0.0005 && e > -0.0005) }' \
+        || fail "$tag still drifts: $f_early GHz from $early to $late ns, $f_late GHz from $late to $point_ns ns"
+    vt_mean=$(column_mean "$tag.txt" "v(vtail)" "${late}e-9" "${point_ns}e-9")
+    vbp_mean=$(column_mean "$tag.txt" "v(vbp)" "${late}e-9" "${point_ns}e-9")
+    [ -n "$vt_mean" ] && [ -n "$vbp_mean" ] || fail "no vtail or vbp in $tag"
+    echo "$f_late $vt_mean $vbp_mean"
+}
+
+# band and vctrl for 6.4 GHz within $3 (relative); writes VARIANT_preset.txt with the band,
+# vctrl, frequency, vtail and vbp, and VARIANT_points.txt with every point run
+find_preset() {
+    local variant=$1 cells=cells_$1.spice tolerance=$2
+    local centre f_mid band
+    centre=$(awk -v a="$window_lo" -v b="$window_hi" 'BEGIN { printf "%.4f", (a + b) / 2 }')
+    f_mid=$(open_point "$cells" 4 "$centre" "${variant}_band4" | cut -d' ' -f1)
+    band=$(awk -v f="$f_mid" -v t="$target" -v s="$band_step" \
+        'BEGIN { b = int(4 + log(t / f) / log(s) + 0.5); if (b < 0) b = 0; if (b > 7) b = 7; print b }')
+    : > "${variant}_points.txt"
+    local v_a v_b pa pb
+    v_a=$(awk -v c="$centre" 'BEGIN { printf "%.5f", c - 0.03 }')
+    v_b=$(awk -v c="$centre" 'BEGIN { printf "%.5f", c + 0.03 }')
+    ( open_point "$cells" "$band" "$v_a" "${variant}_pa" > "${variant}_pa.result" ) & pa=$!
+    ( open_point "$cells" "$band" "$v_b" "${variant}_pb" > "${variant}_pb.result" ) & pb=$!
+    wait "$pa" || fail "$variant: preset point $v_a failed"
+    wait "$pb" || fail "$variant: preset point $v_b failed"
+    echo "$v_a $(cat "${variant}_pa.result")" >> "${variant}_points.txt"
+    echo "$v_b $(cat "${variant}_pb.result")" >> "${variant}_points.txt"
+    local step v_c result
+    for step in 1 2 3 4; do
+        # secant through the two points nearest the target
+        v_c=$(awk -v t="$target" '{ e = $2 - t; print $1, $2, (e < 0 ? -e : e) }' "${variant}_points.txt" \
+            | sort -g -k3,3 | head -n 2 | awk -v t="$target" 'NR == 1 { v1 = $1; f1 = $2 } NR == 2 { v2 = $1; f2 = $2 }
+                END { if (f1 == f2) exit 1; printf "%.5f", v1 + (t - f1) * (v2 - v1) / (f2 - f1) }') \
+            || fail "$variant: flat tuning curve in band $band"
+        awk -v v="$v_c" -v lo="$window_lo" -v hi="$window_hi" 'BEGIN { exit !(v >= lo && v <= hi) }' \
+            || fail "$variant: 6.4 GHz needs vctrl $v_c V in band $band, outside the control window"
+        result=$(open_point "$cells" "$band" "$v_c" "${variant}_pc$step")
+        echo "$v_c $result" >> "${variant}_points.txt"
+        echo "$bench: $variant preset, band $band, vctrl $v_c V gives ${result%% *} GHz" >&2
+        if awk -v f="${result%% *}" -v t="$target" -v e="$tolerance" 'BEGIN { d = f / t - 1; exit !(d < e && d > -e) }'; then
+            echo "$band $v_c $result" > "${variant}_preset.txt"
+            return 0
+        fi
+    done
+    fail "$variant: no vctrl within $tolerance of $target GHz after four secant steps in band $band"
+}
