@@ -4,7 +4,7 @@ Loop model
 The loop model (``src/model``, command ``estmodel``) is an event-driven simulator of the estlock
 loop. Its events are the reference edges, the feedback edges, the phase detector's reset and the
 monitor's capture on the falling reference edge. Between two events the pumps and controls are
-constant, so vctrl, vbp and the ring phase are integrated in closed form, and the next divider
+constant, so vctrl, the proportional node and the ring phase are integrated in closed form, and the next divider
 output is found by solving the closed-form ring phase for the N-th cycle. 1200 reference cycles
 (3 µs at N = 16) take 4 to 8 ms on this machine.
 
@@ -18,22 +18,32 @@ vctrl sits on C1 and is held inside the control window ``[vctrl_lo_v, vctrl_hi_v
 While vctrl_hold is asserted, vctrl relaxes towards ``vctrl_hold_v`` with ``tau_hold_s`` (the pump
 term shifts the end value by I · tau_hold / C1).
 
-vbp is carried as its deviation from rest, δ = vbp − vbp_rest(vctrl), with
-vbp_rest = ``vbp_rest_offset_v`` + ``vbp_rest_slope`` · vctrl. The pump current I_p = I_cpp_dn · r(trim)
-· DN − I_cpp_up · UP drives a fast part with time constant R_out · C2 and an optional slow part with
-``vbp_slow_tau_s``. Their end values are (1 − s) · I_p · R_out and s · I_p · R_out, where s is
-``vbp_slow_share``, so the charge of a pulse gives the same total area of δ either way. With s = 0
-this is C2 dvbp/dt = −(vbp − vbp_rest)/R_out + I_p, including the lag of vbp behind its rest while
-vctrl ramps. While vctrl is held that lag is left out, because tau_hold is far longer than R_out · C2.
+The proportional pump drives its own node, v_prop. In the first loop that node was vbp, which UP
+pulls down (``prop_up_raises = 0``). In the present loop it is the ring's tail bias vtail, into
+which UP sources current (``prop_up_raises = 1``). v_prop is carried as its deviation from rest,
+δ = v_prop − v_rest(vctrl), with v_rest = ``prop_rest_offset_v`` + ``prop_rest_slope`` · vctrl.
+The pump current into the node is
+
+    I_p = σ · (I_cpp_up · UP − I_cpp_dn · r(trim) · DN),   σ = +1 when UP raises v_prop, −1 otherwise
+
+It drives a fast part with time constant R_prop · C_prop and an optional slow part with
+``prop_slow_tau_s``. Their end values are (1 − s) · I_p · R_prop and s · I_p · R_prop, where s is
+``prop_slow_share``, so the charge of a pulse gives the same total area of δ either way. With s = 0
+this is C_prop dv_prop/dt = −(v_prop − v_rest)/R_prop + I_p, including the lag of v_prop behind its
+rest while vctrl ramps. While vctrl is held that lag is left out, because tau_hold is far longer
+than R_prop · C_prop.
 
 The ring runs at
 
-    f = F_band(vctrl) + K · δ,   K = ``k_vbp_below_hz_per_v`` for δ < 0, ``k_vbp_above_hz_per_v`` for δ > 0
+    f = F_band(vctrl) + K · δ,   K = ``k_prop_below_hz_per_v`` for δ < 0, ``k_prop_above_hz_per_v`` for δ > 0
 
-where F_band is the band's tuning curve, linear between its points. Each span between events is
-cut where vctrl crosses a point of the curve, meets the window's edge, or where δ changes sign, so
-every piece integrates exactly. The divider output is solved on its piece by a bracketed Newton
-iteration to 1e-16 s, and the feedback edge follows it by ``t_div_s``.
+where F_band is the band's tuning curve, linear between its points. K takes the sign of the
+physics, positive for vtail and negative for vbp. The side that UP drives must speed the ring, so
+the file is refused when that gain has the wrong sign. The other side may have either sign,
+because the first loop's ring sped up on both sides of vbp's rest (finding R25 of the design review). Each span
+between events is cut where vctrl crosses a point of the curve, meets the window's edge, or where
+δ changes sign, so every piece integrates exactly. The divider output is solved on its piece by a
+bracketed Newton iteration to 1e-16 s, and the feedback edge follows it by ``t_div_s``.
 
 The phase detector sets UP on a reference edge and DN on a feedback edge, and resets both
 ``t_ov_s`` after the later of the two. An edge that arrives while the reset is pending is lost.
@@ -89,16 +99,20 @@ example typed from the first loop's recorded figures; it is not a fit.
      - meaning
    * - ``f_ref_hz``
      - reference frequency
-   * - ``c1_f``, ``c2_f``
-     - capacitors on vctrl and on vbp
-   * - ``r_out_ohm``
-     - output resistance of the bias generator at vbp
-   * - ``vbp_slow_share``, ``vbp_slow_tau_s``
-     - share of vbp's response in its slow part, and its time constant (optional)
-   * - ``vbp_rest_offset_v``, ``vbp_rest_slope``
-     - vbp at rest against vctrl, offset plus slope
-   * - ``k_vbp_below_hz_per_v``, ``k_vbp_above_hz_per_v``
-     - ring frequency against vbp below and above its rest (negative when a higher vbp slows the ring)
+   * - ``c1_f``
+     - capacitor on vctrl
+   * - ``prop_up_raises``
+     - 1 when UP raises the proportional node (vtail), 0 when it lowers it (the first loop's vbp)
+   * - ``c_prop_f``, ``r_prop_ohm``
+     - capacitance on the proportional node and the source resistance that it sees (the bias
+       generator's output resistance at vbp, or 1/gm of the tail buffer's diode at vtail)
+   * - ``prop_slow_share``, ``prop_slow_tau_s``
+     - share of the node's response in its slow part, and its time constant (optional)
+   * - ``prop_rest_offset_v``, ``prop_rest_slope``
+     - the node at rest against vctrl, offset plus slope
+   * - ``k_prop_below_hz_per_v``, ``k_prop_above_hz_per_v``
+     - ring frequency against the node below and above its rest (positive when a higher node
+       speeds the ring)
    * - ``vctrl_lo_v``, ``vctrl_hi_v``
      - control window
    * - ``vctrl_hold_v``, ``tau_hold_s``
@@ -136,7 +150,7 @@ Each command prints ``name = value`` lines, and exits with 2 and a message on an
    * - command
      - prints
    * - ``estmodel step --params F --n N --band B --trim T --skew S --cycles K [--trajectory OUT.csv]``
-     - Starts locked (vctrl on the band's curve at N · f_ref, vbp at rest, the feedback edge on the
+     - Starts locked (vctrl on the band's curve at N · f_ref, v_prop at rest, the feedback edge on the
        reference edge) and moves the reference S earlier from its first edge. Writes the error at
        every reference edge to the csv, then prints ``first_error_ps``, ``final_error_ps`` (mean of
        the last 8 cycles), ``min_error_ps``, ``max_error_ps``, ``settle_ns`` and ``settled``
@@ -185,7 +199,6 @@ Gaussian noise added to every error, 0.1 ps rms spread the fitted h by about 25%
 Not modelled
 ------------
 
-The controller is the fixed one; the Verilated est_ctrl is not connected yet, and no parameter is
-fitted from a bench yet. Noise is not modelled. The ring's gain against vbp is two straight lines
-meeting at rest, so a curve with its minimum away from rest (the first loop's with its seed) is
-only represented by its slopes next to rest.
+No parameter is fitted from a bench yet. Noise is not modelled. The ring's gain against the proportional node is two
+straight lines meeting at rest, so a curve with its minimum away from rest (the first loop's
+against vbp with its seed) is only represented by its slopes next to rest.

@@ -112,7 +112,7 @@ double Loop::time_of_divider_output(double t_limit) const
     return t == never ? never : state_.time + t;
 }
 
-// net current into C1 (integral) or the vbp node (proportional); the pumps mirror the bias, so
+// net current into C1 (integral) or the proportional node; the pumps mirror the bias, so
 // they carry nothing until the ring runs
 double Loop::pump_current(bool integral) const
 {
@@ -120,7 +120,8 @@ double Loop::pump_current(bool integral) const
         return 0.0;
     const double up = integral ? params_.i_cpi_up : params_.i_cpp_up;
     const double dn = (integral ? params_.i_cpi_dn : params_.i_cpp_dn) * params_.dn_ratio(controls_.trim);
-    return (dn_ ? dn : 0.0) - (up_ ? up : 0.0);
+    const double sinking = (dn_ ? dn : 0.0) - (up_ ? up : 0.0);
+    return !integral && params_.prop_up_raises ? -sinking : sinking;
 }
 
 void Loop::advance_to(double t)

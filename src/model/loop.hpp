@@ -61,13 +61,13 @@ struct Reference {
 struct LoopState {
     double time = 0.0;
     double vctrl = 0.0;
-    double vbp_fast = 0.0;    // vbp - vbp_rest(vctrl), fast and slow parts
-    double vbp_slow = 0.0;
+    double prop_fast = 0.0;   // v_prop - prop_rest(vctrl), fast and slow parts
+    double prop_slow = 0.0;
     double ring_phase = 0.0;  // ring cycles since the last divider output
     bool ring_running = true;
 };
 
-// state locked at zero frequency error in a band: vctrl on the tuning curve, vbp at rest,
+// state locked at zero frequency error in a band: vctrl on the tuning curve, v_prop at rest,
 // and the ring phase that puts the feedback edge on the reference edge at t = T
 LoopState locked_state(const Params& params, int band, int n);
 

@@ -141,16 +141,18 @@ Params parse_params(const std::string& text, const std::string& source)
             field = parser.numbers(value, 1, line)[0];
         };
     };
+    double up_raises = -1.0;
     scalar("f_ref_hz", p.f_ref);
     scalar("c1_f", p.c1);
-    scalar("c2_f", p.c2);
-    scalar("r_out_ohm", p.r_out);
-    scalar("vbp_slow_share", p.vbp_slow_share);
-    scalar("vbp_slow_tau_s", p.vbp_slow_tau);
-    scalar("vbp_rest_offset_v", p.vbp_rest_offset);
-    scalar("vbp_rest_slope", p.vbp_rest_slope);
-    scalar("k_vbp_below_hz_per_v", p.k_vbp_below);
-    scalar("k_vbp_above_hz_per_v", p.k_vbp_above);
+    scalar("prop_up_raises", up_raises);
+    scalar("c_prop_f", p.c_prop);
+    scalar("r_prop_ohm", p.r_prop);
+    scalar("prop_slow_share", p.prop_slow_share);
+    scalar("prop_slow_tau_s", p.prop_slow_tau);
+    scalar("prop_rest_offset_v", p.prop_rest_offset);
+    scalar("prop_rest_slope", p.prop_rest_slope);
+    scalar("k_prop_below_hz_per_v", p.k_prop_below);
+    scalar("k_prop_above_hz_per_v", p.k_prop_above);
     scalar("vctrl_lo_v", p.vctrl_lo);
     scalar("vctrl_hi_v", p.vctrl_hi);
     scalar("vctrl_hold_v", p.vctrl_hold);
@@ -202,15 +204,15 @@ Params parse_params(const std::string& text, const std::string& source)
 
     // missing and exclusive names
     for (const auto& [name, setter] : setters) {
-        const bool optional = name == "trim_step" || name == "trim_ratios" || name == "vbp_slow_share"
-                              || name == "vbp_slow_tau_s";
+        const bool optional = name == "trim_step" || name == "trim_ratios" || name == "prop_slow_share"
+                              || name == "prop_slow_tau_s";
         if (!optional && !lines.count(name))
             throw ModelError(source + ": missing " + name);
     }
     if (lines.count("trim_step") == lines.count("trim_ratios"))
         throw ModelError(source + ": give exactly one of trim_step and trim_ratios");
-    if (lines.count("vbp_slow_share") != lines.count("vbp_slow_tau_s"))
-        throw ModelError(source + ": vbp_slow_share and vbp_slow_tau_s go together");
+    if (lines.count("prop_slow_share") != lines.count("prop_slow_tau_s"))
+        throw ModelError(source + ": prop_slow_share and prop_slow_tau_s go together");
     if (lines.count("trim_step"))
         for (int code = trim_min; code <= trim_max; ++code)
             p.trim_ratio[code - trim_min] = 1.0 + trim_step * code;
@@ -222,14 +224,21 @@ Params parse_params(const std::string& text, const std::string& source)
     };
     require(p.f_ref > 0.0, "f_ref_hz", "must be positive");
     require(p.c1 > 0.0, "c1_f", "must be positive");
-    require(p.c2 > 0.0, "c2_f", "must be positive");
-    require(p.r_out > 0.0, "r_out_ohm", "must be positive");
-    if (lines.count("vbp_slow_share")) {
-        require(p.vbp_slow_share >= 0.0 && p.vbp_slow_share < 1.0, "vbp_slow_share", "must lie in 0 .. 1");
-        require(p.vbp_slow_tau > 0.0, "vbp_slow_tau_s", "must be positive");
+    require(up_raises == 0.0 || up_raises == 1.0, "prop_up_raises", "must be 0 or 1");
+    p.prop_up_raises = up_raises == 1.0;
+    require(p.c_prop > 0.0, "c_prop_f", "must be positive");
+    require(p.r_prop > 0.0, "r_prop_ohm", "must be positive");
+    if (lines.count("prop_slow_share")) {
+        require(p.prop_slow_share >= 0.0 && p.prop_slow_share < 1.0, "prop_slow_share", "must lie in 0 .. 1");
+        require(p.prop_slow_tau > 0.0, "prop_slow_tau_s", "must be positive");
     }
-    require(p.k_vbp_below <= 0.0, "k_vbp_below_hz_per_v",
-            "must not be positive, because a lower vbp speeds the ring");
+    // the side that UP drives must speed the ring; the other side may not (design review R25)
+    if (p.prop_up_raises)
+        require(p.k_prop_above >= 0.0, "k_prop_above_hz_per_v",
+                "must not be negative, because UP raises the node and must speed the ring");
+    else
+        require(p.k_prop_below <= 0.0, "k_prop_below_hz_per_v",
+                "must not be positive, because UP lowers the node and must speed the ring");
     require(p.vctrl_hi > p.vctrl_lo, "vctrl_hi_v", "must lie above vctrl_lo_v");
     require(p.vctrl_hold >= p.vctrl_lo && p.vctrl_hold <= p.vctrl_hi, "vctrl_hold_v",
             "must lie in the control window");

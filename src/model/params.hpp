@@ -38,14 +38,16 @@ struct Params {
     double f_ref = 0.0;
 
     double c1 = 0.0;
-    double c2 = 0.0;
-    double r_out = 0.0;
-    double vbp_slow_share = 0.0;
-    double vbp_slow_tau = 1.0;
-    double vbp_rest_offset = 0.0;
-    double vbp_rest_slope = 1.0;
-    double k_vbp_below = 0.0;
-    double k_vbp_above = 0.0;
+    // proportional node (vbp or vtail)
+    bool prop_up_raises = false;
+    double c_prop = 0.0;
+    double r_prop = 0.0;
+    double prop_slow_share = 0.0;
+    double prop_slow_tau = 1.0;
+    double prop_rest_offset = 0.0;
+    double prop_rest_slope = 1.0;
+    double k_prop_below = 0.0;
+    double k_prop_above = 0.0;
 
     double vctrl_lo = 0.0;
     double vctrl_hi = 0.0;
@@ -69,7 +71,7 @@ struct Params {
 
     double period() const { return 1.0 / f_ref; }
     double dn_ratio(int trim) const;
-    double vbp_rest(double vctrl) const { return vbp_rest_offset + vbp_rest_slope * vctrl; }
+    double prop_rest(double vctrl) const { return prop_rest_offset + prop_rest_slope * vctrl; }
 };
 
 Params read_params(const std::string& path);

@@ -59,25 +59,25 @@ double Motion::deviation_turn() const
 Span::Span(const Params& params, const Controls& controls, const LoopState& state, double i_int, double i_prop)
     : params_(params), curve_(params.bands[controls.band]), bound_(std::nan(""))
 {
-    const double share = params.vbp_slow_share;
-    const double tau_fast = params.r_out * params.c2;
+    const double share = params.prop_slow_share;
+    const double tau_fast = params.r_prop * params.c_prop;
     Motion& m = first_;
     m.v_start = std::clamp(state.vctrl, params.vctrl_lo, params.vctrl_hi);
-    m.fast_start = state.vbp_fast;
-    m.slow_start = state.vbp_slow;
+    m.fast_start = state.prop_fast;
+    m.slow_start = state.prop_slow;
     m.tau_fast = tau_fast;
-    m.tau_slow = params.vbp_slow_tau;
-    m.slow_end = share * i_prop * params.r_out;
-    m.fast_end = (1.0 - share) * i_prop * params.r_out;
+    m.tau_slow = params.prop_slow_tau;
+    m.slow_end = share * i_prop * params.r_prop;
+    m.fast_end = (1.0 - share) * i_prop * params.r_prop;
 
-    // vbp lags its rest by tau_fast times its slope while vctrl ramps; while vctrl is held,
+    // v_prop lags its rest by tau_fast times its slope while vctrl ramps; while vctrl is held,
     // tau_hold is far longer than tau_fast, so the lag is left out there
     if (controls.vctrl_hold) {
         m.tau_v = params.tau_hold;
         m.v_end = params.vctrl_hold + i_int * params.tau_hold / params.c1;
     } else {
         m.slope = i_int / params.c1;
-        m.fast_end -= tau_fast * params.vbp_rest_slope * m.slope;
+        m.fast_end -= tau_fast * params.prop_rest_slope * m.slope;
 
     }
 
@@ -100,7 +100,7 @@ Span::Span(const Params& params, const Controls& controls, const LoopState& stat
     second_.tau_v = 0.0;
     second_.fast_start = m.fast(clamp_at_);
     second_.slow_start = m.slow(clamp_at_);
-    second_.fast_end = (1.0 - share) * i_prop * params.r_out;
+    second_.fast_end = (1.0 - share) * i_prop * params.r_prop;
 
 }
 
@@ -137,8 +137,8 @@ void Span::update(LoopState& state, double t) const
     const Motion& m = t < clamp_at_ ? first_ : second_;
     const double local = t < clamp_at_ ? t : t - clamp_at_;
     state.vctrl = vctrl(t);
-    state.vbp_fast = m.fast(local);
-    state.vbp_slow = m.slow(local);
+    state.prop_fast = m.fast(local);
+    state.prop_slow = m.slow(local);
 }
 
 std::vector<Span::Regime> Span::regimes(double t) const
@@ -151,7 +151,7 @@ std::vector<Span::Regime> Span::regimes(double t) const
 double Span::frequency(const Motion& m, double t) const
 {
     const double deviation = m.deviation(t);
-    const double gain = deviation < 0.0 ? params_.k_vbp_below : params_.k_vbp_above;
+    const double gain = deviation < 0.0 ? params_.k_prop_below : params_.k_prop_above;
     return curve_.at(m.vctrl(t)) + gain * deviation;
 }
 
@@ -161,17 +161,17 @@ double Span::piece_phase(const Motion& m, double t0, double t1) const
     if (t1 <= t0)
         return 0.0;
     const double middle = m.deviation(0.5 * (t0 + t1));
-    const double gain = middle < 0.0 ? params_.k_vbp_below : params_.k_vbp_above;
+    const double gain = middle < 0.0 ? params_.k_prop_below : params_.k_prop_above;
     const double cycles = (t1 - t0) * curve_.at(m.mean_vctrl(t0, t1)) + gain * m.deviation_integral(t0, t1);
     if (cycles < 0.0)
-        throw ModelError("ring frequency below zero; check k_vbp against the pump currents");
+        throw ModelError("ring frequency below zero; check k_prop against the pump currents");
     return cycles;
 }
 
 double Span::solve_piece(const Motion& m, double t0, double t1, double cycles, double gain) const
 {
     if (frequency(m, t0) < 0.0 || frequency(m, t1) < 0.0)
-        throw ModelError("ring frequency below zero; check k_vbp against the pump currents");
+        throw ModelError("ring frequency below zero; check k_prop against the pump currents");
     double low = t0;
     double high = t1;
     double t = t0 + (t1 - t0) * cycles / gain;

@@ -7,7 +7,7 @@
 
 namespace model {
 
-// vctrl and vbp over one span of constant pumps and controls, t from the start of the span
+// vctrl and v_prop over one span of constant pumps and controls, t from the start of the span
 struct Motion {
     // vctrl: a ramp, or a relaxation towards v_end while held
     double v_start = 0.0;
@@ -15,7 +15,7 @@ struct Motion {
     double v_end = 0.0;
     double tau_v = 0.0;
 
-    // vbp - vbp_rest(vctrl): a fast and a slow part, each relaxing towards its own end value
+    // v_prop - prop_rest(vctrl): a fast and a slow part, each relaxing towards its own end value
     double fast_start = 0.0;
     double fast_end = 0.0;
     double tau_fast = 1.0;

@@ -102,7 +102,7 @@ std::string example_text()
 Params example()
 {
     Params p = read_params(case_file("model_example.txt"));
-    p.k_vbp_above = p.k_vbp_below;
+    p.k_prop_above = p.k_prop_below;
     return p;
 }
 
@@ -113,7 +113,7 @@ double ring_frequency() { return 16 * 400e6; }
 // gains of the per-cycle loop from the parameters: proportional kick and integral step
 double theory_g(const Params& p)
 {
-    return std::fabs(p.k_vbp_below) * p.i_cpp_up * p.r_out / ring_frequency();
+    return std::fabs(p.k_prop_below) * p.i_cpp_up * p.r_prop / ring_frequency();
 }
 
 double theory_h(const Params& p)
@@ -246,7 +246,7 @@ void test_example_parameters()
 {
     const Params p = read_params(case_file("model_example.txt"));
     expect_near(p.c1, 5e-12, 1e-18, "c1");
-    expect_near(p.k_vbp_above, -3.5e9, 1.0, "k_vbp_above");
+    expect_near(p.k_prop_above, -3.5e9, 1.0, "k_prop_above");
     expect_near(p.dn_ratio(5), 1.095, 1e-12, "trim +5");
     expect_near(p.dn_ratio(-16), 1.0 - 16 * 0.019, 1e-12, "trim -16");
     expect_near(p.bands[4].at(0.31), 0.5 * (6.540e9 + 5.893e9), 1.0, "band 4 between points");
@@ -272,15 +272,15 @@ void test_parameters_refused()
     auto message = refusal([&] { parse_params(replaced("c1_f = 5e-12\n", ""), "p.txt"); }, "missing c1_f");
     expect_contains(message, "missing c1_f", "missing name");
 
-    message = refusal([&] { parse_params(replaced("r_out_ohm = 1560", "r_out_ohm = 1.56k"), "p.txt"); }, "1.56k");
-    expect_contains(message, "p.txt:" + line_of("r_out_ohm") + ":", "garbled number");
+    message = refusal([&] { parse_params(replaced("r_prop_ohm = 1560", "r_prop_ohm = 1.56k"), "p.txt"); }, "1.56k");
+    expect_contains(message, "p.txt:" + line_of("r_prop_ohm") + ":", "garbled number");
     expect_contains(message, "'1.56k'", "garbled number");
 
     message = refusal([&] { parse_params(replaced("t_div_s", "t_divider_s"), "p.txt"); }, "unknown name");
     expect_contains(message, "p.txt:" + line_of("t_div_s") + ":", "unknown name");
     expect_contains(message, "t_divider_s", "unknown name");
 
-    message = refusal([&] { parse_params(text + "c2_f = 1e-12\n", "p.txt"); }, "repeated name");
+    message = refusal([&] { parse_params(text + "c_prop_f = 1e-12\n", "p.txt"); }, "repeated name");
     expect_contains(message, "twice", "repeated name");
     message = refusal([&] { parse_params(replaced("0.30:6.540e9", "0.30:5.000e9"), "p.txt"); }, "non-monotonic band");
     expect_contains(message, "p.txt:" + line_of("band4_points") + ":", "non-monotonic band");
@@ -288,20 +288,29 @@ void test_parameters_refused()
     refusal([&] { parse_params(replaced("0.24:5.791e9", "0.24=5.791e9"), "p.txt"); }, "garbled point");
     refusal([&] { parse_params(replaced("monitor_offsets_s = 0 ", "monitor_offsets_s = "), "p.txt"); },
             "19 monitor offsets");
-    refusal([&] { parse_params(replaced("c2_f = 0.3e-12", "c2_f = -0.3e-12"), "p.txt"); }, "negative c2");
-    refusal([&] { parse_params(replaced("k_vbp_below_hz_per_v = -10.9e9", "k_vbp_below_hz_per_v = 10.9e9"), "p.txt"); },
-            "positive k_vbp below rest");
-    refusal([&] { parse_params(text + "vbp_slow_share = 0.2\n", "p.txt"); }, "slow share without its tau");
+    refusal([&] { parse_params(replaced("c_prop_f = 0.3e-12", "c_prop_f = -0.3e-12"), "p.txt"); }, "negative c_prop");
+    refusal([&] { parse_params(replaced("k_prop_below_hz_per_v = -10.9e9", "k_prop_below_hz_per_v = 10.9e9"), "p.txt"); },
+            "positive k_prop below rest with UP lowering the node");
+    refusal([&] { parse_params(text + "prop_slow_share = 0.2\n", "p.txt"); }, "slow share without its tau");
+    message = refusal([&] { parse_params(replaced("prop_up_raises = 0\n", ""), "p.txt"); }, "missing prop_up_raises");
+    expect_contains(message, "missing prop_up_raises", "missing node sense");
+    refusal([&] { parse_params(replaced("prop_up_raises = 0", "prop_up_raises = 2"), "p.txt"); }, "prop_up_raises = 2");
+    refusal([&] { parse_params(replaced("prop_up_raises = 0", "prop_up_raises = 1"), "p.txt"); },
+            "negative k_prop above rest with UP raising the node");
+    std::string raised = replaced("k_prop_above_hz_per_v = -3.5e9", "k_prop_above_hz_per_v = 60e9");
+    raised.replace(raised.find("prop_up_raises = 0"), 18, "prop_up_raises = 1");
+    const Params vtail = parse_params(raised, "p.txt");
+    expect(vtail.prop_up_raises && vtail.k_prop_below < 0.0, "UP raising the node, wrong-signed side below rest");
     refusal([&] { read_params(scratch("none.txt")); }, "missing file");
 
     std::string table = "trim_ratios =";
     for (int code = trim_min; code <= trim_max; ++code)
         table += " " + std::to_string(1.0 + 0.03 * code);
     refusal([&] { parse_params(text + table + "\n", "p.txt"); }, "trim step and table both");
-    const Params p = parse_params(replaced("trim_step = 0.019", table) + "vbp_slow_share = 0.25\nvbp_slow_tau_s = 4e-9\n",
+    const Params p = parse_params(replaced("trim_step = 0.019", table) + "prop_slow_share = 0.25\nprop_slow_tau_s = 4e-9\n",
                                   "p.txt");
     expect_near(p.dn_ratio(-3), 0.91, 1e-6, "trim table code -3");
-    expect_near(p.vbp_slow_share, 0.25, 1e-12, "slow share");
+    expect_near(p.prop_slow_share, 0.25, 1e-12, "slow share");
 }
 
 // trajectories on file
@@ -437,28 +446,28 @@ void test_span_against_quadrature()
     // UP on for 10 ns, vctrl ramping through a curve point, and vbp's fast part far below its end
     // while the slow part sits above it, so the deviation goes -, +, - within the span
     Params p = example();
-    p.k_vbp_above = 3e9;
-    p.vbp_slow_share = 0.5;
-    p.vbp_slow_tau = 10e-9;
+    p.k_prop_above = 3e9;
+    p.prop_slow_share = 0.5;
+    p.prop_slow_tau = 10e-9;
     LoopState state;
     state.vctrl = 0.305;
-    state.vbp_fast = -0.3;
-    state.vbp_slow = 0.2;
+    state.prop_fast = -0.3;
+    state.prop_slow = 0.2;
     const double i_int = -3.5e-6;
     const double i_prop = -p.i_cpp_up;
     const Span span(p, band4_controls(true), state, i_int, i_prop);
 
     const double slope = i_int / p.c1;
-    const double tau_fast = p.r_out * p.c2;
-    const double fast_end = 0.5 * i_prop * p.r_out - tau_fast * slope;
-    const double slow_end = 0.5 * i_prop * p.r_out;
+    const double tau_fast = p.r_prop * p.c_prop;
+    const double fast_end = 0.5 * i_prop * p.r_prop - tau_fast * slope;
+    const double slow_end = 0.5 * i_prop * p.r_prop;
     auto deviation = [&](double t) {
-        return fast_end + (state.vbp_fast - fast_end) * std::exp(-t / tau_fast)
-               + slow_end + (state.vbp_slow - slow_end) * std::exp(-t / p.vbp_slow_tau);
+        return fast_end + (state.prop_fast - fast_end) * std::exp(-t / tau_fast)
+               + slow_end + (state.prop_slow - slow_end) * std::exp(-t / p.prop_slow_tau);
     };
     auto frequency = [&](double t) {
         const double d = deviation(t);
-        return p.bands[4].at(state.vctrl + slope * t) + (d < 0.0 ? p.k_vbp_below : p.k_vbp_above) * d;
+        return p.bands[4].at(state.vctrl + slope * t) + (d < 0.0 ? p.k_prop_below : p.k_prop_above) * d;
     };
     expect(deviation(0.0) < 0.0 && deviation(1e-9) > 0.0 && deviation(10e-9) < 0.0, "deviation goes -, +, -");
     expect(state.vctrl + slope * 10e-9 < 0.30, "vctrl passes the point at 0.30 V");
@@ -492,8 +501,8 @@ std::vector<double> stepped_feedback_edges(const Params& p, const Setting& setti
 {
     const LoopState start = locked_state(p, setting.band, setting.n);
     const TuningCurve& curve = p.bands[setting.band];
-    const double tau_fast = p.r_out * p.c2;
-    const double share = p.vbp_slow_share;
+    const double tau_fast = p.r_prop * p.c_prop;
+    const double share = p.prop_slow_share;
     double t = 0.0, v = start.vctrl, fast = 0.0, slow = 0.0, phase = start.ring_phase;
     bool up = false, dn = false;
     double reset_at = never;
@@ -518,10 +527,10 @@ std::vector<double> stepped_feedback_edges(const Params& p, const Setting& setti
             step = (edge - v) / rate;
         auto rates = [&](double x, double f, double s, double& dv, double& df, double& ds, double& dphase) {
             dv = slope(x);
-            df = -(f - (1.0 - share) * i_prop * p.r_out) / tau_fast - p.vbp_rest_slope * dv;
-            ds = -(s - share * i_prop * p.r_out) / p.vbp_slow_tau;
+            df = -(f - (1.0 - share) * i_prop * p.r_prop) / tau_fast - p.prop_rest_slope * dv;
+            ds = -(s - share * i_prop * p.r_prop) / p.prop_slow_tau;
             const double deviation = f + s;
-            dphase = curve.at(x) + (deviation < 0.0 ? p.k_vbp_below : p.k_vbp_above) * deviation;
+            dphase = curve.at(x) + (deviation < 0.0 ? p.k_prop_below : p.k_prop_above) * deviation;
         };
         double dv, df, ds, dphase;
         rates(v, fast, slow, dv, df, ds, dphase);
@@ -584,9 +593,9 @@ void test_closed_form_against_stepped()
 {
     // both signs of vbp's gain, a slow part, a tuning curve with a kink just above the locked vctrl
     Params p = example();
-    p.k_vbp_above = 3e9;
-    p.vbp_slow_share = 0.4;
-    p.vbp_slow_tau = 2e-9;
+    p.k_prop_above = 3e9;
+    p.prop_slow_share = 0.4;
+    p.prop_slow_tau = 2e-9;
     const TuningCurve& curve = p.bands[4];
     const double kink = curve.vctrl_for(ring_frequency()) - 50e-6;
     std::vector<double> v = curve.points(), f;
@@ -615,10 +624,10 @@ void test_closed_form_against_stepped()
     // vbp's lag behind a fast vctrl ramp against a slow part of the other sign: the deviation rises,
     // turns and falls through zero within one UP pulse
     Params turning = example();
-    turning.k_vbp_above = 3e9;
+    turning.k_prop_above = 3e9;
     turning.i_cpi_up = 1e-3;
-    turning.vbp_slow_share = 0.6;
-    turning.vbp_slow_tau = 2e-9;
+    turning.prop_slow_share = 0.6;
+    turning.prop_slow_tau = 2e-9;
     double lowest_turning = 0.0;
     const auto turned = event_feedback_edges(turning, band4, 600 * ps, 6, lowest_turning);
     expect_same_edges(turned, stepped_feedback_edges(turning, band4, 600 * ps, 6), "deviation turning in a pulse");
@@ -691,13 +700,13 @@ void test_integral_step()
     expect_relative(start.vctrl - loop.state().vctrl, charge / p.c1, 0.001, "vctrl step of one UP event");
 }
 
-void test_vbp_fast_and_slow_parts()
+void test_prop_fast_and_slow_parts()
 {
     Params p = example();
     p.i_cpi_up = p.i_cpi_dn = 0.0;
     p.i_cpp_dn = p.i_cpp_up;
-    p.vbp_slow_share = 0.3;
-    p.vbp_slow_tau = 4e-9;
+    p.prop_slow_share = 0.3;
+    p.prop_slow_tau = 4e-9;
     FixedController controller(4, 0, 16, 0.0);
     Loop loop(p, controller, Reference{p.period(), 1, 100 * ps}, locked_state(p, 4, 16), controller.initial());
     loop.run(3.5e-9);
@@ -705,21 +714,72 @@ void test_vbp_fast_and_slow_parts()
     // UP alone from the reference edge to the feedback edge, then both pumps cancel until reset
     const double up_from = loop.reference_edges()[0];
     const double up_to = loop.feedback_edges()[0];
-    const double drive = p.i_cpp_up * p.r_out;
-    const double tau_fast = p.r_out * p.c2;
+    const double drive = p.i_cpp_up * p.r_prop;
+    const double tau_fast = p.r_prop * p.c_prop;
     auto part = [&](double share, double tau) {
         return -share * drive * -std::expm1(-(up_to - up_from) / tau) * std::exp(-(3.5e-9 - up_to) / tau);
     };
-    expect_relative(loop.state().vbp_fast, part(0.7, tau_fast), 1e-6, "fast part of vbp");
-    expect_relative(loop.state().vbp_slow, part(0.3, p.vbp_slow_tau), 1e-6, "slow part of vbp");
+    expect_relative(loop.state().prop_fast, part(0.7, tau_fast), 1e-6, "fast part of the proportional node");
+    expect_relative(loop.state().prop_slow, part(0.3, p.prop_slow_tau), 1e-6, "slow part of the proportional node");
 
     // a slow part takes its share of the kick out of the first cycle: by the next divider output,
     // 2.35 ns after the pulse, the fast part has given 99.3% of its charge and the slow part 44.4%
     const Trajectory with_slow = step_run(p, band4, 100 * ps, 3);
-    p.vbp_slow_share = 0.0;
+    p.prop_slow_share = 0.0;
     const Trajectory fast_only = step_run(p, band4, 100 * ps, 3);
     const double missing = 0.3 * (0.9934 - 0.4442) * theory_g(p) * with_slow.error[0];
     expect_near(with_slow.error[1] - fast_only.error[1], missing, 0.3 * ps, "first-cycle correction with a slow part");
+}
+
+// the node mirrored (vtail, UP raising it, positive gains) runs exactly as the example's vbp
+Params mirrored(const Params& p)
+{
+    Params m = p;
+    m.prop_up_raises = !p.prop_up_raises;
+    m.k_prop_below = -p.k_prop_above;
+    m.k_prop_above = -p.k_prop_below;
+    m.prop_rest_offset = -p.prop_rest_offset;
+    m.prop_rest_slope = -p.prop_rest_slope;
+    return m;
+}
+
+void test_node_sense()
+{
+    Params p = example();
+    p.k_prop_above = 3e9;
+    p.prop_slow_share = 0.3;
+    p.prop_slow_tau = 4e-9;
+    double lowest = 0.0;
+    const auto vbp = event_feedback_edges(p, band4, 100 * ps, 40, lowest);
+    const auto vtail = event_feedback_edges(mirrored(p), band4, 100 * ps, 40, lowest);
+    expect_same_edges(vtail, vbp, "mirrored node");
+    expect(vtail.size() == 40, "40 feedback edges");
+
+    // one UP pulse raises vtail and lowers vbp by the same amount
+    Params clean = example();
+    clean.i_cpi_up = clean.i_cpi_dn = 0.0;
+    clean.t_ov = 0.0;
+    const Params flipped = mirrored(clean);
+    for (const Params* q : std::vector<const Params*>{&clean, &flipped}) {
+        FixedController controller(4, 0, 16, 0.0);
+        Loop loop(*q, controller, Reference{q->period(), 1, 100 * ps}, locked_state(*q, 4, 16), controller.initial());
+        loop.run(2.6e-9);
+        const double pulse = loop.feedback_edges()[0] - loop.reference_edges()[0];
+        const double tau = q->r_prop * q->c_prop;
+        const double after = 2.6e-9 - loop.feedback_edges()[0];
+        const double expected = q->i_cpp_up * q->r_prop * -std::expm1(-pulse / tau) * std::exp(-after / tau);
+        expect_relative(loop.state().prop_fast, q->prop_up_raises ? expected : -expected, 1e-6,
+                        q->prop_up_raises ? "vtail after an UP pulse" : "vbp after an UP pulse");
+    }
+
+    // the sense flipped without the gains: UP now slows the ring and the error grows
+    Params wrong = example();
+    wrong.i_cpi_up = wrong.i_cpi_dn = 0.0;
+    wrong.prop_up_raises = true;
+    const Trajectory right = step_run(mirrored(example()), band4, 100 * ps, 4);
+    const Trajectory grows = step_run(wrong, band4, 100 * ps, 4);
+    expect(right.error[2] < 80 * ps, "mirrored node corrects");
+    expect(grows.error[2] > 110 * ps, "wrong sense pushes the error up");
 }
 
 void test_trim_sets_static_error()
@@ -758,10 +818,10 @@ void test_wrong_sign_above_rest()
 {
     // gains typed from the first loop's vbp sweep with its seed: -7.0 GHz/V below 355 mV, +6.1 above
     Params p = example();
-    p.k_vbp_below = -7.0e9;
-    p.k_vbp_above = -7.0e9;
+    p.k_prop_below = -7.0e9;
+    p.k_prop_above = -7.0e9;
     const Trajectory right = step_run(p, band4, 100 * ps, 400);
-    p.k_vbp_above = 6.1e9;
+    p.k_prop_above = 6.1e9;
     const Trajectory wrong = step_run(p, band4, 100 * ps, 400);
 
     const Settle right_settle = settle_time(right, 100 * ps);
@@ -859,7 +919,7 @@ void test_hold_and_window()
 void test_ring_frequency_sign_guard()
 {
     Params p = example();
-    p.k_vbp_above = -1e13;
+    p.k_prop_above = -1e13;
     refusal([&] { step_run(p, band4, -100 * ps, 4); }, "a ring driven below zero frequency");
     refusal([&] { locked_state(p, 7, 12); }, "band 7 cannot reach 4.8 GHz");
     refusal([&] { step_run(example(), band4, 1.3e-9, 4); }, "a step over half a period");
@@ -959,7 +1019,8 @@ int main(int argc, char** argv)
         {"locked_start_stays", test_locked_start_stays},
         {"proportional_kick", test_proportional_kick},
         {"integral_step", test_integral_step},
-        {"vbp_fast_and_slow_parts", test_vbp_fast_and_slow_parts},
+        {"prop_fast_and_slow_parts", test_prop_fast_and_slow_parts},
+        {"node_sense", test_node_sense},
         {"trim_sets_static_error", test_trim_sets_static_error},
         {"pump_sign_swapped_diverges", test_pump_sign_swapped_diverges},
         {"wrong_sign_above_rest", test_wrong_sign_above_rest},
