@@ -78,7 +78,8 @@ void Loop::run(double t_end)
         if (t_out <= t_next) {
             advance_to(t_out);
             state_.ring_phase = 0.0;
-            pending_feedback_.push_back(t_out + params_.t_div);
+            if (!feedback_dead_)
+                pending_feedback_.push_back(t_out + params_.t_div);
             continue;
         }
         advance_to(t_next);
@@ -116,7 +117,7 @@ double Loop::time_of_divider_output(double t_limit) const
 // they carry nothing until the ring runs
 double Loop::pump_current(bool integral) const
 {
-    if (!state_.ring_running)
+    if (!state_.ring_running || pumps_dead_)
         return 0.0;
     const double up = integral ? params_.i_cpi_up : params_.i_cpp_up;
     const double dn = (integral ? params_.i_cpi_dn : params_.i_cpp_dn) * params_.dn_ratio(controls_.trim);

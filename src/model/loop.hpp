@@ -80,6 +80,10 @@ public:
 
     void run(double t_end);
 
+    // broken blocks around the logic: pumps that carry no current, a divider that gives no edge
+    void break_pumps() { pumps_dead_ = true; }
+    void stop_feedback() { feedback_dead_ = true; }
+
     const LoopState& state() const { return state_; }
     const Controls& controls() const { return controls_; }
     const std::vector<double>& reference_edges() const { return reference_edges_; }
@@ -105,6 +109,8 @@ private:
     LoopState state_;
     Controls controls_;
 
+    bool pumps_dead_ = false;
+    bool feedback_dead_ = false;
     bool up_ = false;
     bool dn_ = false;
     double reset_at_ = never;
