@@ -8,6 +8,7 @@
 #include <map>
 #include <set>
 
+#include "model/coldstart.hpp"
 #include "model/fit.hpp"
 #include "model/params.hpp"
 #include "model/runs.hpp"
@@ -28,21 +29,32 @@ const char* usage_text =
     "usage:\n"
     "  estmodel step --params F --n N --band B --trim T --skew S --cycles K [--trajectory OUT.csv]\n"
     "  estmodel response --params F --n N --band B [--trim T] [--step S] [--settle K] [--cycles K]\n"
-    "  estmodel compare --model A.csv --transistor B.csv [--short C.csv --short-model D.csv]\n";
+    "  estmodel compare --model A.csv --transistor B.csv [--short C.csv --short-model D.csv]\n"
+    "  estmodel coldstart --params F --n N [--write T:ADDR:DATA ...] [--reset T ...] [--until T]\n"
+    "                     [--dead pumps|feedback] [--csv OUT.csv]\n";
 
 class Options {
 public:
-    Options(const std::vector<std::string>& args, const std::set<std::string>& known)
+    Options(const std::vector<std::string>& args, const std::set<std::string>& known,
+            const std::set<std::string>& repeatable = {})
     {
         for (std::size_t i = 1; i < args.size(); ++i) {
             const std::string& key = args[i];
-            if (!known.count(key))
+            if (!known.count(key) && !repeatable.count(key))
                 throw UsageError("unknown argument '" + key + "'");
             if (i + 1 >= args.size())
                 throw UsageError(key + " needs a value");
-            if (!values_.emplace(key, args[++i]).second)
+            if (repeatable.count(key))
+                lists_[key].push_back(args[++i]);
+            else if (!values_.emplace(key, args[++i]).second)
                 throw UsageError(key + " given twice");
         }
+    }
+
+    std::vector<std::string> all(const std::string& key) const
+    {
+        const auto found = lists_.find(key);
+        return found == lists_.end() ? std::vector<std::string>{} : found->second;
     }
 
     bool has(const std::string& key) const { return values_.count(key) != 0; }
@@ -86,7 +98,45 @@ public:
 
 private:
     std::map<std::string, std::string> values_;
+    std::map<std::string, std::vector<std::string>> lists_;
 };
+
+double parse_number(const std::string& text, const std::string& what)
+{
+    char* end = nullptr;
+    errno = 0;
+    const double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+        throw UsageError(what + " '" + text + "' is not a number");
+    return value;
+}
+
+long parse_whole(const std::string& text, long low, long high, const std::string& what)
+{
+    char* end = nullptr;
+    errno = 0;
+    const long value = std::strtol(text.c_str(), &end, 0);
+    if (text.empty() || *end != '\0' || errno == ERANGE || value < low || value > high)
+        throw UsageError(what + " '" + text + "' is not a whole number in " + std::to_string(low) + " .. "
+                         + std::to_string(high));
+    return value;
+}
+
+// T:ADDR:DATA, the time in seconds and the data in decimal or 0x hex
+RegisterWrite parse_write(const std::string& text)
+{
+    const auto first = text.find(':');
+    const auto second = first == std::string::npos ? first : text.find(':', first + 1);
+    if (second == std::string::npos || text.find(':', second + 1) != std::string::npos)
+        throw UsageError("--write '" + text + "' is not T:ADDR:DATA");
+    RegisterWrite write;
+    write.time = parse_number(text.substr(0, first), "--write time");
+    if (write.time < 0.0)
+        throw UsageError("--write time '" + text.substr(0, first) + "' is negative");
+    write.address = static_cast<int>(parse_whole(text.substr(first + 1, second - first - 1), 0, 7, "--write address"));
+    write.data = static_cast<int>(parse_whole(text.substr(second + 1), 0, 255, "--write data"));
+    return write;
+}
 
 std::string line(const std::string& name, const char* format, double value)
 {
@@ -190,6 +240,57 @@ std::string run_compare(const std::vector<std::string>& args)
     return text + line("model_error_pct", "%.3f", comparison.model_error_pct);
 }
 
+std::string time_line(const std::string& name, double t)
+{
+    return t == never ? name + " = never\n" : line(name, "%.4f", t * 1e6);
+}
+
+std::string run_coldstart(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--params", "--n", "--until", "--dead", "--csv"}, {"--write", "--reset"});
+    ColdStartSetup setup;
+    setup.n = options.integer("--n", 1, 64);
+    if (setup.n != 12 && setup.n != 14 && setup.n != 16)
+        throw UsageError("--n must be 12, 14 or 16");
+    setup.until = options.number("--until", 4e-6);
+    if (!(setup.until > 0.0 && setup.until <= 1e-3))
+        throw UsageError("--until must lie in 0 .. 1 ms");
+    for (const auto& text : options.all("--write"))
+        setup.writes.push_back(parse_write(text));
+    for (const auto& text : options.all("--reset")) {
+        setup.resets.push_back(parse_number(text, "--reset"));
+        if (setup.resets.back() <= 0.0)
+            throw UsageError("--reset '" + text + "' must be after the start");
+    }
+    if (options.has("--dead")) {
+        const std::string dead = options.text("--dead");
+        if (dead != "pumps" && dead != "feedback")
+            throw UsageError("--dead must be pumps or feedback");
+        setup.pumps_dead = dead == "pumps";
+        setup.feedback_dead = dead == "feedback";
+    }
+    const Params params = read_params(options.text("--params"));
+
+    const ColdStart run = cold_start(params, setup);
+    if (options.has("--csv"))
+        write_cycles(run, options.text("--csv"));
+
+    const Controls& c = run.final_controls;
+    const Flags& f = run.final_flags;
+    const std::string error = std::isnan(run.static_error) ? "spe_ps = none\n"
+                                                           : line("spe_ps", "%.4f", run.static_error * 1e12);
+    return line("n", "%.0f", c.n) + line("until_us", "%.4f", setup.until * 1e6)
+           + line("release_us", "%.4f", run.release * 1e6) + time_line("lock_time_us", run.lock_time)
+           + time_line("trimmed_time_us", run.trimmed_time) + time_line("last_lock_time_us", run.last_lock_time)
+           + time_line("no_band_time_us", run.no_band_time) + time_line("fail_time_us", run.fail_time)
+           + line("band", "%.0f", c.band) + line("nearest_band", "%.0f", nearest_band(params, c.n))
+           + line("trim", "%.0f", c.trim) + error
+           + line("locked", "%.0f", f.locked) + line("trimmed", "%.0f", f.trimmed) + line("lol", "%.0f", f.lol)
+           + line("no_band", "%.0f", f.no_band) + line("fail", "%.0f", f.fail) + line("locks", "%.0f", run.locks)
+           + line("releases", "%.0f", run.releases) + line("holds", "%.0f", run.holds)
+           + line("lol_events", "%.0f", run.lol_events);
+}
+
 }
 
 int run_estmodel(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
@@ -205,6 +306,8 @@ int run_estmodel(const std::vector<std::string>& args, std::ostream& out, std::o
             result = run_response(args);
         else if (command == "compare")
             result = run_compare(args);
+        else if (command == "coldstart")
+            result = run_coldstart(args);
         else
             throw UsageError("unknown command '" + command + "'");
         out << result << std::flush;
