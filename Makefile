@@ -43,7 +43,7 @@ plots:
 # unit tests, then the whole sign-off
 test: deps tools test-unit signoff
 
-test-unit: test-meas test-model lint-logic test-logic test-reset
+test-unit: test-meas test-model lint-logic test-logic test-reset test-logic-bench
 
 signoff: meas
 	@echo "open items (signoff/pending):"

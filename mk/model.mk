@@ -15,12 +15,17 @@ MODEL_VERILATED_LIBS := $(MODEL_VERILATED_DIR)/libVest_ctrl.a $(MODEL_VERILATED_
 MODEL_VERILATOR_ROOT = $(shell $(MODEL_VERILATOR) --getenv VERILATOR_ROOT)
 MODEL_LDLIBS := -pthread
 
-.PHONY: model test-model verilator-tool
+.PHONY: model test-model test-logic-bench verilator-tool
 
-model: $(MODEL_BIN_DIR)/estmodel $(MODEL_BIN_DIR)/model_tests
+model: $(MODEL_BIN_DIR)/estmodel $(MODEL_BIN_DIR)/model_tests $(MODEL_BIN_DIR)/logic_tests
 
 test-model: model
 	$(MODEL_BIN_DIR)/model_tests tests/cases
+	$(MODEL_BIN_DIR)/logic_tests tests/cases
+
+# the logic bench's own tests, each on a copy of the tree
+test-logic-bench: model
+	tests/logic/logic_run_test
 
 verilator-tool:
 	@command -v $(MODEL_VERILATOR) >/dev/null || { echo "missing tool: $(MODEL_VERILATOR)" >&2; exit 1; }
@@ -42,7 +47,7 @@ $(MODEL_OBJ_DIR)/%.o: src/model/%.cpp $(MODEL_HEADERS)
 	@mkdir -p $(@D)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $(MODEL_INCLUDES) -c $< -o $@
 
-$(MODEL_OBJ_DIR)/model_tests.o: tests/unit/model_tests.cpp $(MODEL_HEADERS)
+$(MODEL_OBJ_DIR)/model_tests.o $(MODEL_OBJ_DIR)/logic_tests.o: $(MODEL_OBJ_DIR)/%.o: tests/unit/%.cpp $(MODEL_HEADERS)
 	@mkdir -p $(@D)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $(MODEL_INCLUDES) -c $< -o $@
 
@@ -50,6 +55,7 @@ $(MODEL_BIN_DIR)/estmodel: $(MODEL_OBJ_DIR)/estmodel.o $(MODEL_LIB_OBJECTS) $(MO
 	@mkdir -p $(@D)
 	$(MODEL_CXX) $^ $(MODEL_LDLIBS) -o $@
 
-$(MODEL_BIN_DIR)/model_tests: $(MODEL_OBJ_DIR)/model_tests.o $(MODEL_LIB_OBJECTS) $(MODEL_VERILATED_LIBS)
+$(MODEL_BIN_DIR)/model_tests $(MODEL_BIN_DIR)/logic_tests: $(MODEL_BIN_DIR)/%: $(MODEL_OBJ_DIR)/%.o $(MODEL_LIB_OBJECTS) \
+    $(MODEL_VERILATED_LIBS)
 	@mkdir -p $(@D)
 	$(MODEL_CXX) $^ $(MODEL_LDLIBS) -o $@

@@ -41,7 +41,7 @@ ColdStart cold_start(const Params& params, const ColdStartSetup& setup)
     // one row a reference cycle, read at its falling edge
     ColdStart run;
     const Controls first = logic.initial();
-    const long cycles = static_cast<long>(std::floor(setup.until / params.period()));
+    const long cycles = static_cast<long>(std::floor(setup.until / params.period() + 1e-9));
     for (long k = 1; k <= cycles; ++k) {
         loop.run((k + 0.5) * params.period());
         CycleRow row;

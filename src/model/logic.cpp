@@ -88,6 +88,19 @@ LogicController::~LogicController()
     model_->top.final();
 }
 
+void LogicController::read_address(int address)
+{
+    if (address < 0 || address > 7)
+        throw ModelError("register address " + std::to_string(address) + " outside 0 .. 7");
+    read_address_ = address;
+    model_->top.reg_addr = address;
+}
+
+int LogicController::read_data() const
+{
+    return model_->top.reg_rdata;
+}
+
 Controls LogicController::initial() const
 {
     return controls();
@@ -120,6 +133,7 @@ void LogicController::clock_reference()
     top.ref_clk = 1;
     top.eval();
     top.reg_we = 0;
+    top.reg_addr = read_address_;
     top.ref_clk = 0;
     top.eval();
 }

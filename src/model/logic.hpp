@@ -52,6 +52,10 @@ public:
     Controls initial() const;
     Controls on_edge(const Edge& edge, const Controls& current) override;
 
+    // the read port is registered, so data follows the address by one reference edge
+    void read_address(int address);
+    int read_data() const;
+
     const std::vector<LogicSample>& samples() const { return samples_; }
     double last_release() const { return last_release_; }
     std::size_t writes_left() const { return writes_.size(); }
@@ -70,6 +74,7 @@ private:
     std::vector<RegisterWrite> writes_;
     std::vector<double> resets_;
     int ratio_nsel_;
+    int read_address_ = 0;
 
     int reset_edges_left_ = 0;
     int edges_since_release_ = 0;
