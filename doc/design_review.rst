@@ -23,8 +23,9 @@ covering test or run is in the tree and in CI today; a part that is not built ye
        15% pump mismatch holds the code at 13, so neither lock nor loss of lock is ever declared.
      - Lock means a stationary loop (count 64 ± 1, code off its ends and within one step of its
        own mean for 64 cycles). The trim follows and sets its own flag within 256 steps.
-     - Logic bench and model cold start at ff with ±15% and ±28% integral pump mismatch.
-     - no (logic and model pending)
+     - Logic bench cases ``cpi_up_plus_15`` to ``cpi_up_minus_28``, cold starts of the model with
+       est_ctrl on the fast set. The model bench on fitted sets is pending.
+     - partly
    * - R2
      - high
      - Binary-weighted band capacitors give uneven steps, and the top pair overlaps by only
@@ -56,16 +57,17 @@ covering test or run is in the tree and in CI today; a part that is not built ye
      - Three-trial bisection never measures band 0, and 32-cycle counts can keep a band 8% off.
      - Three successive-approximation trials, a fourth on the other neighbour, 64-cycle counts,
        no-band judged at both ends.
-     - Logic bench cases at both ends and at 1.08 times a band centre.
-     - no (logic pending)
+     - Logic bench cases ``no_band_*`` at both ends and ``band_centre_1p08``. The two held no-band
+       cases miss (``doc/registers.rst``).
+     - yes
    * - R6
      - high
      - After loss of lock or a write of N, acquisition restarted in the same band from a railed
        vctrl and cycled for ever.
      - Restart the whole sequence from the preset with the pumps off. Three restarts without lock
        set fail.
-     - Logic bench and model runs writing N = 12 while locked at 16.
-     - no (logic pending)
+     - Logic bench case ``ratio_16_to_12``, a model run with est_ctrl.
+     - yes
    * - R7
      - high
      - ζ = 1.0 with slow parasitic poles peaks by 1.6 dB, and C1's -20% at ff lowers ζ further.
@@ -134,5 +136,6 @@ covering test or run is in the tree and in CI today; a part that is not built ye
        alone a dead pump waits in step 4 for ever.
      - lol is armed only after locked is set, and step 4 gets a timeout of 512 reference cycles
        that restarts the sequence and counts towards fail.
-     - Logic bench cases with a slow acquisition and a dead pump.
-     - no (logic pending)
+     - Logic bench cases ``slow_acquisition`` and ``dead_pumps``, and the fault
+       ``lol_armed_early`` against them.
+     - yes

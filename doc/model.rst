@@ -4,9 +4,11 @@ Loop model
 The loop model (``src/model``, command ``estmodel``) is an event-driven simulator of the estlock
 loop. Its events are the reference edges, the feedback edges, the phase detector's reset and the
 monitor's capture on the falling reference edge. Between two events the pumps and controls are
-constant, so vctrl, the proportional node and the ring phase are integrated in closed form, and the next divider
-output is found by solving the closed-form ring phase for the N-th cycle. 1200 reference cycles
-(3 µs at N = 16) take 4 to 8 ms on this machine.
+constant, so vctrl, the proportional node and the ring phase are integrated in closed form, and
+the next divider output is found by solving the closed-form ring phase for the N-th cycle. The
+control logic is est_ctrl itself, compiled by Verilator and clocked by the model's edges. 1200
+reference cycles (3 µs at N = 16) take 4 to 8 ms on this machine with a fixed controller, and a
+3 µs cold start with the Verilated logic takes 10 to 20 ms, start-up of the command included.
 
 Loop equations
 --------------
@@ -63,7 +65,7 @@ A controller (``model::Controller``) is called at every reference and feedback e
 phase detector has taken that edge, with the edge's kind and time and the last captured monitor
 code. It returns the controls below, which act from that instant, as the logic's outputs do after
 their clock edge. ``FixedController`` keeps the band, trim and N and enables the pumps from the
-first edge at or after a given time.
+first edge at or after a given time. ``LogicController`` is the Verilated est_ctrl (below).
 
 .. list-table::
    :header-rows: 1
@@ -83,6 +85,59 @@ first edge at or after a given time.
    * - bias_en
      - the ring and pumps start ``t_bias_s`` after it rises and stop when it falls
 
+The Verilated logic
+-------------------
+
+``make model`` runs Verilator on ``rtl/est_ctrl.sv`` into ``build/verilated`` and links the result
+into ``estmodel`` and the tests. Every reference edge of the model is one whole period of ref_clk
+in the logic, a rising and then a falling edge, and every feedback edge is one period of fb_clk.
+Before the rising edge of ref_clk, mon[19:0] is driven with the thermometer of the last captured
+code (mon[k] = 1 for k < code), which the logic counts back into a code. After each edge the
+logic's outputs become the controls: band, trim (two's complement), nsel (00, 01 and 10 for
+N = 12, 14 and 16) and pump_en, vctrl_hold and bias_en. nsel 11 stops the run with an error.
+
+rst_n is held low over four clock periods before time 0 and released at time 0. The periods are
+needed because Verilator starts every flop at zero, so the synchronised reset would otherwise see
+no falling edge. A later reset pulls rst_n low on the first reference edge at or after its time,
+holds it over that edge and the next two, and releases it just before the third edge after that
+one. A register write is driven on the first reference edge at or after its time, one write an
+edge, and never before the third edge after a release, because the logic ignores writes until its
+reset synchroniser has released. The read port follows a chosen address.
+
+Cold start
+----------
+
+``estmodel coldstart`` starts with the ring stopped and vctrl at its preset, releases rst_n at time
+0 and writes N to the ratio register as soon as the logic takes writes, also after every later
+reset. It runs whole reference cycles up to ``--until`` and records the pins and the loop's state at
+each falling reference edge. Times are measured from the last release of rst_n. The static phase
+error is the mean of t_fb − t_ref over the last 64 reference edges, with the feedback edge nearest
+each, and it reads ``none`` when any of them has no feedback edge within half a period. Two broken
+blocks can be asked for, so that the logic's error paths can be driven: ``--dead pumps`` gives both
+pumps no current, and ``--dead feedback`` stops the divider's output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``lock_time_us``, ``trimmed_time_us``
+     - first rise of locked and of trimmed after the release, or ``never``
+   * - ``last_lock_time_us``, ``no_band_time_us``, ``fail_time_us``
+     - last rise of locked, first rise of no_band and of fail, or ``never``
+   * - ``release_us``
+     - time of the last release of rst_n
+   * - ``band``, ``trim``, ``n``
+     - the logic's band, trim and ratio at the end
+   * - ``nearest_band``
+     - the band whose frequency at the preset lies nearest N · f_ref, the lower one on a tie
+   * - ``spe_ps``
+     - static phase error at the end
+   * - ``locked``, ``trimmed``, ``lol``, ``no_band``, ``fail``
+     - the flags at the end
+   * - ``locks``, ``releases``, ``holds``, ``lol_events``
+     - rises of locked, of pump_en, of vctrl_hold (each a restart) and of lol over the run
+
 Parameter file
 --------------
 
@@ -90,7 +145,7 @@ One ``name = value`` a line, ``#`` starts a comment. Every value is in SI units.
 repeated name, an unparsable value or a value out of range fails with the file and line; a missing
 name fails with its name. Exactly one of ``trim_step`` and ``trim_ratios`` is given, and the slow
 part's two names are given together or not at all. ``tests/cases/model_example.txt`` is an
-example typed from the first loop's recorded figures; it is not a fit.
+example typed from the first loop's recorded figures, with the pump on vbp; it is not a fit.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +227,13 @@ Each command prints ``name = value`` lines, and exits with 2 and a message on an
        transistors, D from the model) it does the same for ``g`` and ``h``. ``model_error_pct`` is
        the largest of these differences.
 
+   * - ``estmodel coldstart --params F --n N [--write T:ADDR:DATA ...] [--reset T ...] [--until T] [--dead pumps|feedback] [--csv OUT.csv]``
+     - Runs from reset with the Verilated logic for ``--until`` (4 µs) and prints the figures of
+       the cold start (above). T is in seconds and DATA in decimal or 0x hex. The csv has a row for
+       every reference cycle with ``k,t_ref_ns,phase_error_ps,code,vctrl_v,prop_mv,rst_n,band,trim,
+       n,bias_en,vctrl_hold,pump_en,locked,trimmed,lol,no_band,fail``. A write or a reset that
+       falls after the run's end is an error.
+
 Trajectories are csv files with the header ``k,t_ref_ns,phase_error_ps``, as ``estmeas loop
 --trajectory`` writes them. k must count up by one and the time must rise; the first row is the
 first reference edge after the step.
@@ -199,6 +261,9 @@ Gaussian noise added to every error, 0.1 ps rms spread the fitted h by about 25%
 Not modelled
 ------------
 
-No parameter is fitted from a bench yet. Noise is not modelled. The ring's gain against the proportional node is two
-straight lines meeting at rest, so a curve with its minimum away from rest (the first loop's
-against vbp with its seed) is only represented by its slopes next to rest.
+No parameter is fitted from a bench yet. The logic bench runs on sets written by hand
+(``tests/cases/logic``), each of which names the figures it takes. Noise is not modelled. The
+ring's gain against the proportional node is two straight lines meeting at rest, so a curve with
+its minimum away from rest (the first loop's against vbp with its seed) is only represented by its
+slopes next to rest. The trim scales the DN current of both pumps, while the revised proportional
+pump trims its UP source instead; both move the DN-to-UP ratio the same way.

@@ -269,6 +269,71 @@ near 64), a target reachable only near the edge of band 0 and of band 7, a write
 writes of the unused ratio code and of address 7, and a forced loss of lock. It prints each case
 and ``failures = N``, and exits non-zero on any failed check.
 
+The logic bench (``signoff sim signoff/estlock.toml logic --corner tt``, or ``benches/logic/run``
+with ``SIGNOFF_DIR`` set) closes est_ctrl, compiled by Verilator, around the loop model
+(``doc/model.rst``) and runs one ``estmodel coldstart`` a case. The parameter sets in
+``tests/cases/logic`` are written by hand from the documents' figures at tt, ss and ff (typical,
+slow and fast), with the proportional pump on vtail, until the model bench fits them. The bench
+builds the model from the tree's own RTL first, so a changed est_ctrl is always the one simulated.
+It prints one line a case, ``failures`` (the failed checks over all cases) and
+``no_band_flagged`` (1 when every no-band case raises no_band). It exits with an error only when it
+cannot run: a missing tool or parameter set, or a failed build. A case whose run fails counts as a
+failed check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 54
+
+   * - case
+     - set, N
+     - checks
+   * - cold_{typical,slow,fast}_n{12,14,16}
+     - each set, each N
+     - locked and then trimmed within 3 µs of reset, N as asked, one release, no restart and no
+       other flag
+   * - no_band_slow_end, no_band_fast_end
+     - every band 1.6 times faster (N = 12), or half as fast (N = 16)
+     - no_band in band 0 or band 7, never locked, no fail, one release and no restart within 8 µs
+   * - no_band_slow_end_held, no_band_fast_end_held
+     - 1.35 times faster (N = 12), or 0.55 times as fast (N = 16)
+     - the same, with the end band near enough that the proportional path can hold the count
+   * - edge_of_band_0
+     - target within the last 5% of band 0's window (N = 12)
+     - locked within 3 µs in band 0, no flag (design review, R18)
+   * - cpi_up_{plus,minus}_{15,28}
+     - fast, integral UP ±15% and ±28% off its DN (N = 16)
+     - locked within 3 µs, trimmed, static phase error within ±20 ps, no other flag (R1)
+   * - band_centre_1p08
+     - target 1.08 times band 4's centre and 0.967 times band 5's (N = 16)
+     - band 5, the nearest, is kept (R5)
+   * - ratio_16_to_12
+     - typical, N = 12 written at 3 µs
+     - a restart, locked again within 3 µs of the write at N = 12 in the nearest band, no flag (R6)
+   * - slow_acquisition
+     - fast with C1 doubled (N = 12)
+     - at least 8 cycles at an end code before lock, yet no lol, one release, locked within 3 µs
+   * - dead_pumps
+     - typical, no pump current
+     - fail after three releases and three restarts, pumps off and vctrl held at the end
+   * - reset_in_search
+     - typical, reset at 0.5 µs
+     - the reset falls past the first trial; locked and trimmed within 3 µs of its release
+   * - dead_feedback
+     - typical, divider stopped
+     - fail or no_band, never locked
+   * - unused_writes
+     - typical, ratio 11 at 3.2 µs, address 7 at 3.4 µs
+     - every cycle and every figure as in cold_typical_n16
+
+The two held no-band cases miss with the present est_ctrl. The proportional path holds the end
+band at a count of 64 with the feedback more than half a reference period early (band 0) or late
+(band 7), so the monitor pairs it with the other reference edge and its code sits at the opposite
+end. The no-band test looks only for the end on the band's own side, so each attempt times out as
+a plain miss and the sequence ends in fail after three attempts instead of no_band. The bench was
+run once on a copy of the tree in which band_beyond also accepts the other end code for a whole
+window, and it printed ``failures = 0`` and ``no_band_flagged = 1``. est_ctrl does not carry that
+change yet.
+
 The reset bench (``signoff sim signoff/estlock.toml reset --corner tt``) drives every input
 unknown or random before and during reset, releases reset with the clocks running in four rounds
 (feedback at the reference frequency with a steady code, a wandering feedback frequency with

@@ -23,8 +23,10 @@ This is the first cut of the whole loop. Every analog block is a transistor circ
 transistor loop runs in ngspice from a preset state with the reference 100 ps early. It does not
 hold lock yet: at tt the phase error swings through -80 ps and back within the 170 ns run, because
 the proportional path acts far more weakly than in the behavioural loop (`doc/failures.rst`). The
-loop model's simulator and fits are built (`doc/model.rst`) but not yet fitted from the benches or
-joined to the control logic. The monitor bench, the control logic and its flow are not built yet.
+loop model's simulator and fits are built (`doc/model.rst`) and run around the control logic
+est_ctrl, compiled by Verilator, but no parameter is fitted from the benches yet. The logic bench
+closes est_ctrl around the model on parameter sets written by hand, and misses two of its 25 cases
+(`doc/registers.rst`). The monitor bench and the logic's flow are not built yet.
 Every unmet row and every missing part is listed in `signoff/pending`.
 
 ## Results
@@ -46,8 +48,10 @@ or an extraction yet. Each names its bench. The loop figures are from the sign-o
 | supply power, last 8 reference cycles (mW) | 0.41 | 0.30 | 0.69 | at most 20 at tt | loop, schematic |
 
 At ff the whole-deck transient stalls at a 3 ps step, so the loop bench ran its closed loop again
-at 2 ps there. Rows of the model, the monitor bench and the logic are not measured
-yet. `doc/datasheet.rst` has the figures in more detail, and `doc/lock_tt.png` and
+at 2 ps there. Rows of the model bench and the monitor bench are not measured yet. The logic
+bench, which has no corner, prints `failures = 8` and `no_band_flagged = 0` on the written sets
+(model, not a fit), because est_ctrl does not flag no_band when the proportional path holds an end
+band with the feedback more than half a reference period off. `doc/datasheet.rst` has the figures in more detail, and `doc/lock_tt.png` and
 `doc/tuning_tt.png` show the loop run and the tuning curves.
 
 ## Use
@@ -65,9 +69,10 @@ project's sign-off: the last line of its run is its verdict, and only `SIGNOFF P
 The project is not signed off: the open items are in `signoff/pending`, and the last recorded
 sign-off run is in `doc/runs.rst`.
 
-Other targets: `make model` builds the loop model (`build/bin/estmodel`), `make osc` runs the
-oscillator bench at one corner, `make behav` runs the loop with behavioural blocks that set the
-loop constants, and `make plots` redraws the plots in `doc/` from the last runs.
+Other targets: `make model` builds the loop model with the Verilated control logic
+(`build/bin/estmodel`), `make osc` runs the oscillator bench at one corner, `make behav` runs the
+loop with behavioural blocks that set the loop constants, and `make plots` redraws the plots in
+`doc/` from the last runs. The project also needs Verilator 5 for the model.
 
 ## Layout of the tree
 
