@@ -4,9 +4,11 @@ Loop model
 The loop model (``src/model``, command ``estmodel``) is an event-driven simulator of the estlock
 loop. Its events are the reference edges, the feedback edges, the phase detector's reset and the
 monitor's capture on the falling reference edge. Between two events the pumps and controls are
-constant, so vctrl, vbp and the ring phase are integrated in closed form, and the next divider
-output is found by solving the closed-form ring phase for the N-th cycle. 1200 reference cycles
-(3 µs at N = 16) take 4 to 8 ms on this machine.
+constant, so vctrl, the proportional node and the ring phase are integrated in closed form, and
+the next divider output is found by solving the closed-form ring phase for the N-th cycle. The
+control logic is est_ctrl itself, compiled by Verilator and clocked by the model's edges. 1200
+reference cycles (3 µs at N = 16) take 4 to 8 ms on this machine with a fixed controller, and a
+3 µs cold start with the Verilated logic takes 10 to 20 ms, start-up of the command included.
 
 Loop equations
 --------------
@@ -18,22 +20,32 @@ vctrl sits on C1 and is held inside the control window ``[vctrl_lo_v, vctrl_hi_v
 While vctrl_hold is asserted, vctrl relaxes towards ``vctrl_hold_v`` with ``tau_hold_s`` (the pump
 term shifts the end value by I · tau_hold / C1).
 
-vbp is carried as its deviation from rest, δ = vbp − vbp_rest(vctrl), with
-vbp_rest = ``vbp_rest_offset_v`` + ``vbp_rest_slope`` · vctrl. The pump current I_p = I_cpp_dn · r(trim)
-· DN − I_cpp_up · UP drives a fast part with time constant R_out · C2 and an optional slow part with
-``vbp_slow_tau_s``. Their end values are (1 − s) · I_p · R_out and s · I_p · R_out, where s is
-``vbp_slow_share``, so the charge of a pulse gives the same total area of δ either way. With s = 0
-this is C2 dvbp/dt = −(vbp − vbp_rest)/R_out + I_p, including the lag of vbp behind its rest while
-vctrl ramps. While vctrl is held that lag is left out, because tau_hold is far longer than R_out · C2.
+The proportional pump drives its own node, v_prop. In the first loop that node was vbp, which UP
+pulls down (``prop_up_raises = 0``). In the present loop it is the ring's tail bias vtail, into
+which UP sources current (``prop_up_raises = 1``). v_prop is carried as its deviation from rest,
+δ = v_prop − v_rest(vctrl), with v_rest = ``prop_rest_offset_v`` + ``prop_rest_slope`` · vctrl.
+The pump current into the node is
+
+    I_p = σ · (I_cpp_up · UP − I_cpp_dn · r(trim) · DN),   σ = +1 when UP raises v_prop, −1 otherwise
+
+It drives a fast part with time constant R_prop · C_prop and an optional slow part with
+``prop_slow_tau_s``. Their end values are (1 − s) · I_p · R_prop and s · I_p · R_prop, where s is
+``prop_slow_share``, so the charge of a pulse gives the same total area of δ either way. With s = 0
+this is C_prop dv_prop/dt = −(v_prop − v_rest)/R_prop + I_p, including the lag of v_prop behind its
+rest while vctrl ramps. While vctrl is held that lag is left out, because tau_hold is far longer
+than R_prop · C_prop.
 
 The ring runs at
 
-    f = F_band(vctrl) + K · δ,   K = ``k_vbp_below_hz_per_v`` for δ < 0, ``k_vbp_above_hz_per_v`` for δ > 0
+    f = F_band(vctrl) + K · δ,   K = ``k_prop_below_hz_per_v`` for δ < 0, ``k_prop_above_hz_per_v`` for δ > 0
 
-where F_band is the band's tuning curve, linear between its points. Each span between events is
-cut where vctrl crosses a point of the curve, meets the window's edge, or where δ changes sign, so
-every piece integrates exactly. The divider output is solved on its piece by a bracketed Newton
-iteration to 1e-16 s, and the feedback edge follows it by ``t_div_s``.
+where F_band is the band's tuning curve, linear between its points. K takes the sign of the
+physics, positive for vtail and negative for vbp. The side that UP drives must speed the ring, so
+the file is refused when that gain has the wrong sign. The other side may have either sign,
+because the first loop's ring sped up on both sides of vbp's rest (finding R25 of the design review). Each span
+between events is cut where vctrl crosses a point of the curve, meets the window's edge, or where
+δ changes sign, so every piece integrates exactly. The divider output is solved on its piece by a
+bracketed Newton iteration to 1e-16 s, and the feedback edge follows it by ``t_div_s``.
 
 The phase detector sets UP on a reference edge and DN on a feedback edge, and resets both
 ``t_ov_s`` after the later of the two. An edge that arrives while the reset is pending is lost.
@@ -53,7 +65,7 @@ A controller (``model::Controller``) is called at every reference and feedback e
 phase detector has taken that edge, with the edge's kind and time and the last captured monitor
 code. It returns the controls below, which act from that instant, as the logic's outputs do after
 their clock edge. ``FixedController`` keeps the band, trim and N and enables the pumps from the
-first edge at or after a given time.
+first edge at or after a given time. ``LogicController`` is the Verilated est_ctrl (below).
 
 .. list-table::
    :header-rows: 1
@@ -73,6 +85,59 @@ first edge at or after a given time.
    * - bias_en
      - the ring and pumps start ``t_bias_s`` after it rises and stop when it falls
 
+The Verilated logic
+-------------------
+
+``make model`` runs Verilator on ``rtl/est_ctrl.sv`` into ``build/verilated`` and links the result
+into ``estmodel`` and the tests. Every reference edge of the model is one whole period of ref_clk
+in the logic, a rising and then a falling edge, and every feedback edge is one period of fb_clk.
+Before the rising edge of ref_clk, mon[19:0] is driven with the thermometer of the last captured
+code (mon[k] = 1 for k < code), which the logic counts back into a code. After each edge the
+logic's outputs become the controls: band, trim (two's complement), nsel (00, 01 and 10 for
+N = 12, 14 and 16) and pump_en, vctrl_hold and bias_en. nsel 11 stops the run with an error.
+
+rst_n is held low over four clock periods before time 0 and released at time 0. The periods are
+needed because Verilator starts every flop at zero, so the synchronised reset would otherwise see
+no falling edge. A later reset pulls rst_n low on the first reference edge at or after its time,
+holds it over that edge and the next two, and releases it just before the third edge after that
+one. A register write is driven on the first reference edge at or after its time, one write an
+edge, and never before the third edge after a release, because the logic ignores writes until its
+reset synchroniser has released. The read port follows a chosen address.
+
+Cold start
+----------
+
+``estmodel coldstart`` starts with the ring stopped and vctrl at its preset, releases rst_n at time
+0 and writes N to the ratio register as soon as the logic takes writes, also after every later
+reset. It runs whole reference cycles up to ``--until`` and records the pins and the loop's state at
+each falling reference edge. Times are measured from the last release of rst_n. The static phase
+error is the mean of t_fb − t_ref over the last 64 reference edges, with the feedback edge nearest
+each, and it reads ``none`` when any of them has no feedback edge within half a period. Two broken
+blocks can be asked for, so that the logic's error paths can be driven: ``--dead pumps`` gives both
+pumps no current, and ``--dead feedback`` stops the divider's output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``lock_time_us``, ``trimmed_time_us``
+     - first rise of locked and of trimmed after the release, or ``never``
+   * - ``last_lock_time_us``, ``no_band_time_us``, ``fail_time_us``
+     - last rise of locked, first rise of no_band and of fail, or ``never``
+   * - ``release_us``
+     - time of the last release of rst_n
+   * - ``band``, ``trim``, ``n``
+     - the logic's band, trim and ratio at the end
+   * - ``nearest_band``
+     - the band whose frequency at the preset lies nearest N · f_ref, the lower one on a tie
+   * - ``spe_ps``
+     - static phase error at the end
+   * - ``locked``, ``trimmed``, ``lol``, ``no_band``, ``fail``
+     - the flags at the end
+   * - ``locks``, ``releases``, ``holds``, ``lol_events``
+     - rises of locked, of pump_en, of vctrl_hold (each a restart) and of lol over the run
+
 Parameter file
 --------------
 
@@ -80,7 +145,7 @@ One ``name = value`` a line, ``#`` starts a comment. Every value is in SI units.
 repeated name, an unparsable value or a value out of range fails with the file and line; a missing
 name fails with its name. Exactly one of ``trim_step`` and ``trim_ratios`` is given, and the slow
 part's two names are given together or not at all. ``tests/cases/model_example.txt`` is an
-example typed from the first loop's recorded figures; it is not a fit.
+example typed from the first loop's recorded figures, with the pump on vbp; it is not a fit.
 
 .. list-table::
    :header-rows: 1
@@ -89,16 +154,20 @@ example typed from the first loop's recorded figures; it is not a fit.
      - meaning
    * - ``f_ref_hz``
      - reference frequency
-   * - ``c1_f``, ``c2_f``
-     - capacitors on vctrl and on vbp
-   * - ``r_out_ohm``
-     - output resistance of the bias generator at vbp
-   * - ``vbp_slow_share``, ``vbp_slow_tau_s``
-     - share of vbp's response in its slow part, and its time constant (optional)
-   * - ``vbp_rest_offset_v``, ``vbp_rest_slope``
-     - vbp at rest against vctrl, offset plus slope
-   * - ``k_vbp_below_hz_per_v``, ``k_vbp_above_hz_per_v``
-     - ring frequency against vbp below and above its rest (negative when a higher vbp slows the ring)
+   * - ``c1_f``
+     - capacitor on vctrl
+   * - ``prop_up_raises``
+     - 1 when UP raises the proportional node (vtail), 0 when it lowers it (the first loop's vbp)
+   * - ``c_prop_f``, ``r_prop_ohm``
+     - capacitance on the proportional node and the source resistance that it sees (the bias
+       generator's output resistance at vbp, or 1/gm of the tail buffer's diode at vtail)
+   * - ``prop_slow_share``, ``prop_slow_tau_s``
+     - share of the node's response in its slow part, and its time constant (optional)
+   * - ``prop_rest_offset_v``, ``prop_rest_slope``
+     - the node at rest against vctrl, offset plus slope
+   * - ``k_prop_below_hz_per_v``, ``k_prop_above_hz_per_v``
+     - ring frequency against the node below and above its rest (positive when a higher node
+       speeds the ring)
    * - ``vctrl_lo_v``, ``vctrl_hi_v``
      - control window
    * - ``vctrl_hold_v``, ``tau_hold_s``
@@ -136,7 +205,7 @@ Each command prints ``name = value`` lines, and exits with 2 and a message on an
    * - command
      - prints
    * - ``estmodel step --params F --n N --band B --trim T --skew S --cycles K [--trajectory OUT.csv]``
-     - Starts locked (vctrl on the band's curve at N · f_ref, vbp at rest, the feedback edge on the
+     - Starts locked (vctrl on the band's curve at N · f_ref, v_prop at rest, the feedback edge on the
        reference edge) and moves the reference S earlier from its first edge. Writes the error at
        every reference edge to the csv, then prints ``first_error_ps``, ``final_error_ps`` (mean of
        the last 8 cycles), ``min_error_ps``, ``max_error_ps``, ``settle_ns`` and ``settled``
@@ -157,6 +226,13 @@ Each command prints ``name = value`` lines, and exits with 2 and a message on an
        difference in percent of the transistors' value. With the ten-cycle runs (C from the
        transistors, D from the model) it does the same for ``g`` and ``h``. ``model_error_pct`` is
        the largest of these differences.
+
+   * - ``estmodel coldstart --params F --n N [--write T:ADDR:DATA ...] [--reset T ...] [--until T] [--dead pumps|feedback] [--csv OUT.csv]``
+     - Runs from reset with the Verilated logic for ``--until`` (4 µs) and prints the figures of
+       the cold start (above). T is in seconds and DATA in decimal or 0x hex. The csv has a row for
+       every reference cycle with ``k,t_ref_ns,phase_error_ps,code,vctrl_v,prop_mv,rst_n,band,trim,
+       n,bias_en,vctrl_hold,pump_en,locked,trimmed,lol,no_band,fail``. A write or a reset that
+       falls after the run's end is an error.
 
 Trajectories are csv files with the header ``k,t_ref_ns,phase_error_ps``, as ``estmeas loop
 --trajectory`` writes them. k must count up by one and the time must rise; the first row is the
@@ -185,7 +261,9 @@ Gaussian noise added to every error, 0.1 ps rms spread the fitted h by about 25%
 Not modelled
 ------------
 
-The controller is the fixed one; the Verilated est_ctrl is not connected yet, and no parameter is
-fitted from a bench yet. Noise is not modelled. The ring's gain against vbp is two straight lines
-meeting at rest, so a curve with its minimum away from rest (the first loop's with its seed) is
-only represented by its slopes next to rest.
+No parameter is fitted from a bench yet. The logic bench runs on sets written by hand
+(``tests/cases/logic``), each of which names the figures it takes. Noise is not modelled. The
+ring's gain against the proportional node is two straight lines meeting at rest, so a curve with
+its minimum away from rest (the first loop's against vbp with its seed) is only represented by its
+slopes next to rest. The trim scales the DN current of both pumps, while the revised proportional
+pump trims its UP source instead; both move the DN-to-UP ratio the same way.

@@ -78,7 +78,8 @@ void Loop::run(double t_end)
         if (t_out <= t_next) {
             advance_to(t_out);
             state_.ring_phase = 0.0;
-            pending_feedback_.push_back(t_out + params_.t_div);
+            if (!feedback_dead_)
+                pending_feedback_.push_back(t_out + params_.t_div);
             continue;
         }
         advance_to(t_next);
@@ -112,15 +113,16 @@ double Loop::time_of_divider_output(double t_limit) const
     return t == never ? never : state_.time + t;
 }
 
-// net current into C1 (integral) or the vbp node (proportional); the pumps mirror the bias, so
+// net current into C1 (integral) or the proportional node; the pumps mirror the bias, so
 // they carry nothing until the ring runs
 double Loop::pump_current(bool integral) const
 {
-    if (!state_.ring_running)
+    if (!state_.ring_running || pumps_dead_)
         return 0.0;
     const double up = integral ? params_.i_cpi_up : params_.i_cpp_up;
     const double dn = (integral ? params_.i_cpi_dn : params_.i_cpp_dn) * params_.dn_ratio(controls_.trim);
-    return (dn_ ? dn : 0.0) - (up_ ? up : 0.0);
+    const double sinking = (dn_ ? dn : 0.0) - (up_ ? up : 0.0);
+    return !integral && params_.prop_up_raises ? -sinking : sinking;
 }
 
 void Loop::advance_to(double t)
