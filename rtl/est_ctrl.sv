@@ -218,11 +218,13 @@ module est_ctrl (
                       && ({1'b0, max_scaled} <= {1'b0, code_sum} + 12'd64)
                       && ({1'b0, min_scaled} + 12'd64 >= {1'b0, code_sum});
 
-    // An end band also counts as beyond when the code sat at that side's end for a whole
-    // window, because the proportional path alone can hold the count near 64 with vctrl railed.
+    // An end band also counts as beyond when the code sat at either end for a whole window,
+    // because the proportional path alone can hold the count near 64 with vctrl railed, and a
+    // feedback more than half a period off pairs with the other reference edge and pins the
+    // code at the far end.
     logic band_beyond;
-    assign band_beyond = ((band == 3'd0) && ((last_count > TARGET + 8'd1) || last_early))
-                      || ((band == 3'd7) && ((last_count < TARGET - 8'd1) || last_late));
+    assign band_beyond = ((band == 3'd0) && ((last_count > TARGET + 8'd1) || last_early || last_late))
+                      || ((band == 3'd7) && ((last_count < TARGET - 8'd1) || last_late || last_early));
 
     // trim step
     // The sum is kept in half steps (2 code - 21), so a threshold of 128 is 64 code-cycles.
