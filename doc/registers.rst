@@ -94,11 +94,11 @@ Timeouts and restarts
      - action
    * - acquisition times out in band 1 to 6, or in an end band that is not beyond the target
      - restart from step 1; the attempt is counted
-   * - acquisition times out in band 0 with the last count above 65, or with the code at 0 for
-       the whole last window
+   * - acquisition times out in band 0 with the last count above 65, or with the code at 0 or 20
+       for the whole last window
      - no_band is asserted and the sequence stops there, pumps on, without restart
-   * - acquisition times out in band 7 with the last count below 63, or with the code at 20 for
-       the whole last window
+   * - acquisition times out in band 7 with the last count below 63, or with the code at 20 or 0
+       for the whole last window
      - no_band is asserted and the sequence stops there, pumps on, without restart
    * - the code sits at 0 or 20 for 8 consecutive cycles while locked
      - lol is asserted and the sequence restarts from step 1; the attempt is counted
@@ -325,14 +325,10 @@ failed check.
      - typical, ratio 11 at 3.2 µs, address 7 at 3.4 µs
      - every cycle and every figure as in cold_typical_n16
 
-The two held no-band cases miss with the present est_ctrl. The proportional path holds the end
-band at a count of 64 with the feedback more than half a reference period early (band 0) or late
-(band 7), so the monitor pairs it with the other reference edge and its code sits at the opposite
-end. The no-band test looks only for the end on the band's own side, so each attempt times out as
-a plain miss and the sequence ends in fail after three attempts instead of no_band. The bench was
-run once on a copy of the tree in which band_beyond also accepts the other end code for a whole
-window, and it printed ``failures = 0`` and ``no_band_flagged = 1``. est_ctrl does not carry that
-change yet.
+In the two held no-band cases the proportional path holds the end band at a count of 64 with the
+feedback more than half a reference period early (band 0) or late (band 7), so the monitor pairs
+it with the other reference edge and its code sits at the opposite end. The no-band test therefore
+takes a code held at either end for a whole window, in an end band, as beyond the target.
 
 The reset bench (``signoff sim signoff/estlock.toml reset --corner tt``) drives every input
 unknown or random before and during reset, releases reset with the clocks running in four rounds
