@@ -38,7 +38,7 @@ const char* usage_text =
     "  estmeas kick --wave F --ref COL --clk COL --node COL --level V --skew S\n"
     "               --baseline-from T0 --baseline-to T1 --train-from T2 [--cycles K]\n"
     "  estmeas monotonic --table F (--rising | --falling)\n"
-    "  estmeas ringfit --table F --vtail V --vbp V [--check F]\n"
+    "  estmeas ringfit --table F [--check F]\n"
     "  estmeas settle --wave F --ref COL --fb COL --phase COL --freq F --n N --vdd V\n"
     "               [--cycles K] [--trajectory OUT.csv]\n";
 
@@ -243,13 +243,13 @@ std::vector<RingPoint> read_ring_points(const std::string& path)
     return points;
 }
 
-// the behavioural ring's frequency against its ports, and its error at check points
+// the behavioural ring's frequency against its ports, through the table's first point, and its
+// error at check points
 std::string run_ringfit(const std::vector<std::string>& args)
 {
-    const Options options(args, {"--table", "--vtail", "--vbp", "--check"}, {});
-    const auto fit = fit_ring(read_ring_points(options.text("--table")), options.number("--vtail"),
-                              options.number("--vbp"));
-    std::string text = line("f0", "%.9g", fit.f0) + line("a1", "%.9g", fit.a1) + line("a2", "%.9g", fit.a2)
+    const Options options(args, {"--table", "--check"}, {});
+    const auto fit = fit_ring(read_ring_points(options.text("--table")));
+    std::string text = line("vtail0", "%.9g", fit.vtail0) + line("vbp0", "%.9g", fit.vbp0) + line("f0", "%.9g", fit.f0) + line("a1", "%.9g", fit.a1) + line("a2", "%.9g", fit.a2)
                        + line("b", "%.9g", fit.b);
     double worst = 0;
     for (const auto& p : read_ring_points(options.text("--table")))

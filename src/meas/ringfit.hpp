@@ -10,7 +10,7 @@ struct RingPoint {
     double freq;
 };
 
-// f = f0 + a1 dvt + a2 dvt^2 + b dvbp about (vtail0, vbp0)
+// f = f0 + a1 dvt + a2 dvt^2 + b dvbp about the first point, which the fit passes through
 struct RingFit {
     double vtail0;
     double vbp0;
@@ -22,6 +22,6 @@ struct RingFit {
     double at(double vtail, double vbp) const;
 };
 
-RingFit fit_ring(const std::vector<RingPoint>& points, double vtail0, double vbp0);
+RingFit fit_ring(const std::vector<RingPoint>& points);
 
 }

@@ -630,13 +630,13 @@ void test_ring_fit()
         return 6.4e9 + 60e9 * (vt - 0.35) - 4e11 * (vt - 0.35) * (vt - 0.35) - 12e9 * (vbp - 0.29);
     };
     std::ofstream table(scratch("ring.txt"));
-    for (double dvt : {-0.01, -0.005, 0.0, 0.005, 0.01})
+    for (double dvt : {0.0, -0.01, -0.005, 0.005, 0.01})
         table << 0.35 + dvt << " 0.29 " << surface(0.35 + dvt, 0.29) << "\n";
     table << "0.344 0.30 " << surface(0.344, 0.30) << "\n0.356 0.28 " << surface(0.356, 0.28) << "\n";
     table.close();
     std::ofstream(scratch("check.txt")) << "0.35 0.29 " << surface(0.35, 0.29) * 1.001 << "\n";
-    const auto values = results(estmeas({"ringfit", "--table", scratch("ring.txt"), "--vtail", "0.35", "--vbp",
-                                         "0.29", "--check", scratch("check.txt")}));
+    const auto values = results(estmeas({"ringfit", "--table", scratch("ring.txt"), "--check", scratch("check.txt")}));
+    expect_near(values.at("vtail0"), 0.35, 1e-9, "anchor vtail");
     expect_near(values.at("f0"), 6.4e9, 1e3, "f0");
     expect_near(values.at("a1"), 60e9, 1e5, "gain against vtail");
     expect_near(values.at("a2"), -4e11, 1e8, "curvature");
@@ -644,10 +644,15 @@ void test_ring_fit()
     expect_near(values.at("fit_error_pct"), 0, 1e-6, "fit error");
     expect_near(values.at("check_error_pct"), 100 * (1 - 1 / 1.001), 1e-4, "check point 0.1% off");
     std::ofstream(scratch("flat.txt")) << "0.35 0.29 6.4e9\n0.355 0.29 6.7e9\n0.36 0.29 6.9e9\n0.345 0.29 6.1e9\n0.34 0.29 5.8e9\n";
-    expect_refused({"ringfit", "--table", scratch("flat.txt"), "--vtail", "0.35", "--vbp", "0.29"}, "vbp never moves");
+    expect_refused({"ringfit", "--table", scratch("flat.txt")}, "vbp never moves");
+    std::ofstream(scratch("off.txt")) << "0.35 0.29 6.41e9\n" << "0.34 0.29 " << surface(0.34, 0.29) << "\n0.345 0.29 "
+                                      << surface(0.345, 0.29) << "\n0.355 0.29 " << surface(0.355, 0.29)
+                                      << "\n0.344 0.30 " << surface(0.344, 0.30) << "\n";
+    const auto anchored = results(estmeas({"ringfit", "--table", scratch("off.txt")}));
+    expect_near(anchored.at("f0"), 6.41e9, 1, "the fit passes through its first point");
     std::ofstream(scratch("bad.txt")) << "0.35 0.29 6.4e9\n0.355 x 6.7e9\n";
-    expect_refused({"ringfit", "--table", scratch("bad.txt"), "--vtail", "0.35", "--vbp", "0.29"}, "garbled table");
-    expect_refused({"ringfit", "--table", scratch("none.txt"), "--vtail", "0.35", "--vbp", "0.29"}, "missing table");
+    expect_refused({"ringfit", "--table", scratch("bad.txt")}, "garbled table");
+    expect_refused({"ringfit", "--table", scratch("none.txt")}, "missing table");
 }
 
 
