@@ -15,10 +15,11 @@ Loop equations
 
 vctrl sits on C1 and is held inside the control window ``[vctrl_lo_v, vctrl_hi_v]``:
 
-    C1 dvctrl/dt = I_cpi_dn · r(trim) · DN − I_cpi_up · UP
+    C1 dvctrl/dt = I_cpi_dn · r(trim) · DN − I_cpi_up · UP − I_leak
 
-While vctrl_hold is asserted, vctrl relaxes towards ``vctrl_hold_v`` with ``tau_hold_s`` (the pump
-term shifts the end value by I · tau_hold / C1).
+The leak I_leak (``vctrl_leak_a``) flows at all times, also while the ring is stopped. While
+vctrl_hold is asserted, vctrl relaxes towards ``vctrl_hold_v`` with ``tau_hold_s`` (the pump and
+leak terms shift the end value by I · tau_hold / C1).
 
 The proportional pump drives its own node, v_prop. In the first loop that node was vbp, which UP
 pulls down (``prop_up_raises = 0``). In the present loop it is the ring's tail bias vtail, into
@@ -143,8 +144,8 @@ Parameter file
 
 One ``name = value`` a line, ``#`` starts a comment. Every value is in SI units. An unknown name, a
 repeated name, an unparsable value or a value out of range fails with the file and line; a missing
-name fails with its name. Exactly one of ``trim_step`` and ``trim_ratios`` is given, and the slow
-part's two names are given together or not at all. ``tests/cases/model_example.txt`` is an
+name fails with its name. Exactly one of ``trim_step`` and ``trim_ratios`` is given, the slow
+part's two names are given together or not at all, and ``vctrl_leak_a`` is 0 when it is not given. ``tests/cases/model_example.txt`` is an
 example typed from the first loop's recorded figures, with the pump on vbp; it is not a fit.
 
 .. list-table::
@@ -172,6 +173,8 @@ example typed from the first loop's recorded figures, with the pump on vbp; it i
      - control window
    * - ``vctrl_hold_v``, ``tau_hold_s``
      - preset of vctrl while held, and the time constant of the hold switch
+   * - ``vctrl_leak_a``
+     - current drawn from vctrl at all times, positive when it lowers vctrl (optional)
    * - ``i_cpi_up_a``, ``i_cpi_dn_a``
      - integral pump currents at trim 0
    * - ``i_cpp_up_a``, ``i_cpp_dn_a``

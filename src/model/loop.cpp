@@ -114,15 +114,16 @@ double Loop::time_of_divider_output(double t_limit) const
 }
 
 // net current into C1 (integral) or the proportional node; the pumps mirror the bias, so
-// they carry nothing until the ring runs
+// they carry nothing until the ring runs, while the leak on vctrl never stops
 double Loop::pump_current(bool integral) const
 {
+    const double leak = integral ? -params_.vctrl_leak : 0.0;
     if (!state_.ring_running || pumps_dead_)
-        return 0.0;
+        return leak;
     const double up = integral ? params_.i_cpi_up : params_.i_cpp_up;
     const double dn = (integral ? params_.i_cpi_dn : params_.i_cpp_dn) * params_.dn_ratio(controls_.trim);
     const double sinking = (dn_ ? dn : 0.0) - (up_ ? up : 0.0);
-    return !integral && params_.prop_up_raises ? -sinking : sinking;
+    return (!integral && params_.prop_up_raises ? -sinking : sinking) + leak;
 }
 
 void Loop::advance_to(double t)

@@ -157,6 +157,7 @@ Params parse_params(const std::string& text, const std::string& source)
     scalar("vctrl_hi_v", p.vctrl_hi);
     scalar("vctrl_hold_v", p.vctrl_hold);
     scalar("tau_hold_s", p.tau_hold);
+    scalar("vctrl_leak_a", p.vctrl_leak);
     scalar("i_cpi_up_a", p.i_cpi_up);
     scalar("i_cpi_dn_a", p.i_cpi_dn);
     scalar("i_cpp_up_a", p.i_cpp_up);
@@ -205,7 +206,7 @@ Params parse_params(const std::string& text, const std::string& source)
     // missing and exclusive names
     for (const auto& [name, setter] : setters) {
         const bool optional = name == "trim_step" || name == "trim_ratios" || name == "prop_slow_share"
-                              || name == "prop_slow_tau_s";
+                              || name == "prop_slow_tau_s" || name == "vctrl_leak_a";
         if (!optional && !lines.count(name))
             throw ModelError(source + ": missing " + name);
     }

@@ -53,6 +53,7 @@ struct Params {
     double vctrl_hi = 0.0;
     double vctrl_hold = 0.0;
     double tau_hold = 0.0;
+    double vctrl_leak = 0.0;   // drawn from C1 at all times, positive lowers vctrl
 
     double i_cpi_up = 0.0;
     double i_cpi_dn = 0.0;

@@ -700,6 +700,29 @@ void test_integral_step()
     expect_relative(start.vctrl - loop.state().vctrl, charge / p.c1, 0.001, "vctrl step of one UP event");
 }
 
+void test_vctrl_leak()
+{
+    Params p = example();
+    p.vctrl_leak = 20e-9;
+    const double drift = 20e-9 * 10e-9 / p.c1;
+    const LoopState start = locked_state(p, 4, 16);
+    FixedController open(4, 0, 16, never);
+    Loop loop(p, open, Reference{p.period(), 1, 0.0}, start, open.initial());
+    loop.run(10e-9);
+    expect_near(start.vctrl - loop.state().vctrl, drift, 1e-10, "vctrl falls with the pumps off");
+
+    Controls stopped = band4_controls(false);
+    stopped.bias_en = false;
+    ScriptedController idle(stopped);
+    Loop dark(p, idle, Reference{p.period(), 1, 0.0}, start, stopped);
+    dark.run(10e-9);
+    expect_near(start.vctrl - dark.state().vctrl, drift, 1e-10, "vctrl falls with the ring stopped");
+
+    expect(parse_params(example_text() + "vctrl_leak_a = -2e-8\n", "p.txt").vctrl_leak == -2e-8, "leak read");
+    expect(read_params(case_file("model_example.txt")).vctrl_leak == 0.0, "no leak unless given");
+    refusal([&] { parse_params(example_text() + "vctrl_leak_a = 2e-8x\n", "p.txt"); }, "garbled leak");
+}
+
 void test_prop_fast_and_slow_parts()
 {
     Params p = example();
@@ -1024,6 +1047,7 @@ int main(int argc, char** argv)
         {"locked_start_stays", test_locked_start_stays},
         {"proportional_kick", test_proportional_kick},
         {"integral_step", test_integral_step},
+        {"vctrl_leak", test_vctrl_leak},
         {"prop_fast_and_slow_parts", test_prop_fast_and_slow_parts},
         {"node_sense", test_node_sense},
         {"trim_sets_static_error", test_trim_sets_static_error},
