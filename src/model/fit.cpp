@@ -303,6 +303,15 @@ Crossings level_crossings(const Trajectory& trajectory, double final_error)
     return {crossing(0.5, "half"), crossing(std::exp(-1.0), "1/e"), crossing(0.0, "zero")};
 }
 
+Excursion excursion(const Trajectory& trajectory)
+{
+    if (trajectory.error.empty())
+        throw ModelError("an empty trajectory has no excursion");
+    const auto lowest = std::min_element(trajectory.error.begin(), trajectory.error.end());
+    const double lowest_time = trajectory.time[lowest - trajectory.error.begin()] - trajectory.time.front();
+    return {level_crossings(trajectory, 0.0).zero, *lowest, lowest_time};
+}
+
 Settling settling(const Trajectory& trajectory)
 {
     const SecondOrderFit fit = fit_second_order(trajectory);

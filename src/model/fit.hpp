@@ -48,6 +48,15 @@ struct Crossings {
 
 Crossings level_crossings(const Trajectory& trajectory, double final_error);
 
+// first crossing of zero and the lowest error, both timed from the first sample
+struct Excursion {
+    double zero_time;
+    double lowest;
+    double lowest_time;
+};
+
+Excursion excursion(const Trajectory& trajectory);
+
 struct Settling {
     SecondOrderFit fit;
     Crossings crossings;

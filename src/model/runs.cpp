@@ -1,5 +1,6 @@
 #include "model/runs.hpp"
 
+#include <algorithm>
 #include <cmath>
 
 #include "model/loop.hpp"
@@ -36,6 +37,35 @@ Trajectory step_run(const Params& params, const Setting& setting, double skew, i
     const Reference reference{params.period(), 1, skew};
     const Run run = run_fixed(params, setting, reference, cycles);
     return {run.times, run.errors};
+}
+
+Trajectory preset_run(const Params& params, const Setting& setting, double f_start, double first_error, int cycles)
+{
+    if (cycles < 1)
+        throw ModelError("the preset run needs at least one cycle");
+    const double period = params.period();
+    if (std::fabs(first_error) >= 0.5 * period)
+        throw ModelError("the first error must be shorter than half a reference period");
+    LoopState start = locked_state(params, setting.band, setting.n);
+    start.vctrl = params.bands[setting.band].vctrl_for(f_start);
+    if (std::isnan(start.vctrl) || start.vctrl < params.vctrl_lo || start.vctrl > params.vctrl_hi)
+        throw ModelError("band " + std::to_string(setting.band) + " does not run at " + std::to_string(f_start * 1e-9)
+                         + " GHz inside the control window");
+
+    // start just before the first reference edge and the divider output, so that a leak on vctrl
+    // has no time to move the first error
+    const double feedback = period;
+    const double reference = feedback - first_error;
+    start.time = std::min(reference, feedback - params.t_div) - 1e-12;
+    start.ring_phase = setting.n - f_start * (feedback - params.t_div - start.time);
+
+    FixedController controller(setting.band, setting.trim, setting.n, 0.0);
+    Loop loop(params, controller, Reference{period, 1, first_error}, start, controller.initial());
+    loop.run((cycles + 0.5) * period);
+    if (loop.reference_edges().size() != static_cast<std::size_t>(cycles))
+        throw ModelError("the preset run ended with " + std::to_string(loop.reference_edges().size())
+                         + " reference edges, expected " + std::to_string(cycles));
+    return {loop.reference_edges(), loop.phase_errors()};
 }
 
 ClosedLoop closed_loop(const Params& params, const Setting& setting, double step, int settle, int cycles)

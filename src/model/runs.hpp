@@ -15,6 +15,11 @@ struct Setting {
 // reference edges 1 .. cycles
 Trajectory step_run(const Params& params, const Setting& setting, double skew, int cycles);
 
+// from a free-running start at ring frequency f_start, vctrl on the band's curve there and v_prop at
+// rest, with the first feedback edge first_error after the first reference edge; the error at
+// reference edges 1 .. cycles
+Trajectory preset_run(const Params& params, const Setting& setting, double f_start, double first_error, int cycles);
+
 struct ClosedLoop {
     Transfer transfer;
     SecondOrderFit fit;

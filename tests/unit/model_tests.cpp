@@ -363,6 +363,32 @@ void test_second_order_fit()
     refusal([&] { fit_second_order(analytic(omega_n, zeta, 100 * ps, 0.0, 7)); }, "7 cycles");
 }
 
+void test_excursion()
+{
+    // 100 ps falling 8 ps a cycle to -60 ps at cycle 20, then rising 5 ps a cycle
+    Trajectory v;
+    for (int k = 0; k < 30; ++k) {
+        v.time.push_back(3e-9 + k * period);
+        v.error.push_back((k <= 20 ? 100.0 - 8.0 * k : -60.0 + 5.0 * (k - 20)) * ps);
+    }
+    const Excursion e = excursion(v);
+    expect_near(e.zero_time, 12.5 * period, 1e-15, "zero crossing between samples");
+    expect_near(e.lowest, -60 * ps, 1e-18, "lowest error");
+    expect_near(e.lowest_time, 20 * period, 1e-15, "time of the lowest error");
+
+    Trajectory flipped = v;
+    for (double& x : flipped.error)
+        x = -x;
+    expect_near(excursion(flipped).lowest, -100 * ps, 1e-18, "a flipped run is lowest at its start");
+    expect_near(excursion(flipped).lowest_time, 0.0, 1e-18, "a flipped run is lowest at its start");
+
+    Trajectory positive = v;
+    for (double& x : positive.error)
+        x += 70 * ps;
+    refusal([&] { excursion(positive); }, "a run that never crosses zero");
+    refusal([&] { excursion(Trajectory{}); }, "an empty run");
+}
+
 void test_factor_of_two_caught()
 {
     const double omega_n = 2.0 * pi * 6.6e6;
@@ -948,6 +974,29 @@ void test_ring_frequency_sign_guard()
     refusal([&] { step_run(example(), band4, 1.3e-9, 4); }, "a step over half a period");
 }
 
+void test_preset_run()
+{
+    const Params p = example();
+    const Trajectory locked = step_run(p, band4, 100 * ps, 40);
+    const Trajectory preset = preset_run(p, band4, ring_frequency(), 100 * ps, 40);
+    expect(preset.error.size() == 40, "40 cycles");
+    for (int k = 0; k < 40; ++k)
+        expect_near(preset.error[k], locked.error[k], 0.001 * ps, "preset at lock against the step, cycle "
+                                                                    + std::to_string(k + 1));
+
+    // no pump current: the error grows by the slow ring's lag every cycle
+    Params open = p;
+    open.i_cpi_up = open.i_cpi_dn = open.i_cpp_up = open.i_cpp_dn = 0.0;
+    const double slow = 0.995 * ring_frequency();
+    const double lag = 16.0 / slow - period;
+    const Trajectory drifting = preset_run(open, band4, slow, 30 * ps, 10);
+    for (int k = 0; k < 10; ++k)
+        expect_near(drifting.error[k], 30 * ps + k * lag, 0.001 * ps, "slow ring, cycle " + std::to_string(k + 1));
+
+    refusal([&] { preset_run(p, band4, 12e9, 30 * ps, 10); }, "band 4 at 12 GHz");
+    refusal([&] { preset_run(p, band4, slow, 1.3e-9, 10); }, "a first error over half a period");
+}
+
 // command line
 
 void test_cli_step_and_compare()
@@ -1037,6 +1086,7 @@ int main(int argc, char** argv)
         {"parameters_refused", test_parameters_refused},
         {"trajectory_files", test_trajectory_files},
         {"second_order_fit", test_second_order_fit},
+        {"excursion", test_excursion},
         {"factor_of_two_caught", test_factor_of_two_caught},
         {"offset_passes_damping_fails", test_offset_passes_damping_fails},
         {"worst_in_both_orders", test_worst_in_both_orders},
@@ -1058,6 +1108,7 @@ int main(int argc, char** argv)
         {"bias_start_and_divider_ratio", test_bias_start_and_divider_ratio},
         {"hold_and_window", test_hold_and_window},
         {"ring_frequency_sign_guard", test_ring_frequency_sign_guard},
+        {"preset_run", test_preset_run},
         {"cli_step_and_compare", test_cli_step_and_compare},
         {"cli_refused", test_cli_refused},
     };
