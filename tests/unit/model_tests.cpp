@@ -14,6 +14,7 @@
 
 #include "model/cli.hpp"
 #include "model/fit.hpp"
+#include "model/gains.hpp"
 #include "model/loop.hpp"
 #include "model/params.hpp"
 #include "model/runs.hpp"
@@ -997,6 +998,68 @@ void test_preset_run()
     refusal([&] { preset_run(p, band4, slow, 1.3e-9, 10); }, "a first error over half a period");
 }
 
+void test_figures_file()
+{
+    const Figures figures(write_scratch("figures.txt", "# kick\nskew_ps = 50\n\nup_h = 0.0142  # UP train\n"));
+    expect_near(figures["skew_ps"], 50.0, 0.0, "skew");
+    expect_near(figures["up_h"], 0.0142, 0.0, "value before a comment");
+    auto message = refusal([&] { figures["dn_h"]; }, "missing figure");
+    expect_contains(message, "missing dn_h", "missing figure");
+    message = refusal([&] { Figures(write_scratch("garbled.txt", "skew_ps = 50\nup_h = 0.01x\n")); }, "garbled");
+    expect_contains(message, "garbled.txt:2:", "garbled figure");
+    refusal([&] { Figures(write_scratch("bare.txt", "up_h 0.01\n")); }, "no equals sign");
+    refusal([&] { Figures(write_scratch("unnamed.txt", "= 0.01\n")); }, "no name");
+    refusal([&] { Figures(write_scratch("twice.txt", "up_h = 1\nup_h = 2\n")); }, "repeated name");
+    refusal([&] { Figures(scratch("absent_figures.txt")); }, "missing file");
+}
+
+// the model built from a train's gains does in the model what the gains say
+void test_kick_gains()
+{
+    const SignGains up{0.12, 0.014};
+    const SignGains dn{-0.03, 0.007};
+    const Params p = with_kick_gains(example(), up, dn, 50 * ps, 4, 16);
+    expect(p.i_cpi_up == p.i_cpi_dn, "equal integral pumps");
+
+    // proportional share of each sign, integral path off
+    Params prop = p;
+    prop.i_cpi_up = prop.i_cpi_dn = prop.vctrl_leak = 0.0;
+    prop.t_ov = 0.0;
+    for (const auto& [skew, g] : {std::pair<double, double>{50 * ps, up.g}, {-50 * ps, dn.g}}) {
+        const Trajectory t = step_run(prop, band4, skew, 6);
+        for (int k = 1; k < 5; ++k)
+            expect_near(1.0 - t.error[k + 1] / t.error[k], g, 0.01 * std::fabs(g),
+                        "proportional share at " + std::to_string(skew / ps) + " ps, cycle " + std::to_string(k + 1));
+    }
+
+    // one UP event alone: the ring then gains the mean of the two h a cycle
+    Params integral = p;
+    integral.i_cpp_up = integral.i_cpp_dn = integral.vctrl_leak = 0.0;
+    ScriptedController once(band4_controls(true));
+    once.changes[{EdgeKind::feedback, 1}] = [](Controls& c) { c.pump_en = false; };
+    Loop loop(integral, once, Reference{period, 1, 50 * ps}, locked_state(integral, 4, 16), once.initial());
+    loop.run(8.5 * period);
+    const auto errors = loop.phase_errors();
+    for (int k = 2; k < 7; ++k)
+        expect_near(errors[k] - errors[k + 1], 0.5 * (up.h + dn.h) * errors[0], 0.002 * ps,
+                    "integral step, cycle " + std::to_string(k + 1));
+
+    // the leak alone: the error's change falls by the half-difference of the two h, times the skew
+    Params leak = p;
+    leak.i_cpi_up = leak.i_cpi_dn = leak.i_cpp_up = leak.i_cpp_dn = 0.0;
+    const Trajectory drift = preset_run(leak, band4, ring_frequency(), 0.0, 12);
+    for (int k = 1; k + 1 < 12; ++k)
+        expect_near(drift.error[k + 1] - 2.0 * drift.error[k] + drift.error[k - 1], -0.5 * (up.h - dn.h) * 50 * ps,
+                    0.002 * ps, "leak's growth, cycle " + std::to_string(k + 1));
+
+    // the node mirrored: the same gains land on the other sides with the other sign
+    const Params m = with_kick_gains(mirrored(example()), up, dn, 50 * ps, 4, 16);
+    expect_near(m.k_prop_above, -p.k_prop_below, 1.0, "UP side on vtail");
+    expect_near(m.k_prop_below, -p.k_prop_above, 1.0, "DN side on vtail");
+    refusal([&] { with_kick_gains(example(), up, dn, 0.0, 4, 16); }, "a zero skew");
+    refusal([&] { with_kick_gains(example(), up, dn, 50 * ps, 7, 12); }, "band 7 at N = 12");
+}
+
 // command line
 
 void test_cli_step_and_compare()
@@ -1109,6 +1172,8 @@ int main(int argc, char** argv)
         {"hold_and_window", test_hold_and_window},
         {"ring_frequency_sign_guard", test_ring_frequency_sign_guard},
         {"preset_run", test_preset_run},
+        {"figures_file", test_figures_file},
+        {"kick_gains", test_kick_gains},
         {"cli_step_and_compare", test_cli_step_and_compare},
         {"cli_refused", test_cli_refused},
     };
