@@ -261,6 +261,94 @@ noise of the edges. In a trial on the equation's own trajectories (g = 0.26, h =
 Gaussian noise added to every error, 0.1 ps rms spread the fitted h by about 25% and g by 3.5%
 (one standard deviation over 200 draws), and 0.01 ps spread h by about 2.5%.
 
+The first loop's recorded run
+-----------------------------
+
+The model test ``recorded_first_loop_run`` runs the model built from the first loop's kick gains
+against that loop's recorded tt run (finding R21 of the design review). The gains, the run and the
+figures read from the same trains are in ``tests/cases/first_loop_tt.txt``, and every other
+parameter is the example's. The run uses band 6 at N = 16, as recorded. The example's band 6
+reaches 6.4 GHz at vctrl = 0.351 V, and its band 4, the one nearest 6.4 GHz at the preset, gives
+the same figures within 0.01 ps, because the integral pump is set through the curve's own slope.
+
+A pulse of current I that lasts the skew leaves an area I · skew · R_prop on the proportional node,
+which gains the ring K · I · skew · R_prop cycles. The per-cycle gain is therefore
+g = K · σ · I · R_prop / f with f = N · f_ref, where σ is +1 when UP raises the node and DN moves it
+the other way. The steady g of the UP train sets K below vbp's rest (−5.37 GHz/V), and that of the
+DN train sets K above it (+1.21 GHz/V, the wrong sign of finding R25). An event of error e steps
+the ring by |F'| · I_cpi · e / C1, so h = |F'| · I_cpi · T / (C1 · f), where F' is the curve's slope
+at the locked vctrl.
+
+The two trains read h = 0.01426 (UP) and 0.00673 (DN), but their pumps are equal. vctrl stepped by
+−52.63 µV a cycle in the UP train and +25.36 µV in the DN train, which is a step of 39.0 µV an event
+either way on a common drift of −13.6 µV a cycle. Before the trains vctrl drifted by −13.71 µV a
+cycle with the pumps disabled, and by −13.45 and −12.90 µV in the two cycles after they were enabled
+at zero skew, so the drift is a leak and not the pumps. A leak I_leak speeds the ring by |F'| · I_leak · T / C1 more in every cycle, which a train
+against a fixed baseline reads as h_leak = |F'| · I_leak · T² / (C1 · f · skew), added to h at UP
+and taken from it at DN. The model therefore takes equal integral pumps for the mean of the two h
+(4.02 µA) and a leak for half their difference (28.9 nA, against the 27.4 nA of the drift before the
+trains). Unequal pumps would also pump in every reset overlap (41.6 ps), which the first loop's
+pumps did not.
+
+The run starts from the preset, where the ring ran free with a feedback period of 2513.1 ps, with
+the first feedback edge 99.95 ps after the first reference edge as recorded, and lasts the
+recording's 69 cycles. Times are taken from the first reference edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - recorded
+     - model
+     - limit
+   * - first zero crossing (ns)
+     - 59.33
+     - 53.25
+     - within 20%
+   * - lowest error (ps)
+     - −79.71
+     - −77.27
+     - within 20%
+   * - time of the lowest error (ns)
+     - 120.00
+     - 105.00
+     - within 20%
+
+With the UP train's first-cycle gain (0.1842) on both sides of vbp's rest and the same integral
+path, the model's lowest error is −17.94 ps, the static error that the leak leaves, and the test
+requires it to stay above −40 ps.
+
+Neither the preset start nor the split of h can be left out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - integral path
+     - start
+     - zero crossing (ns)
+     - lowest error (ps)
+     - at (ns)
+   * - pumps unequal by the two h
+     - locked
+     - 20.52
+     - −228.26
+     - 87.50
+   * - pumps unequal by the two h
+     - preset
+     - 40.22
+     - −184.66
+     - 110.00
+   * - equal pumps and the leak
+     - locked
+     - 23.85
+     - −111.57
+     - 72.50
+   * - equal pumps and the leak
+     - preset
+     - 53.25
+     - −77.27
+     - 105.00
+
 Not modelled
 ------------
 

@@ -1,6 +1,7 @@
 #include <algorithm>
 #include <cmath>
 #include <complex>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -1060,6 +1061,48 @@ void test_kick_gains()
     refusal([&] { with_kick_gains(example(), up, dn, 50 * ps, 7, 12); }, "band 7 at N = 12");
 }
 
+// design review R21: the first loop's recorded run at tt against the model built from its kick gains
+void test_recorded_first_loop_run()
+{
+    const Figures kick(case_file("first_loop_tt.txt"));
+    const Trajectory recorded = read_trajectory(case_file("first_loop_tt_trajectory.csv"));
+    const double skew = kick["skew_ps"] * ps;
+    const SignGains up{kick["up_g_steady"], kick["up_h"]};
+    const SignGains dn{kick["dn_g_steady"], kick["dn_h"]};
+
+    // the two h differ by a drift of vctrl common to both trains, which the pumps do not cause
+    const double common = 0.5 * (kick["up_vctrl_step_uv"] + kick["dn_vctrl_step_uv"]);
+    const double event = 0.5 * (kick["dn_vctrl_step_uv"] - kick["up_vctrl_step_uv"]);
+    expect_relative(common, kick["idle_vctrl_step_uv"], 0.1, "vctrl drift in the trains against before them");
+    expect_relative(-common / event, (up.h - dn.h) / (up.h + dn.h), 0.1, "vctrl drift against the split of h");
+
+    // band 6 as recorded; the example's band 6 reaches 6.4 GHz at vctrl = 0.351 V
+    const Setting setting = {6, 0, 16};
+    const Params example_set = read_params(case_file("model_example.txt"));
+    const double f_start = setting.n / (kick["preset_feedback_period_ps"] * ps);
+    const int cycles = static_cast<int>(recorded.error.size());
+    auto run = [&](const SignGains& up_side, const SignGains& dn_side) {
+        const Params p = with_kick_gains(example_set, up_side, dn_side, skew, setting.band, setting.n);
+        return excursion(preset_run(p, setting, f_start, recorded.error.front(), cycles));
+    };
+    const Excursion want = excursion(recorded);
+    const Excursion typed = run(up, dn);
+    const Excursion right = run({kick["up_g_first"], up.h}, {kick["up_g_first"], dn.h});
+
+    auto show = [](const std::string& name, const Excursion& e) {
+        std::printf("  %-10s zero %6.2f ns, lowest %7.2f ps at %6.2f ns\n", name.c_str(), e.zero_time * 1e9,
+                    e.lowest / ps, e.lowest_time * 1e9);
+    };
+    show("recorded", want);
+    show("model", typed);
+    show("right sign", right);
+
+    expect_relative(typed.zero_time, want.zero_time, 0.2, "zero crossing");
+    expect_relative(typed.lowest, want.lowest, 0.2, "lowest error");
+    expect_relative(typed.lowest_time, want.lowest_time, 0.2, "time of the lowest error");
+    expect(right.lowest > -40 * ps, "the right-signed DN gain swings below -40 ps");
+}
+
 // command line
 
 void test_cli_step_and_compare()
@@ -1174,6 +1217,7 @@ int main(int argc, char** argv)
         {"preset_run", test_preset_run},
         {"figures_file", test_figures_file},
         {"kick_gains", test_kick_gains},
+        {"recorded_first_loop_run", test_recorded_first_loop_run},
         {"cli_step_and_compare", test_cli_step_and_compare},
         {"cli_refused", test_cli_refused},
     };
