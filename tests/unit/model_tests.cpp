@@ -1,6 +1,7 @@
 #include <algorithm>
 #include <cmath>
 #include <complex>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -14,6 +15,7 @@
 
 #include "model/cli.hpp"
 #include "model/fit.hpp"
+#include "model/gains.hpp"
 #include "model/loop.hpp"
 #include "model/params.hpp"
 #include "model/runs.hpp"
@@ -363,6 +365,32 @@ void test_second_order_fit()
     refusal([&] { fit_second_order(analytic(omega_n, zeta, 100 * ps, 0.0, 7)); }, "7 cycles");
 }
 
+void test_excursion()
+{
+    // 100 ps falling 8 ps a cycle to -60 ps at cycle 20, then rising 5 ps a cycle
+    Trajectory v;
+    for (int k = 0; k < 30; ++k) {
+        v.time.push_back(3e-9 + k * period);
+        v.error.push_back((k <= 20 ? 100.0 - 8.0 * k : -60.0 + 5.0 * (k - 20)) * ps);
+    }
+    const Excursion e = excursion(v);
+    expect_near(e.zero_time, 12.5 * period, 1e-15, "zero crossing between samples");
+    expect_near(e.lowest, -60 * ps, 1e-18, "lowest error");
+    expect_near(e.lowest_time, 20 * period, 1e-15, "time of the lowest error");
+
+    Trajectory flipped = v;
+    for (double& x : flipped.error)
+        x = -x;
+    expect_near(excursion(flipped).lowest, -100 * ps, 1e-18, "a flipped run is lowest at its start");
+    expect_near(excursion(flipped).lowest_time, 0.0, 1e-18, "a flipped run is lowest at its start");
+
+    Trajectory positive = v;
+    for (double& x : positive.error)
+        x += 70 * ps;
+    refusal([&] { excursion(positive); }, "a run that never crosses zero");
+    refusal([&] { excursion(Trajectory{}); }, "an empty run");
+}
+
 void test_factor_of_two_caught()
 {
     const double omega_n = 2.0 * pi * 6.6e6;
@@ -700,6 +728,29 @@ void test_integral_step()
     expect_relative(start.vctrl - loop.state().vctrl, charge / p.c1, 0.001, "vctrl step of one UP event");
 }
 
+void test_vctrl_leak()
+{
+    Params p = example();
+    p.vctrl_leak = 20e-9;
+    const double drift = 20e-9 * 10e-9 / p.c1;
+    const LoopState start = locked_state(p, 4, 16);
+    FixedController open(4, 0, 16, never);
+    Loop loop(p, open, Reference{p.period(), 1, 0.0}, start, open.initial());
+    loop.run(10e-9);
+    expect_near(start.vctrl - loop.state().vctrl, drift, 1e-10, "vctrl falls with the pumps off");
+
+    Controls stopped = band4_controls(false);
+    stopped.bias_en = false;
+    ScriptedController idle(stopped);
+    Loop dark(p, idle, Reference{p.period(), 1, 0.0}, start, stopped);
+    dark.run(10e-9);
+    expect_near(start.vctrl - dark.state().vctrl, drift, 1e-10, "vctrl falls with the ring stopped");
+
+    expect(parse_params(example_text() + "vctrl_leak_a = -2e-8\n", "p.txt").vctrl_leak == -2e-8, "leak read");
+    expect(read_params(case_file("model_example.txt")).vctrl_leak == 0.0, "no leak unless given");
+    refusal([&] { parse_params(example_text() + "vctrl_leak_a = 2e-8x\n", "p.txt"); }, "garbled leak");
+}
+
 void test_prop_fast_and_slow_parts()
 {
     Params p = example();
@@ -925,6 +976,133 @@ void test_ring_frequency_sign_guard()
     refusal([&] { step_run(example(), band4, 1.3e-9, 4); }, "a step over half a period");
 }
 
+void test_preset_run()
+{
+    const Params p = example();
+    const Trajectory locked = step_run(p, band4, 100 * ps, 40);
+    const Trajectory preset = preset_run(p, band4, ring_frequency(), 100 * ps, 40);
+    expect(preset.error.size() == 40, "40 cycles");
+    for (int k = 0; k < 40; ++k)
+        expect_near(preset.error[k], locked.error[k], 0.001 * ps, "preset at lock against the step, cycle "
+                                                                    + std::to_string(k + 1));
+
+    // no pump current: the error grows by the slow ring's lag every cycle
+    Params open = p;
+    open.i_cpi_up = open.i_cpi_dn = open.i_cpp_up = open.i_cpp_dn = 0.0;
+    const double slow = 0.995 * ring_frequency();
+    const double lag = 16.0 / slow - period;
+    const Trajectory drifting = preset_run(open, band4, slow, 30 * ps, 10);
+    for (int k = 0; k < 10; ++k)
+        expect_near(drifting.error[k], 30 * ps + k * lag, 0.001 * ps, "slow ring, cycle " + std::to_string(k + 1));
+
+    refusal([&] { preset_run(p, band4, 12e9, 30 * ps, 10); }, "band 4 at 12 GHz");
+    refusal([&] { preset_run(p, band4, slow, 1.3e-9, 10); }, "a first error over half a period");
+}
+
+void test_figures_file()
+{
+    const Figures figures(write_scratch("figures.txt", "# kick\nskew_ps = 50\n\nup_h = 0.0142  # UP train\n"));
+    expect_near(figures["skew_ps"], 50.0, 0.0, "skew");
+    expect_near(figures["up_h"], 0.0142, 0.0, "value before a comment");
+    auto message = refusal([&] { figures["dn_h"]; }, "missing figure");
+    expect_contains(message, "missing dn_h", "missing figure");
+    message = refusal([&] { Figures(write_scratch("garbled.txt", "skew_ps = 50\nup_h = 0.01x\n")); }, "garbled");
+    expect_contains(message, "garbled.txt:2:", "garbled figure");
+    refusal([&] { Figures(write_scratch("bare.txt", "up_h 0.01\n")); }, "no equals sign");
+    refusal([&] { Figures(write_scratch("unnamed.txt", "= 0.01\n")); }, "no name");
+    refusal([&] { Figures(write_scratch("twice.txt", "up_h = 1\nup_h = 2\n")); }, "repeated name");
+    refusal([&] { Figures(scratch("absent_figures.txt")); }, "missing file");
+}
+
+// the model built from a train's gains does in the model what the gains say
+void test_kick_gains()
+{
+    const SignGains up{0.12, 0.014};
+    const SignGains dn{-0.03, 0.007};
+    const Params p = with_kick_gains(example(), up, dn, 50 * ps, 4, 16);
+    expect(p.i_cpi_up == p.i_cpi_dn, "equal integral pumps");
+
+    // proportional share of each sign, integral path off
+    Params prop = p;
+    prop.i_cpi_up = prop.i_cpi_dn = prop.vctrl_leak = 0.0;
+    prop.t_ov = 0.0;
+    for (const auto& [skew, g] : {std::pair<double, double>{50 * ps, up.g}, {-50 * ps, dn.g}}) {
+        const Trajectory t = step_run(prop, band4, skew, 6);
+        for (int k = 1; k < 5; ++k)
+            expect_near(1.0 - t.error[k + 1] / t.error[k], g, 0.01 * std::fabs(g),
+                        "proportional share at " + std::to_string(skew / ps) + " ps, cycle " + std::to_string(k + 1));
+    }
+
+    // one UP event alone: the ring then gains the mean of the two h a cycle
+    Params integral = p;
+    integral.i_cpp_up = integral.i_cpp_dn = integral.vctrl_leak = 0.0;
+    ScriptedController once(band4_controls(true));
+    once.changes[{EdgeKind::feedback, 1}] = [](Controls& c) { c.pump_en = false; };
+    Loop loop(integral, once, Reference{period, 1, 50 * ps}, locked_state(integral, 4, 16), once.initial());
+    loop.run(8.5 * period);
+    const auto errors = loop.phase_errors();
+    for (int k = 2; k < 7; ++k)
+        expect_near(errors[k] - errors[k + 1], 0.5 * (up.h + dn.h) * errors[0], 0.002 * ps,
+                    "integral step, cycle " + std::to_string(k + 1));
+
+    // the leak alone: the error's change falls by the half-difference of the two h, times the skew
+    Params leak = p;
+    leak.i_cpi_up = leak.i_cpi_dn = leak.i_cpp_up = leak.i_cpp_dn = 0.0;
+    const Trajectory drift = preset_run(leak, band4, ring_frequency(), 0.0, 12);
+    for (int k = 1; k + 1 < 12; ++k)
+        expect_near(drift.error[k + 1] - 2.0 * drift.error[k] + drift.error[k - 1], -0.5 * (up.h - dn.h) * 50 * ps,
+                    0.002 * ps, "leak's growth, cycle " + std::to_string(k + 1));
+
+    // the node mirrored: the same gains land on the other sides with the other sign
+    const Params m = with_kick_gains(mirrored(example()), up, dn, 50 * ps, 4, 16);
+    expect_near(m.k_prop_above, -p.k_prop_below, 1.0, "UP side on vtail");
+    expect_near(m.k_prop_below, -p.k_prop_above, 1.0, "DN side on vtail");
+    refusal([&] { with_kick_gains(example(), up, dn, 0.0, 4, 16); }, "a zero skew");
+    refusal([&] { with_kick_gains(example(), up, dn, 50 * ps, 7, 12); }, "band 7 at N = 12");
+}
+
+// design review R21: the first loop's recorded run at tt against the model built from its kick gains
+void test_recorded_first_loop_run()
+{
+    const Figures kick(case_file("first_loop_tt.txt"));
+    const Trajectory recorded = read_trajectory(case_file("first_loop_tt_trajectory.csv"));
+    const double skew = kick["skew_ps"] * ps;
+    const SignGains up{kick["up_g_steady"], kick["up_h"]};
+    const SignGains dn{kick["dn_g_steady"], kick["dn_h"]};
+
+    // the two h differ by a drift of vctrl common to both trains, which the pumps do not cause
+    const double common = 0.5 * (kick["up_vctrl_step_uv"] + kick["dn_vctrl_step_uv"]);
+    const double event = 0.5 * (kick["dn_vctrl_step_uv"] - kick["up_vctrl_step_uv"]);
+    expect_relative(common, kick["idle_vctrl_step_uv"], 0.1, "vctrl drift in the trains against before them");
+    expect_relative(-common / event, (up.h - dn.h) / (up.h + dn.h), 0.1, "vctrl drift against the split of h");
+
+    // band 6 as recorded; the example's band 6 reaches 6.4 GHz at vctrl = 0.351 V
+    const Setting setting = {6, 0, 16};
+    const Params example_set = read_params(case_file("model_example.txt"));
+    const double f_start = setting.n / (kick["preset_feedback_period_ps"] * ps);
+    const int cycles = static_cast<int>(recorded.error.size());
+    auto run = [&](const SignGains& up_side, const SignGains& dn_side) {
+        const Params p = with_kick_gains(example_set, up_side, dn_side, skew, setting.band, setting.n);
+        return excursion(preset_run(p, setting, f_start, recorded.error.front(), cycles));
+    };
+    const Excursion want = excursion(recorded);
+    const Excursion typed = run(up, dn);
+    const Excursion right = run({kick["up_g_first"], up.h}, {kick["up_g_first"], dn.h});
+
+    auto show = [](const std::string& name, const Excursion& e) {
+        std::printf("  %-10s zero %6.2f ns, lowest %7.2f ps at %6.2f ns\n", name.c_str(), e.zero_time * 1e9,
+                    e.lowest / ps, e.lowest_time * 1e9);
+    };
+    show("recorded", want);
+    show("model", typed);
+    show("right sign", right);
+
+    expect_relative(typed.zero_time, want.zero_time, 0.2, "zero crossing");
+    expect_relative(typed.lowest, want.lowest, 0.2, "lowest error");
+    expect_relative(typed.lowest_time, want.lowest_time, 0.2, "time of the lowest error");
+    expect(right.lowest > -40 * ps, "the right-signed DN gain swings below -40 ps");
+}
+
 // command line
 
 void test_cli_step_and_compare()
@@ -1014,6 +1192,7 @@ int main(int argc, char** argv)
         {"parameters_refused", test_parameters_refused},
         {"trajectory_files", test_trajectory_files},
         {"second_order_fit", test_second_order_fit},
+        {"excursion", test_excursion},
         {"factor_of_two_caught", test_factor_of_two_caught},
         {"offset_passes_damping_fails", test_offset_passes_damping_fails},
         {"worst_in_both_orders", test_worst_in_both_orders},
@@ -1024,6 +1203,7 @@ int main(int argc, char** argv)
         {"locked_start_stays", test_locked_start_stays},
         {"proportional_kick", test_proportional_kick},
         {"integral_step", test_integral_step},
+        {"vctrl_leak", test_vctrl_leak},
         {"prop_fast_and_slow_parts", test_prop_fast_and_slow_parts},
         {"node_sense", test_node_sense},
         {"trim_sets_static_error", test_trim_sets_static_error},
@@ -1034,6 +1214,10 @@ int main(int argc, char** argv)
         {"bias_start_and_divider_ratio", test_bias_start_and_divider_ratio},
         {"hold_and_window", test_hold_and_window},
         {"ring_frequency_sign_guard", test_ring_frequency_sign_guard},
+        {"preset_run", test_preset_run},
+        {"figures_file", test_figures_file},
+        {"kick_gains", test_kick_gains},
+        {"recorded_first_loop_run", test_recorded_first_loop_run},
         {"cli_step_and_compare", test_cli_step_and_compare},
         {"cli_refused", test_cli_refused},
     };
