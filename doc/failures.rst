@@ -210,5 +210,24 @@ Loop bench
        static gain of -10.9 GHz/V turns into about 10 ps of correction, yet the phase error moves
        by about 1 ps. The ring's dynamic response to vbp, and the 100 mV kick on the DN mirror
        gate of est_cpp, are the next things to look at.
-     - Open, listed as pending (lock_typical).
+     - Found later: the preset ran the ring 0.53% slow (a 13 ps lag every cycle), and with the seed
+       the ring's frequency against vbp has its minimum where vbp rests, so every DN pulse sped
+       the ring up (see the oscillator core). The preset and the proportional path were redone.
+   * - The preset read 6.398 GHz for a ring that settled at 6.366 GHz.
+     - It measured 3 to 6 ns into runs that restart from a written state, while the bias was
+       still recovering.
+     - Every point runs 20 ns from zero and counts only when its frequency over the last 3 ns
+       matches the 3 ns before within 0.05%; at 16 ns the bias still drifted by that much. The
+       transistor run measures its own frequency before the pumps are released and stops the
+       bench when it is more than 0.05% off.
+   * - The same mismatch seed gave the same device different offsets in the kick deck and in the
+       loop deck, and runs with ``set rndseed`` in .spiceinit were not repeatable.
+     - agauss draws follow the order of instances, and only ``.option seed`` fixes the sequence.
+     - ``.option seed`` comes from the header, and every deck places the blocks in the top's order
+       (bias, hold, pumps, phase detector, reference buffer, ring and its loads, monitor).
+   * - The settling deck stalled with "timestep too small" 14 ps after a start from zero, and
+       again at the first pump pulse when its step was allowed to grow to 10 ps.
+     - The kit flip-flops held in reset, and a long step meeting the first pulse edge.
+     - The settling deck starts from a dc operating point, which it has without the ring and the
+       dividers, and keeps the transistor decks' 3 ps step.
 

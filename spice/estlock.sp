@@ -2,9 +2,16 @@
 .subckt estlock ref clk_out fb bias_en vctrl_hold pump_en b0 b1 b2 t0 t1 t2 t3 t4 s0 s1
 + m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 m19 vdd vss
 
-* Blocks are placed in this order in every deck that carries the mismatch seed, because
-* agauss draws follow the order of instances: bias, hold, pumps, detector and reference
-* buffer, then the ring and its loads, then the monitor.
+* The monitor comes last in every deck that carries the mismatch seed, because agauss draws
+* follow the order of instances, and the benches run the core alone.
+xcore ref clk_out fb fb bias_en vctrl_hold pump_en b0 b1 b2 t0 t1 t2 t3 t4 s0 s1 refin vdd vss est_core
+xmonitor refin fb m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 m19 vdd vss est_monitor
+.ends estlock
+
+* everything but the monitor; the divider output fbdiv and the detector input fb are one net in
+* estlock and apart in the benches that drive fb themselves
+.subckt est_core ref clk_out fbdiv fb bias_en vctrl_hold pump_en b0 b1 b2 t0 t1 t2 t3 t4 s0 s1 refin
++ vdd vss
 
 * bias
 xbias bias_en vctrl vbp vbn vtail vdd vss est_bias
@@ -28,10 +35,7 @@ xclkbuf op on clk_out vdd vss est_d2c
 * feedback divider
 xdiv2 vbn op on half_p half_n vdd vss est_div2
 xhalfbuf half_p half_n half vdd vss est_d2c
-xdiv678 half s0 s1 fb vdd vss est_div678
-
-* phase-error monitor
-xmonitor refin fb m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 m19 vdd vss est_monitor
+xdiv678 half s0 s1 fbdiv vdd vss est_div678
 
 cw_refin refin vss {cwire}
 cw_up up vss {cwire}
@@ -47,4 +51,4 @@ cw_on on vss {cwire}
 cw_half_p half_p vss {cwire}
 cw_half_n half_n vss {cwire}
 cw_half half vss {cwire}
-.ends estlock
+.ends est_core

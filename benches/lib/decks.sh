@@ -54,17 +54,17 @@ c2=$(filter_value c2 vtail)
 cbp=$(filter_value cbp vbp)
 [ -n "$c1" ] && [ -n "$c2" ] && [ -n "$cbp" ] || fail "c1, c2 or cbp not found in $top"
 
-# A run that stalls with "timestep too small" is run once more at a smaller step, because the
-# kit flip-flops in reset stall the 3 ps step now and then. Any other failure stops the bench.
+# A run that stalls with "timestep too small" is run once more at a 2 ps step, because the kit
+# flip-flops in reset stall a longer step now and then. Any other failure stops the bench.
 run_spice() {
     local name=$1
     if ngspice -b "$name.sp" > "$name.log" 2>&1 && ! grep -qE "$failure_pattern" "$name.log"; then
         return 0
     fi
     grep -qE "[Tt]imestep too small" "$name.log" || fail "ngspice failed on $name (see $SIGNOFF_DIR/$name.log)"
-    echo "$bench: $name stalled at the $max_step step, run again at $retry_step" >&2
+    echo "$bench: $name stalled, run again at a $retry_step step" >&2
     mv "$name.log" "$name.stalled.log"
-    sed -i "s/ 0 $max_step uic\$/ 0 $retry_step uic/" "$name.sp"
+    sed -i "s/^\(tran .* 0 \)[0-9.]*p\( uic\)\?\$/\1$retry_step\2/" "$name.sp"
     ngspice -b "$name.sp" > "$name.log" 2>&1 || fail "ngspice failed on $name (see $SIGNOFF_DIR/$name.log)"
     if grep -qE "$failure_pattern" "$name.log"; then
         fail "ngspice reported a failure in $name at the $retry_step step (see $SIGNOFF_DIR/$name.log)"
@@ -87,8 +87,8 @@ cb2 b2 0 10f
 EOF
 }
 
-# every block but the monitor, in the top's order, so that the seed gives each device the
-# offset that it has in the whole deck; $1 cells, $2 band, then the deck's own lines on stdin
+# the top's core, every block but the monitor, with its real loads; $1 cells, $2 band, then the
+# deck's own lines on stdin. Nodes inside it are xcore.vctrl, xcore.vtail and so on.
 core_deck() {
     local cells=$1 band=$2
     cat <<EOF
@@ -96,6 +96,7 @@ $bench bench
 .include $SIGNOFF_HEADER
 $seed_option
 .include $cells
+.include $top
 .option method=trap
 
 vdd vdd 0 {vdd}
@@ -115,22 +116,10 @@ EOF
     band_sources "$band"
     cat <<EOF
 
-xbias en vctrl vbp vbn vtail vdd 0 est_bias
-xhold hold vctrl vdd 0 est_hold
-xcpi vbn up upb dn dnb t0 t1 t2 t3 t4 vctrl vdd 0 est_cpi
-xcpp vbn up upb dn dnb t0 t1 t2 t3 t4 vtail vdd 0 est_cpp
-c2 vtail 0 $c2
-cbp vbp 0 $cbp
-xpfd pump_en ref fb up upb dn dnb vdd 0 est_pfd
-xrefbuf refin ref vdd 0 est_refbuf
-xring vbp vtail b0 b1 b2 op on vdd 0 est_ring
+xcore refs clk fbdiv fb en hold pump_en b0 b1 b2 t0 t1 t2 t3 t4 s0 s1 ref vdd 0 est_core
 
-* loads: output buffer, the divider chain, and copies of the monitor's input gates
-xclkbuf op on clk vdd 0 est_d2c
+* loads: a clock tree buffer, the divider's own load, and copies of the monitor's input gates
 xclkload 0 vdd clk clkb INVx2_ASAP7_75t_R
-xdiv2 vbn op on hp hn vdd 0 est_div2
-xhalfbuf hp hn half vdd 0 est_d2c
-xdiv678 half s0 s1 fbdiv vdd 0 est_div678
 xfbload 0 vdd fbdiv fbdivb INVx1_ASAP7_75t_R
 Nmrn 0 ref 0 0 nmos_lvt l=20n nfin=3
 Nmrp vdd ref vdd vdd pmos_lvt l=20n nfin=3
@@ -155,17 +144,17 @@ frequency() {
 open_point() {
     local cells=$1 band=$2 v=$3 tag=$4 vt=${5:-}
     {
-        echo "vforce vctrl 0 $v"
-        [ -n "$vt" ] && echo "vtforce vtail 0 $vt"
+        echo "vforce xcore.vctrl 0 $v"
+        [ -n "$vt" ] && echo "vtforce xcore.vtail 0 $vt"
         echo "vpump pump_en 0 0"
-        echo "vrefs refin 0 0"
+        echo "vrefs refs 0 0"
         echo "vfbs fb 0 0"
-        echo ".ic v(op)=$vdd v(on)=0"
+        echo ".ic v(xcore.op)=$vdd v(xcore.on)=0"
         echo ".control"
         echo "set wr_singlescale"
         echo "set wr_vecnames"
         echo "tran 1p ${point_ns}n 0 $max_step uic"
-        echo "wrdata $tag.txt v(clk) v(vtail) v(vbp)"
+        echo "wrdata $tag.txt v(clk) v(xcore.vtail) v(xcore.vbp)"
         echo ".endc"
     } | core_deck "$cells" "$band" > "$tag.sp"
     run_spice "$tag"
@@ -176,8 +165,8 @@ open_point() {
     [ -n "$f_early" ] && [ -n "$f_late" ] || fail "no frequency in $tag"
     awk -v a="$f_early" -v b="$f_late" 'BEGIN { e = a / b - 1; exit !(e < 0.0005 && e > -0.0005) }' \
         || fail "$tag still drifts: $f_early GHz from $early to $late ns, $f_late GHz from $late to $point_ns ns"
-    vt_mean=$(column_mean "$tag.txt" "v(vtail)" "${late}e-9" "${point_ns}e-9")
-    vbp_mean=$(column_mean "$tag.txt" "v(vbp)" "${late}e-9" "${point_ns}e-9")
+    vt_mean=$(column_mean "$tag.txt" "v(xcore.vtail)" "${late}e-9" "${point_ns}e-9")
+    vbp_mean=$(column_mean "$tag.txt" "v(xcore.vbp)" "${late}e-9" "${point_ns}e-9")
     [ -n "$vt_mean" ] && [ -n "$vbp_mean" ] || fail "no vtail or vbp in $tag"
     echo "$f_late $vt_mean $vbp_mean"
 }
