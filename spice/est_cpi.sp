@@ -14,7 +14,7 @@ Nup2 vctrl vbnf upa vss nmos_lvt l=80n nfin=5 $ stacked for output resistance
 * trimmed reference, 50 + t fins
 Ninv4p t4b t4 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
 Ninv4n t4b t4 vss vss nmos_lvt l=20n nfin=1 $ static, minimum
-xref vbn t0 t1 t2 t3 t4b pg vss est_trimref
+xref vbn t0 t1 t2 t3 t4b pg vdd vss est_trimref
 
 * dn mirror, 10:1 so the nominal dn equals up
 Npdsw pda vss vdd vdd pmos_slvt l=20n nfin=20 $ replica of the dn switch, two fins a diode fin for a small drop

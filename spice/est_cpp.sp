@@ -21,7 +21,7 @@ Ninv2p t2b t2 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
 Ninv2n t2b t2 vss vss nmos_lvt l=20n nfin=1 $ static, minimum
 Ninv3p t3b t3 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
 Ninv3n t3b t3 vss vss nmos_lvt l=20n nfin=1 $ static, minimum
-xref vbn t0b t1b t2b t3b t4 pg vss est_trimref
+xref vbn t0b t1b t2b t3b t4 pg vdd vss est_trimref
 Nxsw xs vdd vss vss nmos_slvt l=20n nfin=1 $ always-on unit, 34 + 1 fixed fins
 Nx1 xa vbn xs vss nmos_lvt l=80n nfin=1 $ always-on unit, 34 + 1 fixed fins
 Nx2 pg vbn xa vss nmos_lvt l=80n nfin=1 $ always-on unit, 34 + 1 fixed fins

@@ -1,8 +1,8 @@
 * est_trimref
-.subckt est_trimref vbn k0 k1 k2 k3 k4 pg vss
+.subckt est_trimref vbn k0 k1 k2 k3 k4 pg vdd vss
 
 * fixed part and binary units, one fin of the two-stack is 2% of the nominal current
-Nfixsw fixs vbn vss vss nmos_slvt l=20n nfin=34 $ always-on copy of a unit switch, one fin a unit
+Nfixsw fixs vdd vss vss nmos_slvt l=20n nfin=34 $ always-on copy of a unit switch, one fin a unit
 Nfix1 fixa vbn fixs vss nmos_lvt l=80n nfin=34 $ 68% fixed part
 Nfix2 pg vbn fixa vss nmos_lvt l=80n nfin=34 $ stacked like the pump sinks
 Nu4sw u4s k4 vss vss nmos_slvt l=20n nfin=16 $ unit switch, one fin a unit
