@@ -352,8 +352,9 @@ echo "cpp_q_both40_fc = $&cpp_q_both40_fc"
 echo "cpp_q0_up_fc = $&cpp_q0_up_fc"
 echo "cpp_q0_dn_fc = $&cpp_q0_dn_fc"
 let pgi = {$plidle}.v(xcpi.pg)
-let pgp = {$plidle}.v(xcpp.pg)
-print vg vt idc rui rdi rup rdp dev pgi pgp > pump_sweep.txt
+let pgu = {$plidle}.v(xcpp.pgu)
+let pgd = {$plidle}.v(xcpp.pgd)
+print vg vt idc rui rdi rup rdp dev pgi pgu pgd > pump_sweep.txt
 print rti rtp > pump_trim.txt
 .endc
 .end

@@ -1,7 +1,7 @@
 * est_cpi
 .subckt est_cpi vbn up upb dn dnb t0 t1 t2 t3 t4 vctrl vdd vss
 
-* x_i scales with the fins of Nup1, Nup2 and Nupsw; keep Npd/Ndn and Npdsw/Ndnsw at 50 over those fins
+* x_i scales with the fins of Nup1, Nup2 and Nupsw; the dn mirror must give the same 5 units
 * up sink
 * The sink gates sit behind their own rc, because the switch edges couple through their gate
 * capacitance into vbn, whose kicks made the divide-by-2 on vbn miscount in the closed loop.
@@ -11,16 +11,20 @@ Nupsw upsrc up vss vss nmos_slvt l=20n nfin=5 $ source switch, one fin a fin of 
 Nup1 upa vbnf upsrc vss nmos_lvt l=80n nfin=5 $ tail length, two-stack sets x_i
 Nup2 vctrl vbnf upa vss nmos_lvt l=80n nfin=5 $ stacked for output resistance
 
-* trimmed reference, 50 + t fins
+* trimmed reference, 48 + t units
 Ninv4p t4b t4 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
 Ninv4n t4b t4 vss vss nmos_lvt l=20n nfin=1 $ static, minimum
 xref vbn t0 t1 t2 t3 t4b pg vdd vss est_trimref
 
-* dn mirror, 10:1 so the nominal dn equals up
-Npdsw pda vss vdd vdd pmos_slvt l=20n nfin=20 $ replica of the dn switch, two fins a diode fin for a small drop
-Npd pg pg pda vdd pmos_slvt l=80n nfin=10 $ ring load density, so pg sits at vctrl
-Ndnsw dnsrc dnb vdd vdd pmos_slvt l=20n nfin=2 $ source switch, two fins a source fin like the replica
-Ndn vctrl pg dnsrc vdd pmos_slvt l=80n nfin=1 $ copy of the diode, same drain voltage when the output is at vctrl
+* dn mirror, 29:3, so 48 units give 4.97 against the sink's 5
+* The diode's density holds pg within 15 mV of vctrl over the window, so the reference and the
+* mirror work at nearly the output's drain voltage, and the two-stacks halve the error left.
+Npdsw pda vss vdd vdd pmos_slvt l=20n nfin=19 $ replica of the dn switch at its fins per source fin
+Npd1 pdb pg pda vdd pmos_slvt l=80n nfin=29 $ diode of the reference
+Npd2 pg pg pdb vdd pmos_slvt l=80n nfin=29 $ stacked for output resistance
+Ndnsw dnsrc dnb vdd vdd pmos_slvt l=20n nfin=2 $ source switch
+Ndn1 dna pg dnsrc vdd pmos_slvt l=80n nfin=3 $ 3/29 of the diode
+Ndn2 vctrl pg dna vdd pmos_slvt l=80n nfin=3 $ stacked like the diode; a three-stack's inner nodes lag a 40 ps pulse
 
 cw_upsrc upsrc vss {cwire}
 cw_vbnf vbnf vss {cwire}
@@ -28,5 +32,7 @@ cw_upa upa vss {cwire}
 cw_t4b t4b vss {cwire}
 cw_pg pg vss {cwire}
 cw_pda pda vss {cwire}
+cw_pdb pdb vss {cwire}
 cw_dnsrc dnsrc vss {cwire}
+cw_dna dna vss {cwire}
 .ends est_cpi

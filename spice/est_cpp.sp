@@ -2,46 +2,67 @@
 .subckt est_cpp vbn up upb dn dnb t0 t1 t2 t3 t4 vtail vdd vss
 
 * The pump drives the ring's tail bias, so up sources and dn sinks, the other way round from
-* est_cpi. The trim therefore sets the up source with the opposite sense (50 - t fins), which
-* moves the dn-to-up ratio of both pumps the same way for one code.
+* est_cpi. Each half is mirrored from a reference of its own through pmos diodes of equal
+* density, so both halves carry the same mirror errors and their ratio holds over the window.
+* The trimmed reference sets the dn sink with the same sense as in est_cpi (48 + t units),
+* so one code moves the dn-to-up ratio of both pumps the same way and by the same steps.
+* x_p scales with the fins of Nup1 to Nup3 and of Ndn1, Ndn2 and Ndnsw; keep both at 35 units
 
-* dn sink, x_p scales with the fins of Ndn1, Ndn2 and Ndnsw; keep Npd/Nup at 50 over those fins over 10
-rf vbn vbnf {10k*rscale} $ 320 mhz with cf, well above the loop bandwidth
-cf vbnf vss {50f*cscale} $ holds the sink gates through a switch edge, small for the bias slew
-Ndnsw dnsrc dn vss vss nmos_slvt l=20n nfin=35 $ source switch, one fin a fin of the sink like the reference
-Ndn1 dna vbnf dnsrc vss nmos_lvt l=80n nfin=35 $ tail length, two-stack sets x_p
-Ndn2 vtail vbnf dna vss nmos_lvt l=80n nfin=35 $ stacked for output resistance
+* up source, fixed 48-unit reference
+xrefu vbn vss vss vss vss vdd pgu vdd vss est_trimref
+Npusw pua vss vdd vdd pmos_slvt l=20n nfin=19 $ replica of the up switch at its fins per source fin
+Npu1 pua1 pgu pua vdd pmos_slvt l=80n nfin=96 $ low density leaves the reference headroom at code +15
+Npu2 pua2 pgu pua1 vdd pmos_slvt l=80n nfin=96 $ three-stack for output resistance
+Npu3 pgu pgu pua2 vdd pmos_slvt l=80n nfin=96 $ diode of the reference
+Nupsw upsrc upb vdd vdd pmos_slvt l=20n nfin=14 $ source switch
+Nup1 upa1 pgu upsrc vdd pmos_slvt l=80n nfin=70 $ 70/96 of 48 units, 35 units
+Nup2 upa2 pgu upa1 vdd pmos_slvt l=80n nfin=70 $ stacked like the diode
+Nup3 vtail pgu upa2 vdd pmos_slvt l=80n nfin=70 $ stacked like the diode
 
-* trimmed reference, 50 - t fins
-Ninv0p t0b t0 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
-Ninv0n t0b t0 vss vss nmos_lvt l=20n nfin=1 $ static, minimum
-Ninv1p t1b t1 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
-Ninv1n t1b t1 vss vss nmos_lvt l=20n nfin=1 $ static, minimum
-Ninv2p t2b t2 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
-Ninv2n t2b t2 vss vss nmos_lvt l=20n nfin=1 $ static, minimum
-Ninv3p t3b t3 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
-Ninv3n t3b t3 vss vss nmos_lvt l=20n nfin=1 $ static, minimum
-xref vbn t0b t1b t2b t3b t4 pg vdd vss est_trimref
-Nxsw xs vdd vss vss nmos_slvt l=20n nfin=1 $ always-on unit, 34 + 1 fixed fins
-Nx1 xa vbn xs vss nmos_lvt l=80n nfin=1 $ always-on unit, 34 + 1 fixed fins
-Nx2 pg vbn xa vss nmos_lvt l=80n nfin=1 $ always-on unit, 34 + 1 fixed fins
+* trimmed reference, 48 + t units
+Ninv4p t4b t4 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
+Ninv4n t4b t4 vss vss nmos_lvt l=20n nfin=1 $ static, minimum
+xrefd vbn t0 t1 t2 t3 t4b pgd vdd vss est_trimref
+Npdsw pda vss vdd vdd pmos_slvt l=20n nfin=19 $ as on the up side, so pgd sits at pgu
+Npd1 pda1 pgd pda vdd pmos_slvt l=80n nfin=96 $ copy of the up diode
+Npd2 pda2 pgd pda1 vdd pmos_slvt l=80n nfin=96 $ copy of the up diode
+Npd3 pgd pgd pda2 vdd pmos_slvt l=80n nfin=96 $ copy of the up diode
 
-* up mirror, 10:7 so the nominal up equals dn
-Npdsw pda vss vdd vdd pmos_slvt l=20n nfin=20 $ replica of the up switch, two fins a diode fin for a small drop
-Npd pg pg pda vdd pmos_slvt l=80n nfin=10 $ diode of the reference
-Nupsw upsrc upb vdd vdd pmos_slvt l=20n nfin=14 $ source switch, two fins a source fin like the replica
-Nup vtail pg upsrc vdd pmos_slvt l=80n nfin=7 $ 7/10 of the reference, equals the 35-fin sink
+* dn sink through an nmos diode
+* nd runs at the reference's unit density, so it sits near vbn, which vtail follows. The sink and
+* its diode then see nearly the same drain voltage, as the up source and its diode do.
+Nmsw msrc vss vdd vdd pmos_slvt l=20n nfin=4 $ replica density of the diode's switch
+Nm1 msa1 pgd msrc vdd pmos_slvt l=80n nfin=20 $ 20/96 of the reference, 10 units
+Nm2 msa2 pgd msa1 vdd pmos_slvt l=80n nfin=20 $ stacked like the diode
+Nm3 nd pgd msa2 vdd pmos_slvt l=80n nfin=20 $ stacked like the diode
+Nndsw nds vdd vss vss nmos_slvt l=20n nfin=10 $ always-on copy of the dn switch, one fin a fin
+Nnd1 nda nd nds vss nmos_lvt l=80n nfin=10 $ diode, one unit a fin
+Nnd2 nd nd nda vss nmos_lvt l=80n nfin=10 $ stacked like the sink
+rf nd ndf {10k*rscale} $ 320 mhz with cf, well above the loop bandwidth
+cf ndf vss {50f*cscale} $ holds the sink gates through a switch edge
+Ndnsw dnsrc dn vss vss nmos_slvt l=20n nfin=35 $ source switch, one fin a fin of the sink
+Ndn1 dna ndf dnsrc vss nmos_lvt l=80n nfin=35 $ 3.5 times the diode, 35 units
+Ndn2 vtail ndf dna vss nmos_lvt l=80n nfin=35 $ stacked for output resistance
 
-cw_vbnf vbnf vss {cwire}
+cw_pgu pgu vss {cwire}
+cw_pua pua vss {cwire}
+cw_pua1 pua1 vss {cwire}
+cw_pua2 pua2 vss {cwire}
+cw_upsrc upsrc vss {cwire}
+cw_upa1 upa1 vss {cwire}
+cw_upa2 upa2 vss {cwire}
+cw_t4b t4b vss {cwire}
+cw_pgd pgd vss {cwire}
+cw_pda pda vss {cwire}
+cw_pda1 pda1 vss {cwire}
+cw_pda2 pda2 vss {cwire}
+cw_msrc msrc vss {cwire}
+cw_msa1 msa1 vss {cwire}
+cw_msa2 msa2 vss {cwire}
+cw_nd nd vss {cwire}
+cw_nds nds vss {cwire}
+cw_nda nda vss {cwire}
+cw_ndf ndf vss {cwire}
 cw_dnsrc dnsrc vss {cwire}
 cw_dna dna vss {cwire}
-cw_t0b t0b vss {cwire}
-cw_t1b t1b vss {cwire}
-cw_t2b t2b vss {cwire}
-cw_t3b t3b vss {cwire}
-cw_xs xs vss {cwire}
-cw_xa xa vss {cwire}
-cw_pg pg vss {cwire}
-cw_pda pda vss {cwire}
-cw_upsrc upsrc vss {cwire}
 .ends est_cpp
