@@ -40,8 +40,10 @@ xpfd en refp fbp up upb dn dnb vdd 0 est_pfd
 
 * copies of the pump switch gates in est_cpi and est_cpp
 * The pumps themselves are left out, because their operating point does not converge at ff in this deck.
-Nupsw 0 up 0 0 nmos_slvt l=20n nfin=5
-Ndnsw vdd dnb vdd vdd pmos_slvt l=20n nfin=8
+Ncpiup 0 up 0 0 nmos_slvt l=20n nfin=5
+Ncppup vdd upb vdd vdd pmos_slvt l=20n nfin=14
+Ncppdn 0 dn 0 0 nmos_slvt l=20n nfin=35
+Ncpidn vdd dnb vdd vdd pmos_slvt l=20n nfin=2
 cup up 0 {cwire}
 cupb upb 0 {cwire}
 cdn dn 0 {cwire}
@@ -70,6 +72,18 @@ cdnb dnb 0 {cwire}
 .meas tran up_dnb_lag trig v(up) val='0.5*vdd' td=4.2n rise=1 targ v(dnb) val='0.5*vdd' td=4.2n fall=1
 .meas tran up_dnb_end_lag trig v(up) val='0.5*vdd' td=4.2n fall=1 targ v(dnb) val='0.5*vdd' td=4.2n rise=1
 
+* swing of the shortest pulses, the first after release and the one at zero skew
+.meas tran up_first_max max v(up) from=3.4n to=4.2n
+.meas tran dn_first_max max v(dn) from=3.4n to=4.2n
+.meas tran upb_first_min min v(upb) from=3.4n to=4.2n
+.meas tran dnb_first_min min v(dnb) from=3.4n to=4.2n
+.meas tran up_0_max max v(up) from=4.3n to=5.2n
+.meas tran dn_0_max max v(dn) from=4.3n to=5.2n
+.meas tran upb_0_min min v(upb) from=4.3n to=5.2n
+.meas tran dnb_0_min min v(dnb) from=4.3n to=5.2n
+.meas tran upb_0 trig v(upb) val='0.5*vdd' td=4.2n fall=1 targ v(upb) val='0.5*vdd' td=4.2n rise=1
+.meas tran dnb_0 trig v(dnb) val='0.5*vdd' td=4.2n fall=1 targ v(dnb) val='0.5*vdd' td=4.2n rise=1
+
 * ref 50 ps early
 .meas tran skew_p50 trig v(refp) val='0.5*vdd' td=5.2n rise=1 targ v(fbp) val='0.5*vdd' td=5.2n rise=1
 .meas tran up_p50 trig v(up) val='0.5*vdd' td=5.2n rise=1 targ v(up) val='0.5*vdd' td=5.2n fall=1
@@ -95,6 +109,13 @@ cdnb dnb 0 {cwire}
 .meas tran up_ps_at_p50 param='1e12 * up_p50'
 .meas tran dn_ps_at_p50 param='1e12 * dn_p50'
 .meas tran overlap_first_ps param='0.5e12 * (up_first + dn_first)'
+.meas tran upb_0_ps param='1e12 * upb_0'
+.meas tran dnb_0_ps param='1e12 * dnb_0'
+.meas tran up_swing_pct param='100 * min(up_first_max, up_0_max) / vdd'
+.meas tran dn_swing_pct param='100 * min(dn_first_max, dn_0_max) / vdd'
+.meas tran upb_swing_pct param='100 * (1 - max(upb_first_min, upb_0_min) / vdd)'
+.meas tran dnb_swing_pct param='100 * (1 - max(dnb_first_min, dnb_0_min) / vdd)'
+.meas tran swing_min_pct param='min(min(up_swing_pct, dn_swing_pct), min(upb_swing_pct, dnb_swing_pct))'
 .meas tran refbuf_delay_ps param='1e12 * refbuf_delay'
 .meas tran upb_lag_ps param='1e12 * upb_lag'
 .meas tran dnb_lag_ps param='1e12 * dnb_lag'
