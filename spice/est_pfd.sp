@@ -16,8 +16,8 @@ Nrstn rstn rstx vss vss nmos_lvt l=20n nfin=2 $ drives both reset pins
 Nrstp rstn rstx vdd vdd pmos_lvt l=20n nfin=2 $ drives both reset pins
 
 * reset delay sets the overlap
-Ndl1n rdl rstn vss vss nmos_lvt l=20n nfin=1 $ minimum, delay only
-Ndl1p rdl rstn vdd vdd pmos_lvt l=20n nfin=1 $ minimum, delay only
+Ndl1n rdl rstn vss vss nmos_lvt l=20n nfin=2 $ two fins take back the 5 ps that the larger dn and upb stages add to the overlap
+Ndl1p rdl rstn vdd vdd pmos_lvt l=20n nfin=2 $ two fins take back the 5 ps that the larger dn and upb stages add to the overlap
 Ndl2n rdd rdl vss vss nmos_lvt l=20n nfin=2 $ drives the gating pair
 Ndl2p rdd rdl vdd vdd pmos_lvt l=20n nfin=2 $ drives the gating pair
 
@@ -38,20 +38,20 @@ Nupn1 up upt vss vss nmos_lvt l=20n nfin=2 $ nor pull-down
 Nupn2 up gate vss vss nmos_lvt l=20n nfin=2 $ nor pull-down
 Nupp1 upm upt vdd vdd pmos_lvt l=20n nfin=3 $ series pull-up drives switch gates
 Nupp2 up gate upm vdd pmos_lvt l=20n nfin=3 $ series pull-up drives switch gates
-Nupbn1 upbm upi vss vss nmos_lvt l=20n nfin=3 $ series pull-down drives switch gates
-Nupbn2 upb gateb upbm vss nmos_lvt l=20n nfin=3 $ series pull-down drives switch gates
-Nupbp1 upb upi vdd vdd pmos_lvt l=20n nfin=2 $ nand pull-up
-Nupbp2 upb gateb vdd vdd pmos_lvt l=20n nfin=2 $ nand pull-up
+Nupbn1 upbm upi vss vss nmos_lvt l=20n nfin=6 $ series pull-down, 6 fins for the 14-fin up switch of est_cpp
+Nupbn2 upb gateb upbm vss nmos_lvt l=20n nfin=6 $ series pull-down, 6 fins for the 14-fin up switch of est_cpp
+Nupbp1 upb upi vdd vdd pmos_lvt l=20n nfin=4 $ nand pull-up, 4 fins end the pulse on the 14-fin switch
+Nupbp2 upb gateb vdd vdd pmos_lvt l=20n nfin=4 $ nand pull-up, 4 fins end the pulse on the 14-fin switch
 
 * dn and dnb
 Ndntn dnt vdd qndn vss nmos_lvt l=20n nfin=1 $ pass gate matches the dni inverter
 Ndntp dnt vss qndn vdd pmos_lvt l=20n nfin=1 $ pass gate matches the dni inverter
 Ndnin dni qndn vss vss nmos_lvt l=20n nfin=1 $ light load on qndn
 Ndnip dni qndn vdd vdd pmos_lvt l=20n nfin=1 $ light load on qndn
-Ndnn1 dn dnt vss vss nmos_lvt l=20n nfin=2 $ nor pull-down
-Ndnn2 dn gate vss vss nmos_lvt l=20n nfin=2 $ nor pull-down
-Ndnp1 dnm dnt vdd vdd pmos_lvt l=20n nfin=3 $ series pull-up drives switch gates
-Ndnp2 dn gate dnm vdd pmos_lvt l=20n nfin=3 $ series pull-up drives switch gates
+Ndnn1 dn dnt vss vss nmos_lvt l=20n nfin=4 $ nor pull-down, 4 fins end the pulse on the 35-fin switch
+Ndnn2 dn gate vss vss nmos_lvt l=20n nfin=4 $ nor pull-down, 4 fins end the pulse on the 35-fin switch
+Ndnp1 dnm dnt vdd vdd pmos_lvt l=20n nfin=8 $ series pull-up; with 3 fins the shortest pulse reached 91% on the 35-fin dn switch of est_cpp at ff
+Ndnp2 dn gate dnm vdd pmos_lvt l=20n nfin=8 $ series pull-up; with 3 fins the shortest pulse reached 91% on the 35-fin dn switch of est_cpp at ff
 Ndnbn1 dnbm dni vss vss nmos_lvt l=20n nfin=3 $ series pull-down drives switch gates
 Ndnbn2 dnb gateb dnbm vss nmos_lvt l=20n nfin=3 $ series pull-down drives switch gates
 Ndnbp1 dnb dni vdd vdd pmos_lvt l=20n nfin=2 $ nand pull-up
