@@ -262,13 +262,14 @@ while j < 32
   let j = j + 1
 end
 
-* dn-to-up ratio against the signed code, -16 at index 16 up to +15 at index 15
+* dn-to-up ratio against the signed code, -16 at index 16 up to +15 at index 15; the range
+* is how far code -16 lowers the ratio and code +15 raises it
 let cpi_ratio_step_pct = 100*(rti[15] - rti[16])/31/rti[0]
-let cpi_ratio_lo_pct = 100*(rti[16]/rti[0] - 1)
-let cpi_ratio_hi_pct = 100*(rti[15]/rti[0] - 1)
+let cpi_ratio_fall_pct = 100*(1 - rti[16]/rti[0])
+let cpi_ratio_rise_pct = 100*(rti[15]/rti[0] - 1)
 let cpp_ratio_step_pct = 100*(rtp[15] - rtp[16])/31/rtp[0]
-let cpp_ratio_lo_pct = 100*(rtp[16]/rtp[0] - 1)
-let cpp_ratio_hi_pct = 100*(rtp[15]/rtp[0] - 1)
+let cpp_ratio_fall_pct = 100*(1 - rtp[16]/rtp[0])
+let cpp_ratio_rise_pct = 100*(rtp[15]/rtp[0] - 1)
 let tmono = 1
 let smaxi = 0
 let smaxp = 0
@@ -330,12 +331,12 @@ echo "x_p = $&x_p"
 echo "ring_tail_ratio = $&ring_tail_ratio"
 echo "cpi_ratio_step_pct = $&cpi_ratio_step_pct"
 echo "cpi_ratio_step_max_pct = $&cpi_ratio_step_max_pct"
-echo "cpi_ratio_lo_pct = $&cpi_ratio_lo_pct"
-echo "cpi_ratio_hi_pct = $&cpi_ratio_hi_pct"
+echo "cpi_ratio_fall_pct = $&cpi_ratio_fall_pct"
+echo "cpi_ratio_rise_pct = $&cpi_ratio_rise_pct"
 echo "cpp_ratio_step_pct = $&cpp_ratio_step_pct"
 echo "cpp_ratio_step_max_pct = $&cpp_ratio_step_max_pct"
-echo "cpp_ratio_lo_pct = $&cpp_ratio_lo_pct"
-echo "cpp_ratio_hi_pct = $&cpp_ratio_hi_pct"
+echo "cpp_ratio_fall_pct = $&cpp_ratio_fall_pct"
+echo "cpp_ratio_rise_pct = $&cpp_ratio_rise_pct"
 echo "ratio_monotonic = $&tmono"
 echo "cpi_q_up40_fc = $&cpi_q_up40_fc"
 echo "cpi_q_up120_fc = $&cpi_q_up120_fc"
