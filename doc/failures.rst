@@ -62,6 +62,54 @@ Charge pumps
    * - The pump bench's dc operating point failed at every point.
      - The source node between an off switch and an off current source has no dc path.
      - ``rshunt`` of 10 GΩ in the pump bench (0.05 nA of error at 0.5 V).
+   * - After the ring's tails went to 1.5 times the replica's, the pump bench's I_D (the ring's
+       supply current over 4.5) read 64.0 µA against the replica's 74.2 µA at vctrl = 0.30 V (tt).
+     - The ring's tail devices work at a lower drain voltage than the replica tail, and vtail falls
+       below vbn at the bottom of the window.
+     - The bench reads I_D from the drain current of the replica tail itself.
+   * - At the window centre est_cpi's DN was 3.8% below its UP at trim 0 (tt), and est_cpp's UP was
+       low by about as much.
+     - The always-on switch of the fixed part of est_trimref had its gate on vbn instead of vdd, so
+       the fixed part of the reference ran about 4% low.
+     - The switch is gated from vdd through a new vdd port of est_trimref (-0.5% at the centre).
+   * - est_cpi's DN then still fell to 5.3% below its UP at vctrl = 0.22 V (tt).
+     - pg sat up to 50 mV below vctrl, so the reference and the single 80 nm PMOS mirror worked at
+       other drain voltages than the output.
+     - The DN mirror is two-stacked at 29:3, and the diode's density holds pg within 15 mV of
+       vctrl (-0.8% to +0.3% over 0.22 to 0.38 V at every corner).
+   * - With est_cpp driving vtail, the control window at tt was 0.263 to 0.599 V, and est_cpp's
+       mismatch at trim 0 reached +23.5% at vctrl = 0.22 V.
+     - The UP source copied a PMOS diode that sits near vctrl, and the DN sink copied vbn with its
+       drain at vtail. vtail rises as vctrl falls, so at 0.22 V both output devices worked about
+       0.2 V away from their references' drains, and the UP current fell by 13% while the DN
+       current rose.
+     - Both halves come from 48-unit references through PMOS diodes of equal density, and the DN
+       half through an NMOS diode at the reference's unit density, which sits near vbn and so near
+       vtail. Both halves carry the same mirror errors (within 1% over 0.22 to 0.38 V, window from
+       0.19 V, 0.21 V at ff).
+   * - The trim moved est_cpp's DN-to-UP ratio from -24.4% to +43.9% (tt) instead of about ±30%.
+     - The trim set the UP source with 50 - t units, so the ratio went as 50/(50 - t).
+     - The trimmed reference sets the DN sink, with the same sense as in est_cpi, so the ratios of
+       both pumps step alike.
+   * - With 50 units the ratio of est_cpp rose by only 27.6% to 28.0% at code +15 (vctrl = 0.30 V).
+     - At code +15 the reference's drain voltage falls, and the mirrors compress the ratio by about
+       2%.
+     - The fixed part of est_trimref is 32 units, so 48 + t units step by 2.1% a code, and est_cpp's
+       diodes are three-stacks of 96 fins for headroom (+29.9% to +30.6% and -32.4% to -32.9% at
+       the window centre for both pumps).
+   * - A three-stack DN mirror in est_cpi gave a net -0.085 fC at a 40 ps overlap (vctrl = 0.30 V,
+       tt), about 16 ps of static phase error.
+     - The inner nodes of the stack charge more slowly than a 40 ps pulse.
+     - Two-stacks, as in the sinks (-0.007 fC).
+   * - est_cpp's DN sink delivered 0.007 fC in a 40 ps pulse, where its current gives 0.53 fC
+       (tt, window centre).
+     - The DN switch's edges kicked the sink gates, which hung directly on the NMOS diode node with
+       its high impedance.
+     - 10 kΩ and 50 fF between the diode and the sink gates, as on vbnf (0.74 fC).
+   * - The pump bench's trim sweeps went into gmin stepping at every code and took 75 s each at tt.
+     - Several bits flip at once between codes, and the source nodes of the units turned off float.
+     - The sweep steps through a gray sequence, one bit a step, with the shunt at 1 GΩ for the code
+       sweeps only (0.7 nA at most). The bench takes under 1.5 min at tt.
 
 Phase detector
 --------------
@@ -79,6 +127,13 @@ Phase detector
    * - The pfd bench stopped with "timestep too small" at 7.99 ns.
      - Reference and feedback sources had breakpoints a rounding error apart.
      - Feedback edges placed 0.3 ps behind the reference source. The skew is measured at the pins.
+   * - With the revised pump switches as loads, the shortest DN pulse reached 91% of the supply at
+       ff (93.5% at tt, 94.8% at ss), with a 10-90% rise of 44 ps at ss.
+     - dn now drives the 35-fin sink switch of est_cpp through a NOR with 3-fin series pull-ups.
+     - Pull-ups of 8 fins and pull-downs of 4 on dn, and pull-downs of 6 and pull-ups of 4 on upb
+       for the 14-fin switch. The first inverter of the reset delay at 2 fins takes back most of the
+       5 ps that they add to the overlap. Every output reaches the rail, and the overlap is 42.4 ps at
+       tt, 56.3 ps at ss and 34.2 ps at ff.
 
 Dividers
 --------
