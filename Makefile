@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/estlock.toml
 CORNER ?= tt
 
-.PHONY: all deps tools meas model loop osc behav plots test test-unit signoff clean
+.PHONY: all deps tools meas model loop loop-full osc behav plots test test-unit signoff clean
 
 all: meas model
 
@@ -24,8 +24,12 @@ tools:
 	@test -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || { echo "missing kit: asap7 under PDK_ROOT" >&2; exit 1; }
 
 # main job: the whole transistor loop at one corner
-loop: deps tools meas
+loop: deps tools meas model
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
+
+# the whole transistor loop for the settling run's length, outside CI; record its result in doc/runs.rst
+loop-full: deps tools meas model
+	LOOP_FULL=1 signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER) --out build/loop_full_$(CORNER)
 
 osc: deps tools
 	signoff sim $(SIGNOFF_CONFIG) osc --corner $(CORNER)

@@ -139,3 +139,106 @@ covering test or run is in the tree and in CI today; a part that is not built ye
      - Logic bench cases ``slow_acquisition`` and ``dead_pumps``, and the fault
        ``lol_armed_early`` against them.
      - yes
+
+Review of the first loop
+------------------------
+
+The first transistor loop did not lock. Its netlists, benches and run were read as a review, and
+short open-loop decks took the proportional path apart. The findings below changed the plan; the
+last column says what covers each today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 25 7
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - exists
+   * - R14
+     - high
+     - The preset measured the ring while the bias was still recovering from a restart, 0.53%
+       fast at tt, and at ff stopped 0.66% off and ran on.
+     - Every preset point runs 20 ns from zero and counts only once flat to 0.05%; the transistor
+       run measures its own frequency before release and stops the bench above 0.05%.
+     - Loop bench, ``release_error_pct`` at every corner.
+     - yes
+   * - R15
+     - high
+     - With the seed the proportional path corrected 0.12 to 0.14 of the error a cycle, half the
+       behavioural loop's figure.
+     - A kick bench with and without the seed sets the loop constants from measured gains.
+     - Kick bench at every corner, rows on the steady gain of each sign.
+     - yes
+   * - R16
+     - high
+     - The whole transistor loop takes 44 to 81 minutes a corner.
+     - Two-run form at every corner; the whole transistor settling run is ``make loop-full``.
+     - Loop bench; ``make loop-full CORNER=tt`` recorded in the run log.
+     - yes
+   * - R17
+     - high
+     - The two-run form alone passes a transistor loop whose proportional path is half the fitted
+       one.
+     - model_error_pct compares the g and h fitted to the ten transistor cycles with the model's.
+     - Loop bench ``model_error_pct``.
+     - pending (model bench)
+   * - R18
+     - high
+     - no_band from a count at the window's centre flags a band that reaches the target near the
+       window's edge.
+     - no_band only when acquisition in an end band times out beyond the target.
+     - Logic bench cases ``edge_of_band_0``, ``no_band_*``.
+     - yes
+   * - R19
+     - medium
+     - 100 MΩ on every node draws about 3 nA from vctrl.
+     - No shunt in the loop decks; the settling deck starts from a dc operating point instead.
+     - Loop bench decks.
+     - yes
+   * - R20
+     - high
+     - The total correction over ten cycles cannot tell g = 0.13 from 0.26.
+     - g, h and d fitted to the ten transistor cycles after a 100 ps step.
+     - Loop bench ``trans_g``, ``trans_h``; ``estmodel fit``.
+     - yes
+   * - R21
+     - high
+     - Something cancelled most of the proportional path over a long run.
+     - The kick bench reports g of each sign in the first cycle and in the steady state, and the
+       model with the first loop's gains must reproduce its recorded run.
+     - Kick bench; model test ``recorded_first_loop_run``.
+     - yes
+   * - R22
+     - high
+     - Sized at one seed, the loop without mismatch has twice the g.
+     - Kick bench and model with and without the seed; the bandwidth rows hold at both.
+     - Kick bench figures of both; model bench rows.
+     - partly (model bench pending)
+   * - R23
+     - high
+     - The settling deck with the monitor costs as much as the whole transistor run.
+     - The settling deck carries no ring, dividers or monitor; its timings are in the run log.
+     - Loop bench wall times.
+     - yes
+   * - R24
+     - high
+     - A behavioural ring fitted on vctrl sits in the wrong band under the seed.
+     - The behavioural ring reads vtail and vbp, is fitted at the corner with the seed on the same
+       deck, passes through the preset point and must match the nearest preset points within
+       0.05%.
+     - Loop bench ``ring_check_error_pct``.
+     - yes
+   * - R25
+     - high
+     - With the seed the ring's frequency against vbp has its minimum where vbp rests, so DN
+       pulses sped the ring.
+     - The minimum is the load's conductance minimum in weak inversion and sits where the load
+       carries the replica's current, with or without the seed. The proportional pump drives the
+       ring's tail bias instead, with the tails at 1.5 times the replica, where the frequency
+       rises with one sign.
+     - Kick bench rows ``tail_monotonic`` (±25 mV about rest, with and without the seed) and
+       the ratio of the two signs' gains.
+     - yes
