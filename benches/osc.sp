@@ -29,9 +29,12 @@ vc vcs 0 {(vclo+vchi)/2}
 rc vcs vctrl {rsrc}
 c1 vctrl 0 {17p*cscale}
 
-* bias generator and ring, with the loop filter capacitor on vbp
+* bias generator and ring, with the loop filter capacitor on vtail
+* vshift sits between the bias generator's vtail and the ring's tails at 0 V; the sweep of the
+* ring against its tail bias steps it, as the proportional pump's kicks would.
 xbias en vctrl vbp vbn vtail vdd 0 est_bias
-xring vbp vtail b0 b1 b2 op on vdd 0 est_ring
+vshift vtring vtail dc 0
+xring vbp vtring b0 b1 b2 op on vdd 0 est_ring
 c2 vtail 0 {0.5p*cscale}
 cbp vbp 0 {0.2p*cscale}
 
@@ -70,7 +73,7 @@ ikick 0 op pulse(0 100u 5p 5p 5p 20p)
 
 .control
 set wr_singlescale
-save op on vbp vbn vctrl vdd#branch
+save op on vbp vbn vctrl vtail vdd#branch
 setplot const
 let nb = 8
 let np = npts
@@ -259,6 +262,54 @@ if vecmin(fr) > 0
   else
     echo "osc: 6.4 GHz is not inside the window of band $&best"
   end
+
+  * the ring against its tail bias at the 6.4 GHz point: -25 to +25 mV about its rest
+  let bits[0] = best % 2
+  let bits[1] = floor(best/2) % 2
+  let bits[2] = floor(best/4) % 2
+  let v0 = bits[0]*vddc
+  let v1 = bits[1]*vddc
+  let v2 = bits[2]*vddc
+  alter vb0 dc = v0
+  alter vb1 dc = v1
+  alter vb2 dc = v2
+  alter vc dc = vt
+  let shifts = vector(7)
+  let shifts[0] = -0.025
+  let shifts[1] = -0.015
+  let shifts[2] = -0.005
+  let shifts[3] = 0
+  let shifts[4] = 0.005
+  let shifts[5] = 0.015
+  let shifts[6] = 0.025
+  let ft = vector(7)
+  let tmax = 1/(6.4e9*50)
+  let tstop = 12/6.4e9
+  let j = 0
+  while j < 7
+    let sh = shifts[j]
+    alter vshift dc = sh
+    tran $&tmax $&tstop 0 $&tmax
+    let d = v(op) - v(on)
+    meas tran ta when d=0 rise=3 > /dev/null
+    meas tran tb when d=0 rise=8 > /dev/null
+    let fnow = 5/(tb - ta)/1e9
+    set fv = "$&fnow"
+    setplot const
+    let ft[j] = $fv
+    echo "tail_shift_{$&j}_ghz = $fv"
+    destroy all
+    let j = j + 1
+  end
+  let mono = 1
+  let j = 1
+  while j < 7
+    if ft[j] <= ft[j - 1]
+      let mono = 0
+    end
+    let j = j + 1
+  end
+  echo "tail_monotonic = $&mono"
 else
   echo "osc: a frequency measurement failed, no figures"
 end
