@@ -180,6 +180,15 @@ find_preset() {
     f_mid=$(open_point "$cells" 4 "$centre" "${variant}_band4" | cut -d' ' -f1)
     band=$(awk -v f="$f_mid" -v t="$target" -v s="$band_step" \
         'BEGIN { b = int(4 + log(t / f) / log(s) + 0.5); if (b < 0) b = 0; if (b > 7) b = 7; print b }')
+    # the band step differs between corners, so a second point at the centre of the band found
+    # gives the step there and moves to the band whose centre is nearest the target
+    if [ "$band" != 4 ]; then
+        local f_band
+        f_band=$(open_point "$cells" "$band" "$centre" "${variant}_band$band" | cut -d' ' -f1)
+        band=$(awk -v f4="$f_mid" -v f="$f_band" -v b="$band" -v t="$target" 'BEGIN {
+            s = exp(log(f / f4) / (b - 4)); if (s < 1.02) s = 1.02
+            n = b + log(t / f) / log(s) + 0.5; n = (n < 0) ? 0 : int(n); if (n > 7) n = 7; print n }')
+    fi
     : > "${variant}_points.txt"
     local v_a v_b pa pb
     v_a=$(awk -v c="$centre" 'BEGIN { printf "%.5f", c - 0.03 }')
