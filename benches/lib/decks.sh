@@ -24,8 +24,14 @@ window_lo=0.22
 window_hi=0.38
 band_step=1.12
 point_ns=20
+# At ff the decks stall at a 3 ps step within the first few ns (reported at the bias enable or
+# a band input), and a 2 ps step runs, so ff starts there.
 max_step=3p
 retry_step=2p
+if [ "${SIGNOFF_PROCESS:-}" = ff ]; then
+    max_step=2p
+    retry_step=1.5p
+fi
 failure_pattern="^Error|aborted|[Tt]imestep too small"
 
 # the loop's seed: the header's, else our own; .option seed makes agauss repeatable
@@ -54,7 +60,7 @@ c2=$(filter_value c2 vtail)
 cbp=$(filter_value cbp vbp)
 [ -n "$c1" ] && [ -n "$c2" ] && [ -n "$cbp" ] || fail "c1, c2 or cbp not found in $top"
 
-# A run that stalls with "timestep too small" is run once more at a 2 ps step, because the kit
+# A run that stalls with "timestep too small" is run once more at a smaller step, because the kit
 # flip-flops in reset stall a longer step now and then. Any other failure stops the bench.
 run_spice() {
     local name=$1
