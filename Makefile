@@ -3,11 +3,13 @@
 SIGNOFF_CONFIG := signoff/estlock.toml
 CORNER ?= tt
 
-.PHONY: all deps tools meas loop osc monitor behav plots test test-unit test-mismatch signoff clean
+.PHONY: all deps tools meas model loop loop-full osc monitor behav plots test test-unit test-mismatch signoff clean
 
-all: meas
+all: meas model
 
 include mk/meas.mk
+include mk/logic.mk
+include mk/model.mk
 
 # packages and tools
 deps:
@@ -22,8 +24,12 @@ tools:
 	@test -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || { echo "missing kit: asap7 under PDK_ROOT" >&2; exit 1; }
 
 # main job: the whole transistor loop at one corner
-loop: deps tools meas
+loop: deps tools meas model
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
+
+# the whole transistor loop for the settling run's length, outside CI; record its result in doc/runs.rst
+loop-full: deps tools meas model
+	LOOP_FULL=1 signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER) --out build/loop_full_$(CORNER)
 
 osc: deps tools
 	signoff sim $(SIGNOFF_CONFIG) osc --corner $(CORNER)
@@ -44,7 +50,7 @@ plots:
 # unit tests, then the whole sign-off
 test: deps tools test-unit signoff
 
-test-unit: test-meas test-mismatch
+test-unit: test-meas test-mismatch test-model lint-logic test-logic test-reset test-logic-bench
 
 # every monitor tap draws its own offsets under the mismatch netlist
 test-mismatch: tools

@@ -12,8 +12,10 @@
 
 #include "meas/crossing.hpp"
 #include "meas/integral.hpp"
+#include "meas/kick.hpp"
 #include "meas/loop.hpp"
 #include "meas/monitor.hpp"
+#include "meas/ringfit.hpp"
 #include "meas/wave.hpp"
 
 namespace meas {
@@ -34,7 +36,13 @@ const char* usage_text =
     "               [--cycles K] [--trajectory OUT.csv]\n"
     "  estmeas edges --wave F --signal COL --level V [--from T0] [--to T1] [--falling] [--times]\n"
     "  estmeas mean --wave F --signal COL [--from T0] [--to T1]\n"
-    "  estmeas monitor --waves F1,F2,... --seeds S1,S2,... --vdd V [--from T0] [--table OUT.csv]\n";
+    "  estmeas monitor --waves F1,F2,... --seeds S1,S2,... --vdd V [--from T0] [--table OUT.csv]\n"
+    "  estmeas kick --wave F --ref COL --clk COL --node COL --level V --skew S\n"
+    "               --baseline-from T0 --baseline-to T1 --train-from T2 [--cycles K]\n"
+    "  estmeas monotonic --table F (--rising | --falling)\n"
+    "  estmeas ringfit --table F [--check F]\n"
+    "  estmeas settle --wave F --ref COL --fb COL --phase COL --freq F --n N --vdd V\n"
+    "               [--cycles K] [--trajectory OUT.csv]\n";
 
 class Options {
 public:
@@ -162,6 +170,102 @@ std::string run_mean(const std::vector<std::string>& args)
     return line("mean", "%.6e", mean_over(wave.time, wave.column(signal), from, to));
 }
 
+std::string run_kick(const std::vector<std::string>& args)
+{
+    const Options options(args,
+                          {"--wave", "--ref", "--clk", "--node", "--level", "--skew", "--baseline-from",
+                           "--baseline-to", "--train-from", "--cycles"},
+                          {});
+    KickSettings settings;
+    settings.skew = options.number("--skew");
+    settings.baseline_from = options.number("--baseline-from");
+    settings.baseline_to = options.number("--baseline-to");
+    settings.train_from = options.number("--train-from");
+    if (options.has("--cycles"))
+        settings.cycles = options.integer("--cycles");
+    const double level = options.number("--level");
+    const Wave wave = read_wave(options.text("--wave"));
+
+    const auto ref = rising_edges(wave.time, wave.column(options.text("--ref")), level);
+    const auto clk = rising_edges(wave.time, wave.column(options.text("--clk")), level);
+    const auto figures = measure_kick(ref, clk, wave.time, wave.column(options.text("--node")), settings);
+
+    std::string text = line("g_first", "%.4f", figures.g_first) + line("g_steady", "%.4f", figures.g_steady)
+                       + line("h", "%.5f", figures.h) + line("fit_rms_ps", "%.3f", figures.fit_rms * 1e12)
+                       + line("node_fast_first_mv_ns", "%.4f", figures.fast_first * 1e12)
+                       + line("node_fast_mv_ns", "%.4f", figures.fast_steady * 1e12)
+                       + line("node_slow_mv_ns", "%.4f", figures.slow_steady * 1e12);
+    for (std::size_t k = 0; k < figures.advance.size(); ++k)
+        text += line("advance_" + std::to_string(k) + "_ps", "%.3f", figures.advance[k] * 1e12);
+    return text;
+}
+
+std::string run_monotonic(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--table"}, {"--rising", "--falling"});
+    if (options.has("--rising") == options.has("--falling"))
+        throw UsageError("give exactly one of --rising and --falling");
+    const std::string path = options.text("--table");
+    std::ifstream file(path);
+    if (!file)
+        throw MeasError("cannot read '" + path + "'");
+    std::vector<double> x, y;
+    std::string text;
+    while (std::getline(file, text)) {
+        std::istringstream fields(text);
+        double a, b;
+        std::string rest;
+        if (!(fields >> a >> b) || (fields >> rest) || !std::isfinite(a) || !std::isfinite(b))
+            throw MeasError("'" + path + "': line " + std::to_string(x.size() + 1) + " is not two numbers");
+        x.push_back(a);
+        y.push_back(b);
+    }
+    const auto result = check_monotonic(x, y, options.has("--rising"));
+    return line("monotonic", result.monotonic ? 1L : 0L) + line("slope_min", "%.6g", result.slope_min)
+           + line("slope_max", "%.6g", result.slope_max);
+}
+
+std::vector<RingPoint> read_ring_points(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasError("cannot read '" + path + "'");
+    std::vector<RingPoint> points;
+    std::string text;
+    while (std::getline(file, text)) {
+        std::istringstream fields(text);
+        RingPoint p;
+        std::string rest;
+        if (!(fields >> p.vtail >> p.vbp >> p.freq) || (fields >> rest) || !std::isfinite(p.vtail)
+            || !std::isfinite(p.vbp) || !std::isfinite(p.freq) || !(p.freq > 0))
+            throw MeasError("'" + path + "': line " + std::to_string(points.size() + 1)
+                            + " is not vtail, vbp and a positive frequency");
+        points.push_back(p);
+    }
+    return points;
+}
+
+// the behavioural ring's frequency against its ports, through the table's first point, and its
+// error at check points
+std::string run_ringfit(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--table", "--check"}, {});
+    const auto fit = fit_ring(read_ring_points(options.text("--table")));
+    std::string text = line("vtail0", "%.9g", fit.vtail0) + line("vbp0", "%.9g", fit.vbp0) + line("f0", "%.9g", fit.f0) + line("a1", "%.9g", fit.a1) + line("a2", "%.9g", fit.a2)
+                       + line("b", "%.9g", fit.b);
+    double worst = 0;
+    for (const auto& p : read_ring_points(options.text("--table")))
+        worst = std::max(worst, std::fabs(fit.at(p.vtail, p.vbp) / p.freq - 1));
+    text += line("fit_error_pct", "%.5f", 100 * worst);
+    if (options.has("--check")) {
+        double check = 0;
+        for (const auto& p : read_ring_points(options.text("--check")))
+            check = std::max(check, std::fabs(fit.at(p.vtail, p.vbp) / p.freq - 1));
+        text += line("check_error_pct", "%.5f", 100 * check);
+    }
+    return text;
+}
+
 void write_trajectory(const std::vector<PhaseError>& trajectory, const std::string& path)
 {
     std::ofstream file(path);
@@ -244,6 +348,30 @@ std::string run_monitor(const std::vector<std::string>& args)
            + line("step_worst_seed", std::stol(runs[worst.step_index].seed));
 }
 
+std::string run_settle(const std::vector<std::string>& args)
+{
+    const Options options(args,
+                          {"--wave", "--ref", "--fb", "--phase", "--freq", "--n", "--vdd", "--cycles",
+                           "--trajectory"},
+                          {});
+    LoopSettings settings;
+    settings.n = options.integer("--n");
+    settings.vdd = options.number("--vdd");
+    settings.cycles = options.has("--cycles") ? options.integer("--cycles") : 16;
+    const Wave wave = read_wave(options.text("--wave"));
+
+    const auto figures = measure_settle(wave, options.text("--ref"), options.text("--fb"), options.text("--phase"),
+                                        options.number("--freq"), settings);
+    if (options.has("--trajectory"))
+        write_trajectory(figures.trajectory, options.text("--trajectory"));
+
+    return line("locked", figures.locked ? 1L : 0L)
+           + line("cycle_count_min", static_cast<long>(figures.cycle_count_min))
+           + line("cycle_count_max", static_cast<long>(figures.cycle_count_max))
+           + line("phase_error_ps", "%.3f", figures.phase_error_ps)
+           + line("phase_drift_ps", "%.3f", figures.phase_drift_ps);
+}
+
 }
 
 int run_estmeas(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
@@ -263,6 +391,14 @@ int run_estmeas(const std::vector<std::string>& args, std::ostream& out, std::os
             result = run_mean(args);
         else if (command == "monitor")
             result = run_monitor(args);
+        else if (command == "kick")
+            result = run_kick(args);
+        else if (command == "monotonic")
+            result = run_monotonic(args);
+        else if (command == "ringfit")
+            result = run_ringfit(args);
+        else if (command == "settle")
+            result = run_settle(args);
         else
             throw UsageError("unknown command '" + command + "'");
         out << result << std::flush;

@@ -17,8 +17,10 @@
 #include "meas/integral.hpp"
 #include "meas/loop.hpp"
 #include "meas/monitor.hpp"
+#include "meas/ringfit.hpp"
 #include "meas/wave.hpp"
 #include "synthetic.hpp"
+#include "kick_tests.hpp"
 
 namespace fs = std::filesystem;
 using synthetic::LoopCase;
@@ -632,6 +634,220 @@ void test_monitor_refused()
     expect_refused(monitor(monitor_file(narrow, "monitor_narrow.txt"), "1"), "sweep inside the window");
 }
 
+void test_kick_known_gains()
+{
+    // g = 0.26 and h = 0.01 at a 50 ps skew
+    kick_case::Ring ring;
+    const double skew = 50e-12, g = 0.26, h = 0.01;
+    for (int j = 0; j < 41; ++j)
+        ring.advance.push_back(g * skew + h * skew * j);
+    const auto ref = ring.ref_edges(56);
+    const auto clk = ring.clk_edges(ref.back() + 1e-9);
+    const std::vector<double> t = {0, 200e-9}, node = {0.3, 0.3};
+    const auto figures = meas::measure_kick(ref, clk, t, node, kick_case::settings(skew));
+    expect_near(figures.g_first, g, 0.002, "g_first");
+    expect_near(figures.g_steady, g, 0.002, "g_steady");
+    expect_near(figures.h, h, 0.0002, "h");
+    expect_near(figures.advance[10] * 1e12, (g + 10 * h) * 50, 0.05, "advance of cycle 10");
+}
+
+void test_kick_sign_of_slowing()
+{
+    // a negative skew that slows the ring reads a positive gain, one that speeds it a negative one
+    kick_case::Ring slowed, sped;
+    for (int j = 0; j < 41; ++j) {
+        slowed.advance.push_back(-0.2 * 40e-12);
+        sped.advance.push_back(0.2 * 40e-12);
+    }
+    const auto ref = slowed.ref_edges(56);
+    const std::vector<double> t = {0, 200e-9}, node = {0.3, 0.3};
+    const auto good = meas::measure_kick(ref, slowed.clk_edges(ref.back() + 1e-9), t, node, kick_case::settings(-40e-12));
+    const auto bad = meas::measure_kick(ref, sped.clk_edges(ref.back() + 1e-9), t, node, kick_case::settings(-40e-12));
+    expect_near(good.g_steady, 0.2, 0.002, "g of a slowed ring");
+    expect_near(bad.g_steady, -0.2, 0.002, "g of a ring sped the wrong way");
+    expect_near(good.h, 0, 1e-4, "h without integral path");
+}
+
+void test_kick_first_cycle_apart()
+{
+    // a first cycle twice the steady one is read as such
+    kick_case::Ring ring;
+    for (int j = 0; j < 41; ++j)
+        ring.advance.push_back((j == 0 ? 0.3 : 0.15) * 50e-12);
+    const auto ref = ring.ref_edges(56);
+    const std::vector<double> t = {0, 200e-9}, node = {0.3, 0.3};
+    const auto figures = meas::measure_kick(ref, ring.clk_edges(ref.back() + 1e-9), t, node, kick_case::settings(50e-12));
+    expect_near(figures.g_first, 0.3, 0.003, "g_first");
+    expect_near(figures.g_steady, 0.15, 0.002, "g_steady");
+}
+
+void test_kick_node_parts()
+{
+    // a 10 mV, 0.2 ns bump after every train edge and a 2 mV level late in each cycle
+    kick_case::Ring ring;
+    for (int j = 0; j < 41; ++j)
+        ring.advance.push_back(0.1 * 50e-12);
+    const auto ref = ring.ref_edges(56);
+    std::vector<double> t, node;
+    for (double x = 0; x < ref.back() + 1e-9; x += 1e-12) {
+        double v = 0.35;
+        for (int j = 0; j < 41; ++j) {
+            const double start = ring.ref_edge(ring.train_start + j);
+            if (x >= start && x < start + 0.2e-9)
+                v += 0.010;
+            if (x >= start + 1.5e-9 && x < start + 2.0e-9)
+                v += 0.002;
+        }
+        t.push_back(x);
+        node.push_back(v);
+    }
+    const auto figures = meas::measure_kick(ref, ring.clk_edges(ref.back() + 1e-9), t, node, kick_case::settings(50e-12));
+    expect_near(figures.fast_steady * 1e12, 2.0, 0.02, "fast part, mV ns");
+    expect_near(figures.fast_first * 1e12, 2.0, 0.02, "fast part of the first cycle, mV ns");
+    expect_near(figures.slow_steady * 1e12, 1.0, 0.02, "slow part, mV ns");
+}
+
+void test_kick_refused()
+{
+    kick_case::Ring ring;
+    for (int j = 0; j < 41; ++j)
+        ring.advance.push_back(0);
+    const auto ref = ring.ref_edges(56);
+    const auto clk = ring.clk_edges(ref.back() + 1e-9);
+    const std::vector<double> t = {0, 200e-9}, node = {0.3, 0.3};
+    bool refused = false;
+    try {
+        meas::measure_kick(ref, clk, t, node, kick_case::settings(0));
+    } catch (const meas::MeasError&) {
+        refused = true;
+    }
+    expect(refused, "zero skew refused");
+    refused = false;
+    try {
+        meas::measure_kick(std::vector<double>(ref.begin(), ref.begin() + 40), clk, t, node, kick_case::settings(50e-12));
+    } catch (const meas::MeasError&) {
+        refused = true;
+    }
+    expect(refused, "short train refused");
+    expect_refused({"kick", "--wave", case_file("nan_value.txt"), "--ref", "v(a)", "--clk", "v(a)", "--node", "v(a)",
+                    "--level", "0.35", "--skew", "5e-11", "--baseline-from", "0", "--baseline-to", "1e-9",
+                    "--train-from", "1e-9"},
+                   "garbled wave");
+}
+
+void test_monotonic_table()
+{
+    const auto write = [](const std::string& name, const std::string& text) {
+        std::ofstream(scratch(name)) << text;
+        return scratch(name);
+    };
+    const auto rising = results(estmeas({"monotonic", "--table", write("rising.txt", "0.30 6.0\n0.31 6.5\n0.32 6.6\n"), "--rising"}));
+    expect(rising.at("monotonic") == 1, "rising table is monotonic");
+    expect_near(rising.at("slope_min"), 10, 1e-6, "least slope, last pair");
+    expect_near(rising.at("slope_max"), 50, 1e-6, "largest slope, first pair");
+    const auto other = results(estmeas({"monotonic", "--table", write("rising2.txt", "0.30 6.0\n0.31 6.1\n0.32 6.6\n"), "--rising"}));
+    expect_near(other.at("slope_min"), 10, 1e-6, "least slope, first pair");
+    expect_near(other.at("slope_max"), 50, 1e-6, "largest slope, last pair");
+    const auto dip = results(estmeas({"monotonic", "--table", write("dip.txt", "0.30 6.0\n0.31 5.9\n0.32 6.6\n"), "--rising"}));
+    expect(dip.at("monotonic") == 0, "a dip is not monotonic");
+    const auto falling = results(estmeas({"monotonic", "--table", write("falling.txt", "0.30 6.6\n0.31 6.5\n0.32 6.0\n"), "--falling"}));
+    expect(falling.at("monotonic") == 1, "falling table with --falling");
+    const auto wrong = results(estmeas({"monotonic", "--table", scratch("falling.txt"), "--rising"}));
+    expect(wrong.at("monotonic") == 0, "falling table with --rising");
+    expect_refused({"monotonic", "--table", write("text.txt", "0.30 6.0\n0.31 six\n0.32 6.6\n"), "--rising"}, "garbled table");
+    expect_refused({"monotonic", "--table", write("two.txt", "0.30 6.0\n0.31 6.1\n"), "--rising"}, "two points");
+    expect_refused({"monotonic", "--table", scratch("no_table.txt"), "--rising"}, "missing table");
+    expect_refused({"monotonic", "--table", scratch("rising.txt")}, "no direction");
+}
+
+
+void test_ring_fit()
+{
+    // a known surface, recovered exactly, and its check point error
+    const auto surface = [](double vt, double vbp) {
+        return 6.4e9 + 60e9 * (vt - 0.35) - 4e11 * (vt - 0.35) * (vt - 0.35) - 12e9 * (vbp - 0.29);
+    };
+    std::ofstream table(scratch("ring.txt"));
+    for (double dvt : {0.0, -0.01, -0.005, 0.005, 0.01})
+        table << 0.35 + dvt << " 0.29 " << surface(0.35 + dvt, 0.29) << "\n";
+    table << "0.344 0.30 " << surface(0.344, 0.30) << "\n0.356 0.28 " << surface(0.356, 0.28) << "\n";
+    table.close();
+    std::ofstream(scratch("check.txt")) << "0.35 0.29 " << surface(0.35, 0.29) * 1.001 << "\n";
+    const auto values = results(estmeas({"ringfit", "--table", scratch("ring.txt"), "--check", scratch("check.txt")}));
+    expect_near(values.at("vtail0"), 0.35, 1e-9, "anchor vtail");
+    expect_near(values.at("f0"), 6.4e9, 1e3, "f0");
+    expect_near(values.at("a1"), 60e9, 1e5, "gain against vtail");
+    expect_near(values.at("a2"), -4e11, 1e8, "curvature");
+    expect_near(values.at("b"), -12e9, 1e5, "gain against vbp");
+    expect_near(values.at("fit_error_pct"), 0, 1e-6, "fit error");
+    expect_near(values.at("check_error_pct"), 100 * (1 - 1 / 1.001), 1e-4, "check point 0.1% off");
+    std::ofstream(scratch("flat.txt")) << "0.35 0.29 6.4e9\n0.355 0.29 6.7e9\n0.36 0.29 6.9e9\n0.345 0.29 6.1e9\n0.34 0.29 5.8e9\n";
+    expect_refused({"ringfit", "--table", scratch("flat.txt")}, "vbp never moves");
+    std::ofstream(scratch("off.txt")) << "0.35 0.29 6.41e9\n" << "0.34 0.29 " << surface(0.34, 0.29) << "\n0.345 0.29 "
+                                      << surface(0.345, 0.29) << "\n0.355 0.29 " << surface(0.355, 0.29)
+                                      << "\n0.344 0.30 " << surface(0.344, 0.30) << "\n";
+    const auto anchored = results(estmeas({"ringfit", "--table", scratch("off.txt")}));
+    expect_near(anchored.at("f0"), 6.41e9, 1, "the fit passes through its first point");
+    std::ofstream(scratch("bad.txt")) << "0.35 0.29 6.4e9\n0.355 x 6.7e9\n";
+    expect_refused({"ringfit", "--table", scratch("bad.txt")}, "garbled table");
+    expect_refused({"ringfit", "--table", scratch("none.txt")}, "missing table");
+}
+
+
+meas::Wave settle_wave(double lag, double drift, double slip_at, double phase_offset)
+{
+    // square reference and feedback at 400 MHz from 1 ns, feedback `lag` late plus a linear drift
+    // over the last 16 cycles, and a phase column that jumps by one cycle at slip_at
+    meas::Wave wave;
+    wave.names = {"v(ref)", "v(fb)", "v(phi)"};
+    wave.columns.resize(3);
+    const double period = 2.5e-9, first = 1e-9, end = 60e-9;
+    for (double x = 0; x <= end; x += 1e-12) {
+        const double k = std::floor((x - first) / period);
+        const double in_ref = x - first - k * period;
+        const double extra = k >= 6 ? drift * (k - 6) / 16 : 0;
+        const double in_fb = x - first - lag - extra - std::floor((x - first - lag - extra) / period) * period;
+        wave.time.push_back(x);
+        wave.columns[0].push_back(x >= first && in_ref < period / 2 ? 0.7 : 0.0);
+        wave.columns[1].push_back(x >= first + lag && in_fb < period / 2 ? 0.7 : 0.0);
+        wave.columns[2].push_back(phase_offset + (x >= slip_at ? 1.0 : 0.0));
+    }
+    return wave;
+}
+
+void test_settle_counts_and_error()
+{
+    meas::LoopSettings settings;
+    settings.n = 16;
+    settings.cycles = 16;
+    const auto locked = meas::measure_settle(settle_wave(20e-12, 0, 1, 0), "v(ref)", "v(fb)", "v(phi)", 6.4e9, settings);
+    expect(locked.locked, "steady settle run is locked");
+    expect(locked.cycle_count_min == 16 && locked.cycle_count_max == 16, "16 cycles a reference cycle");
+    expect_near(locked.phase_error_ps, 20, 0.05, "static phase error");
+    const auto shifted = meas::measure_settle(settle_wave(-20e-12, 0, 1, 0.5), "v(ref)", "v(fb)", "v(phi)", 6.4e9, settings);
+    expect(shifted.locked && shifted.cycle_count_min == 16, "half-cycle phase offset still counts 16");
+    expect_near(shifted.phase_error_ps, -20, 0.05, "early feedback reads negative");
+    const auto slipped = meas::measure_settle(settle_wave(20e-12, 0, 30.1e-9, 0), "v(ref)", "v(fb)", "v(phi)", 6.4e9, settings);
+    expect(!slipped.locked && slipped.cycle_count_max == 17, "a slipped cycle counts 17");
+    const auto drifting = meas::measure_settle(settle_wave(20e-12, 3e-12, 1, 0), "v(ref)", "v(fb)", "v(phi)", 6.4e9, settings);
+    expect(!drifting.locked, "3 ps of drift is not locked");
+    expect_near(drifting.phase_drift_ps, 3, 0.05, "drift");
+    settings.n = 12;
+    const auto wrong_n = meas::measure_settle(settle_wave(20e-12, 0, 1, 0), "v(ref)", "v(fb)", "v(phi)", 6.4e9, settings);
+    expect(!wrong_n.locked, "16 cycles are not N = 12");
+    bool refused = false;
+    try {
+        meas::measure_settle(settle_wave(20e-12, 0, 1, 0), "v(ref)", "v(fb)", "v(nope)", 6.4e9, settings);
+    } catch (const meas::MeasError&) {
+        refused = true;
+    }
+    expect(refused, "missing phase column refused");
+    expect_refused({"settle", "--wave", case_file("nan_value.txt"), "--ref", "v(a)", "--fb", "v(a)", "--phase", "v(a)",
+                    "--freq", "6.4e9", "--n", "16", "--vdd", "0.7"},
+                   "garbled wave");
+}
+
+
 }
 
 int main(int argc, char** argv)
@@ -672,6 +888,14 @@ int main(int argc, char** argv)
         {"monitor_falling_code", test_monitor_falling_code},
         {"monitor_worst_seed", test_monitor_worst_seed},
         {"monitor_refused", test_monitor_refused},
+        {"kick_known_gains", test_kick_known_gains},
+        {"kick_sign_of_slowing", test_kick_sign_of_slowing},
+        {"kick_first_cycle_apart", test_kick_first_cycle_apart},
+        {"kick_node_parts", test_kick_node_parts},
+        {"kick_refused", test_kick_refused},
+        {"monotonic_table", test_monotonic_table},
+        {"ring_fit", test_ring_fit},
+        {"settle_counts_and_error", test_settle_counts_and_error},
     };
 
     int passed = 0;

@@ -1,0 +1,360 @@
+Loop model
+==========
+
+The loop model (``src/model``, command ``estmodel``) is an event-driven simulator of the estlock
+loop. Its events are the reference edges, the feedback edges, the phase detector's reset and the
+monitor's capture on the falling reference edge. Between two events the pumps and controls are
+constant, so vctrl, the proportional node and the ring phase are integrated in closed form, and
+the next divider output is found by solving the closed-form ring phase for the N-th cycle. The
+control logic is est_ctrl itself, compiled by Verilator and clocked by the model's edges. 1200
+reference cycles (3 µs at N = 16) take 4 to 8 ms on this machine with a fixed controller, and a
+3 µs cold start with the Verilated logic takes 10 to 20 ms, start-up of the command included.
+
+Loop equations
+--------------
+
+vctrl sits on C1 and is held inside the control window ``[vctrl_lo_v, vctrl_hi_v]``:
+
+    C1 dvctrl/dt = I_cpi_dn · r(trim) · DN − I_cpi_up · UP − I_leak
+
+The leak I_leak (``vctrl_leak_a``) flows at all times, also while the ring is stopped. While
+vctrl_hold is asserted, vctrl relaxes towards ``vctrl_hold_v`` with ``tau_hold_s`` (the pump and
+leak terms shift the end value by I · tau_hold / C1).
+
+The proportional pump drives its own node, v_prop. In the first loop that node was vbp, which UP
+pulls down (``prop_up_raises = 0``). In the present loop it is the ring's tail bias vtail, into
+which UP sources current (``prop_up_raises = 1``). v_prop is carried as its deviation from rest,
+δ = v_prop − v_rest(vctrl), with v_rest = ``prop_rest_offset_v`` + ``prop_rest_slope`` · vctrl.
+The pump current into the node is
+
+    I_p = σ · (I_cpp_up · UP − I_cpp_dn · r(trim) · DN),   σ = +1 when UP raises v_prop, −1 otherwise
+
+It drives a fast part with time constant R_prop · C_prop and an optional slow part with
+``prop_slow_tau_s``. Their end values are (1 − s) · I_p · R_prop and s · I_p · R_prop, where s is
+``prop_slow_share``, so the charge of a pulse gives the same total area of δ either way. With s = 0
+this is C_prop dv_prop/dt = −(v_prop − v_rest)/R_prop + I_p, including the lag of v_prop behind its
+rest while vctrl ramps. While vctrl is held that lag is left out, because tau_hold is far longer
+than R_prop · C_prop.
+
+The ring runs at
+
+    f = F_band(vctrl) + K · δ,   K = ``k_prop_below_hz_per_v`` for δ < 0, ``k_prop_above_hz_per_v`` for δ > 0
+
+where F_band is the band's tuning curve, linear between its points. K takes the sign of the
+physics, positive for vtail and negative for vbp. The side that UP drives must speed the ring, so
+the file is refused when that gain has the wrong sign. The other side may have either sign,
+because the first loop's ring sped up on both sides of vbp's rest (finding R25 of the design review). Each span
+between events is cut where vctrl crosses a point of the curve, meets the window's edge, or where
+δ changes sign, so every piece integrates exactly. The divider output is solved on its piece by a
+bracketed Newton iteration to 1e-16 s, and the feedback edge follows it by ``t_div_s``.
+
+The phase detector sets UP on a reference edge and DN on a feedback edge, and resets both
+``t_ov_s`` after the later of the two. An edge that arrives while the reset is pending is lost.
+pump_en low holds both in reset. The DN currents of both pumps are scaled by
+r(trim) = 1 + ``trim_step`` · trim, or by the per-code table ``trim_ratios``. The pumps carry no
+current until the ring runs, which is ``t_bias_s`` after bias_en rises.
+
+The monitor compares each reference edge with the first feedback edge since the previous capture.
+Its code is the number of thresholds θ_k = (k − 10) · ``monitor_tau_s`` + offset_k (k = 0 to 19)
+that lie below the skew t_fb − t_ref, and it is captured half a reference period after the
+reference edge. Without a feedback edge the code is 20.
+
+Controller interface
+--------------------
+
+A controller (``model::Controller``) is called at every reference and feedback edge, after the
+phase detector has taken that edge, with the edge's kind and time and the last captured monitor
+code. It returns the controls below, which act from that instant, as the logic's outputs do after
+their clock edge. ``FixedController`` keeps the band, trim and N and enables the pumps from the
+first edge at or after a given time. ``LogicController`` is the Verilated est_ctrl (below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - control
+     - effect
+   * - band
+     - tuning curve in use
+   * - trim
+     - DN current ratio of both pumps, -16 to 15
+   * - n
+     - divide ratio of the next count
+   * - pump_en
+     - phase detector enable
+   * - vctrl_hold
+     - vctrl relaxes to the preset
+   * - bias_en
+     - the ring and pumps start ``t_bias_s`` after it rises and stop when it falls
+
+The Verilated logic
+-------------------
+
+``make model`` runs Verilator on ``rtl/est_ctrl.sv`` into ``build/verilated`` and links the result
+into ``estmodel`` and the tests. Every reference edge of the model is one whole period of ref_clk
+in the logic, a rising and then a falling edge, and every feedback edge is one period of fb_clk.
+Before the rising edge of ref_clk, mon[19:0] is driven with the thermometer of the last captured
+code (mon[k] = 1 for k < code), which the logic counts back into a code. After each edge the
+logic's outputs become the controls: band, trim (two's complement), nsel (00, 01 and 10 for
+N = 12, 14 and 16) and pump_en, vctrl_hold and bias_en. nsel 11 stops the run with an error.
+
+rst_n is held low over four clock periods before time 0 and released at time 0. The periods are
+needed because Verilator starts every flop at zero, so the synchronised reset would otherwise see
+no falling edge. A later reset pulls rst_n low on the first reference edge at or after its time,
+holds it over that edge and the next two, and releases it just before the third edge after that
+one. A register write is driven on the first reference edge at or after its time, one write an
+edge, and never before the third edge after a release, because the logic ignores writes until its
+reset synchroniser has released. The read port follows a chosen address.
+
+Cold start
+----------
+
+``estmodel coldstart`` starts with the ring stopped and vctrl at its preset, releases rst_n at time
+0 and writes N to the ratio register as soon as the logic takes writes, also after every later
+reset. It runs whole reference cycles up to ``--until`` and records the pins and the loop's state at
+each falling reference edge. Times are measured from the last release of rst_n. The static phase
+error is the mean of t_fb − t_ref over the last 64 reference edges, with the feedback edge nearest
+each, and it reads ``none`` when any of them has no feedback edge within half a period. Two broken
+blocks can be asked for, so that the logic's error paths can be driven: ``--dead pumps`` gives both
+pumps no current, and ``--dead feedback`` stops the divider's output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``lock_time_us``, ``trimmed_time_us``
+     - first rise of locked and of trimmed after the release, or ``never``
+   * - ``last_lock_time_us``, ``no_band_time_us``, ``fail_time_us``
+     - last rise of locked, first rise of no_band and of fail, or ``never``
+   * - ``release_us``
+     - time of the last release of rst_n
+   * - ``band``, ``trim``, ``n``
+     - the logic's band, trim and ratio at the end
+   * - ``nearest_band``
+     - the band whose frequency at the preset lies nearest N · f_ref, the lower one on a tie
+   * - ``spe_ps``
+     - static phase error at the end
+   * - ``locked``, ``trimmed``, ``lol``, ``no_band``, ``fail``
+     - the flags at the end
+   * - ``locks``, ``releases``, ``holds``, ``lol_events``
+     - rises of locked, of pump_en, of vctrl_hold (each a restart) and of lol over the run
+
+Parameter file
+--------------
+
+One ``name = value`` a line, ``#`` starts a comment. Every value is in SI units. An unknown name, a
+repeated name, an unparsable value or a value out of range fails with the file and line; a missing
+name fails with its name. Exactly one of ``trim_step`` and ``trim_ratios`` is given, the slow
+part's two names are given together or not at all, and ``vctrl_leak_a`` is 0 when it is not given. ``tests/cases/model_example.txt`` is an
+example typed from the first loop's recorded figures, with the pump on vbp; it is not a fit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - meaning
+   * - ``f_ref_hz``
+     - reference frequency
+   * - ``c1_f``
+     - capacitor on vctrl
+   * - ``prop_up_raises``
+     - 1 when UP raises the proportional node (vtail), 0 when it lowers it (the first loop's vbp)
+   * - ``c_prop_f``, ``r_prop_ohm``
+     - capacitance on the proportional node and the source resistance that it sees (the bias
+       generator's output resistance at vbp, or 1/gm of the tail buffer's diode at vtail)
+   * - ``prop_slow_share``, ``prop_slow_tau_s``
+     - share of the node's response in its slow part, and its time constant (optional)
+   * - ``prop_rest_offset_v``, ``prop_rest_slope``
+     - the node at rest against vctrl, offset plus slope
+   * - ``k_prop_below_hz_per_v``, ``k_prop_above_hz_per_v``
+     - ring frequency against the node below and above its rest (positive when a higher node
+       speeds the ring)
+   * - ``vctrl_lo_v``, ``vctrl_hi_v``
+     - control window
+   * - ``vctrl_hold_v``, ``tau_hold_s``
+     - preset of vctrl while held, and the time constant of the hold switch
+   * - ``vctrl_leak_a``
+     - current drawn from vctrl at all times, positive when it lowers vctrl (optional)
+   * - ``i_cpi_up_a``, ``i_cpi_dn_a``
+     - integral pump currents at trim 0
+   * - ``i_cpp_up_a``, ``i_cpp_dn_a``
+     - proportional pump currents at trim 0
+   * - ``trim_step``
+     - DN current step a trim code
+   * - ``trim_ratios``
+     - 32 DN current ratios for codes -16 to 15 (instead of ``trim_step``)
+   * - ``t_ov_s``
+     - phase detector reset overlap
+   * - ``t_div_s``
+     - delay from the N-th ring cycle to the feedback edge, shorter than a reference period
+   * - ``t_bias_s``
+     - bias start-up time before the ring runs
+   * - ``monitor_tau_s``
+     - monitor tap step
+   * - ``monitor_offsets_s``
+     - 20 threshold offsets of taps 0 to 19
+   * - ``band0_points`` … ``band7_points``
+     - tuning curve of each band as ``vctrl:frequency`` pairs of rising vctrl and falling
+       frequency, covering the control window
+
+Commands
+--------
+
+Each command prints ``name = value`` lines, and exits with 2 and a message on any error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - prints
+   * - ``estmodel step --params F --n N --band B --trim T --skew S --cycles K [--trajectory OUT.csv]``
+     - Starts locked (vctrl on the band's curve at N · f_ref, v_prop at rest, the feedback edge on the
+       reference edge) and moves the reference S earlier from its first edge. Writes the error at
+       every reference edge to the csv, then prints ``first_error_ps``, ``final_error_ps`` (mean of
+       the last 8 cycles), ``min_error_ps``, ``max_error_ps``, ``settle_ns`` and ``settled``
+       (within 2% of the step of the final error, over at least the last quarter of the run),
+       the fitted ``omega_n_rad_per_s``, ``fn_mhz``, ``zeta``, ``fit_final_error_ps`` and
+       ``fit_rms_ps``, the crossings ``t_half_ns``, ``t_inverse_e_ns`` and ``t_zero_ns``, and
+       ``g``, ``h``, ``d_ps`` and ``loop_fit_rms_ps`` fitted to the first ten cycles.
+   * - ``estmodel response --params F --n N --band B [--trim T] [--step S] [--settle K] [--cycles K]``
+     - Runs the locked loop for ``--settle`` cycles (400) and then again with a reference step of S
+       (5 ps), and differences the two over ``--cycles`` cycles (800). The output's step response
+       gives the reference-to-output transfer, which prints ``bandwidth_mhz`` (-3 dB) and
+       ``peaking_db``. The same differenced response gives the fitted ``omega_n_rad_per_s``,
+       ``fn_mhz`` and ``zeta``, and ``fit_bandwidth_mhz`` and ``fit_peaking_db`` of a second-order
+       loop with those values.
+   * - ``estmodel compare --model A.csv --transistor B.csv [--short C.csv --short-model D.csv]``
+     - Fits both settling trajectories and prints, for ``omega_n``, ``zeta``, ``t_half``,
+       ``t_inverse_e`` and ``t_zero``, the model's and the transistors' values and their
+       difference in percent of the transistors' value. With the ten-cycle runs (C from the
+       transistors, D from the model) it does the same for ``g`` and ``h``. ``model_error_pct`` is
+       the largest of these differences.
+
+   * - ``estmodel coldstart --params F --n N [--write T:ADDR:DATA ...] [--reset T ...] [--until T] [--dead pumps|feedback] [--csv OUT.csv]``
+     - Runs from reset with the Verilated logic for ``--until`` (4 µs) and prints the figures of
+       the cold start (above). T is in seconds and DATA in decimal or 0x hex. The csv has a row for
+       every reference cycle with ``k,t_ref_ns,phase_error_ps,code,vctrl_v,prop_mv,rst_n,band,trim,
+       n,bias_en,vctrl_hold,pump_en,locked,trimmed,lol,no_band,fail``. A write or a reset that
+       falls after the run's end is an error.
+
+Trajectories are csv files with the header ``k,t_ref_ns,phase_error_ps``, as ``estmeas loop
+--trajectory`` writes them. k must count up by one and the time must rise; the first row is the
+first reference edge after the step.
+
+Fits
+----
+
+The second-order fit takes the error of a type-II loop after a reference phase step,
+e(t) = A · (p1 e^(p1 t) − p2 e^(p2 t)) / (p1 − p2) + c with p1, p2 = ω_n (−ζ ± sqrt(ζ² − 1)), and
+fits ω_n and ζ by least squares (A and c are solved for each pair), from a grid followed by a
+simplex search. The level crossings are the times from the first row at which the error, measured
+from the fitted final value c, falls to a half, to 1/e and through zero of its first value, so an
+offset of the final value does not move them.
+
+The per-cycle loop equation e[k+1] = (1 − g) e[k] − s[k] + d, s[k+1] = s[k] + h e[k], s[0] = 0 is
+fitted by linear least squares to at least 5 cycles; a trajectory that does not determine all three
+(a pure geometric decay) is refused. In the model, and in the transistor loop, the vctrl step of
+an event already moves the next feedback edge, one cycle earlier than the equation places it. The
+fitted g therefore carries about one h as well (0.265 against 0.249 for the example), and model and
+transistors are fitted the same way. Over ten cycles of a 100 ps step, h is sensitive to the timing
+noise of the edges. In a trial on the equation's own trajectories (g = 0.26, h = 0.011) with
+Gaussian noise added to every error, 0.1 ps rms spread the fitted h by about 25% and g by 3.5%
+(one standard deviation over 200 draws), and 0.01 ps spread h by about 2.5%.
+
+The first loop's recorded run
+-----------------------------
+
+The model test ``recorded_first_loop_run`` runs the model built from the first loop's kick gains
+against that loop's recorded tt run (finding R21 of the design review). The gains, the run and the
+figures read from the same trains are in ``tests/cases/first_loop_tt.txt``, and every other
+parameter is the example's. The run uses band 6 at N = 16, as recorded. The example's band 6
+reaches 6.4 GHz at vctrl = 0.351 V, and its band 4, the one nearest 6.4 GHz at the preset, gives
+the same figures within 0.01 ps, because the integral pump is set through the curve's own slope.
+
+A pulse of current I that lasts the skew leaves an area I · skew · R_prop on the proportional node,
+which gains the ring K · I · skew · R_prop cycles. The per-cycle gain is therefore
+g = K · σ · I · R_prop / f with f = N · f_ref, where σ is +1 when UP raises the node and DN moves it
+the other way. The steady g of the UP train sets K below vbp's rest (−5.37 GHz/V), and that of the
+DN train sets K above it (+1.21 GHz/V, the wrong sign of finding R25). An event of error e steps
+the ring by |F'| · I_cpi · e / C1, so h = |F'| · I_cpi · T / (C1 · f), where F' is the curve's slope
+at the locked vctrl.
+
+The two trains read h = 0.01426 (UP) and 0.00673 (DN), but their pumps are equal. vctrl stepped by
+−52.63 µV a cycle in the UP train and +25.36 µV in the DN train, which is a step of 39.0 µV an event
+either way on a common drift of −13.6 µV a cycle. Before the trains vctrl drifted by −13.71 µV a
+cycle with the pumps disabled, and by −13.45 and −12.90 µV in the two cycles after they were enabled
+at zero skew, so the drift is a leak and not the pumps. A leak I_leak speeds the ring by |F'| · I_leak · T / C1 more in every cycle, which a train
+against a fixed baseline reads as h_leak = |F'| · I_leak · T² / (C1 · f · skew), added to h at UP
+and taken from it at DN. The model therefore takes equal integral pumps for the mean of the two h
+(4.02 µA) and a leak for half their difference (28.9 nA, against the 27.4 nA of the drift before the
+trains). Unequal pumps would also pump in every reset overlap (41.6 ps), which the first loop's
+pumps did not.
+
+The run starts from the preset, where the ring ran free with a feedback period of 2513.1 ps, with
+the first feedback edge 99.95 ps after the first reference edge as recorded, and lasts the
+recording's 69 cycles. Times are taken from the first reference edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - recorded
+     - model
+     - limit
+   * - first zero crossing (ns)
+     - 59.33
+     - 53.25
+     - within 20%
+   * - lowest error (ps)
+     - −79.71
+     - −77.27
+     - within 20%
+   * - time of the lowest error (ns)
+     - 120.00
+     - 105.00
+     - within 20%
+
+With the UP train's first-cycle gain (0.1842) on both sides of vbp's rest and the same integral
+path, the model's lowest error is −17.94 ps, the static error that the leak leaves, and the test
+requires it to stay above −40 ps.
+
+Neither the preset start nor the split of h can be left out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - integral path
+     - start
+     - zero crossing (ns)
+     - lowest error (ps)
+     - at (ns)
+   * - pumps unequal by the two h
+     - locked
+     - 20.52
+     - −228.26
+     - 87.50
+   * - pumps unequal by the two h
+     - preset
+     - 40.22
+     - −184.66
+     - 110.00
+   * - equal pumps and the leak
+     - locked
+     - 23.85
+     - −111.57
+     - 72.50
+   * - equal pumps and the leak
+     - preset
+     - 53.25
+     - −77.27
+     - 105.00
+
+Not modelled
+------------
+
+No parameter is fitted from a bench yet. The logic bench runs on sets written by hand
+(``tests/cases/logic``), each of which names the figures it takes. Noise is not modelled. The
+ring's gain against the proportional node is two straight lines meeting at rest, so a curve with
+its minimum away from rest (the first loop's against vbp with its seed) is only represented by its
+slopes next to rest. The trim scales the DN current of both pumps, while the revised proportional
+pump trims its UP source instead; both move the DN-to-UP ratio the same way.
