@@ -86,8 +86,9 @@ covering test or run is in the tree and in CI today; a part that is not built ye
      - high
      - The monitor bench needs 1 ps resolution over ±70 ps on a large deck, for several seeds.
      - 8 seeds, up to 4 side by side, 2 ps steps at a 1 ns period, one seed at ss timed first.
-     - Monitor bench and its timing.
-     - no (monitor bench pending)
+     - Monitor bench and its timing (run log). Three seeds run side by side, and the bench takes
+       about 30 minutes at ss, over the 10 minutes set for it.
+     - yes
    * - R10
      - high
      - Comparing 5% settling times cannot resolve a 20% error in ω_n or ζ.
@@ -111,7 +112,9 @@ covering test or run is in the tree and in CI today; a part that is not built ye
      - medium
      - Without mismatch in the loop run, the static phase error never sees the monitor offset.
      - The loop deck's fixed seed, and the spread over the monitor bench's seeds in the datasheet.
-     - Loop bench with the seed (exists). spe_ps from the model's trim code is pending.
+     - Loop bench with the seed (exists). The monitor bench prints each seed's offset, the skew
+       at which the code passes from 10 to 11 (exists). spe_ps from the model's trim code is
+       pending.
      - partly
    * - S1
      - high

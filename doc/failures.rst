@@ -202,6 +202,15 @@ Phase-error monitor
    * - tau read 17.3 ps at ss with the wire load doubled.
      - Line inverters of one fin are slowed by the doubled wire.
      - Line inverters of two fins: 10.4 ps at ss, 64 ps for ten steps at ff.
+   * - The monitor bench read a step of 16.0 ps at ss (seed 6 of 8) against the 15 ps limit,
+       with tau at 10.4 ps.
+     - The arbiters' offsets. Seed 6 with offsets on the line steps alone gave code steps of 10 to
+       12 ps, with offsets on the arbiters alone up to 18 ps, and on their input devices alone
+       nearly the same as on all. Arbiters of one fin raced against r0 and f0, which rose in
+       10.4 ps (20 to 80%) with eleven arbiters each on four fins. Arbiters in SLVT devices, or
+       only the input NMOS at two fins, did not help.
+     - Arbiters of two fins, line inverters of three (tau 9.6 ps at ss, ten steps 61 ps at ff)
+       and hold latch outputs of twelve (r0 rises in 8.8 ps). Seeds 1, 2 and 6 then read 12 ps.
 
 Loop bench
 ----------
@@ -286,3 +295,40 @@ Loop bench
      - The settling deck starts from a dc operating point, which it has without the ring and the
        dividers, and keeps the transistor decks' 3 ps step.
 
+
+Monitor bench
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The same seed gave other offsets on every run, and with the sign-off header every seed gave
+       the same offsets.
+     - ngspice 45 draws the netlist's ``agauss`` from the first ``.option seed`` that it reads.
+       ``set rndseed`` seeds only the control language, and without ``.option seed`` the draws
+       follow the process id. The header carries ``.option seed=1``.
+     - The bench takes the seed option out of its copy of the header, each deck names its own
+       ``.option seed``, and the bench stops when two seeds draw the same offset on a reference
+       device.
+   * - Kit cell transistors kept a zero offset when ``delvtrand`` was appended to their lines.
+     - The kit netlists end each transistor line with ``$x=`` and ``$y=`` annotations, and
+       ngspice drops what follows them.
+     - ``benches/mismatch.awk`` removes the trailing annotations before it adds the offset; the
+       loop and kick benches use the same script.
+   * - The operating point failed with mismatch (gmin and source stepping, then "timestep too
+       small").
+     - Not found. The same deck without offsets converges by source stepping.
+     - Every run starts with ``uic`` and one period at zero skew before the sweep.
+   * - With a maximum step of 10 ps or more, every run stopped with "timestep too small" at the
+       first reference edge, also with an ideal reference source and with Gear integration.
+     - Not found.
+     - A maximum step of 2 ps.
+   * - With a maximum step of 5 ps, thresholds six steps from the centre moved by 2 ps against a
+       1 ps step.
+     - The timing error of each line step adds up along the line.
+     - A maximum step of 2 ps, which put both thresholds compared where a 1 ps step did, within
+       1 ps of a 0.5 ps step (run log).

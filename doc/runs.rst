@@ -86,3 +86,61 @@ now declares ``power_mw`` as printed in mW.
 
 The tt run took 54 minutes in all, over the 40 minutes aimed at, with the other benches sharing
 the cores. The bench's limit is 100 minutes, which the ff run with its rerun at 2 ps needed 81 of.
+
+Monitor bench
+-------------
+
+The monitor bench (``benches/monitor/run``) drives ``est_monitor`` through the reference buffer
+and a copy of the divider's output buffer, each from a 50 Ω source, with the phase detector's clock
+inputs on ref and fb and a logic input on every code bit. Each seed is one transient of 72.3 ns:
+one period at zero skew, then 71 periods of 1 ns with the skew at the monitor's pins stepped from
+-70 to +70 ps by 2 ps. The seeds are 1 to 8, each with its own folder, ``.spiceinit`` and
+``.option seed``, and the offsets are drawn with 30 mV for one fin over the square root of the
+fins. Three seeds run side by side, one ngspice thread each, and a short run without offsets
+measures the drivers' delays first.
+
+Maximum step
+~~~~~~~~~~~~
+
+The step was chosen on seed 1 at ss, before the arbiters were resized, by the skew at which the
+code changes. The first comparison used a 20 ns deck of the same circuit around the 9 to 10
+boundary, with the skew in 1 ps steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - maximum step
+     - wall time for 20.1 ns
+     - 9 to 10 boundary (ps at the pins)
+   * - 0.25 ps
+     - 1179 s
+     - -6.8 to -5.8
+   * - 0.5 ps
+     - 613 s
+     - -6.8 to -5.8
+   * - 1 ps
+     - 267 s
+     - -6.8 to -5.8
+   * - 2 ps
+     - 157 s
+     - -6.9 to -5.9
+   * - 5 ps
+     - 75 s
+     - -7.2 to -6.1
+   * - 10 ps
+     - stops with "timestep too small" at the first reference edge
+     -
+
+The whole sweep at 5 ps and at 1 ps then disagreed at seven of the 71 periods, because the timing
+error of each line step adds up along the line. Two of those boundaries were swept again in 1 ps
+steps: the 14 to 15 boundary lay between 44.3 and 45.3 ps at 1 ps and 2 ps but between 46.2 and
+47.2 ps at 5 ps, and the 4 to 5 boundary lay between -61.7 and -60.7 ps at 1 ps and 2 ps and
+between -60.7 and -59.7 ps at 0.5 ps. The bench uses 2 ps.
+
+Timing
+~~~~~~
+
+One seed alone at ss, timed first with a 5 ps step, took 317 s of wall time. At the 2 ps step a
+seed takes 530 to 670 s with three seeds side by side on a shared machine, so the eight seeds take
+about 30 minutes at ss, three times the 10 minutes set for the bench. The bench is given 45
+minutes. Neither the seeds nor the skew range were cut.
