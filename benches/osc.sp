@@ -283,13 +283,26 @@ if vecmin(fr) > 0
   let shifts[5] = 0.015
   let shifts[6] = 0.025
   let ft = vector(7)
-  let tmax = 1/(6.4e9*50)
   let tstop = 12/6.4e9
   let j = 0
   while j < 7
     let sh = shifts[j]
     alter vshift dc = sh
-    tran $&tmax $&tstop 0 $&tmax
+
+    * a 3 ps step stalled at ff on the start-up edge, so these runs take 2 ps, and 1.5 ps
+    * when a run still stops short
+    let tmax = 2e-12
+    let tries = 0
+    while tries < 2
+      tran $&tmax $&tstop 0 $&tmax
+      let tend = time[length(time) - 1]
+      if tend > 0.999*tstop
+        break
+      end
+      destroy all
+      let tmax = 1.5e-12
+      let tries = tries + 1
+    end
     let d = v(op) - v(on)
     meas tran ta when d=0 rise=3 > /dev/null
     meas tran tb when d=0 rise=8 > /dev/null

@@ -39,6 +39,7 @@ const char* usage_text =
     "  estmeas monitor --waves F1,F2,... --seeds S1,S2,... --vdd V [--from T0] [--table OUT.csv]\n"
     "  estmeas kick --wave F --ref COL --clk COL --node COL --level V --skew S\n"
     "               --baseline-from T0 --baseline-to T1 --train-from T2 [--cycles K]\n"
+    "  estmeas kickpair --up F --dn F\n"
     "  estmeas monotonic --table F (--rising | --falling)\n"
     "  estmeas ringfit --table F [--check F]\n"
     "  estmeas settle --wave F --ref COL --fb COL --phase COL --freq F --n N --vdd V\n"
@@ -198,6 +199,44 @@ std::string run_kick(const std::vector<std::string>& args)
     for (std::size_t k = 0; k < figures.advance.size(); ++k)
         text += line("advance_" + std::to_string(k) + "_ps", "%.3f", figures.advance[k] * 1e12);
     return text;
+}
+
+// one figure from a file of "name = value" lines, as estmeas prints them
+double read_figure(const std::string& path, const std::string& name)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasError("cannot read '" + path + "'");
+    std::string text;
+    bool found = false;
+    double value = 0;
+    while (std::getline(file, text)) {
+        const auto equals = text.find(" = ");
+        if (equals == std::string::npos || text.substr(0, equals) != name)
+            continue;
+        if (found)
+            throw MeasError(name + " given twice in '" + path + "'");
+        const std::string number = text.substr(equals + 3);
+        char* end = nullptr;
+        errno = 0;
+        value = std::strtod(number.c_str(), &end);
+        if (end == number.c_str() || *end != '\0' || errno != 0 || !std::isfinite(value))
+            throw MeasError("garbled " + name + " in '" + path + "'");
+        found = true;
+    }
+    if (!found)
+        throw MeasError("no " + name + " in '" + path + "'");
+    return value;
+}
+
+std::string run_kickpair(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--up", "--dn"}, {});
+    const std::string up = options.text("--up"), dn = options.text("--dn");
+    const auto pair = pair_kicks(read_figure(up, "g_steady"), read_figure(up, "h"), read_figure(dn, "g_steady"),
+                                 read_figure(dn, "h"));
+    return line("sign_ratio", "%.4f", pair.sign_ratio) + line("g_mean", "%.4f", pair.g_mean)
+           + line("h_mean", "%.5f", pair.h_mean) + line("zeta", "%.3f", pair.zeta);
 }
 
 std::string run_monotonic(const std::vector<std::string>& args)
@@ -393,6 +432,8 @@ int run_estmeas(const std::vector<std::string>& args, std::ostream& out, std::os
             result = run_monitor(args);
         else if (command == "kick")
             result = run_kick(args);
+        else if (command == "kickpair")
+            result = run_kickpair(args);
         else if (command == "monotonic")
             result = run_monotonic(args);
         else if (command == "ringfit")

@@ -103,6 +103,20 @@ KickFigures measure_kick(const std::vector<double>& ref, const std::vector<doubl
     return figures;
 }
 
+KickPair pair_kicks(double g_up, double h_up, double g_dn, double h_dn)
+{
+    if (!(g_up > 0) || !(g_dn > 0))
+        throw MeasError("a proportional gain is not positive, so the pump acts with the wrong sign");
+    if (!(h_up > 0) || !(h_dn > 0))
+        throw MeasError("an integral gain is not positive");
+    KickPair pair;
+    pair.sign_ratio = g_dn / g_up;
+    pair.g_mean = (g_up + g_dn) / 2;
+    pair.h_mean = (h_up + h_dn) / 2;
+    pair.zeta = (pair.g_mean + pair.h_mean) / (2 * std::sqrt(pair.h_mean));
+    return pair;
+}
+
 Monotonic check_monotonic(const std::vector<double>& x, const std::vector<double>& y, bool rising)
 {
     if (x.size() != y.size() || x.size() < 3)

@@ -35,6 +35,16 @@ KickFigures measure_kick(const std::vector<double>& ref, const std::vector<doubl
                          const std::vector<double>& t, const std::vector<double>& node,
                          const KickSettings& settings);
 
+struct KickPair {
+    double sign_ratio;  // dn gain over up gain
+    double g_mean;
+    double h_mean;
+    double zeta;        // (g + h) / (2 sqrt(h)), from z^2 - (2 - g - h) z + (1 - g) near z = 1
+};
+
+// steady gains of one train of each sign
+KickPair pair_kicks(double g_up, double h_up, double g_dn, double h_dn);
+
 struct Monotonic {
     bool monotonic;
     double slope_min;

@@ -651,6 +651,30 @@ void test_kick_known_gains()
     expect_near(figures.advance[10] * 1e12, (g + 10 * h) * 50, 0.05, "advance of cycle 10");
 }
 
+void test_kick_pair()
+{
+    std::ofstream(scratch("kick_up.txt")) << "g_first = 0.2100\ng_steady = 0.2000\nh = 0.01000\n";
+    std::ofstream(scratch("kick_dn.txt")) << "g_first = 0.3300\ng_steady = 0.3000\nh = 0.00640\n";
+    auto pair = [](const std::string& up, const std::string& dn) {
+        return estmeas({"kickpair", "--up", scratch(up), "--dn", scratch(dn)});
+    };
+
+    const auto values = results(pair("kick_up.txt", "kick_dn.txt"));
+    expect_near(get(values, "sign_ratio"), 1.5, 1e-4, "dn over up");
+    expect_near(get(values, "g_mean"), 0.25, 1e-4, "g_mean");
+    expect_near(get(values, "h_mean"), 0.0082, 1e-5, "h_mean");
+    expect_near(get(values, "zeta"), (0.25 + 0.0082) / (2 * std::sqrt(0.0082)), 2e-3, "zeta");
+    expect_near(get(results(pair("kick_dn.txt", "kick_up.txt")), "sign_ratio"), 1 / 1.5, 1e-4, "swapped files");
+
+    std::ofstream(scratch("kick_wrong.txt")) << "g_steady = -0.1000\nh = 0.01000\n";
+    std::ofstream(scratch("kick_noh.txt")) << "g_steady = 0.2000\n";
+    std::ofstream(scratch("kick_garbled.txt")) << "g_steady = 0.2x\nh = 0.01\n";
+    expect(pair("kick_up.txt", "kick_wrong.txt").status != 0, "a gain of the wrong sign fails");
+    expect(pair("kick_up.txt", "kick_noh.txt").status != 0, "a missing h fails");
+    expect(pair("kick_garbled.txt", "kick_dn.txt").status != 0, "a garbled gain fails");
+    expect(pair("kick_up.txt", "kick_none.txt").status != 0, "a missing file fails");
+}
+
 void test_kick_sign_of_slowing()
 {
     // a negative skew that slows the ring reads a positive gain, one that speeds it a negative one
@@ -893,6 +917,7 @@ int main(int argc, char** argv)
         {"kick_first_cycle_apart", test_kick_first_cycle_apart},
         {"kick_node_parts", test_kick_node_parts},
         {"kick_refused", test_kick_refused},
+        {"kick_pair", test_kick_pair},
         {"monotonic_table", test_monotonic_table},
         {"ring_fit", test_ring_fit},
         {"settle_counts_and_error", test_settle_counts_and_error},
