@@ -43,8 +43,8 @@ Oscillator core
      - The proportional pump drives a buffered copy of vbn, vtail, on which the ring's tails
        hang, because the ring's frequency against its tail bias rises with one sign. The ring's
        tails are 1.5 times the replica's, so the cells run above the load's conductance minimum
-       and the frequency rises monotonically over +-25 mV of vtail at tt, ss and ff with and
-       without the seed (kick bench).
+       and the frequency rises monotonically over +-25 mV of vtail at tt, ss and ff without the
+       seed (osc bench) and at tt with and without it (kick bench).
    * - With the tails at 1.5 times the replica, band 0 at ff started at 5.43 GHz.
      - More tail current raises every band, most at the bottom.
      - Fixed capacitor 1.25 fF and every band segment 1.87 times its first size: 4.34 GHz at ff,
@@ -52,6 +52,11 @@ Oscillator core
    * - range_high at ss with doubled wires read 6.20 GHz.
      - Each output sees seven open plates whose wire capacitance doubles.
      - Fixed capacitor from 1.6 fF to 0.6 fF and segments scaled by 0.89.
+   * - The osc bench voided its whole ff run in CI, so every oscillator row failed at ff.
+     - One run of the tail sweep stopped with "Timestep too small" on the enable node at a 3.1 ps
+       step, 68 ps into the run, and its frequency measure then failed.
+     - The tail sweep runs at 2 ps and once more at 1.5 ps when a run stops short. At ff it then
+       read 5.15 to 7.38 GHz over -25 to +25 mV, rising at every step.
    * - The osc bench's transient operating point failed at some points.
      - An .ic on op and on made the operating point hard to find.
      - The ring is started by a 100 µA, 20 ps current pulse.
