@@ -34,8 +34,13 @@ loop-full: deps tools meas model
 osc: deps tools
 	signoff sim $(SIGNOFF_CONFIG) osc --corner $(CORNER)
 
+# The monitor bench costs about 80 CPU-minutes a corner, which would take the sign-off run past
+# its time, so it runs here, from a configuration that adds it to the project's own.
 monitor: deps tools meas
-	signoff sim $(SIGNOFF_CONFIG) monitor --corner $(CORNER)
+	@mkdir -p build
+	@printf '%s\n' 'include = "$(SIGNOFF_CONFIG)"' 'name = "estlock"' '' '[[bench]]' 'name = "monitor"' \
+	    'cell = ["est_monitor", "est_refbuf"]' 'command = "benches/monitor/run"' 'minutes = 120' > build/monitor.toml
+	signoff sim build/monitor.toml monitor --corner $(CORNER) --out build/monitor_$(CORNER)
 
 # loop constants with behavioural blocks
 behav: meas

@@ -87,8 +87,9 @@ covering test or run is in the tree and in CI today; a part that is not built ye
      - The monitor bench needs 1 ps resolution over ±70 ps on a large deck, for several seeds.
      - 8 seeds, up to 4 side by side, 2 ps steps at a 1 ns period, one seed at ss timed first.
      - Monitor bench and its timing (run log). Three seeds run side by side, and the bench takes
-       about 30 minutes at ss, over the 10 minutes set for it.
-     - yes
+       about 30 minutes at ss on a free machine, over the 10 minutes set for it. It timed out at
+       45 minutes with the sign-off run's load, so it runs as ``make monitor`` outside CI.
+     - partly
    * - R10
      - high
      - Comparing 5% settling times cannot resolve a 20% error in ω_n or ζ.

@@ -142,5 +142,7 @@ Timing
 
 One seed alone at ss, timed first with a 5 ps step, took 317 s of wall time. At the 2 ps step a
 seed takes 530 to 670 s with three seeds side by side on a shared machine, so the eight seeds take
-about 30 minutes at ss, three times the 10 minutes set for the bench. The bench is given 45
-minutes. Neither the seeds nor the skew range were cut.
+about 30 minutes at ss, three times the 10 minutes set for the bench. Neither the seeds nor the
+skew range were cut. Run at ss beside a whole sign-off run (load average near 20 on the 8 cores),
+one seed took 31 minutes and the bench did not finish in 45, so it runs outside the sign-off run
+as ``make monitor CORNER=ss``, with a limit of 120 minutes.
