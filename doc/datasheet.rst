@@ -3,14 +3,15 @@ estlock datasheet
 
 estlock multiplies a 400 MHz reference by 12, 14 or 16 with a self-biased ring PLL. The oscillator
 is a three-stage differential ring of symmetric-load cells with eight capacitor bands. The integral
-pump charges C1 on vctrl, the bias generator turns vctrl into the tail bias vbn and the load bias
-vbp, and the proportional pump injects into vbp, whose output resistance replaces the loop
+pump charges C1 on vctrl, and the bias generator turns vctrl into the tail bias vbn, the load bias
+vbp and vtail, a buffered copy of vbn on which the ring's tails hang. The proportional pump injects
+into vtail, and the output resistance of the tail buffer (1/gm of its diode) replaces the loop
 resistor. Both pump currents are mirrored from vbn, so the loop gain follows the ring's current.
 
 Every figure below is labelled with its source. "Schematic" means a pre-layout transistor netlist
 in ngspice 45 on the ASAP7 models. No figure comes from the loop model or from an extracted layout
-yet, because neither exists. The corners are tt (0.7 V, 25 °C), ss (0.665 V, 85 °C) and ff
-(0.735 V, 0 °C), with resistors and capacitors at 1.0, 1.2 and 0.8 times nominal.
+yet. The corners are tt (0.7 V, 25 °C), ss (0.665 V, 85 °C) and ff (0.735 V, 0 °C), with
+resistors and capacitors at 1.0, 1.2 and 0.8 times nominal. The runs are named in ``runs.rst``.
 
 Ports
 -----
@@ -47,7 +48,7 @@ Ports
      - divider ratio: 00 for N = 12, 01 for 14, 10 for 16
    * - t4 .. t0
      - in
-     - DN current trim of both pumps, two's complement, about 1.9% a step
+     - DN current trim of both pumps, two's complement, about 2% a step
    * - m19 .. m0
      - out
      - phase-error monitor code, a thermometer captured on the falling reference edge
@@ -58,11 +59,6 @@ Ports
 Loop constants
 --------------
 
-The constants were set with the behavioural loop (``benches/behav/loop.sp``) from the oscillator's
-measured gains at 6.4 GHz at tt. The ring gains -34.6 GHz/V from vctrl (the bias moves tail and
-loads together) but only -10.9 GHz/V from vbp alone, so the proportional pump carries 1.48 times
-the tail current.
-
 .. list-table::
    :header-rows: 1
 
@@ -72,24 +68,24 @@ the tail current.
    * - C1 on vctrl
      - 5 pF
      - design
-   * - C2 on vbp
-     - 0.3 pF
+   * - C2 on vtail
+     - 0.5 pF
+     - design
+   * - vbp decoupling
+     - 0.2 pF
      - design
    * - integral pump x_i
-     - 0.070 of I_D
-     - pump bench, tt, schematic
+     - 0.070 of I_D (0.069 to 0.071 over the corners)
+     - pump bench, schematic
    * - proportional pump x_p
-     - 1.48 of I_D
-     - pump bench, tt, schematic
-   * - I_D at 6.4 GHz
-     - 26 µA at the pump bench's centre, 67 µA in band 5
-     - pump and osc benches, tt, schematic
-   * - bias output resistance at vbp
-     - 1.56 kΩ (tt), 2.67 kΩ (ss), 0.93 kΩ (ff)
-     - bias .ac run, schematic
-   * - natural frequency, damping, -3 dB bandwidth (designed)
-     - 6.6 MHz, 1.27, 19 MHz
-     - behavioural loop, tt
+     - 0.50 of I_D (0.49 to 0.51 over the corners)
+     - pump bench, schematic
+   * - I_D at the window centre
+     - 26 µA (tt), 21 µA (ss), 44 µA (ff)
+     - pump bench, schematic
+   * - trim range, DN-to-UP ratio from code 0 to -16 and to +15
+     - -32.8% and +30.4% (tt), both pumps alike
+     - pump bench, schematic
 
 Oscillator
 ----------
@@ -103,28 +99,68 @@ Oscillator
      - ff
      - limit
    * - lowest frequency of band 0 over the window (GHz)
-     - 2.49
-     - 1.69
-     - 4.34
+     - 2.39
+     - 1.47
+     - 4.35
      - at most 4.8
    * - highest frequency of band 7 over the window (GHz)
-     - 12.45
-     - 9.34
-     - 16.27
+     - 12.08
+     - 8.85
+     - 15.98
      - at least 6.4
    * - least overlap of adjacent bands (%)
-     - 78.2
-     - 63.3
-     - 74.2
+     - 30.3
+     - 25.0
+     - 28.7
      - at least 5
    * - the same three with wire loads doubled
-     - 2.44, 10.84, 91.4
-     - 1.66, 7.95, 75.8
-     - 4.26, 14.59, 85.6
+     - 2.37, 10.53, 37.7
+     - 1.45, 7.59, 32.3
+     - 4.32, 14.25, 34.7
      -
+   * - ring at 6.4 GHz, vtail moved -25 and +25 mV (GHz)
+     - 5.06, 7.46
+     - 5.43, 7.18
+     - 5.15, 7.38
+     - rising at every step
 
-Osc bench, schematic, control window 0.22 to 0.38 V. Each band spans about 2.3 times over the
-window, far more than the 20% that the band plan needs, so adjacent bands overlap by 60% or more.
+Osc bench, schematic, control window 0.22 to 0.38 V. Each band spans 1.6 to 2 times over the
+window, and adjacent bands overlap by 25% or more. The tail sweep moves vtail alone, with the
+band and vctrl of the 6.4 GHz point, in steps of 10 mV about its rest.
+
+Proportional path
+-----------------
+
+The kick bench applies 24 reference cycles of ±50 ps skew to the whole core with vctrl on C1, and
+fits the ring's advance in each cycle to a proportional gain g (the fraction of the skew that one
+cycle corrects) and an integral gain h (its growth a cycle). The damping estimate is
+(g + h) / (2 √h) with the means of both signs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (tt)
+     - no mismatch
+     - seed
+   * - g, feedback late (UP), steady
+     - 0.188
+     - 0.192
+   * - g, feedback early (DN), steady
+     - 0.330
+     - 0.234
+   * - h, UP and DN
+     - 0.0102, 0.0065
+     - 0.0081, 0.0051
+   * - DN-to-UP gain ratio
+     - 1.76
+     - 1.21
+   * - damping estimate
+     - 1.46
+     - 1.35
+
+DN corrects more than UP because the vtail node's excursion is larger when DN pulls it down (the
+integral of vtail's fast response is -2.0 mV ns for DN and +1.2 mV ns for UP without mismatch).
+The ratio is outside the 0.8 to 1.25 that the loop design asks for, and is open.
 
 Divider chain, phase detector and monitor
 -----------------------------------------
@@ -142,76 +178,29 @@ Divider chain, phase detector and monitor
      - 0 (10.3 GHz)
      - 0 (17.9 GHz)
      - divider, schematic
-   * - phase detector reset overlap (ps)
-     - 41.6
-     - 55.7
-     - 33.3
-     - pfd, schematic
-   * - reference buffer delay (ps)
-     - 17.6
-     - 21.7
-     - 14.6
-     - pfd, schematic
-   * - monitor tap delay tau (ps)
-     - 7.9
-     - 10.4
-     - 6.4
-     - capture, schematic
-   * - captured code at -60, -30, 0, +30, +60 ps
-     - 3, 7, 10, 14, 18
-     - 5, 8, 10, 13, 16
-     - 1, 6, 10, 15, 20
-     - capture, schematic
+   * - monitor code step, worst of 8 seeds (ps)
+     -
+     - MON_SS_STEP
+     -
+     - monitor, schematic (limit at most 15 at ss)
 
 Locked loop
 -----------
 
-The whole transistor deck (731 transistors, one mismatch seed of 30 mV for one fin) starts from
-the preset state at N = 16 with the reference 100 ps early and runs 170 ns. The figures are over the
-last 8 reference cycles, from the sign-off run in ``doc/runs.rst``. The loop does not hold lock yet.
+The loop bench presets the loop at N = 16 in the band that holds 6.4 GHz, with the mismatch seed
+of 30 mV for one fin on every transistor, and runs in two parts. The settling run keeps every block
+on transistors except the ring and the dividers, which one behavioural oscillator replaces. Its
+frequency is fitted to transistor runs of the ring against vtail and vbp at that corner and seed,
+and must match a transistor preset point within 0.05% before the run. The run starts with the
+reference 100 ps early and the trim at 0, and is judged over its last 16 reference cycles. The
+transistor run then runs the whole deck for ten reference cycles after the same step. locked is 1
+when the settling run counts exactly 16 clocks a cycle with under 2 ps of drift, and the
+transistor run counts 16 in every cycle and corrects with the right sign.
 
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss
-     - ff
-     - limit
-   * - band, preset vctrl
-     - 6, 0.312 V
-     - 7, 0.288 V
-     - 2, 0.310 V
-     -
-   * - locked (exactly 16 clocks a cycle and under 2 ps of drift)
-     - 0
-     - 0
-     - 0
-     - 1
-   * - phase drift over the window (ps)
-     - 61
-     - 11
-     - 4.5
-     - under 2
-   * - reference spur (dBc)
-     - -22.9
-     - -29.3
-     - -25.6
-     - at most -32
-   * - supply power (mW)
-     - 0.41
-     - 0.30
-     - 0.69
-     - at most 20 at tt
-
-At tt the phase error falls from 100 ps at about 2 ps/ns, crosses zero at 62 ns, reaches -80 ps
-at 122 ns and is back at +32 ps at 173 ns (``doc/lock_tt.png``). At ss it rises to 150 ps and
-decays to 23 ps by 165 ns. Both runs count exactly 16 clocks in every cycle of the window, so the
-divider chain holds, but the proportional path acts far more weakly than the behavioural loop
-predicts.
+LOOP_TABLE
 
 Static phase error
 ------------------
 
-The static phase error before and after trim is not given yet. The trim code comes from the loop
-model, which is not built, and the loop bench runs with the trim at 0 and does not settle yet.
+The static phase error is given at trim 0. The trim code that would null it comes from the loop
+model, which does not feed the loop bench yet.

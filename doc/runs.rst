@@ -56,36 +56,38 @@ reference period at ss and 85 °C, so the 458-transistor monitor stays.
 Loop runs
 ---------
 
-The sign-off run on a clean clone of the commit "Loop bench: 3 ps step, one rerun at 2 ps for a
-run that stalls" ran the loop bench at all three corners side by side with the other benches.
+The first loop's bench ran the whole transistor deck for 170 ns after the step at every corner and
+did not lock at any of them (tt drifted 61 ps over its last 8 cycles, ss 11 ps, ff 4.5 ps). The
+loop bench now runs in two parts, as the datasheet describes, and the figures below are from a
+sign-off run on a clean clone of the commit "Decks start at a 2 ps step at ff" with the osc fix,
+the monitor merge and the kick pairing on top, all benches side by side and other runs sharing the
+cores (load average 15 to 24 on the 8 cores).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - preset
-     - closed loop, 170 ns
+     - settling run
+     - transistor run
      - result
    * - tt
-     - band 6 at 0.31195 V (6.398 GHz open loop), 10 min
-     - 44 min at the 3 ps step (pass 1 included)
-     - locked 0, drift 61 ps, spur -22.9 dBc, 0.41 mW
-   * - ss
-     - band 7 at 0.28844 V (6.401 GHz), 10 min
-     - 42 min
-     - locked 0, drift 11 ps, spur -29.3 dBc, 0.30 mW
-   * - ff
-     - band 2 at 0.31048 V, warm-up rerun at 2 ps
-     - stalled at 3 ps, rerun at 2 ps, 81 min in all
-     - locked 0, drift 4.5 ps, spur -25.6 dBc, 0.69 mW
+     - band 4 at 0.31611 V, 6.3998 GHz, ring fit within 0.013% of a check point
+     - 198 ns, 2254 s
+     - 49 ns, 2528 s, side by side with the settling run
+     - locked 1, drift 0.074 ps, static phase error -15.2 ps at trim 0, error 90.4 to 6.7 ps in
+       ten transistor cycles (g 0.347), spur -21.5 dBc, 0.683 mW, release error -0.021%
+LOOP_ROWS
 
-The run ended ``SIGNOFF FAIL`` after 77 minutes of benches. lock_typical was measured unmet while
-the row was not yet on the pending list, and the power row refused 0.41 mW as a figure that seemed
-to lack its unit's prefix. The row was listed afterwards with the figures above, and the loop bench
-now declares ``power_mw`` as printed in mW.
+The tt bench took 91 minutes in all under that load, within its 120-minute limit.
 
-The tt run took 54 minutes in all, over the 40 minutes aimed at, with the other benches sharing
-the cores. The bench's limit is 100 minutes, which the ff run with its rerun at 2 ps needed 81 of.
+Whole transistor loop
+~~~~~~~~~~~~~~~~~~~~~
+
+``make loop-full CORNER=tt`` runs the whole transistor deck for the settling run's 199 ns. Started
+beside the sign-off run above, it reached 23.5 ns of its transistor run in 26 minutes, which puts
+the run at about four hours under that load. It was stopped there to free the cores, so its result
+is not recorded yet.
 
 Monitor bench
 -------------

@@ -147,8 +147,9 @@ frequency() {
 
 # open-loop point from zero with vctrl forced and the pumps off, vtail forced when $5 is given;
 # prints the frequency in GHz, vtail and vbp, measured once the bias and ring period are flat
+# within $6 (relative, 0.05% unless given)
 open_point() {
-    local cells=$1 band=$2 v=$3 tag=$4 vt=${5:-}
+    local cells=$1 band=$2 v=$3 tag=$4 vt=${5:-} flat=${6:-0.0005}
     {
         echo "vforce xcore.vctrl 0 $v"
         [ -n "$vt" ] && echo "vtforce xcore.vtail 0 $vt"
@@ -169,7 +170,7 @@ open_point() {
     f_early=$(frequency "$tag.txt" "${early}e-9" "${late}e-9")
     f_late=$(frequency "$tag.txt" "${late}e-9" "${point_ns}e-9")
     [ -n "$f_early" ] && [ -n "$f_late" ] || fail "no frequency in $tag"
-    awk -v a="$f_early" -v b="$f_late" 'BEGIN { e = a / b - 1; exit !(e < 0.0005 && e > -0.0005) }' \
+    awk -v a="$f_early" -v b="$f_late" -v t="$flat" 'BEGIN { e = a / b - 1; exit !(e < t && e > -t) }' \
         || fail "$tag still drifts: $f_early GHz from $early to $late ns, $f_late GHz from $late to $point_ns ns"
     vt_mean=$(column_mean "$tag.txt" "v(xcore.vtail)" "${late}e-9" "${point_ns}e-9")
     vbp_mean=$(column_mean "$tag.txt" "v(xcore.vbp)" "${late}e-9" "${point_ns}e-9")
@@ -183,14 +184,15 @@ find_preset() {
     local variant=$1 cells=cells_$1.spice tolerance=$2
     local centre f_mid band
     centre=$(awk -v a="$window_lo" -v b="$window_hi" 'BEGIN { printf "%.4f", (a + b) / 2 }')
-    f_mid=$(open_point "$cells" 4 "$centre" "${variant}_band4" | cut -d' ' -f1)
+    # the band probes only choose a band, so they may still drift by 0.5%
+    f_mid=$(open_point "$cells" 4 "$centre" "${variant}_band4" "" 0.005 | cut -d' ' -f1)
     band=$(awk -v f="$f_mid" -v t="$target" -v s="$band_step" \
         'BEGIN { b = int(4 + log(t / f) / log(s) + 0.5); if (b < 0) b = 0; if (b > 7) b = 7; print b }')
     # the band step differs between corners, so a second point at the centre of the band found
     # gives the step there and moves to the band whose centre is nearest the target
     if [ "$band" != 4 ]; then
         local f_band
-        f_band=$(open_point "$cells" "$band" "$centre" "${variant}_band$band" | cut -d' ' -f1)
+        f_band=$(open_point "$cells" "$band" "$centre" "${variant}_band$band" "" 0.005 | cut -d' ' -f1)
         band=$(awk -v f4="$f_mid" -v f="$f_band" -v b="$band" -v t="$target" 'BEGIN {
             s = exp(log(f / f4) / (b - 4)); if (s < 1.02) s = 1.02
             n = b + log(t / f) / log(s) + 0.5; n = (n < 0) ? 0 : int(n); if (n > 7) n = 7; print n }')
