@@ -197,7 +197,69 @@ transistor run then runs the whole deck for ten reference cycles after the same 
 when the settling run counts exactly 16 clocks a cycle with under 2 ps of drift, and the
 transistor run counts 16 in every cycle and corrects with the right sign.
 
-LOOP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - limit
+   * - band, preset vctrl
+     - 4, 0.316 V
+     - 6, 0.299 V
+     - 0, 0.315 V
+     -
+   * - frequency error at release (%)
+     - -0.021
+     - -0.014
+     -
+     -
+   * - locked
+     - 1
+     - 1
+     - not run (a)
+     - 1
+   * - settling run, phase drift over the last 16 cycles (ps)
+     - 0.074
+     - 1.5
+     -
+     - under 2
+   * - static phase error at trim 0 (ps)
+     - -15.2
+     - -21.7
+     -
+     - at most 20 in magnitude
+   * - transistor run, phase error at the step and ten cycles later (ps)
+     - 90.4, 6.7
+     - 90.3, 18.9
+     -
+     -
+   * - transistor run, fitted proportional gain g
+     - 0.347
+     - 0.455
+     -
+     -
+   * - reference spur, last 8 transistor cycles (dBc)
+     - -21.5
+     - -22.1
+     -
+     - at most -32
+   * - supply power, last 8 transistor cycles (mW)
+     - 0.68
+     - 0.46
+     -
+     - at most 20 at tt
+
+(a) At ff the settling deck had no dc operating point (gmin and source stepping failed), so the
+bench stopped after the preset. The deck now starts from the preset's bias with uic at ff, which
+has not been through the bench yet.
+
+Both runs count exactly 16 clocks in every cycle. The settling run and the transistor run fall
+together over the ten cycles they share (``lock_tt.png``). The spur is read while the transistor
+run's error is still falling, so the figure holds that settling as well. The static phase error
+comes from the pumps' mismatch and from est_cpp's net charge of -0.28 fC at the 40 ps reset
+overlap, and is left for the trim.
 
 Static phase error
 ------------------

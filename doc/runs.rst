@@ -77,7 +77,18 @@ cores (load average 15 to 24 on the 8 cores).
      - 49 ns, 2528 s, side by side with the settling run
      - locked 1, drift 0.074 ps, static phase error -15.2 ps at trim 0, error 90.4 to 6.7 ps in
        ten transistor cycles (g 0.347), spur -21.5 dBc, 0.683 mW, release error -0.021%
-LOOP_ROWS
+   * - ss
+     - band 6 at 0.29880 V, 6.3999 GHz, ring fit within 0.007% of a check point
+     - 198 ns, 1604 s
+     - 51 ns, 1961 s
+     - locked 1, drift 1.5 ps, static phase error -21.7 ps at trim 0, error 90.3 to 18.9 ps in
+       ten transistor cycles (g 0.455), spur -22.1 dBc, 0.460 mW, release error -0.014%
+   * - ff
+     - band 0 at 0.31513 V, 6.4006 GHz
+     - no dc operating point (gmin and source stepping failed, also at the 1.5 ps retry)
+     - not run
+     - the bench stopped. The settling deck now starts from the preset's bias with uic at ff,
+       which ran its first 26 ns as a standalone deck but has not been through the bench yet
 
 The tt bench took 91 minutes in all under that load, within its 120-minute limit.
 
