@@ -299,6 +299,17 @@ Loop bench
      - The kit flip-flops held in reset, and a long step meeting the first pulse edge.
      - The settling deck starts from a dc operating point, which it has without the ring and the
        dividers, and keeps the transistor decks' 3 ps step.
+   * - At ff the settling deck had no dc operating point (dynamic and true gmin stepping and
+       source stepping failed, also at the 1.5 ps retry), so the loop bench stopped after its
+       preset.
+     - Not found. With .nodeset on vtail, vbp, vbn and the enable the operating point still
+       failed, and replacing the monitor's input gate loads by inverters changed nothing.
+     - At ff the deck starts with uic from the preset's vtail, vbn and vbp. A standalone copy of
+       the ff pass 1 deck then ran its 26 ns at a 2 ps step in 5 minutes.
+   * - The kick bench stopped at ss because its band probe in band 7 drifted by 0.05% between
+       14 to 17 ns and 17 to 20 ns.
+     - The band probes were held to the preset points' 0.05%, although they only choose a band.
+     - Band probes may drift by 0.5%; preset points keep 0.05%.
 
 
 Monitor bench
