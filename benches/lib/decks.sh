@@ -147,35 +147,43 @@ frequency() {
 
 # open-loop point from zero with vctrl forced and the pumps off, vtail forced when $5 is given;
 # prints the frequency in GHz, vtail and vbp, measured once the bias and ring period are flat
-# within $6 (relative, 0.05% unless given)
+# within $6 (relative, 0.05% unless given). A point still drifting at the end of its run is run
+# once more at twice the length, because the bias settles slowest at ss without mismatch.
 open_point() {
     local cells=$1 band=$2 v=$3 tag=$4 vt=${5:-} flat=${6:-0.0005}
-    {
-        echo "vforce xcore.vctrl 0 $v"
-        [ -n "$vt" ] && echo "vtforce xcore.vtail 0 $vt"
-        echo "vpump pump_en 0 0"
-        echo "vrefs refs 0 0"
-        echo "vfbs fb 0 0"
-        echo ".ic v(xcore.op)=$vdd v(xcore.on)=0"
-        echo ".control"
-        echo "set wr_singlescale"
-        echo "set wr_vecnames"
-        echo "tran 1p ${point_ns}n 0 $max_step uic"
-        echo "wrdata $tag.txt v(clk) v(xcore.vtail) v(xcore.vbp)"
-        echo ".endc"
-    } | core_deck "$cells" "$band" > "$tag.sp"
-    run_spice "$tag"
-    local early=$(( point_ns - 6 )) late=$(( point_ns - 3 ))
-    local f_early f_late vt_mean vbp_mean
-    f_early=$(frequency "$tag.txt" "${early}e-9" "${late}e-9")
-    f_late=$(frequency "$tag.txt" "${late}e-9" "${point_ns}e-9")
-    [ -n "$f_early" ] && [ -n "$f_late" ] || fail "no frequency in $tag"
-    awk -v a="$f_early" -v b="$f_late" -v t="$flat" 'BEGIN { e = a / b - 1; exit !(e < t && e > -t) }' \
-        || fail "$tag still drifts: $f_early GHz from $early to $late ns, $f_late GHz from $late to $point_ns ns"
-    vt_mean=$(column_mean "$tag.txt" "v(xcore.vtail)" "${late}e-9" "${point_ns}e-9")
-    vbp_mean=$(column_mean "$tag.txt" "v(xcore.vbp)" "${late}e-9" "${point_ns}e-9")
-    [ -n "$vt_mean" ] && [ -n "$vbp_mean" ] || fail "no vtail or vbp in $tag"
-    echo "$f_late $vt_mean $vbp_mean"
+    local length early late f_early f_late vt_mean vbp_mean
+    for length in "$point_ns" $(( 2 * point_ns )); do
+        {
+            echo "vforce xcore.vctrl 0 $v"
+            [ -n "$vt" ] && echo "vtforce xcore.vtail 0 $vt"
+            echo "vpump pump_en 0 0"
+            echo "vrefs refs 0 0"
+            echo "vfbs fb 0 0"
+            echo ".ic v(xcore.op)=$vdd v(xcore.on)=0"
+            echo ".control"
+            echo "set wr_singlescale"
+            echo "set wr_vecnames"
+            echo "tran 1p ${length}n 0 $max_step uic"
+            echo "wrdata $tag.txt v(clk) v(xcore.vtail) v(xcore.vbp)"
+            echo ".endc"
+        } | core_deck "$cells" "$band" > "$tag.sp"
+        run_spice "$tag"
+        early=$(( length - 6 ))
+        late=$(( length - 3 ))
+        f_early=$(frequency "$tag.txt" "${early}e-9" "${late}e-9")
+        f_late=$(frequency "$tag.txt" "${late}e-9" "${length}e-9")
+        [ -n "$f_early" ] && [ -n "$f_late" ] || fail "no frequency in $tag"
+        if awk -v a="$f_early" -v b="$f_late" -v t="$flat" 'BEGIN { e = a / b - 1; exit !(e < t && e > -t) }'; then
+            vt_mean=$(column_mean "$tag.txt" "v(xcore.vtail)" "${late}e-9" "${length}e-9")
+            vbp_mean=$(column_mean "$tag.txt" "v(xcore.vbp)" "${late}e-9" "${length}e-9")
+            [ -n "$vt_mean" ] && [ -n "$vbp_mean" ] || fail "no vtail or vbp in $tag"
+            echo "$f_late $vt_mean $vbp_mean"
+            return 0
+        fi
+        echo "$bench: $tag still drifts at $length ns: $f_early GHz from $early to $late ns, $f_late GHz from $late ns" >&2
+        mv "$tag.log" "$tag.drifting.log"
+    done
+    fail "$tag still drifts at $length ns"
 }
 
 # band and vctrl for 6.4 GHz within $3 (relative); writes VARIANT_preset.txt with the band,
