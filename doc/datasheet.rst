@@ -180,7 +180,7 @@ Divider chain, phase detector and monitor
      - divider, schematic
    * - monitor code step, worst of 8 seeds (ps)
      -
-     - MON_SS_STEP
+     - 12.0 (16.0 with wire loads doubled)
      -
      - monitor, schematic (limit at most 15 at ss)
 

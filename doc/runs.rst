@@ -159,3 +159,55 @@ about 30 minutes at ss, three times the 10 minutes set for the bench. Neither th
 skew range were cut. Run at ss beside a whole sign-off run (load average near 20 on the 8 cores),
 one seed took 31 minutes and the bench did not finish in 45, so it runs outside the sign-off run
 as ``make monitor CORNER=ss``, with a limit of 120 minutes.
+
+Monitor run at ss
+~~~~~~~~~~~~~~~~~
+
+``make monitor CORNER=ss`` on the commit "Monitor bench outside the sign-off run, by make monitor,
+for its CPU time" ran both wire loads in 77.5 minutes, beside other benches. The step is the widest
+skew interval of one code between -60 and +60 ps, read in the sweep's 2 ps steps, and the offset
+is the skew at which the code passes from 10 to 11.
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - step (ps)
+     - 12.0
+     - 12.0
+     - 12.0
+     - 12.0
+     - 12.0
+     - 12.0
+     - 12.0
+     - 12.0
+   * - offset (ps)
+     - 4.19
+     - 4.28
+     - 1.62
+     - 1.04
+     - 0.57
+     - 3.77
+     - 4.64
+     - -0.45
+   * - step with wire loads doubled (ps)
+     - 12.1
+     - 14.0
+     - 14.0
+     - 14.0
+     - 14.0
+     - 16.0
+     - 14.0
+     - 14.0
+
+Every seed's code rises monotonically with skew at both wire loads. The monitor_step row (at most
+15 ps at ss) is met at 12.0 ps, and its stretch row with doubled wires is missed at 16.0 ps (seed
+6). tt and ff were not run.

@@ -45,7 +45,7 @@ model or an extraction yet. Each names its bench, and `doc/runs.rst` names the r
 | static phase error, trim 0 (ps) | 15.2 | 21.7 |  | at most 20 | loop (settling run), schematic |
 | reference spur (dBc) | -21.5 | -22.1 |  | at most -32 | loop (transistor run), schematic |
 | supply power (mW) | 0.68 | 0.46 |  | at most 20 at tt | loop (transistor run), schematic |
-| monitor code step (ps), worst of 8 seeds | | MON_SS_STEP | | at most 15 at ss | monitor, schematic |
+| monitor code step (ps), worst of 8 seeds | | 12.0 (16.0 with wire loads doubled) | | at most 15 at ss | monitor, schematic |
 
 (a) At ff the settling deck had no dc operating point in the last sign-off run, so the loop bench
 stopped there. It now starts that deck from the preset's bias, which has not yet been run through.
