@@ -92,6 +92,35 @@ cores (load average 15 to 24 on the 8 cores).
 
 The tt bench took 91 minutes in all under that load, within its 120-minute limit.
 
+Wall times of the bench's parts in that run, with load averages of 15 to 24 on the 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - tt
+     - ss
+     - ff
+   * - one preset point (20 ns of the whole core)
+     - 509 to 543 s
+     - 483 to 749 s
+     - 623 to 782 s
+   * - settling deck, pass 1 (26 ns)
+     - 242 s
+     - 442 s
+     - failed at its operating point
+   * - settling deck, settling run (198 ns)
+     - 2254 s
+     - 1604 s
+     -
+   * - transistor run (49 to 51 ns)
+     - 2528 s
+     - 1961 s
+     -
+
+The standalone ff settling deck that starts with uic ran 26 ns in 323 s on a lightly loaded
+machine.
+
 Whole transistor loop
 ~~~~~~~~~~~~~~~~~~~~~
 
