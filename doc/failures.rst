@@ -159,6 +159,22 @@ Phase detector
        for the 14-fin switch. The first inverter of the reset delay at 2 fins takes back most of the
        5 ps that they add to the overlap. Every output reaches the rail, and the overlap is 42.4 ps at
        tt, 56.3 ps at ss and 34.2 ps at ff.
+   * - The kick bench gave DN 1.76 times the proportional gain of UP at tt (g_steady 0.330 against
+       0.188), and 1.21 times with the mismatch seed.
+     - At the 40 ps reset overlap est_cpp's DN half delivered 2.32 fC and its UP half 1.85 fC
+       (vctrl 0.286 V, tt), because dn stayed above half the supply for 41.6 ps and upb below it
+       for 32.0 ps. The bench enabled the pumps with the first train cycle, so this net -0.47 fC
+       added to both signs, against 1.69 fC (UP) and 1.76 fC (DN) from the 50 ps skew. The tail
+       buffer's 1/gm differs by 1% between the signs (834 and 826 Ω), and the ring's slope against
+       vtail by 7% within 5 mV of its rest. The pump bench drives est_cpp through inverters, not
+       est_pfd, so its -0.28 fC does not show the pulse-width difference.
+     - The kick bench runs four zero-skew cycles with the pumps on before the train, so the
+       overlap charge sits in the baseline. dn pull-downs of 11 fins in est_pfd, which end dn
+       with upb (net -0.14 fC), were tried as well: the kick bench then read ratios of 1.19 and
+       0.82 (seed) with the old baseline, and the loop bench at tt locked with a static phase
+       error of 19.3 ps and a -20.9 dBc spur, against 15.2 ps and -21.5 dBc before. The change
+       is not taken until the trim and the spur are worked on, because it lengthens up by 3.6 ps
+       and moves the static error toward its 20 ps limit.
 
 Dividers
 --------
