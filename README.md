@@ -71,7 +71,7 @@ ASAP7 kit under `$PDK_ROOT`. `make test` stops with a message where one of them 
 `signoff/pending`, and the last recorded sign-off run is in `doc/runs.rst`.
 
 Other targets: `make loop-full CORNER=tt` runs the whole transistor loop for the settling run's
-length (outside CI, about three hours), `make model` builds the loop model with the Verilated
+length (outside CI; a first run, stopped early, was on course for about four hours beside other runs), `make model` builds the loop model with the Verilated
 control logic (`build/bin/estmodel`), `make osc` runs the oscillator bench at one corner,
 `make behav` runs the loop with behavioural blocks that set the first loop constants, and
 `make plots` redraws the plots in `doc/` from the last runs.
