@@ -131,10 +131,11 @@ band and vctrl of the 6.4 GHz point, in steps of 10 mV about its rest.
 Proportional path
 -----------------
 
-The kick bench applies 24 reference cycles of ±50 ps skew to the whole core with vctrl on C1, and
-fits the ring's advance in each cycle to a proportional gain g (the fraction of the skew that one
-cycle corrects) and an integral gain h (its growth a cycle). The damping estimate is
-(g + h) / (2 √h) with the means of both signs.
+The kick bench applies 24 reference cycles of ±50 ps skew to the whole core with vctrl on C1,
+after four zero-skew cycles with the pumps on, and fits the ring's advance in each cycle against
+that baseline to a proportional gain g (the fraction of the skew that one cycle corrects) and an
+integral gain h (its growth a cycle). The damping estimate is (g + h) / (2 √h) with the means of
+both signs.
 
 .. list-table::
    :header-rows: 1
@@ -142,25 +143,27 @@ cycle corrects) and an integral gain h (its growth a cycle). The damping estimat
    * - figure (tt)
      - no mismatch
      - seed
-   * - g, feedback late (UP), steady
-     - 0.188
-     - 0.192
-   * - g, feedback early (DN), steady
-     - 0.330
-     - 0.234
+   * - g, feedback late (UP), first cycle and steady
+     - 0.245, 0.256
+     - 0.214, 0.221
+   * - g, feedback early (DN), first cycle and steady
+     - 0.251, 0.262
+     - 0.199, 0.206
    * - h, UP and DN
      - 0.0102, 0.0065
      - 0.0081, 0.0051
    * - DN-to-UP gain ratio
-     - 1.76
-     - 1.21
+     - 1.02
+     - 0.93
    * - damping estimate
-     - 1.46
-     - 1.35
+     - 1.47
+     - 1.36
+   * - ring frequency rising with vtail over ±25 mV
+     - yes
+     - yes
 
-DN corrects more than UP because the vtail node's excursion is larger when DN pulls it down (the
-integral of vtail's fast response is -2.0 mV ns for DN and +1.2 mV ns for UP without mismatch).
-The ratio is outside the 0.8 to 1.25 that the loop design asks for, and is open.
+The two signs' h differ because the pumps' net charge at the reset overlap keeps moving vctrl
+through the train, which the fit reads as a growth common to both signs. Only tt has been run.
 
 Divider chain, phase detector and monitor
 -----------------------------------------

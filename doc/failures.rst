@@ -169,7 +169,8 @@ Phase detector
        vtail by 7% within 5 mV of its rest. The pump bench drives est_cpp through inverters, not
        est_pfd, so its -0.28 fC does not show the pulse-width difference.
      - The kick bench runs four zero-skew cycles with the pumps on before the train, so the
-       overlap charge sits in the baseline. dn pull-downs of 11 fins in est_pfd, which end dn
+       overlap charge sits in the baseline. It then reads ratios of 1.02 and 0.93 (seed) at tt
+       on the unchanged circuit. dn pull-downs of 11 fins in est_pfd, which end dn
        with upb (net -0.14 fC), were tried as well: the kick bench then read ratios of 1.19 and
        0.82 (seed) with the old baseline, and the loop bench at tt locked with a static phase
        error of 19.3 ps and a -20.9 dBc spur, against 15.2 ps and -21.5 dBc before. The change
