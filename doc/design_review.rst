@@ -175,13 +175,13 @@ last column says what covers each today.
        behavioural loop's figure.
      - A kick bench with and without the seed sets the loop constants from measured gains.
      - Kick bench at every corner, rows on the steady gain of each sign.
-     - yes
+     - partly (kick bench run at tt only, its rows pending)
    * - R16
      - high
      - The whole transistor loop takes 44 to 81 minutes a corner.
      - Two-run form at every corner; the whole transistor settling run is ``make loop-full``.
      - Loop bench; ``make loop-full CORNER=tt`` recorded in the run log.
-     - yes
+     - partly (the loop bench runs at every corner; the first loop-full run was stopped early)
    * - R17
      - high
      - The two-run form alone passes a transistor loop whose proportional path is half the fitted
@@ -243,6 +243,6 @@ last column says what covers each today.
        carries the replica's current, with or without the seed. The proportional pump drives the
        ring's tail bias instead, with the tails at 1.5 times the replica, where the frequency
        rises with one sign.
-     - Kick bench rows ``tail_monotonic`` (±25 mV about rest, with and without the seed) and
-       the ratio of the two signs' gains.
-     - yes
+     - Osc bench row ``osc_tail_monotonic`` (±25 mV about rest, every corner, without the seed);
+       kick bench rows on the same with the seed and on the ratio of the two signs' gains.
+     - partly (osc row in CI; kick rows pending, kick bench run at tt)
