@@ -216,47 +216,46 @@ transistor run counts 16 in every cycle and corrects with the right sign.
    * - frequency error at release (%)
      - -0.021
      - -0.014
-     -
+     - -0.035
      -
    * - locked
      - 1
      - 1
-     - not run (a)
+     - 1
      - 1
    * - settling run, phase drift over the last 16 cycles (ps)
      - 0.074
      - 1.5
-     -
+     - 0.083
      - under 2
    * - static phase error at trim 0 (ps)
      - -15.2
      - -21.7
-     -
+     - -11.0
      - at most 20 in magnitude
    * - transistor run, phase error at the step and ten cycles later (ps)
      - 90.4, 6.7
      - 90.3, 18.9
-     -
+     - 90.6, -3.3
      -
    * - transistor run, fitted proportional gain g
      - 0.347
      - 0.455
-     -
+     - 0.228
      -
    * - reference spur, last 8 transistor cycles (dBc)
      - -21.5
      - -22.1
-     -
+     - -21.0
      - at most -32
    * - supply power, last 8 transistor cycles (mW)
      - 0.68
      - 0.46
-     -
+     - 1.18
      - at most 20 at tt
 
-(a) At ff the settling deck had no dc operating point (gmin and source stepping failed), so the
-bench stopped after the preset. The deck now starts from the preset's bias with uic at ff, which
-has not been through the bench yet.
+At ff the settling deck has no dc operating point, so there it starts from the preset's bias
+with uic.
 
 Both runs count exactly 16 clocks in every cycle. The settling run and the transistor run fall
 together over the ten cycles they share (``lock_tt.png``). The spur is read while the transistor

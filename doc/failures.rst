@@ -322,7 +322,8 @@ Loop bench
      - Not found. With .nodeset on vtail, vbp, vbn and the enable the operating point still
        failed, and replacing the monitor's input gate loads by inverters changed nothing.
      - At ff the deck starts with uic from the preset's vtail, vbn and vbp. A standalone copy of
-       the ff pass 1 deck then ran its 26 ns at a 2 ps step in 5 minutes.
+       the ff pass 1 deck then ran its 26 ns at a 2 ps step in 5 minutes, and the loop bench
+       locked at ff.
    * - The kick bench stopped at ss because its band probe in band 7 drifted by 0.05% between
        14 to 17 ns and 17 to 20 ns.
      - The band probes were held to the preset points' 0.05%, although they only choose a band.

@@ -61,7 +61,9 @@ did not lock at any of them (tt drifted 61 ps over its last 8 cycles, ss 11 ps, 
 loop bench now runs in two parts, as the datasheet describes, and the figures below are from a
 sign-off run on a clean clone of the commit "Decks start at a 2 ps step at ff" with the osc fix,
 the monitor merge and the kick pairing on top, all benches side by side and other runs sharing the
-cores (load average 15 to 24 on the 8 cores).
+cores (load average 15 to 24 on the 8 cores). The ff row is from the sign-off run of the commit
+"Design review: R15, R16 and R25 covered in part until the kick rows and the whole-loop run are
+in", whose tt and ss figures were the same to the last digit printed.
 
 .. list-table::
    :header-rows: 1
@@ -84,11 +86,11 @@ cores (load average 15 to 24 on the 8 cores).
      - locked 1, drift 1.5 ps, static phase error -21.7 ps at trim 0, error 90.3 to 18.9 ps in
        ten transistor cycles (g 0.455), spur -22.1 dBc, 0.460 mW, release error -0.014%
    * - ff
-     - band 0 at 0.31513 V, 6.4006 GHz
-     - no dc operating point (gmin and source stepping failed, also at the 1.5 ps retry)
-     - not run
-     - the bench stopped. The settling deck now starts from the preset's bias with uic at ff,
-       which ran its first 26 ns as a standalone deck but has not been through the bench yet
+     - band 0 at 0.31513 V, 6.4006 GHz, ring fit within 0.0015% of a check point
+     - 198 ns from the preset's bias with uic, 803 s
+     - 50 ns, 993 s
+     - locked 1, drift 0.083 ps, static phase error -11.0 ps at trim 0, error 90.6 to -3.3 ps
+       in ten transistor cycles (g 0.228), spur -21.0 dBc, 1.18 mW, release error -0.035%
 
 The tt bench took 91 minutes in all under that load, within its 120-minute limit.
 
@@ -112,11 +114,11 @@ Wall times of the bench's parts in that run, with load averages of 15 to 24 on t
    * - settling deck, settling run (198 ns)
      - 2254 s
      - 1604 s
-     -
+     - 803 s (later run, load average 2 to 7)
    * - transistor run (49 to 51 ns)
      - 2528 s
      - 1961 s
-     -
+     - 993 s (later run)
 
 The standalone ff settling deck that starts with uic ran 26 ns in 323 s on a lightly loaded
 machine.

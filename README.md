@@ -22,10 +22,10 @@ that nulls the static phase error.
                     control logic est_ctrl (reference clock): band search, lock, trim, registers
 ```
 
-Every analog block is a transistor circuit. The whole loop locks at tt and ss in the loop bench,
+Every analog block is a transistor circuit. The whole loop locks at tt, ss and ff in the loop bench,
 which runs in two parts: a settling run in which one behavioural oscillator and divider, fitted to the
 transistor ring at that corner and seed, replaces the ring and the dividers, and ten reference
-cycles of the whole transistor deck after the same 100 ps step. Lock at ff, the loop model's fits,
+cycles of the whole transistor deck after the same 100 ps step. The loop model's fits,
 the logic's stock flow and the monitor bench in the sign-off run are not finished. Every unmet row and every missing
 part is listed in `signoff/pending`.
 
@@ -41,14 +41,12 @@ model or an extraction yet. Each names its bench, and `doc/runs.rst` names the r
 | least overlap of adjacent bands (%) | 30.3 | 25.0 | 28.7 | at least 5 | osc, schematic |
 | ring frequency rises with vtail over ±25 mV at 6.4 GHz | yes | yes | yes | | osc, schematic |
 | divider miscounts at 4.8 GHz and at the ring's top plus 10% | 0 | 0 | 0 | 0 | divider, schematic |
-| whole loop locked at N = 16 (1 = yes) | 1 | 1 | not run (a) | at least 1 | loop, schematic |
-| static phase error, trim 0 (ps) | 15.2 | 21.7 |  | at most 20 | loop (settling run), schematic |
-| reference spur (dBc) | -21.5 | -22.1 |  | at most -32 | loop (transistor run), schematic |
-| supply power (mW) | 0.68 | 0.46 |  | at most 20 at tt | loop (transistor run), schematic |
+| whole loop locked at N = 16 (1 = yes) | 1 | 1 | 1 | at least 1 | loop, schematic |
+| static phase error, trim 0 (ps) | 15.2 | 21.7 | 11.0 | at most 20 | loop (settling run), schematic |
+| reference spur (dBc) | -21.5 | -22.1 | -21.0 | at most -32 | loop (transistor run), schematic |
+| supply power (mW) | 0.68 | 0.46 | 1.18 | at most 20 at tt | loop (transistor run), schematic |
 | monitor code step (ps), worst of 8 seeds | | 12.0 (16.0 with wire loads doubled) | | at most 15 at ss | monitor, schematic |
 
-(a) At ff the settling deck had no dc operating point in the last sign-off run, so the loop bench
-stopped there. It now starts that deck from the preset's bias, which has not yet been run through.
 The reference spur is read over the last 8 of the transistor run's 10 cycles, while the phase
 error is still falling, so it holds the settling as well as the spur. The logic bench, which has no
 corner, prints `failures = 0` and `no_band_flagged = 1` (model, written parameter sets), and the
