@@ -94,6 +94,11 @@ in", whose tt and ss figures were the same to the last digit printed.
 
 The tt bench took 91 minutes in all under that load, within its 120-minute limit.
 
+The whole ``.ci/run`` on a clean clone of the commit "Loop locked at ff in the sign-off run: lock
+row off the pending list; ff figures in the README, datasheet and run log", alone on the machine,
+took 62 minutes and ended ``SIGNOFF OPEN``: the specification rows in 52 minutes, with the ff loop
+bench the longest, and the faults in 8. That is over the 45 minutes that CI aims at.
+
 Wall times of the bench's parts in that run, with load averages of 15 to 24 on the 8 cores:
 
 .. list-table::
