@@ -28,8 +28,12 @@ loop: deps tools meas model
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
 
 # the whole transistor loop for the settling run's length, outside CI; record its result in doc/runs.rst
+# The whole transistor loop runs about four hours, past the loop bench's 120 minutes, so it runs
+# from a configuration that adds the project's own with three times the patience.
 loop-full: deps tools meas model
-	LOOP_FULL=1 signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER) --out build/loop_full_$(CORNER)
+	@mkdir -p build
+	@printf '%s\n' 'include = "$(SIGNOFF_CONFIG)"' 'name = "estlock"' 'patience = 3' > build/loop_full.toml
+	LOOP_FULL=1 signoff sim build/loop_full.toml loop --corner $(CORNER) --out build/loop_full_$(CORNER)
 
 osc: deps tools
 	signoff sim $(SIGNOFF_CONFIG) osc --corner $(CORNER)
