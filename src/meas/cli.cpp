@@ -16,6 +16,7 @@
 #include "meas/loop.hpp"
 #include "meas/monitor.hpp"
 #include "meas/ringfit.hpp"
+#include "meas/timing.hpp"
 #include "meas/wave.hpp"
 
 namespace meas {
@@ -43,7 +44,10 @@ const char* usage_text =
     "  estmeas monotonic --table F (--rising | --falling)\n"
     "  estmeas ringfit --table F [--check F]\n"
     "  estmeas settle --wave F --ref COL --fb COL --phase COL --freq F --n N --vdd V\n"
-    "               [--cycles K] [--trajectory OUT.csv]\n";
+    "               [--cycles K] [--trajectory OUT.csv]\n"
+    "  estmeas lag --wave F --from-signal COL --from-level V [--from-falling] --to-signal COL --to-level V\n"
+    "               [--to-falling] [--from T0] [--to T1]\n"
+    "  estmeas startup --wave F --signal COL --level V --settle-from T0 --to T1\n";
 
 class Options {
 public:
@@ -157,6 +161,44 @@ std::string run_edges(const std::vector<std::string>& args)
         for (std::size_t k = 0; k < edges.size(); ++k)
             text += line("edge_" + std::to_string(k + 1), "%.9e", edges[k]);
     return text;
+}
+
+std::vector<double> edges_of(const Wave& wave, const std::string& signal, double level, bool falling, double from,
+                             double to)
+{
+    const auto& y = wave.column(signal);
+    return falling ? falling_edges(wave.time, y, level, from, to) : rising_edges(wave.time, y, level, from, to);
+}
+
+// lag of each edge of the later signal in [from, to] behind the latest edge of the earlier one
+std::string run_lag(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--wave", "--from-signal", "--from-level", "--to-signal", "--to-level", "--from", "--to"},
+                          {"--from-falling", "--to-falling"});
+    const double from = options.number("--from", whole_file_start);
+    const double to = options.number("--to", whole_file_end);
+    const double from_level = options.number("--from-level");
+    const double to_level = options.number("--to-level");
+    const std::string earlier = options.text("--from-signal");
+    const std::string later = options.text("--to-signal");
+    const Wave wave = read_wave(options.text("--wave"));
+
+    const auto causes = edges_of(wave, earlier, from_level, options.has("--from-falling"), whole_file_start, to);
+    const auto effects = edges_of(wave, later, to_level, options.has("--to-falling"), from, to);
+    const Lag lag = edge_lag(causes, effects);
+    return line("lag_mean_s", "%.6e", lag.mean) + line("lag_min_s", "%.6e", lag.min)
+           + line("lag_max_s", "%.6e", lag.max) + line("edges", static_cast<long>(lag.count));
+}
+
+std::string run_startup(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--wave", "--signal", "--level", "--settle-from", "--to"}, {});
+    const double level = options.number("--level");
+    const double settle_from = options.number("--settle-from");
+    const double to = options.number("--to");
+    const Wave wave = read_wave(options.text("--wave"));
+    const auto edges = edges_of(wave, options.text("--signal"), level, false, whole_file_start, whole_file_end);
+    return line("startup_s", "%.6e", start_delay(edges, settle_from, to));
 }
 
 std::string run_mean(const std::vector<std::string>& args)
@@ -440,6 +482,10 @@ int run_estmeas(const std::vector<std::string>& args, std::ostream& out, std::os
             result = run_ringfit(args);
         else if (command == "settle")
             result = run_settle(args);
+        else if (command == "lag")
+            result = run_lag(args);
+        else if (command == "startup")
+            result = run_startup(args);
         else
             throw UsageError("unknown command '" + command + "'");
         out << result << std::flush;

@@ -10,6 +10,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "meas/cli.hpp"
@@ -148,6 +149,17 @@ void test_edge_times()
     expect(at_top.size() == 1 && at_top[0] == 1.0, "y0 < level <= y1 is a rising edge");
 }
 
+meas::Wave clock_column(const synthetic::PulseTrain& clock, std::vector<double> time)
+{
+    meas::Wave wave;
+    wave.time = std::move(time);
+    wave.names = {"v(clk)"};
+    wave.columns.assign(1, {});
+    for (double t : wave.time)
+        wave.columns[0].push_back(clock.value(t));
+    return wave;
+}
+
 meas::Wave clock_wave(double freq, double end, std::uint32_t seed)
 {
     synthetic::PulseTrain clock;
@@ -156,14 +168,7 @@ meas::Wave clock_wave(double freq, double end, std::uint32_t seed)
     clock.width = 0.3 * period - 3e-12;
     for (double t = 20e-12; t < end; t += period)
         clock.rises.push_back(t);
-
-    meas::Wave wave;
-    wave.time = synthetic::time_grid(end, 0.4e-12, 2.5e-12, {}, seed);
-    wave.names = {"v(clk)"};
-    wave.columns.assign(1, {});
-    for (double t : wave.time)
-        wave.columns[0].push_back(clock.value(t));
-    return wave;
+    return clock_column(clock, synthetic::time_grid(end, 0.4e-12, 2.5e-12, {}, seed));
 }
 
 void test_freq_known_clock()
@@ -874,6 +879,120 @@ void test_settle_counts_and_error()
 
 }
 
+// lags and start-up
+
+// two pulse trains: a rises at 1 ns + k * 400 ps and falls 200 ps later, b rises `lags[k]` after
+// a's rise k
+meas::Wave lag_wave(const std::vector<double>& lags, std::uint32_t seed)
+{
+    synthetic::PulseTrain a, b;
+    a.rise_time = a.fall_time = b.rise_time = b.fall_time = 10e-12;
+    a.width = b.width = 190e-12;
+    for (std::size_t k = 0; k < lags.size(); ++k) {
+        a.rises.push_back(1e-9 + k * 400e-12);
+        b.rises.push_back(a.rises.back() + lags[k]);
+    }
+    std::vector<double> corners = a.corners();
+    const auto more = b.corners();
+    corners.insert(corners.end(), more.begin(), more.end());
+    meas::Wave wave;
+    wave.time = synthetic::time_grid(1e-9 + lags.size() * 400e-12 + 400e-12, 0.3e-12, 1.7e-12, corners, seed);
+    wave.names = {"v(a)", "v(b)"};
+    wave.columns.assign(2, {});
+    for (double t : wave.time) {
+        wave.columns[0].push_back(a.value(t));
+        wave.columns[1].push_back(b.value(t));
+    }
+    return wave;
+}
+
+void test_lag_known()
+{
+    meas::write_wave(lag_wave({30e-12, 45e-12, 37e-12, 38e-12}, 11), scratch("lag.txt"));
+    const std::vector<std::string> base = {"lag", "--wave", scratch("lag.txt"), "--from-signal", "v(a)",
+                                           "--from-level", "0.35", "--to-signal", "v(b)", "--to-level", "0.35"};
+    auto with = [&](std::vector<std::string> extra) {
+        std::vector<std::string> args = base;
+        args.insert(args.end(), extra.begin(), extra.end());
+        return args;
+    };
+    const auto rising = results(estmeas(base));
+    expect_near(get(rising, "lag_mean_s") * 1e12, 37.5, 1e-3, "mean lag of rising edges, ps");
+    expect_near(get(rising, "lag_min_s") * 1e12, 30.0, 1e-3, "least lag, ps");
+    expect_near(get(rising, "lag_max_s") * 1e12, 45.0, 1e-3, "largest lag, ps");
+    expect(get(rising, "edges") == 4, "four later edges");
+
+    // the same lags in the other order
+    meas::write_wave(lag_wave({45e-12, 30e-12, 38e-12, 37e-12}, 12), scratch("lag_swapped.txt"));
+    std::vector<std::string> swapped = base;
+    swapped[2] = scratch("lag_swapped.txt");
+    const auto other = results(estmeas(swapped));
+    expect_near(get(other, "lag_min_s") * 1e12, 30.0, 1e-3, "least lag, other order");
+    expect_near(get(other, "lag_max_s") * 1e12, 45.0, 1e-3, "largest lag, other order");
+
+    // from a's falling edges, 200 ps after its rises, so b's rises from the second on lag by
+    // 400 - 200 + lag (245, 237 and 238 ps)
+    const auto falling = results(estmeas(with({"--from-falling", "--from", "1.1e-9"})));
+    expect_near(get(falling, "lag_mean_s") * 1e12, 240.0, 1e-3, "lag from falling edges, ps");
+    expect_refused(with({"--from-falling"}), "b's first rise comes before a's first fall");
+    const auto to_falling = results(estmeas(with({"--to-falling"})));
+    expect_near(get(to_falling, "lag_mean_s") * 1e12, 37.5 + 200.0, 1e-3, "lag to falling edges, ps");
+
+    // a range keeps the later edges inside it and the earlier ones before it
+    const auto late = results(estmeas(with({"--from", "1.6e-9"})));
+    expect(get(late, "edges") == 2, "two later edges after 1.6 ns");
+    expect_near(get(late, "lag_mean_s") * 1e12, 37.5, 1e-3, "mean lag of the last two");
+}
+
+void test_lag_refused()
+{
+    meas::write_wave(lag_wave({30e-12, 45e-12, 37e-12}, 13), scratch("lag3.txt"));
+    const std::string wave = scratch("lag3.txt");
+    expect_refused({"lag", "--wave", wave, "--from-signal", "v(b)", "--from-level", "0.35", "--to-signal", "v(a)",
+                    "--to-level", "0.35"}, "a later edge with no earlier edge before it");
+    expect_refused({"lag", "--wave", wave, "--from-signal", "v(a)", "--from-level", "0.35", "--to-signal", "v(b)",
+                    "--to-level", "0.35", "--from", "1.75e-9"}, "one later edge");
+    expect_refused({"lag", "--wave", wave, "--from-signal", "v(a)", "--from-level", "0.35", "--to-signal", "v(c)",
+                    "--to-level", "0.35"}, "a missing column");
+    expect_refused({"lag", "--wave", wave, "--from-signal", "v(a)", "--to-signal", "v(b)", "--to-level", "0.35"},
+                   "missing --from-level");
+    expect_refused({"lag", "--wave", case_file("nan_value.txt"), "--from-signal", "v(a)", "--from-level", "0.35",
+                    "--to-signal", "v(a)", "--to-level", "0.35"}, "garbled file");
+}
+
+// a clock that starts at `start` and runs at `freq`, its first rising edge half a period later
+meas::Wave started_clock(double start, double freq, double end, std::uint32_t seed)
+{
+    synthetic::PulseTrain clock;
+    const double period = 1.0 / freq;
+    clock.rise_time = clock.fall_time = 3e-12;
+    clock.width = 0.5 * period - 3e-12;
+    for (double t = start + 0.5 * period; t < end; t += period)
+        clock.rises.push_back(t);
+    return clock_column(clock, synthetic::time_grid(end, 0.4e-12, 2.5e-12, clock.corners(), seed));
+}
+
+void test_startup_known()
+{
+    meas::write_wave(started_clock(3e-9, 6.4e9, 10e-9, 21), scratch("start.txt"));
+    const auto values = results(estmeas({"startup", "--wave", scratch("start.txt"), "--signal", "v(clk)",
+                                         "--level", "0.35", "--settle-from", "6e-9", "--to", "9.5e-9"}));
+    expect_near(get(values, "startup_s") * 1e9, 3.0, 1e-3, "start-up, ns");
+    meas::write_wave(started_clock(1.5e-9, 6.4e9, 10e-9, 22), scratch("start_early.txt"));
+    const auto early = results(estmeas({"startup", "--wave", scratch("start_early.txt"), "--signal", "v(clk)",
+                                        "--level", "0.35", "--settle-from", "6e-9", "--to", "9.5e-9"}));
+    expect_near(get(early, "startup_s") * 1e9, 1.5, 1e-3, "earlier start-up, ns");
+
+    expect_refused({"startup", "--wave", scratch("start.txt"), "--signal", "v(clk)", "--level", "0.35",
+                    "--settle-from", "9.4e-9", "--to", "9.5e-9"}, "too few settled edges");
+    expect_refused({"startup", "--wave", scratch("start.txt"), "--signal", "v(clk)", "--level", "0.35",
+                    "--settle-from", "9e-9", "--to", "6e-9"}, "span ends before it starts");
+    expect_refused({"startup", "--wave", scratch("start.txt"), "--signal", "v(clk)", "--level", "0.35",
+                    "--to", "9e-9"}, "missing --settle-from");
+    expect_refused({"startup", "--wave", case_file("bad_token.txt"), "--signal", "v(a)", "--level", "0.35",
+                    "--settle-from", "0", "--to", "1e-9"}, "garbled file");
+}
+
 int main(int argc, char** argv)
 {
     if (argc > 1)
@@ -921,6 +1040,9 @@ int main(int argc, char** argv)
         {"monotonic_table", test_monotonic_table},
         {"ring_fit", test_ring_fit},
         {"settle_counts_and_error", test_settle_counts_and_error},
+        {"lag_known", test_lag_known},
+        {"lag_refused", test_lag_refused},
+        {"startup_known", test_startup_known},
     };
 
     int passed = 0;
