@@ -43,6 +43,9 @@ $(MODEL_OBJ_DIR)/logic.o: MODEL_INCLUDES += -isystem $(MODEL_VERILATED_DIR) -isy
     -isystem $(MODEL_VERILATOR_ROOT)/include/vltstd
 $(MODEL_OBJ_DIR)/logic.o: $(MODEL_VERILATED_DIR)/libVest_ctrl.a
 
+# the model reads its kick trains with the kick bench's own line fit
+$(MODEL_OBJ_DIR)/gains.o: src/meas/kick.hpp
+
 $(MODEL_OBJ_DIR)/%.o: src/model/%.cpp $(MODEL_HEADERS)
 	@mkdir -p $(@D)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $(MODEL_INCLUDES) -c $< -o $@

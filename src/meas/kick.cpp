@@ -71,17 +71,11 @@ KickFigures measure_kick(const std::vector<double>& ref, const std::vector<doubl
     }
 
     // steady state: advance = a + b k
-    double sk = 0, sa = 0, skk = 0, ska = 0;
     const int first = settings.steady_first;
     const int count = settings.cycles - first;
-    for (int k = first; k < settings.cycles; ++k) {
-        sk += k;
-        sa += figures.advance[k];
-        skk += static_cast<double>(k) * k;
-        ska += k * figures.advance[k];
-    }
-    const double slope = (count * ska - sk * sa) / (count * skk - sk * sk);
-    const double intercept = (sa - slope * sk) / count;
+    const Line steady = steady_line(figures.advance, first);
+    const double slope = steady.slope;
+    const double intercept = steady.intercept;
     double residue = 0;
     for (int k = first; k < settings.cycles; ++k) {
         const double e = figures.advance[k] - intercept - slope * k;

@@ -30,6 +30,26 @@ struct KickFigures {
     double slow_steady;           // mean node integral over the rest of each steady cycle, V s
 };
 
+// least-squares line through y[k] against k over k = first .. y.size() - 1
+struct Line {
+    double intercept;
+    double slope;
+};
+
+inline Line steady_line(const std::vector<double>& y, int first)
+{
+    double sk = 0, sy = 0, skk = 0, sky = 0;
+    const int count = static_cast<int>(y.size()) - first;
+    for (int k = first; k < static_cast<int>(y.size()); ++k) {
+        sk += k;
+        sy += y[k];
+        skk += static_cast<double>(k) * k;
+        sky += k * y[k];
+    }
+    const double slope = (count * sky - sk * sy) / (count * skk - sk * sk);
+    return {(sy - slope * sk) / count, slope};
+}
+
 // ref and clk are rising-edge times; node is sampled on t
 KickFigures measure_kick(const std::vector<double>& ref, const std::vector<double>& clk,
                          const std::vector<double>& t, const std::vector<double>& node,

@@ -5,11 +5,13 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <map>
 #include <set>
 
 #include "model/coldstart.hpp"
 #include "model/fit.hpp"
+#include "model/gains.hpp"
 #include "model/params.hpp"
 #include "model/runs.hpp"
 
@@ -32,7 +34,9 @@ const char* usage_text =
     "  estmodel compare --model A.csv --transistor B.csv [--short C.csv --short-model D.csv]\n"
     "  estmodel fit --trajectory F [--cycles K]\n"
     "  estmodel coldstart --params F --n N [--write T:ADDR:DATA ...] [--reset T ...] [--until T]\n"
-    "                     [--dead pumps|feedback] [--csv OUT.csv]\n";
+    "                     [--dead pumps|feedback] [--csv OUT.csv]\n"
+    "  estmodel propgain --params F --band B --freq F0 --skew S --cycles K --g-up G --g-dn G\n"
+    "  estmodel seedcurves --params F --band B --point V:F [--point V:F ...] [--check B:V:F ...] --write OUT\n";
 
 class Options {
 public:
@@ -256,6 +260,81 @@ std::string run_compare(const std::vector<std::string>& args)
     return text + line("model_error_pct", "%.3f", comparison.model_error_pct);
 }
 
+// gains of the proportional node's sides that reproduce the kick bench's steady g of each sign
+std::string run_propgain(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--params", "--band", "--freq", "--skew", "--cycles", "--g-up", "--g-dn"});
+    KickSetup setup;
+    setup.band = options.integer("--band", 0, band_count - 1);
+    setup.skew = options.number("--skew");
+    setup.cycles = options.integer("--cycles", 8, 1000);
+    const double freq = options.number("--freq");
+    const double g_up = options.number("--g-up");
+    const double g_dn = options.number("--g-dn");
+    const Params params = read_params(options.text("--params"));
+    setup.vctrl = params.bands[setup.band].vctrl_for(freq);
+    if (std::isnan(setup.vctrl) || setup.vctrl < params.vctrl_lo || setup.vctrl > params.vctrl_hi)
+        throw UsageError("band " + std::to_string(setup.band) + " does not reach --freq inside the control window");
+
+    const PropGains gains = fit_prop_gains(params, setup, g_up, g_dn);
+    return line("vctrl_v", "%.5f", setup.vctrl) + line("k_prop_below_hz_per_v", "%.6e", gains.k_below)
+           + line("k_prop_above_hz_per_v", "%.6e", gains.k_above) + line("g_up", "%.5f", gains.up.g)
+           + line("g_dn", "%.5f", gains.dn.g) + line("h_up", "%.6f", gains.up.h) + line("h_dn", "%.6f", gains.dn.h);
+}
+
+CurvePoint parse_point(const std::string& text, const std::string& what)
+{
+    const auto colon = text.find(':');
+    if (colon == std::string::npos)
+        throw UsageError(what + " '" + text + "' is not V:F");
+    return {parse_number(text.substr(0, colon), what + " vctrl"), parse_number(text.substr(colon + 1), what + " frequency")};
+}
+
+// the nominal curves moved through the seed's points, with the error at points of other bands
+std::string run_seedcurves(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--params", "--band", "--write"}, {"--point", "--check"});
+    const std::string out_path = options.text("--write");
+    const int band = options.integer("--band", 0, band_count - 1);
+    std::vector<CurvePoint> points;
+    for (const auto& text : options.all("--point"))
+        points.push_back(parse_point(text, "--point"));
+    if (points.empty())
+        throw UsageError("missing --point");
+    const Params params = read_params(options.text("--params"));
+    const CurveShift fit = fit_curve_shift(params, band, points);
+
+    std::string text = line("shift_v", "%.6f", fit.shift) + line("ratio", "%.6f", fit.ratio)
+                       + line("fit_rms_pct", "%.4f", 100.0 * fit.rms)
+                       + line("points", "%.0f", static_cast<double>(points.size()));
+    double worst = 0.0;
+    for (const auto& check : options.all("--check")) {
+        const auto colon = check.find(':');
+        if (colon == std::string::npos)
+            throw UsageError("--check '" + check + "' is not B:V:F");
+        const int check_band = static_cast<int>(parse_whole(check.substr(0, colon), 0, band_count - 1, "--check band"));
+        const CurvePoint point = parse_point(check.substr(colon + 1), "--check");
+        const double error = 100.0 * (curve_at(fit.bands[check_band], point.vctrl) / point.freq - 1.0);
+        text += line("check_band" + std::to_string(check_band) + "_error_pct", "%.4f", error);
+        worst = std::max(worst, std::fabs(error));
+    }
+    if (!options.all("--check").empty())
+        text += line("check_error_max_pct", "%.4f", worst);
+    std::ofstream out(out_path);
+    for (int k = 0; k < band_count; ++k) {
+        out << "band" << k << "_points =";
+        for (double v : fit.bands[k].points()) {
+            char pair[64];
+            std::snprintf(pair, sizeof pair, " %.5g:%.6e", v, fit.bands[k].at(v));
+            out << pair;
+        }
+        out << "\n";
+    }
+    if (!out.flush())
+        throw ModelError("cannot write '" + out_path + "'");
+    return text;
+}
+
 std::string time_line(const std::string& name, double t)
 {
     return t == never ? name + " = never\n" : line(name, "%.4f", t * 1e6);
@@ -326,6 +405,10 @@ int run_estmodel(const std::vector<std::string>& args, std::ostream& out, std::o
             result = run_fit(args);
         else if (command == "coldstart")
             result = run_coldstart(args);
+        else if (command == "propgain")
+            result = run_propgain(args);
+        else if (command == "seedcurves")
+            result = run_seedcurves(args);
         else
             throw UsageError("unknown command '" + command + "'");
         out << result << std::flush;

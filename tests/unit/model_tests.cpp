@@ -1175,6 +1175,172 @@ void test_cli_refused()
 
 }
 
+// proportional gains from kick trains
+
+// the example turned to a node that UP raises, with the same gain on both sides
+Params tail_example()
+{
+    Params p = example();
+    p.prop_up_raises = true;
+    p.k_prop_above = p.k_prop_below = 60e9;
+    p.r_prop = 800.0;
+    p.c_prop = 0.5e-12;
+    return p;
+}
+
+KickSetup kick_at_target(const Params& p, double skew)
+{
+    KickSetup setup;
+    setup.band = 4;
+    setup.vctrl = p.bands[4].vctrl_for(ring_frequency());
+    setup.skew = skew;
+    return setup;
+}
+
+void test_model_kick_known_gains()
+{
+    // proportional path alone, matched pumps, no overlap: g = K I R / f
+    Params p = tail_example();
+    p.i_cpi_up = p.i_cpi_dn = 1e-15;
+    p.i_cpp_dn = p.i_cpp_up;
+    p.t_ov = 0.0;
+    const double expected = p.k_prop_above * p.i_cpp_up * p.r_prop / ring_frequency();
+    const ModelKick up = model_kick(p, kick_at_target(p, 50 * ps));
+    const ModelKick dn = model_kick(p, kick_at_target(p, -50 * ps));
+    expect_relative(up.g, expected, 0.01, "g of an UP train");
+    expect_relative(dn.g, expected, 0.01, "g of a DN train");
+    expect_near(up.h, 0.0, 1e-5, "h without an integral pump");
+    expect(up.advance.size() == 12, "one advance a cycle");
+    expect(up.advance[6] > 0.0 && dn.advance[6] < 0.0, "UP advances the ring, DN holds it back");
+
+    // a side's gain moves only the trains that drive it
+    Params half = p;
+    half.k_prop_below = 0.5 * p.k_prop_below;
+    expect_relative(model_kick(half, kick_at_target(half, -50 * ps)).g, 0.5 * expected, 0.01, "DN side halved");
+    expect_relative(model_kick(half, kick_at_target(half, 50 * ps)).g, expected, 0.01, "UP side kept");
+
+    // integral path alone: the growth a cycle
+    Params integral = p;
+    integral.i_cpi_up = integral.i_cpi_dn = 3.5e-6;
+    integral.i_cpp_up = integral.i_cpp_dn = 1e-15;
+    expect_relative(model_kick(integral, kick_at_target(integral, 50 * ps)).h, theory_h(integral), 0.02,
+                    "h of an UP train");
+}
+
+void test_prop_gains_round_trip()
+{
+    // mismatched pumps, overlap and integral path as measured; both orders of the two gains
+    Params p = tail_example();
+    p.i_cpp_up = 37e-6;
+    p.i_cpp_dn = 40.5e-6;
+    p.i_cpi_up = 5.7e-6;
+    p.i_cpi_dn = 5.4e-6;
+    const PropGains first = fit_prop_gains(p, kick_at_target(p, 50 * ps), 0.17, 0.39);
+    expect_near(first.up.g, 0.17, 1e-5, "model g of the UP train");
+    expect_near(first.dn.g, 0.39, 1e-5, "model g of the DN train");
+    expect(first.k_above > 0.0 && first.k_below > 0.0, "both sides speed the ring as vtail rises");
+    expect(first.k_below > 1.5 * first.k_above, "the DN side carries the larger gain");
+    const PropGains second = fit_prop_gains(p, kick_at_target(p, 50 * ps), 0.39, 0.17);
+    expect_near(second.up.g, 0.39, 1e-5, "swapped: model g of the UP train");
+    expect(second.k_above > 1.5 * second.k_below, "swapped: the UP side carries the larger gain");
+
+    Params fitted = p;
+    fitted.k_prop_above = first.k_above;
+    fitted.k_prop_below = first.k_below;
+    expect_near(model_kick(fitted, kick_at_target(fitted, 50 * ps)).g, 0.17, 1e-5, "fitted file gives g up");
+    expect_near(model_kick(fitted, kick_at_target(fitted, -50 * ps)).g, 0.39, 1e-5, "fitted file gives g dn");
+}
+
+void test_prop_gains_refused()
+{
+    const Params p = tail_example();
+    refusal([&] { fit_prop_gains(p, kick_at_target(p, 50 * ps), -0.2, 0.3); }, "an UP gain of the wrong sign");
+    refusal([&] { fit_prop_gains(p, kick_at_target(p, 50 * ps), std::nan(""), 0.3); }, "a gain that is not a number");
+    refusal([&] { fit_prop_gains(p, kick_at_target(p, -50 * ps), 0.2, 0.3); }, "a negative skew for the UP train");
+    KickSetup few = kick_at_target(p, 50 * ps);
+    few.cycles = 7;
+    refusal([&] { model_kick(p, few); }, "a train too short for its steady fit");
+    refusal([&] { model_kick(p, kick_at_target(p, 0.0)); }, "a zero skew");
+    KickSetup outside = kick_at_target(p, 50 * ps);
+    outside.vctrl = 0.5;
+    refusal([&] { model_kick(p, outside); }, "a vctrl outside the window");
+}
+
+void test_curve_shift_recovered()
+{
+    const Params p = example();
+    std::vector<CurvePoint> points;
+    for (double v : {0.26, 0.29, 0.33})
+        points.push_back({v, 1.05 * curve_at(p.bands[3], v + 0.02)});
+    const CurveShift fit = fit_curve_shift(p, 3, points);
+    expect_near(fit.shift, 0.02, 1e-4, "shift");
+    expect_near(fit.ratio, 1.05, 1e-4, "ratio");
+    expect_near(fit.rms, 0.0, 1e-4, "rms");
+    expect_relative(fit.bands[6].at(0.30), 1.05 * p.bands[6].at(0.32), 1e-3, "another band moves alike");
+    expect(fit.bands[0].points().front() <= p.vctrl_lo && fit.bands[0].points().back() >= p.vctrl_hi,
+           "the moved curves still cover the window");
+    expect_relative(fit.bands[4].at(0.38), 1.05 * curve_at(p.bands[4], 0.40), 1e-3, "straight on past the end");
+
+    // one point: the ratio stays 1 and the shift goes through it
+    const CurveShift one = fit_curve_shift(p, 3, {{0.30, p.bands[3].at(0.27)}});
+    expect_near(one.ratio, 1.0, 1e-12, "ratio of one point");
+    expect_near(one.shift, -0.03, 1e-4, "shift of one point");
+
+    refusal([&] { fit_curve_shift(p, 3, {}); }, "no points");
+    refusal([&] { fit_curve_shift(p, 3, {{0.30, -6e9}}); }, "a negative frequency");
+    refusal([&] { fit_curve_shift(p, 9, {{0.30, 6e9}}); }, "band 9");
+    refusal([&] { fit_curve_shift(p, 3, {{std::nan(""), 6e9}}); }, "a vctrl that is not a number");
+}
+
+void test_cli_gains()
+{
+    Params p = tail_example();
+    std::string text = example_text();
+    auto set = [&](const std::string& name, const std::string& value) {
+        const auto at = text.find("\n" + name + " = ");
+        expect(at != std::string::npos, "example has " + name);
+        const auto end = text.find('\n', at + 1);
+        text.replace(at + 1, end - at - 1, name + " = " + value);
+    };
+    set("prop_up_raises", "1");
+    set("k_prop_below_hz_per_v", "60e9");
+    set("k_prop_above_hz_per_v", "60e9");
+    const std::string params = write_scratch("tail.txt", text);
+    const std::vector<std::string> base = {"propgain", "--params", params, "--band", "4", "--freq", "6.4e9",
+                                           "--skew", "50e-12", "--cycles", "12"};
+    auto with = [&](std::vector<std::string> extra) {
+        std::vector<std::string> args = base;
+        args.insert(args.end(), extra.begin(), extra.end());
+        return args;
+    };
+    const auto values = results(estmodel(with({"--g-up", "0.2", "--g-dn", "0.3"})));
+    expect_near(get(values, "g_up"), 0.2, 1e-4, "propgain g_up");
+    expect_near(get(values, "g_dn"), 0.3, 1e-4, "propgain g_dn");
+    expect(get(values, "k_prop_below_hz_per_v") > get(values, "k_prop_above_hz_per_v"), "DN side larger");
+    expect_refused(with({"--g-up", "0.2"}), "missing --g-dn");
+    expect_refused(with({"--g-up", "fast", "--g-dn", "0.3"}), "garbled --g-up");
+    expect_refused(with({"--g-up", "-0.2", "--g-dn", "0.3"}), "UP gain of the wrong sign");
+    expect_refused({"propgain", "--params", params, "--band", "0", "--freq", "7e9", "--skew", "50e-12",
+                    "--cycles", "12", "--g-up", "0.2", "--g-dn", "0.3"}, "a band that misses the frequency");
+
+    const std::string curve = "--point";
+    const std::string curves = scratch("curves.txt");
+    const auto shifted = results(estmodel({"seedcurves", "--params", params, "--band", "3", "--point",
+                                           "0.30:" + std::to_string(p.bands[3].at(0.32)), "--check",
+                                           "5:0.30:" + std::to_string(p.bands[5].at(0.32)), "--write", curves}));
+    expect_near(get(shifted, "shift_v"), 0.02, 1e-4, "seedcurves shift");
+    expect_near(get(shifted, "check_band5_error_pct"), 0.0, 0.05, "seedcurves check point");
+    std::ifstream written(curves);
+    std::string first_line;
+    expect(std::getline(written, first_line) && first_line.rfind("band0_points = 0.22:", 0) == 0,
+           "seedcurves writes the band lines");
+    expect_refused({"seedcurves", "--params", params, "--band", "3"}, "no point");
+    expect_refused({"seedcurves", "--params", params, "--band", "3", curve, "0.30"}, "point without frequency");
+    expect_refused({"seedcurves", "--params", params, "--band", "3", curve, "0.30:6e9", "--check", "9:0.3:6e9",
+                    "--write", curves}, "check in band 9");
+    expect_refused({"seedcurves", "--params", params, "--band", "3", curve, "0.30:6e9"}, "no --write");
+}
+
 int main(int argc, char** argv)
 {
     if (argc > 1)
@@ -1220,6 +1386,11 @@ int main(int argc, char** argv)
         {"recorded_first_loop_run", test_recorded_first_loop_run},
         {"cli_step_and_compare", test_cli_step_and_compare},
         {"cli_refused", test_cli_refused},
+        {"model_kick_known_gains", test_model_kick_known_gains},
+        {"prop_gains_round_trip", test_prop_gains_round_trip},
+        {"prop_gains_refused", test_prop_gains_refused},
+        {"curve_shift_recovered", test_curve_shift_recovered},
+        {"cli_gains", test_cli_gains},
     };
 
     int passed = 0;
