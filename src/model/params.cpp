@@ -153,6 +153,7 @@ Params parse_params(const std::string& text, const std::string& source)
     scalar("prop_rest_slope", p.prop_rest_slope);
     scalar("k_prop_below_hz_per_v", p.k_prop_below);
     scalar("k_prop_above_hz_per_v", p.k_prop_above);
+    scalar("k_prop_at_hz", p.k_prop_at);
     scalar("vctrl_lo_v", p.vctrl_lo);
     scalar("vctrl_hi_v", p.vctrl_hi);
     scalar("vctrl_hold_v", p.vctrl_hold);
@@ -206,7 +207,7 @@ Params parse_params(const std::string& text, const std::string& source)
     // missing and exclusive names
     for (const auto& [name, setter] : setters) {
         const bool optional = name == "trim_step" || name == "trim_ratios" || name == "prop_slow_share"
-                              || name == "prop_slow_tau_s" || name == "vctrl_leak_a";
+                              || name == "prop_slow_tau_s" || name == "vctrl_leak_a" || name == "k_prop_at_hz";
         if (!optional && !lines.count(name))
             throw ModelError(source + ": missing " + name);
     }
@@ -240,6 +241,8 @@ Params parse_params(const std::string& text, const std::string& source)
     else
         require(p.k_prop_below <= 0.0, "k_prop_below_hz_per_v",
                 "must not be positive, because UP lowers the node and must speed the ring");
+    if (lines.count("k_prop_at_hz"))
+        require(p.k_prop_at > 0.0, "k_prop_at_hz", "must be positive");
     require(p.vctrl_hi > p.vctrl_lo, "vctrl_hi_v", "must lie above vctrl_lo_v");
     require(p.vctrl_hold >= p.vctrl_lo && p.vctrl_hold <= p.vctrl_hi, "vctrl_hold_v",
             "must lie in the control window");

@@ -48,6 +48,7 @@ struct Params {
     double prop_rest_slope = 1.0;
     double k_prop_below = 0.0;
     double k_prop_above = 0.0;
+    double k_prop_at = 0.0;   // ring frequency of the gains, which then scale with the band's; 0 keeps them fixed
 
     double vctrl_lo = 0.0;
     double vctrl_hi = 0.0;
@@ -73,6 +74,7 @@ struct Params {
     double period() const { return 1.0 / f_ref; }
     double dn_ratio(int trim) const;
     double prop_rest(double vctrl) const { return prop_rest_offset + prop_rest_slope * vctrl; }
+    double prop_gain_scale(double ring_frequency) const { return k_prop_at > 0.0 ? ring_frequency / k_prop_at : 1.0; }
 };
 
 Params read_params(const std::string& path);

@@ -59,6 +59,11 @@ double Motion::deviation_turn() const
 Span::Span(const Params& params, const Controls& controls, const LoopState& state, double i_int, double i_prop)
     : params_(params), curve_(params.bands[controls.band]), bound_(std::nan(""))
 {
+    // the node's gains follow the band's frequency at the span's start, which moves little within a span
+    const double scale = params.prop_gain_scale(curve_.at(state.vctrl));
+    k_below_ = scale * params.k_prop_below;
+    k_above_ = scale * params.k_prop_above;
+
     const double share = params.prop_slow_share;
     const double tau_fast = params.r_prop * params.c_prop;
     Motion& m = first_;
@@ -151,7 +156,7 @@ std::vector<Span::Regime> Span::regimes(double t) const
 double Span::frequency(const Motion& m, double t) const
 {
     const double deviation = m.deviation(t);
-    const double gain = deviation < 0.0 ? params_.k_prop_below : params_.k_prop_above;
+    const double gain = deviation < 0.0 ? k_below_ : k_above_;
     return curve_.at(m.vctrl(t)) + gain * deviation;
 }
 
@@ -161,7 +166,7 @@ double Span::piece_phase(const Motion& m, double t0, double t1) const
     if (t1 <= t0)
         return 0.0;
     const double middle = m.deviation(0.5 * (t0 + t1));
-    const double gain = middle < 0.0 ? params_.k_prop_below : params_.k_prop_above;
+    const double gain = middle < 0.0 ? k_below_ : k_above_;
     const double cycles = (t1 - t0) * curve_.at(m.mean_vctrl(t0, t1)) + gain * m.deviation_integral(t0, t1);
     if (cycles < 0.0)
         throw ModelError("ring frequency below zero; check k_prop against the pump currents");

@@ -70,6 +70,8 @@ private:
 
     const Params& params_;
     const TuningCurve& curve_;
+    double k_below_;
+    double k_above_;
     Motion first_;
     Motion second_;
     double bound_;

@@ -1175,6 +1175,31 @@ void test_cli_refused()
 
 }
 
+void test_gain_follows_band_frequency()
+{
+    // N = 12 in band 1: with the gains fixed the proportional share grows by 16/12, with the
+    // gains given at 6.4 GHz it stays that of N = 16
+    Params p = example();
+    p.i_cpi_up = p.i_cpi_dn = 0.0;
+    p.i_cpp_dn = p.i_cpp_up;
+    p.t_ov = 0.0;
+    const Setting n12 = {1, 0, 12};
+    auto share = [&](const Params& q) {
+        const Trajectory t = step_run(q, n12, 100 * ps, 4);
+        return 1.0 - t.error[2] / t.error[1];
+    };
+    expect_relative(share(p), theory_g(p) * 16.0 / 12.0, 0.01, "fixed gains at N = 12");
+    Params scaled = p;
+    scaled.k_prop_at = ring_frequency();
+    expect_relative(share(scaled), theory_g(p), 0.01, "gains given at 6.4 GHz, N = 12");
+    expect_relative(1.0 - step_run(scaled, band4, 100 * ps, 4).error[2] / step_run(scaled, band4, 100 * ps, 4).error[1],
+                    theory_g(p), 0.01, "gains given at 6.4 GHz, N = 16");
+
+    const std::string text = example_text() + "k_prop_at_hz = 0\n";
+    expect_contains(refusal([&] { parse_params(text, "zero.txt"); }, "k_prop_at_hz = 0"), "k_prop_at_hz",
+                    "zero reference frequency");
+}
+
 // proportional gains from kick trains
 
 // the example turned to a node that UP raises, with the same gain on both sides
@@ -1386,6 +1411,7 @@ int main(int argc, char** argv)
         {"recorded_first_loop_run", test_recorded_first_loop_run},
         {"cli_step_and_compare", test_cli_step_and_compare},
         {"cli_refused", test_cli_refused},
+        {"gain_follows_band_frequency", test_gain_follows_band_frequency},
         {"model_kick_known_gains", test_model_kick_known_gains},
         {"prop_gains_round_trip", test_prop_gains_round_trip},
         {"prop_gains_refused", test_prop_gains_refused},
