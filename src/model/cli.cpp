@@ -35,7 +35,7 @@ const char* usage_text =
     "  estmodel fit --trajectory F [--cycles K]\n"
     "  estmodel coldstart --params F --n N [--write T:ADDR:DATA ...] [--reset T ...] [--until T]\n"
     "                     [--dead pumps|feedback] [--csv OUT.csv]\n"
-    "  estmodel propgain --params F --band B --freq F0 --skew S --cycles K --g-up G --g-dn G\n"
+    "  estmodel propgain --params F --band B --freq F0 --skew S --cycles K [--baseline K] --g-up G --g-dn G\n"
     "  estmodel seedcurves --params F --band B --point V:F [--point V:F ...] [--check B:V:F ...] --write OUT\n";
 
 class Options {
@@ -263,11 +263,13 @@ std::string run_compare(const std::vector<std::string>& args)
 // gains of the proportional node's sides that reproduce the kick bench's steady g of each sign
 std::string run_propgain(const std::vector<std::string>& args)
 {
-    const Options options(args, {"--params", "--band", "--freq", "--skew", "--cycles", "--g-up", "--g-dn"});
+    const Options options(args,
+                          {"--params", "--band", "--freq", "--skew", "--cycles", "--baseline", "--g-up", "--g-dn"});
     KickSetup setup;
     setup.band = options.integer("--band", 0, band_count - 1);
     setup.skew = options.number("--skew");
     setup.cycles = options.integer("--cycles", 8, 1000);
+    setup.baseline = options.integer("--baseline", 0, 1000, 0);
     const double freq = options.number("--freq");
     const double g_up = options.number("--g-up");
     const double g_dn = options.number("--g-dn");

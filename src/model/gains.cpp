@@ -123,6 +123,8 @@ ModelKick model_kick(const Params& params, const KickSetup& setup)
         throw ModelError("band " + std::to_string(setup.band) + " outside 0 .. 7");
     if (!(setup.vctrl >= params.vctrl_lo && setup.vctrl <= params.vctrl_hi))
         throw ModelError("the kick's vctrl lies outside the control window");
+    if (setup.baseline != 0 && setup.baseline < 3)
+        throw ModelError("a baseline with the pumps on needs at least three zero-skew cycles");
 
     Controls controls;
     controls.band = setup.band;
@@ -130,7 +132,6 @@ ModelKick model_kick(const Params& params, const KickSetup& setup)
     controls.pump_en = true;
     LoopState state;
     state.vctrl = setup.vctrl;
-    const double rate = params.bands[setup.band].at(setup.vctrl);
 
     double phase = 0.0;
     auto run_to = [&](double t, bool up, bool dn) {
@@ -145,21 +146,27 @@ ModelKick model_kick(const Params& params, const KickSetup& setup)
     // the later one and off a reset overlap after it
     std::vector<double> marks;
     const bool up_first = skew > 0.0;
-    for (int k = 0; k <= setup.cycles; ++k) {
+    const int edges = setup.baseline + setup.cycles;
+    for (int k = 0; k <= edges; ++k) {
         const double reference = (k + 1) * period;
         run_to(reference - setup.lead, false, false);
         marks.push_back(phase);
-        if (k == setup.cycles)
+        if (k == edges)
             break;
-        const double first = std::min(reference, reference + skew);
-        const double second = std::max(reference, reference + skew);
-        run_to(first, false, false);
-        run_to(second, up_first, !up_first);
-        run_to(second + params.t_ov, true, true);
+        const double s = k < setup.baseline ? 0.0 : skew;
+        run_to(std::min(reference, reference + s), false, false);
+        if (s != 0.0)
+            run_to(std::max(reference, reference + s), up_first, !up_first);
+        run_to(std::max(reference, reference + s) + params.t_ov, true, true);
     }
 
+    // the free-running rate, or that of the last three zero-skew edges
+    const int b = setup.baseline;
+    const double rate =
+        b == 0 ? params.bands[setup.band].at(setup.vctrl) : (marks[b - 1] - marks[b - 3]) / (2.0 * period);
+
     ModelKick kick;
-    for (int k = 0; k < setup.cycles; ++k)
+    for (int k = b; k < edges; ++k)
         kick.advance.push_back((marks[k + 1] - marks[k]) / rate - period);
 
     const meas::Line steady = meas::steady_line(kick.advance, setup.steady_first);

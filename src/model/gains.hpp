@@ -34,7 +34,9 @@ Params with_kick_gains(Params params, const SignGains& up, const SignGains& dn, 
 // open-loop train of phase detector events at a fixed skew (t_fb - t_ref) in one band, measured
 // as the kick bench measures the transistors: the ring time gained in each cycle against the
 // free-running rate, read `lead` before each reference edge, and a line fitted to the gains of
-// cycles steady_first .. cycles - 1, whose intercept and slope over the skew are g and h
+// cycles steady_first .. cycles - 1, whose intercept and slope over the skew are g and h. With a
+// baseline, that many zero-skew events with the pumps on come first, and the rate is read over
+// the last three of them, so the charge of the reset overlap stays out of g and h.
 struct ModelKick {
     std::vector<double> advance;
     double g = 0.0;
@@ -47,6 +49,7 @@ struct KickSetup {
     double skew = 0.0;
     int cycles = 12;
     int steady_first = 5;
+    int baseline = 0;
     double lead = 0.3e-9;
 };
 

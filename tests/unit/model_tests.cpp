@@ -1252,6 +1252,29 @@ void test_model_kick_known_gains()
                     "h of an UP train");
 }
 
+void test_model_kick_baseline()
+{
+    // DN 30% above UP with a 40 ps overlap: the overlap's net charge moves every cycle's advance,
+    // which a baseline with the pumps on takes out
+    Params p = tail_example();
+    p.i_cpi_up = p.i_cpi_dn = 1e-15;
+    p.i_cpp_dn = 1.3 * p.i_cpp_up;
+    p.t_ov = 40 * ps;
+    const double up_gain = p.k_prop_above * p.i_cpp_up * p.r_prop / ring_frequency();
+    KickSetup up = kick_at_target(p, 50 * ps), dn = kick_at_target(p, -50 * ps);
+    expect(model_kick(p, up).g < 0.9 * up_gain, "without a baseline the overlap weakens UP");
+    expect(model_kick(p, dn).g > 1.1 * 1.3 * up_gain, "and strengthens DN");
+
+    up.baseline = dn.baseline = 4;
+    const ModelKick up_kick = model_kick(p, up);
+    expect_relative(up_kick.g, up_gain, 0.01, "UP with the baseline");
+    expect_relative(model_kick(p, dn).g, 1.3 * up_gain, 0.01, "DN with the baseline");
+    expect(up_kick.advance.size() == 12, "the baseline adds no train cycle");
+
+    up.baseline = 2;
+    refusal([&] { model_kick(p, up); }, "a baseline of two cycles");
+}
+
 void test_prop_gains_round_trip()
 {
     // mismatched pumps, overlap and integral path as measured; both orders of the two gains
@@ -1345,6 +1368,9 @@ void test_cli_gains()
     expect_refused(with({"--g-up", "0.2"}), "missing --g-dn");
     expect_refused(with({"--g-up", "fast", "--g-dn", "0.3"}), "garbled --g-up");
     expect_refused(with({"--g-up", "-0.2", "--g-dn", "0.3"}), "UP gain of the wrong sign");
+    expect_refused(with({"--g-up", "0.2", "--g-dn", "0.3", "--baseline", "four"}), "garbled --baseline");
+    const auto based = results(estmodel(with({"--g-up", "0.2", "--g-dn", "0.3", "--baseline", "4"})));
+    expect_near(get(based, "g_dn"), 0.3, 1e-4, "propgain g_dn with a baseline");
     expect_refused({"propgain", "--params", params, "--band", "0", "--freq", "7e9", "--skew", "50e-12",
                     "--cycles", "12", "--g-up", "0.2", "--g-dn", "0.3"}, "a band that misses the frequency");
 
@@ -1413,6 +1439,7 @@ int main(int argc, char** argv)
         {"cli_refused", test_cli_refused},
         {"gain_follows_band_frequency", test_gain_follows_band_frequency},
         {"model_kick_known_gains", test_model_kick_known_gains},
+        {"model_kick_baseline", test_model_kick_baseline},
         {"prop_gains_round_trip", test_prop_gains_round_trip},
         {"prop_gains_refused", test_prop_gains_refused},
         {"curve_shift_recovered", test_curve_shift_recovered},
