@@ -1,4 +1,4 @@
-# shared by the kick and loop benches; source it from the project root with `bench` set
+# shared by the kick, model and loop benches; source it from the project root with `bench` set
 
 fail() { echo "$bench: $*" >&2; exit 1; }
 
@@ -24,6 +24,9 @@ window_lo=0.22
 window_hi=0.38
 band_step=1.12
 point_ns=20
+# The pumps come on at the settle (cycle 8) and run four cycles at zero skew before a kick train,
+# so the charge that they leave at the reset overlap is in the baseline rate and not in the gains.
+train_start=12
 # At ff the decks stall at a 3 ps step within the first few ns (reported at the bias enable or
 # a band input), and a 2 ps step runs, so ff starts there.
 max_step=3p
@@ -186,19 +189,23 @@ open_point() {
     fail "$tag still drifts at $length ns"
 }
 
-# band and vctrl for 6.4 GHz within $3 (relative); writes VARIANT_preset.txt with the band,
-# vctrl, frequency, vtail and vbp, and VARIANT_points.txt with every point run
+# band and vctrl for 6.4 GHz within $2 (relative), in band $3 when given; writes
+# VARIANT_preset.txt with the band, vctrl, frequency, vtail and vbp, and VARIANT_points.txt with
+# every point run
 find_preset() {
-    local variant=$1 cells=cells_$1.spice tolerance=$2
-    local centre f_mid band
+    local variant=$1 cells=cells_$1.spice tolerance=$2 band=${3:-}
+    local centre f_mid
     centre=$(awk -v a="$window_lo" -v b="$window_hi" 'BEGIN { printf "%.4f", (a + b) / 2 }')
-    # the band probes only choose a band, so they may still drift by 0.5%
-    f_mid=$(open_point "$cells" 4 "$centre" "${variant}_band4" "" 0.005 | cut -d' ' -f1)
-    band=$(awk -v f="$f_mid" -v t="$target" -v s="$band_step" \
-        'BEGIN { b = int(4 + log(t / f) / log(s) + 0.5); if (b < 0) b = 0; if (b > 7) b = 7; print b }')
+    if [ -z "$band" ]; then
+        # the band probes only choose a band, so they may still drift by 0.5%
+        f_mid=$(open_point "$cells" 4 "$centre" "${variant}_band4" "" 0.005 | cut -d' ' -f1)
+        band=$(awk -v f="$f_mid" -v t="$target" -v s="$band_step" \
+            'BEGIN { b = int(4 + log(t / f) / log(s) + 0.5); if (b < 0) b = 0; if (b > 7) b = 7; print b }')
+    fi
+    [[ "$band" =~ ^[0-7]$ ]] || fail "$variant: band '$band' outside 0 .. 7"
     # the band step differs between corners, so a second point at the centre of the band found
     # gives the step there and moves to the band whose centre is nearest the target
-    if [ "$band" != 4 ]; then
+    if [ -z "${3:-}" ] && [ "$band" != 4 ]; then
         local f_band
         f_band=$(open_point "$cells" "$band" "$centre" "${variant}_band$band" "" 0.005 | cut -d' ' -f1)
         band=$(awk -v f4="$f_mid" -v f="$f_band" -v b="$band" -v t="$target" 'BEGIN {
@@ -233,4 +240,58 @@ find_preset() {
         fi
     done
     fail "$variant: no vctrl within $tolerance of $target GHz after four secant steps in band $band"
+}
+
+# kick train on the preset of VARIANT: pumps on after the settle, zero skew until reference cycle
+# $train_start, then $4 cycles at skew $3; with "divider" as $5 it also writes the ring and
+# divider nodes
+train_deck() {
+    local variant=$1 sign=$2 s=$3 cycles=$4 columns=""
+    local band v_c
+    read -r band v_c _ < "${variant}_preset.txt"
+    {
+        echo "vrefs refsrc 0 pulse(0 {vdd} 0.5n 20p 20p 1230p 2.5n)"
+        echo "rref refsrc refs 50"
+        # feedback through a copy of the divider's output stage, 0.3 ps behind the reference
+        # source so that no two breakpoints coincide
+        awk -v s="$s" -v vdd="$vdd" -v first="$train_start" -v cycles="$cycles" 'BEGIN {
+            printf "vfbs fbs 0 pwl(0 0"
+            for (k = 0; k <= first + cycles; k++) {
+                t = 0.5e-9 + k * 2.5e-9 + (k >= first ? s : 0) + 0.3e-12
+                printf " %.5e 0 %.5e %.4f %.5e %.4f %.5e 0", t, t + 20e-12, vdd, t + 1250e-12, vdd, t + 1270e-12
+            }
+            printf ")\n"
+        }'
+        echo "rfb fbs fbin 50"
+        echo "xfb1 0 vdd fbin fbmid INVx1_ASAP7_75t_R"
+        echo "xfb2 0 vdd fbmid fb INVx2_ASAP7_75t_R"
+        echo "vens pump_ens 0 pwl(0 0 ${point_ns}n 0 $(awk -v t="$point_ns" 'BEGIN { print t + 0.02 }')n {vdd})"
+        echo "xen1 0 vdd pump_ens pump_enm INVx1_ASAP7_75t_R"
+        echo "xen2 0 vdd pump_enm pump_en INVx1_ASAP7_75t_R"
+        echo ".ic v(xcore.op)=$vdd v(xcore.on)=0 v(xcore.vctrl)=$v_c"
+        echo ".control"
+        echo "set wr_singlescale"
+        echo "set wr_vecnames"
+        echo "tran 1p $(awk -v f="$train_start" -v c="$cycles" 'BEGIN { print 0.5 + (f + c) * 2.5 + 1 }')n 0 $max_step uic"
+        if [ "${5:-}" = divider ]; then
+            echo "let ring = v(xcore.op) - v(xcore.on)"
+            echo "let half_diff = v(xcore.half_p) - v(xcore.half_n)"
+            columns="ring half_diff v(xcore.half) v(fbdiv)"
+        fi
+        echo "wrdata train_${variant}_$sign.txt v(ref) v(fb) v(clk) v(xcore.vtail) v(xcore.vctrl)${columns:+ $columns}"
+        echo ".endc"
+    } | core_deck "cells_$variant.spice" "$band" > "train_${variant}_$sign.sp"
+}
+
+# gains of a train run by train_deck, from the free-running rate of its last three zero-skew
+# cycles; estmeas kick's name = value lines
+train_gains() {
+    local variant=$1 sign=$2 s=$3 cycles=$4
+    local baseline_from baseline_to train_from
+    baseline_from=$(awk -v f="$train_start" 'BEGIN { printf "%.4e", 0.5e-9 + (f - 3) * 2.5e-9 - 0.1e-9 }')
+    baseline_to=$(awk -v f="$train_start" 'BEGIN { printf "%.4e", 0.5e-9 + (f - 1) * 2.5e-9 + 0.4e-9 }')
+    train_from=$(awk -v f="$train_start" 'BEGIN { printf "%.4e", 0.5e-9 + f * 2.5e-9 - 0.1e-9 }')
+    "$estmeas" kick --wave "train_${variant}_$sign.txt" --ref "v(ref)" --clk "v(clk)" --node "v(xcore.vtail)" \
+        --level "$half" --skew "$s" --baseline-from "$baseline_from" --baseline-to "$baseline_to" \
+        --train-from "$train_from" --cycles "$cycles"
 }
