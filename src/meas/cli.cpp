@@ -6,9 +6,11 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <functional>
 #include <map>
 #include <set>
 #include <sstream>
+#include <utility>
 
 #include "meas/crossing.hpp"
 #include "meas/integral.hpp"
@@ -47,7 +49,8 @@ const char* usage_text =
     "               [--cycles K] [--trajectory OUT.csv]\n"
     "  estmeas lag --wave F --from-signal COL --from-level V [--from-falling] --to-signal COL --to-level V\n"
     "               [--to-falling] [--from T0] [--to T1]\n"
-    "  estmeas startup --wave F --signal COL --level V --settle-from T0 --to T1\n";
+    "  estmeas startup --wave F --signal COL --level V --settle-from T0 --to T1\n"
+    "  estmeas worst --figures F --prefix P (--max | --min)\n";
 
 class Options {
 public:
@@ -243,32 +246,57 @@ std::string run_kick(const std::vector<std::string>& args)
     return text;
 }
 
-// one figure from a file of "name = value" lines, as estmeas prints them
-double read_figure(const std::string& path, const std::string& name)
+// the figures of a file of "name = value" lines, as estmeas prints them, whose names are kept
+std::vector<std::pair<std::string, double>> read_figures(const std::string& path,
+                                                         const std::function<bool(const std::string&)>& keep)
 {
     std::ifstream file(path);
     if (!file)
         throw MeasError("cannot read '" + path + "'");
+    std::vector<std::pair<std::string, double>> figures;
     std::string text;
-    bool found = false;
-    double value = 0;
     while (std::getline(file, text)) {
         const auto equals = text.find(" = ");
-        if (equals == std::string::npos || text.substr(0, equals) != name)
+        if (equals == std::string::npos || !keep(text.substr(0, equals)))
             continue;
-        if (found)
-            throw MeasError(name + " given twice in '" + path + "'");
+        const std::string name = text.substr(0, equals);
         const std::string number = text.substr(equals + 3);
         char* end = nullptr;
         errno = 0;
-        value = std::strtod(number.c_str(), &end);
+        const double value = std::strtod(number.c_str(), &end);
         if (end == number.c_str() || *end != '\0' || errno != 0 || !std::isfinite(value))
             throw MeasError("garbled " + name + " in '" + path + "'");
-        found = true;
+        figures.emplace_back(name, value);
     }
-    if (!found)
+    return figures;
+}
+
+double read_figure(const std::string& path, const std::string& name)
+{
+    const auto figures = read_figures(path, [&](const std::string& found) { return found == name; });
+    if (figures.empty())
         throw MeasError("no " + name + " in '" + path + "'");
-    return value;
+    if (figures.size() > 1)
+        throw MeasError(name + " given twice in '" + path + "'");
+    return figures.front().second;
+}
+
+// the largest or least of the figures whose names start with a prefix
+std::string run_worst(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--figures", "--prefix"}, {"--max", "--min"});
+    if (options.has("--max") == options.has("--min"))
+        throw UsageError("give exactly one of --max and --min");
+    const std::string prefix = options.text("--prefix");
+    const std::string path = options.text("--figures");
+    const auto figures = read_figures(path, [&](const std::string& name) { return name.rfind(prefix, 0) == 0; });
+    if (figures.empty())
+        throw MeasError("no figure named " + prefix + "... in '" + path + "'");
+    const bool largest = options.has("--max");
+    double worst = figures.front().second;
+    for (const auto& figure : figures)
+        worst = largest ? std::max(worst, figure.second) : std::min(worst, figure.second);
+    return line("worst", "%.10g", worst) + line("figures", static_cast<long>(figures.size()));
 }
 
 std::string run_kickpair(const std::vector<std::string>& args)
@@ -486,6 +514,8 @@ int run_estmeas(const std::vector<std::string>& args, std::ostream& out, std::os
             result = run_lag(args);
         else if (command == "startup")
             result = run_startup(args);
+        else if (command == "worst")
+            result = run_worst(args);
         else
             throw UsageError("unknown command '" + command + "'");
         out << result << std::flush;

@@ -680,6 +680,33 @@ void test_kick_pair()
     expect(pair("kick_up.txt", "kick_none.txt").status != 0, "a missing file fails");
 }
 
+void test_worst_of_figures()
+{
+    std::ofstream(scratch("rows.txt")) << "bw_mhz_seed_n12 = 18.5\nbw_mhz_nominal_n16 = 24.25\nlock_time_us_n12 = 1.2\n"
+                                       << "bw_mhz_seed_n16 = 16.75\nbw_max_mhz = 99\n";
+    std::ofstream(scratch("rows_swapped.txt")) << "bw_mhz_seed_n16 = 16.75\nbw_mhz_nominal_n16 = 24.25\n"
+                                               << "bw_mhz_seed_n12 = 18.5\n";
+    auto worst = [](const std::string& file, const std::string& prefix, const std::string& how) {
+        return estmeas({"worst", "--figures", scratch(file), "--prefix", prefix, how});
+    };
+    for (const std::string file : {"rows.txt", "rows_swapped.txt"}) {
+        const auto high = results(worst(file, "bw_mhz_", "--max"));
+        expect_near(get(high, "worst"), 24.25, 1e-9, "largest bandwidth of " + file);
+        expect(get(high, "figures") == 3, "three bandwidths in " + file);
+        expect_near(get(results(worst(file, "bw_mhz_", "--min")), "worst"), 16.75, 1e-9, "least bandwidth of " + file);
+    }
+    expect_near(get(results(worst("rows.txt", "lock_time_us_", "--max")), "worst"), 1.2, 1e-9, "one figure");
+
+    std::ofstream(scratch("rows_never.txt")) << "lock_time_us_n12 = 1.2\nlock_time_us_n16 = never\n";
+    expect(worst("rows_never.txt", "lock_time_us_", "--max").status != 0, "a figure that is not a number fails");
+    expect(worst("rows.txt", "peaking_db_", "--max").status != 0, "no figure of the prefix fails");
+    expect(worst("rows_none.txt", "bw_mhz_", "--max").status != 0, "a missing file fails");
+    expect(estmeas({"worst", "--figures", scratch("rows.txt"), "--prefix", "bw_mhz_"}).status != 0,
+           "neither --max nor --min fails");
+    expect(estmeas({"worst", "--figures", scratch("rows.txt"), "--prefix", "bw_mhz_", "--max", "--min"}).status != 0,
+           "both --max and --min fail");
+}
+
 void test_kick_sign_of_slowing()
 {
     // a negative skew that slows the ring reads a positive gain, one that speeds it a negative one
@@ -1040,6 +1067,7 @@ int main(int argc, char** argv)
         {"monotonic_table", test_monotonic_table},
         {"ring_fit", test_ring_fit},
         {"settle_counts_and_error", test_settle_counts_and_error},
+        {"worst_of_figures", test_worst_of_figures},
         {"lag_known", test_lag_known},
         {"lag_refused", test_lag_refused},
         {"startup_known", test_startup_known},
