@@ -40,7 +40,10 @@ The ring runs at
 
     f = F_band(vctrl) + K · δ,   K = ``k_prop_below_hz_per_v`` for δ < 0, ``k_prop_above_hz_per_v`` for δ > 0
 
-where F_band is the band's tuning curve, linear between its points. K takes the sign of the
+where F_band is the band's tuning curve, linear between its points. When ``k_prop_at_hz`` is
+given, K is the gain at that ring frequency and scales with the band's frequency at the start of
+each span, because a self-biased ring's gain against its tail bias is a fixed fraction of its
+frequency. Without it K is the same in every band. K takes the sign of the
 physics, positive for vtail and negative for vbp. The side that UP drives must speed the ring, so
 the file is refused when that gain has the wrong sign. The other side may have either sign,
 because the first loop's ring sped up on both sides of vbp's rest (finding R25 of the design review). Each span
@@ -169,6 +172,9 @@ example typed from the first loop's recorded figures, with the pump on vbp; it i
    * - ``k_prop_below_hz_per_v``, ``k_prop_above_hz_per_v``
      - ring frequency against the node below and above its rest (positive when a higher node
        speeds the ring)
+   * - ``k_prop_at_hz``
+     - ring frequency at which the two gains hold, from which they scale with the band's
+       frequency (optional)
    * - ``vctrl_lo_v``, ``vctrl_hi_v``
      - control window
    * - ``vctrl_hold_v``, ``tau_hold_s``
@@ -236,6 +242,20 @@ Each command prints ``name = value`` lines, and exits with 2 and a message on an
        every reference cycle with ``k,t_ref_ns,phase_error_ps,code,vctrl_v,prop_mv,rst_n,band,trim,
        n,bias_en,vctrl_hold,pump_en,locked,trimmed,lol,no_band,fail``. A write or a reset that
        falls after the run's end is an error.
+   * - ``estmodel propgain --params F --band B --freq F0 --skew S --cycles K [--baseline K] --g-up G --g-dn G``
+     - Runs the model open loop through a train of K phase detector events at skew S (UP) and at
+       -S (DN) in band B where the ring runs at F0, measured as the kick bench measures the
+       transistors, and sets the gain of each side of the node's rest so that the model's steady
+       g of each train equals the given one. With ``--baseline``, that many zero-skew events with
+       the pumps on come first, and the ring's rate over the last three of them is the baseline
+       of the train, as in the kick bench. Prints ``k_prop_below_hz_per_v``,
+       ``k_prop_above_hz_per_v``, the model's ``g_up``, ``g_dn``, ``h_up`` and ``h_dn``, and
+       ``vctrl_v`` of the trains.
+   * - ``estmodel seedcurves --params F --band B --point V:F ... [--check B:V:F ...] --write OUT``
+     - Fits f(v) = ratio · F(v + shift) of band B's curve to the measured points (the ratio stays
+       1 with one point), prints ``shift_v``, ``ratio``, ``fit_rms_pct`` and the error at each
+       check point of another band, and writes every band so moved to OUT, straight on past the
+       ends of the curves.
 
 Trajectories are csv files with the header ``k,t_ref_ns,phase_error_ps``, as ``estmeas loop
 --trajectory`` writes them. k must count up by one and the time must rise; the first row is the
@@ -349,12 +369,70 @@ Neither the preset start nor the split of h can be left out:
      - −77.27
      - 105.00
 
+Fitted parameters
+-----------------
+
+``benches/lib/fits.sh`` measures every parameter at the bench's corner and writes
+``fit_nominal.txt`` (nominal devices) and ``fit_seed.txt`` (the loop's mismatch seed), each line
+with the run that it came from. Decks that carry the seed place the blocks in the top's order, so
+that every device draws the offset that it has in the whole deck. The runs go in two lanes of at
+most two decks each, and each run prints its wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameters
+     - run
+   * - ``band0_points`` … ``band7_points``
+     - The osc bench's deck on the nominal cells, five points a band over the window. Its point
+       for 6.4 GHz is the nominal preset. For the seed, the nominal curves are moved along vctrl
+       and scaled (``seedcurves``) through the seed's preset points and checked at one seed point
+       two bands away. The seed's preset starts in the nominal band and moves one band at a time
+       while 6.4 GHz lies past the window's edge, and it is held to 0.5%.
+   * - ``r_prop_ohm``, ``prop_rest_offset_v``, ``prop_rest_slope``
+     - Bias generator, hold and both pumps at dc: ±2 µA into vtail at the preset's vctrl, and
+       vtail against vctrl over the window fitted by a line. Only gates of the ring hang on vtail,
+       so the ring is left out.
+   * - ``i_cpi_up_a`` … ``i_cpp_dn_a``, ``trim_ratios``
+     - The same dc deck with vtail held at its rest and the pumps switched statically. The ratio of
+       each code is est_cpi's DN current over that of code 0. The deck has the pump bench's shunt
+       of 10 GΩ on every node (1 GΩ for the trim sweeps) and steps the code in its gray sequence,
+       because the dc solver needs both for the source nodes of switched-off units.
+   * - ``c1_f``, ``c_prop_f``
+     - C1 and C2 of the top netlist times the corner's capacitor scale.
+   * - ``k_prop_below_hz_per_v``, ``k_prop_above_hz_per_v``, ``k_prop_at_hz``
+     - Kick trains of the kick bench's deck at ±50 ps, 12 cycles after four zero-skew cycles with
+       the pumps on, converted by ``propgain`` with the same baseline. ``k_prop_at_hz`` is the
+       ring's rate over the baseline cycles of the UP train.
+   * - ``t_div_s``, ``t_bias_s``
+     - The UP train before its pumps are enabled: the lags from the ring's falling crossing to the
+       divide-by-2's output, on to the converter's output and on to the divide-by-6/7/8's edge,
+       and the equivalent start of the ring from the run's zero state (``estmeas lag`` and
+       ``startup``).
+   * - ``vctrl_hold_v``, ``tau_hold_s``
+     - est_hold on C1 with the bias generator as its load: the level at dc and the 1/e time from
+       the window's low edge.
+   * - ``t_ov_s``
+     - The pfd bench's deck, nominal.
+   * - ``monitor_tau_s``
+     - The capture bench's deck over its first two cycles, nominal. The offsets are zero.
+
+The model bench (``benches/model/run``) runs the fits, then ``coldstart`` for 4 µs at N = 12, 14 and
+16 with both files, and ``response`` at each N in the band and with the trim that the cold start
+chose. It prints the worst lock time, the least and largest bandwidth and the largest peaking over
+N and both files (``estmeas worst``), and each N's figures, the kick gains and the seed curves'
+fit. A cold start that never locks reads as the run's 4 µs, which fails the lock row. The bench
+also prints the wall time of a 3 µs cold start against the whole transistor deck's 18 s a
+simulated ns. It prints no jitter, because noise is not modelled yet.
+
 Not modelled
 ------------
 
-No parameter is fitted from a bench yet. The logic bench runs on sets written by hand
-(``tests/cases/logic``), each of which names the figures it takes. Noise is not modelled. The
-ring's gain against the proportional node is two straight lines meeting at rest, so a curve with
-its minimum away from rest (the first loop's against vbp with its seed) is only represented by its
-slopes next to rest. The trim scales the DN current of both pumps, while the revised proportional
-pump trims its UP source instead; both move the DN-to-UP ratio the same way.
+The logic bench runs on sets written by hand (``tests/cases/logic``), each of which names the
+figures it takes. The pump currents and the node's rest are taken at the preset of 6.4 GHz and
+used at every N. The monitor's offsets with the seed and the pumps' dependence on vctrl are not
+fitted, and t_bias is the ring's start from the zero state of a transient rather than from a rise
+of bias_en. The loop bench does not run the model yet, so its model_error_pct is not measured.
+Noise is not modelled. The ring's gain against the proportional node is two straight lines meeting
+at rest, so a curve with its minimum away from rest (the first loop's against vbp with its seed)
+is only represented by its slopes next to rest.
