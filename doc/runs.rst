@@ -136,6 +136,168 @@ beside the sign-off run above, it reached 23.5 ns of its transistor run in 26 mi
 the run at about four hours under that load. It was stopped there to free the cores, so its result
 is not recorded yet.
 
+Model bench
+-----------
+
+``signoff sim signoff/estlock.toml model --corner tt --out build/model_tt -j 1`` ran the model
+bench at tt on the commit "Model bench: every model parameter fitted from the osc deck, dc decks,
+kick trains and the pfd and capture decks at the bench's corner, and the model's cold start and
+response at every N with both files". With ``-j 1`` the runs with the wire loads as drawn and
+doubled went one after the other, so at most four ngspice runs went side by side. The whole took
+61.6 minutes of wall time and 143 core-minutes beside two other long runs (load average 8 to 18
+on the 8 cores): 1882 s and 1814 s for the two runs, of which the fits took 1876 s and 1809 s.
+ss and ff were not run.
+
+The figures come from the loop model fitted to schematic benches at tt, each the worst over
+N = 12, 14 and 16 and over the files without mismatch and with the loop's seed. Noise is not
+modelled, so the bench prints no jitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - wire loads as drawn
+     - wire loads doubled
+     - limit
+   * - lock time from a cold start (µs)
+     - 1.495
+     - 1.495
+     - at most 3
+   * - least bandwidth (MHz)
+     - 16.18
+     - 17.86
+     - at least 15
+   * - largest bandwidth (MHz)
+     - 21.16
+     - 24.17
+     - at most 25
+   * - largest peaking (dB)
+     - 1.16
+     - 0.80
+     - at most 1.5
+   * - band and trim at N = 16 with the seed
+     - 4, -4
+     - 4, -4
+     -
+
+Each cold start locked in the band nearest the target and set trimmed, with no restart. With the
+wire loads as drawn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - N
+     - lock (µs)
+     - bandwidth (MHz)
+     - peaking (dB)
+     - ζ
+     - band
+     - trim
+     - static phase error (ps)
+   * - nominal
+     - 12
+     - 1.493
+     - 21.16
+     - 0.83
+     - 1.33
+     - 2
+     - -1
+     - -0.86
+   * - nominal
+     - 14
+     - 1.495
+     - 20.99
+     - 0.79
+     - 1.38
+     - 3
+     - -1
+     - -0.86
+   * - nominal
+     - 16
+     - 1.488
+     - 20.89
+     - 0.77
+     - 1.40
+     - 4
+     - -1
+     - -0.86
+   * - seed
+     - 12
+     - 1.313
+     - 16.39
+     - 1.16
+     - 1.11
+     - 2
+     - -4
+     - -0.64
+   * - seed
+     - 14
+     - 1.320
+     - 16.26
+     - 1.10
+     - 1.15
+     - 3
+     - -4
+     - -0.64
+   * - seed
+     - 16
+     - 1.493
+     - 16.18
+     - 1.07
+     - 1.17
+     - 4
+     - -4
+     - -0.64
+
+With the seed, ζ is 1.11 to 1.17, below the 1.25 that the loop design sets at tt, although the
+peaking row holds. The seed lowers g from 0.257 (UP) and 0.267 (DN) to 0.223 and 0.207 in the
+12-cycle kick trains, as est_cpp's currents fall: with the seed its UP half carries 36.4 µA and
+its DN half 31.8 µA, against 40.5 µA for both without it. est_cpi's UP then carries 4.61 µA
+against 5.19 µA for DN, where both pumps match within 0.2% without mismatch. The seed's curves are the nominal ones moved by -36.0 mV and scaled
+by 0.977, within 0.055% rms of its three preset points and 0.053% of a check point in band 2.
+
+The model takes h from the pumps' dc currents and the curves, the same for both signs, while the
+trains read it apart: 0.0103 (UP) and 0.0067 (DN) against the model's 0.0081 without mismatch, and
+0.0078 and 0.0049 against 0.0058 and 0.0079 with the seed. The means of the two signs agree within
+5% and 8%. The seed's trim ratios rise monotonically but not evenly: the steps from code -9 to -8
+and from +7 to +8 are 6.4% and 5.6%, against about 2% elsewhere and at every code without
+mismatch.
+
+With the wire loads doubled the ring is slower and the gains larger (g 0.293 and 0.302 without
+mismatch), so the largest bandwidth rises to 24.17 MHz at N = 14 without mismatch, within 4% of
+its limit. The seed's preset then lies in band 5 at 0.3407 V, and its cold start at N = 16 still
+chooses band 4.
+
+Wall times of the fits' parts with the wire loads as drawn, the two lanes side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - wall time (s)
+   * - osc deck
+     - 333
+   * - capture deck (monitor taps), pfd deck
+     - 104, 103
+   * - dc decks of the bias generator and pumps, hold deck
+     - 17 to 34, 3
+   * - seed preset in band 4 (three points, 6.419 GHz)
+     - 554
+   * - kick trains of 61.5 ns, two side by side
+     - 934 to 952
+   * - seed check point
+     - 274
+
+A 3 µs cold start of the model took 0.084 s, against about 54000 s for 3 µs of the whole
+transistor deck.
+
+The planted fault ``cpp_dn_sink_integral_size`` was not run through signoff. With its DN sink the
+dc deck at tt gives est_cpp 5.78 µA of DN against 40.5 µA of UP without mismatch, and 4.56 µA
+against 36.4 µA with the seed. The fitted tt files with only that DN current changed, the node's
+gains kept because a DN train's gain falls with its current, give 5.6 to 6.2 dB of peaking and
+8.3 to 9.2 MHz of bandwidth over N.
+
 Monitor bench
 -------------
 
