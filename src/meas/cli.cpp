@@ -6,9 +6,11 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <functional>
 #include <map>
 #include <set>
 #include <sstream>
+#include <utility>
 
 #include "meas/crossing.hpp"
 #include "meas/integral.hpp"
@@ -16,6 +18,7 @@
 #include "meas/loop.hpp"
 #include "meas/monitor.hpp"
 #include "meas/ringfit.hpp"
+#include "meas/timing.hpp"
 #include "meas/wave.hpp"
 
 namespace meas {
@@ -43,7 +46,11 @@ const char* usage_text =
     "  estmeas monotonic --table F (--rising | --falling)\n"
     "  estmeas ringfit --table F [--check F]\n"
     "  estmeas settle --wave F --ref COL --fb COL --phase COL --freq F --n N --vdd V\n"
-    "               [--cycles K] [--trajectory OUT.csv]\n";
+    "               [--cycles K] [--trajectory OUT.csv]\n"
+    "  estmeas lag --wave F --from-signal COL --from-level V [--from-falling] --to-signal COL --to-level V\n"
+    "               [--to-falling] [--from T0] [--to T1]\n"
+    "  estmeas startup --wave F --signal COL --level V --settle-from T0 --to T1\n"
+    "  estmeas worst --figures F --prefix P (--max | --min)\n";
 
 class Options {
 public:
@@ -159,6 +166,44 @@ std::string run_edges(const std::vector<std::string>& args)
     return text;
 }
 
+std::vector<double> edges_of(const Wave& wave, const std::string& signal, double level, bool falling, double from,
+                             double to)
+{
+    const auto& y = wave.column(signal);
+    return falling ? falling_edges(wave.time, y, level, from, to) : rising_edges(wave.time, y, level, from, to);
+}
+
+// lag of each edge of the later signal in [from, to] behind the latest edge of the earlier one
+std::string run_lag(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--wave", "--from-signal", "--from-level", "--to-signal", "--to-level", "--from", "--to"},
+                          {"--from-falling", "--to-falling"});
+    const double from = options.number("--from", whole_file_start);
+    const double to = options.number("--to", whole_file_end);
+    const double from_level = options.number("--from-level");
+    const double to_level = options.number("--to-level");
+    const std::string earlier = options.text("--from-signal");
+    const std::string later = options.text("--to-signal");
+    const Wave wave = read_wave(options.text("--wave"));
+
+    const auto causes = edges_of(wave, earlier, from_level, options.has("--from-falling"), whole_file_start, to);
+    const auto effects = edges_of(wave, later, to_level, options.has("--to-falling"), from, to);
+    const Lag lag = edge_lag(causes, effects);
+    return line("lag_mean_s", "%.6e", lag.mean) + line("lag_min_s", "%.6e", lag.min)
+           + line("lag_max_s", "%.6e", lag.max) + line("edges", static_cast<long>(lag.count));
+}
+
+std::string run_startup(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--wave", "--signal", "--level", "--settle-from", "--to"}, {});
+    const double level = options.number("--level");
+    const double settle_from = options.number("--settle-from");
+    const double to = options.number("--to");
+    const Wave wave = read_wave(options.text("--wave"));
+    const auto edges = edges_of(wave, options.text("--signal"), level, false, whole_file_start, whole_file_end);
+    return line("startup_s", "%.6e", start_delay(edges, settle_from, to));
+}
+
 std::string run_mean(const std::vector<std::string>& args)
 {
     const Options options(args, {"--wave", "--signal", "--from", "--to"}, {});
@@ -201,32 +246,57 @@ std::string run_kick(const std::vector<std::string>& args)
     return text;
 }
 
-// one figure from a file of "name = value" lines, as estmeas prints them
-double read_figure(const std::string& path, const std::string& name)
+// the figures of a file of "name = value" lines, as estmeas prints them, whose names are kept
+std::vector<std::pair<std::string, double>> read_figures(const std::string& path,
+                                                         const std::function<bool(const std::string&)>& keep)
 {
     std::ifstream file(path);
     if (!file)
         throw MeasError("cannot read '" + path + "'");
+    std::vector<std::pair<std::string, double>> figures;
     std::string text;
-    bool found = false;
-    double value = 0;
     while (std::getline(file, text)) {
         const auto equals = text.find(" = ");
-        if (equals == std::string::npos || text.substr(0, equals) != name)
+        if (equals == std::string::npos || !keep(text.substr(0, equals)))
             continue;
-        if (found)
-            throw MeasError(name + " given twice in '" + path + "'");
+        const std::string name = text.substr(0, equals);
         const std::string number = text.substr(equals + 3);
         char* end = nullptr;
         errno = 0;
-        value = std::strtod(number.c_str(), &end);
+        const double value = std::strtod(number.c_str(), &end);
         if (end == number.c_str() || *end != '\0' || errno != 0 || !std::isfinite(value))
             throw MeasError("garbled " + name + " in '" + path + "'");
-        found = true;
+        figures.emplace_back(name, value);
     }
-    if (!found)
+    return figures;
+}
+
+double read_figure(const std::string& path, const std::string& name)
+{
+    const auto figures = read_figures(path, [&](const std::string& found) { return found == name; });
+    if (figures.empty())
         throw MeasError("no " + name + " in '" + path + "'");
-    return value;
+    if (figures.size() > 1)
+        throw MeasError(name + " given twice in '" + path + "'");
+    return figures.front().second;
+}
+
+// the largest or least of the figures whose names start with a prefix
+std::string run_worst(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--figures", "--prefix"}, {"--max", "--min"});
+    if (options.has("--max") == options.has("--min"))
+        throw UsageError("give exactly one of --max and --min");
+    const std::string prefix = options.text("--prefix");
+    const std::string path = options.text("--figures");
+    const auto figures = read_figures(path, [&](const std::string& name) { return name.rfind(prefix, 0) == 0; });
+    if (figures.empty())
+        throw MeasError("no figure named " + prefix + "... in '" + path + "'");
+    const bool largest = options.has("--max");
+    double worst = figures.front().second;
+    for (const auto& figure : figures)
+        worst = largest ? std::max(worst, figure.second) : std::min(worst, figure.second);
+    return line("worst", "%.10g", worst) + line("figures", static_cast<long>(figures.size()));
 }
 
 std::string run_kickpair(const std::vector<std::string>& args)
@@ -440,6 +510,12 @@ int run_estmeas(const std::vector<std::string>& args, std::ostream& out, std::os
             result = run_ringfit(args);
         else if (command == "settle")
             result = run_settle(args);
+        else if (command == "lag")
+            result = run_lag(args);
+        else if (command == "startup")
+            result = run_startup(args);
+        else if (command == "worst")
+            result = run_worst(args);
         else
             throw UsageError("unknown command '" + command + "'");
         out << result << std::flush;
