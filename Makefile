@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/estlock.toml
 CORNER ?= tt
 
-.PHONY: all deps tools meas model loop loop-full osc monitor behav plots test test-unit test-mismatch signoff clean
+.PHONY: all deps tools meas model loop loop-full osc monitor model-bench behav plots test test-unit test-mismatch signoff clean
 
 all: meas model
 
@@ -45,6 +45,17 @@ monitor: deps tools meas
 	@printf '%s\n' 'include = "$(SIGNOFF_CONFIG)"' 'name = "estlock"' '' '[[bench]]' 'name = "monitor"' \
 	    'cell = ["est_monitor", "est_refbuf"]' 'command = "benches/monitor/run"' 'minutes = 120' > build/monitor.toml
 	signoff sim build/monitor.toml monitor --corner $(CORNER) --out build/monitor_$(CORNER)
+
+# The model bench fits the loop model at one corner, about 70 CPU-minutes a run and two runs a
+# corner with the doubled wire loads, so it runs here, from a configuration that adds it and the
+# fault aimed at its rows to the project's own.
+model-bench: deps tools meas model
+	@mkdir -p build
+	@printf '%s\n' 'include = "$(SIGNOFF_CONFIG)"' 'name = "estlock"' '' '[[bench]]' 'name = "model"' \
+	    'cell = ["est_bias", "est_hold", "est_ring", "est_refbuf", "est_pfd", "est_trimref", "est_cpi", "est_cpp",' \
+	    '        "est_div2", "est_d2c", "est_div678", "est_monitor"]' 'command = "benches/model/run"' 'minutes = 120' \
+	    > build/model_bench.toml
+	signoff sim -j 1 build/model_bench.toml model --corner $(CORNER) --out build/model_$(CORNER)
 
 # loop constants with behavioural blocks
 behav: meas

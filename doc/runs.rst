@@ -148,6 +148,10 @@ doubled went one after the other, so at most four ngspice runs went side by side
 on the 8 cores): 1882 s and 1814 s for the two runs, of which the fits took 1876 s and 1809 s.
 ss and ff were not run.
 
+At two runs a corner of about 70 core-minutes each, the bench would take the sign-off run well past
+its time, so it was taken out of the sign-off configuration and runs as
+``make model-bench CORNER=tt``, the same command from a configuration of its own.
+
 The figures come from the loop model fitted to schematic benches at tt, each the worst over
 N = 12, 14 and 16 and over the files without mismatch and with the loop's seed. Noise is not
 modelled, so the bench prints no jitter.
