@@ -43,6 +43,7 @@ const char* usage_text =
     "  estmeas kick --wave F --ref COL --clk COL --node COL --level V --skew S\n"
     "               --baseline-from T0 --baseline-to T1 --train-from T2 [--cycles K]\n"
     "  estmeas kickpair --up F --dn F\n"
+    "  estmeas gainshift --nominal F --shifted F1,F2,...\n"
     "  estmeas monotonic --table F (--rising | --falling)\n"
     "  estmeas ringfit --table F [--check F]\n"
     "  estmeas settle --wave F --ref COL --fb COL --phase COL --freq F --n N --vdd V\n"
@@ -309,6 +310,26 @@ std::string run_kickpair(const std::vector<std::string>& args)
            + line("h_mean", "%.5f", pair.h_mean) + line("zeta", "%.3f", pair.zeta);
 }
 
+// the largest move of g_mean from the nominal pair's over the shifted pairs, as kickpair prints them
+std::string run_gainshift(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--nominal", "--shifted"}, {});
+    const std::string list = options.text("--shifted");
+    std::vector<double> shifted;
+    for (std::size_t start = 0;;) {
+        const auto comma = list.find(',', start);
+        const std::string path = list.substr(start, comma == std::string::npos ? std::string::npos : comma - start);
+        if (path.empty())
+            throw UsageError("an empty name in --shifted");
+        shifted.push_back(read_figure(path, "g_mean"));
+        if (comma == std::string::npos)
+            break;
+        start = comma + 1;
+    }
+    const auto result = worst_gain_shift(read_figure(options.text("--nominal"), "g_mean"), shifted);
+    return line("g_shift_pct", "%.2f", 100 * result.shift) + line("g_shift_worst", static_cast<long>(result.worst + 1));
+}
+
 std::string run_monotonic(const std::vector<std::string>& args)
 {
     const Options options(args, {"--table"}, {"--rising", "--falling"});
@@ -504,6 +525,8 @@ int run_estmeas(const std::vector<std::string>& args, std::ostream& out, std::os
             result = run_kick(args);
         else if (command == "kickpair")
             result = run_kickpair(args);
+        else if (command == "gainshift")
+            result = run_gainshift(args);
         else if (command == "monotonic")
             result = run_monotonic(args);
         else if (command == "ringfit")

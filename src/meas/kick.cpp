@@ -111,6 +111,23 @@ KickPair pair_kicks(double g_up, double h_up, double g_dn, double h_dn)
     return pair;
 }
 
+GainShift worst_gain_shift(double g_nominal, const std::vector<double>& shifted)
+{
+    if (!(g_nominal > 0))
+        throw MeasError("the nominal proportional gain is not positive");
+    if (shifted.empty())
+        throw MeasError("no shifted gain to compare");
+    GainShift result{-1, 0};
+    for (std::size_t i = 0; i < shifted.size(); ++i) {
+        if (!(shifted[i] > 0))
+            throw MeasError("a shifted proportional gain is not positive");
+        const double shift = std::fabs(shifted[i] / g_nominal - 1);
+        if (shift > result.shift)
+            result = {shift, i};
+    }
+    return result;
+}
+
 Monotonic check_monotonic(const std::vector<double>& x, const std::vector<double>& y, bool rising)
 {
     if (x.size() != y.size() || x.size() < 3)

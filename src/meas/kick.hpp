@@ -65,6 +65,13 @@ struct KickPair {
 // steady gains of one train of each sign
 KickPair pair_kicks(double g_up, double h_up, double g_dn, double h_dn);
 
+struct GainShift {
+    double shift;       // largest |g / g_nominal - 1|
+    std::size_t worst;  // index of the shifted gain that gives it
+};
+
+GainShift worst_gain_shift(double g_nominal, const std::vector<double>& shifted);
+
 struct Monotonic {
     bool monotonic;
     double slope_min;

@@ -707,6 +707,34 @@ void test_worst_of_figures()
            "both --max and --min fail");
 }
 
+void test_gain_shift()
+{
+    std::ofstream(scratch("pair_nominal.txt")) << "sign_ratio = 1.0000\ng_mean = 0.2500\n";
+    std::ofstream(scratch("pair_low.txt")) << "g_mean = 0.2000\n";
+    std::ofstream(scratch("pair_high.txt")) << "g_mean = 0.2750\n";
+    auto shift = [](const std::string& nominal, const std::string& shifted) {
+        return estmeas({"gainshift", "--nominal", scratch(nominal), "--shifted", shifted});
+    };
+    const std::string low = scratch("pair_low.txt"), high = scratch("pair_high.txt");
+
+    // 20% down against 10% up, in both orders
+    auto values = results(shift("pair_nominal.txt", low + "," + high));
+    expect_near(get(values, "g_shift_pct"), 20, 0.01, "worst shift, low first");
+    expect_near(get(values, "g_shift_worst"), 1, 0, "worst index, low first");
+    values = results(shift("pair_nominal.txt", high + "," + low));
+    expect_near(get(values, "g_shift_pct"), 20, 0.01, "worst shift, low second");
+    expect_near(get(values, "g_shift_worst"), 2, 0, "worst index, low second");
+    expect_near(get(results(shift("pair_low.txt", high)), "g_shift_pct"), 37.5, 0.01, "shift against a lower nominal");
+
+    std::ofstream(scratch("pair_garbled.txt")) << "g_mean = 0.2.5\n";
+    std::ofstream(scratch("pair_negative.txt")) << "g_mean = -0.2500\n";
+    expect(shift("pair_nominal.txt", scratch("pair_garbled.txt")).status != 0, "a garbled gain fails");
+    expect(shift("pair_nominal.txt", scratch("pair_none.txt")).status != 0, "a missing file fails");
+    expect(shift("pair_nominal.txt", scratch("pair_negative.txt")).status != 0, "a gain of the wrong sign fails");
+    expect(shift("pair_nominal.txt", low + ",").status != 0, "an empty name fails");
+    expect(shift("pair_garbled.txt", high).status != 0, "a garbled nominal fails");
+}
+
 void test_kick_sign_of_slowing()
 {
     // a negative skew that slows the ring reads a positive gain, one that speeds it a negative one
@@ -1064,6 +1092,7 @@ int main(int argc, char** argv)
         {"kick_node_parts", test_kick_node_parts},
         {"kick_refused", test_kick_refused},
         {"kick_pair", test_kick_pair},
+        {"gain_shift", test_gain_shift},
         {"monotonic_table", test_monotonic_table},
         {"ring_fit", test_ring_fit},
         {"settle_counts_and_error", test_settle_counts_and_error},
