@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/estlock.toml
 CORNER ?= tt
 
-.PHONY: all deps tools meas model loop loop-full osc monitor model-bench behav plots test test-unit test-mismatch signoff clean
+.PHONY: all deps tools meas model loop loop-full osc monitor model-bench kick replica behav plots test test-unit test-mismatch signoff clean
 
 all: meas model
 
@@ -56,6 +56,11 @@ model-bench: deps tools meas model
 	    '        "est_div2", "est_d2c", "est_div678", "est_monitor"]' 'command = "benches/model/run"' 'minutes = 120' \
 	    > build/model_bench.toml
 	signoff sim -j 1 build/model_bench.toml model --corner $(CORNER) --out build/model_$(CORNER)
+
+# The kick and replica benches run outside the sign-off run, from a file that adds them and their
+# rows to the project's own.
+kick replica: deps tools meas
+	signoff sim benches/kick/kick.toml $@ --corner $(CORNER) --out build/$@_$(CORNER)
 
 # loop constants with behavioural blocks
 behav: meas

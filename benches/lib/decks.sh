@@ -295,3 +295,35 @@ train_gains() {
         --level "$half" --skew "$s" --baseline-from "$baseline_from" --baseline-to "$baseline_to" \
         --train-from "$train_from" --cycles "$cycles"
 }
+
+# trains of both signs for every variant given after the cycle count, side by side
+run_trains() {
+    local cycles=$1 variant sign s pids=()
+    shift
+    for variant in "$@"; do
+        for sign in up dn; do
+            s=$skew
+            [ "$sign" = dn ] && s=$(awk -v x="$skew" 'BEGIN { print -x }')
+            train_deck "$variant" "$sign" "$s" "$cycles"
+            ( run_spice "train_${variant}_$sign" ) &
+            pids+=($!)
+        done
+    done
+    for s in "${pids[@]}"; do wait "$s" || fail "a train failed"; done
+}
+
+# gains of both signs for variant $1 over $2 cycles, printed under the variant's name and paired
+# in pair_VARIANT.txt
+pair_gains() {
+    local variant=$1 cycles=$2 sign s
+    for sign in up dn; do
+        s=$skew
+        [ "$sign" = dn ] && s=$(awk -v x="$skew" 'BEGIN { print -x }')
+        train_gains "$variant" "$sign" "$s" "$cycles" > "kick_${variant}_$sign.txt" \
+            || fail "kick measurement failed on $variant $sign"
+        grep -v '^advance_' "kick_${variant}_$sign.txt" | sed "s/^/${sign}_${variant}_/"
+    done
+    "$estmeas" kickpair --up "kick_${variant}_up.txt" --dn "kick_${variant}_dn.txt" > "pair_$variant.txt" \
+        || fail "$variant: the gains of the two signs could not be paired"
+    sed -E "s/^([a-z_]+) = /\1_$variant = /" "pair_$variant.txt"
+}
