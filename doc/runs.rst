@@ -247,3 +247,241 @@ is the skew at which the code passes from 10 to 11.
 Every seed's code rises monotonically with skew at both wire loads. The monitor_step row (at most
 15 ps at ss) is met at 12.0 ps, and its stretch row with doubled wires is missed at 16.0 ps (seed
 6). tt and ff were not run.
+
+Crossing corners
+----------------
+
+The specification's ranges of supply, temperature and passive spread allow combinations that the
+three sign-off corners do not hold. Four of them were run once, outside CI, with the shortest bench
+of every block. signoff/crossings.toml includes the project's configuration and adds them as
+corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - models
+     - supply
+     - temperature
+     - rscale and cscale
+   * - ``ss_cold``
+     - ss
+     - 0.665 V
+     - 0 °C
+     - 1.2
+   * - ``ff_hot_low_vdd``
+     - ff
+     - 0.665 V
+     - 85 °C
+     - 0.8
+   * - ``ss_passives_low``
+     - ss
+     - 0.665 V
+     - 85 °C
+     - 0.8
+   * - ``ff_passives_high``
+     - ff
+     - 0.735 V
+     - 0 °C
+     - 1.2
+
+Every run is ``signoff sim signoff/crossings.toml BENCH --corner NAME --out
+build/cross_BENCH_NAME -j 1`` on the commit "make loop-full: three times the bench's patience,
+because the whole transistor loop runs about four hours", after ``make meas``. The benches ran one
+at a time, while runs of other work kept the load average at 5 to 18 on the 8 cores. Every figure
+comes from the schematic.
+
+The rows that these benches' figures are held to:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - row
+     - figure
+     - limit
+   * - osc
+     - range_low
+     - fmin_ghz
+     - at most 4.8 GHz
+   * - osc
+     - range_high
+     - fmax_ghz
+     - at least 6.4 GHz
+   * - osc
+     - band_overlap
+     - overlap_min_pct
+     - at least 5%
+   * - osc
+     - range_low_wire2x, range_high_wire2x, band_overlap_wire2x (stretch)
+     - the same three with cwire at 0.3 fF
+     - the same three
+   * - osc
+     - osc_tail_monotonic
+     - tail_monotonic
+     - at least 1
+   * - pfd
+     - pfd_enable
+     - en_blocks
+     - at least 1
+   * - divider
+     - divider_count
+     - count_errors
+     - at most 0
+   * - pump
+     - pump_window_low
+     - window_lo_v
+     - at most 0.22 V
+   * - pump
+     - pump_window_high
+     - window_hi_v
+     - at least 0.38 V
+   * - pump
+     - pump_trim_cpi_fall, pump_trim_cpi_rise, pump_trim_cpp_fall, pump_trim_cpp_rise
+     - cpi_ratio_fall_pct, cpi_ratio_rise_pct, cpp_ratio_fall_pct, cpp_ratio_rise_pct
+     - at least 28%
+   * - pump
+     - pump_trim_monotonic
+     - ratio_monotonic
+     - at least 1
+   * - capture
+     - monitor_capture
+     - capture_ok
+     - at least 1
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - crossing
+     - figures
+     - result
+     - wall time
+   * - pfd
+     - ss_cold
+     - en_blocks 1
+     - met
+     - 108 s
+   * - pfd
+     - ff_hot_low_vdd
+     - en_blocks 1
+     - met
+     - 99 s
+   * - pfd
+     - ss_passives_low
+     - en_blocks 1
+     - met
+     - 98 s
+   * - pfd
+     - ff_passives_high
+     - en_blocks 1
+     - met
+     - 101 s
+   * - divider
+     - ss_cold
+     - count_errors 0, top 10.3 GHz
+     - met
+     - 312 s
+   * - divider
+     - ff_hot_low_vdd
+     - count_errors 0, top 10.3 GHz
+     - met
+     - 331 s
+   * - divider
+     - ss_passives_low
+     - count_errors 0, top 10.3 GHz
+     - met
+     - 312 s
+   * - divider
+     - ff_passives_high
+     - count_errors 0, top 17.9 GHz
+     - met
+     - 274 s
+   * - pump
+     - ss_cold
+     - window 0.175 to 0.600 V, trim 32.9, 30.7, 32.8 and 30.6%, monotonic 1
+     - all seven met
+     - 106 s
+   * - pump
+     - ff_hot_low_vdd
+     - window 0.194 to 0.567 V, trim 32.2, 29.7, 32.4 and 30.0%, monotonic 1
+     - all seven met
+     - 235 s
+   * - pump
+     - ss_passives_low
+     - window 0.188 to 0.571 V, trim 32.4, 29.9, 32.5 and 30.1%, monotonic 1
+     - all seven met
+     - 173 s
+   * - pump
+     - ff_passives_high
+     - window 0.209 to 0.600 V, trim 32.9, 30.6, 32.8 and 30.5%, monotonic 1
+     - all seven met
+     - 128 s
+   * - capture
+     - ss_cold
+     - none, the deck has no operating point
+     - monitor_capture missed (not measured)
+     - 50 s
+   * - capture
+     - ff_hot_low_vdd
+     - capture_ok 1, codes 2, 6, 10, 15 and 19 at -60 to +60 ps, τ 7.18 ps
+     - met
+     - 641 s
+   * - capture
+     - ss_passives_low
+     - capture_ok 1, codes 4, 7, 10, 14 and 17, τ 9.64 ps
+     - met
+     - 656 s
+   * - capture
+     - ff_passives_high
+     - capture_ok 1, codes 1, 5, 10, 15 and 20, τ 6.07 ps
+     - met
+     - 638 s
+   * - osc
+     - ss_cold
+     - none, 7 of the 40 band points have no operating point
+     - range_low, range_high, band_overlap and osc_tail_monotonic missed (not measured), and the
+       three stretch rows too
+     - 1530 s
+   * - osc
+     - ff_hot_low_vdd
+     - 3.10 to 12.55 GHz, overlap 32.0%, tail 1, doubled wires 3.06 to 11.08 GHz and 39.2%
+     - all seven met
+     - 476 s
+   * - osc
+     - ss_passives_low
+     - 2.09 to 9.94 GHz, overlap 27.1%, tail 1, doubled wires 2.06 to 8.46 GHz and 34.7%
+     - all seven met
+     - 471 s
+   * - osc
+     - ff_passives_high
+     - 3.20 to 14.78 GHz, overlap 28.0%, tail 1, doubled wires 3.19 to 13.19 GHz and 33.7%
+     - all seven met
+     - 370 s
+
+The pump trim figures are in the order of the rows above (integral pump fall and rise, then
+proportional pump fall and rise). A window_hi_v of 0.600 V is the end of the pump bench's sweep,
+so at ss_cold and ff_passives_high the window reaches at least that far.
+
+Every block works at ff_hot_low_vdd, ss_passives_low and ff_passives_high. At ss_cold the capture
+and osc decks stop at their operating point, and both misses stand in signoff/pending. The capture
+deck fails gmin and source stepping and then stops with "timestep too small" at a node inside the
+reference driver (``xdr1.n_m0_d``). The osc deck loses band 0 at every vctrl and band 7 at 0.22
+and 0.26 V, each with "timestep too small" at node ``en``, at both wire loads. Because the bench
+prints no figures once a point fails, the tail sweep is not run. The 33 points that converge span
+1.43 GHz (band 1 at 0.38 V) to 7.50 GHz (band 7 at 0.30 V), and bands 1 to 7 overlap by 44% or
+more, so the ring itself oscillates at this crossing. A dc operating point of the capture
+deck alone (``op`` on a copy of the generated deck, no transient) converges at ss and 0.665 V at
+10, 25 and 50 °C but not within 120 s at 0 °C. In the solutions that converge, the code outputs
+sit near mid-supply (m0 at 0.335 V).
+
+The divider deck chooses its top frequency from the supply alone (10.3 GHz below 0.68 V, 17.9 GHz
+above 0.72 V). At ff_hot_low_vdd and ss_passives_low it therefore counted at 10.3 GHz, although
+those rings reach 12.55 and 9.94 GHz. A copy of each generated deck with the top set to that
+crossing's own ring top plus 10% (13.81 and 10.94 GHz) was run in ngspice and counted correctly at
+all three ratios (count_errors 0, 76 s and 70 s). At ff_passives_high the deck's 17.9 GHz lies
+above that ring's 16.26 GHz. The ring top at ss_cold is not known, because band 7 lost its two
+fastest points.
+
+At ff_passives_high the captured code reaches 20, its end, at +60 ps of skew. With τ at 6.07 ps
+the monitor's range there ends at about 61 ps.
