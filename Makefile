@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/estlock.toml
 CORNER ?= tt
 
-.PHONY: all deps tools meas model loop loop-full osc monitor model-bench kick replica behav plots test test-unit test-mismatch signoff clean
+.PHONY: all deps tools meas model loop loop-full osc monitor model-bench kick replica crossing behav plots test test-unit test-mismatch signoff clean
 
 all: meas model
 
@@ -61,6 +61,11 @@ model-bench: deps tools meas model
 # rows to the project's own.
 kick replica: deps tools meas
 	signoff sim benches/kick/kick.toml $@ --corner $(CORNER) --out build/$@_$(CORNER)
+
+# each block's bench at a crossing corner of benches/crossings.toml, for example
+# make crossing BENCH=osc CORNER=ss_cold
+crossing: deps tools meas
+	signoff sim -j 1 benches/crossings.toml $(BENCH) --corner $(CORNER) --out build/cross_$(BENCH)_$(CORNER)
 
 # loop constants with behavioural blocks
 behav: meas
