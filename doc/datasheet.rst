@@ -137,33 +137,56 @@ that baseline to a proportional gain g (the fraction of the skew that one cycle 
 integral gain h (its growth a cycle). The damping estimate is (g + h) / (2 √h) with the means of
 both signs.
 
+Each cell gives the figure without mismatch, then with the loop's seed. The rows in
+``benches/kick/kick.toml`` bound the ratio to 0.8 to 1.25 and the damping estimate to at least 1.1, and
+1.25 at tt.
+
 .. list-table::
    :header-rows: 1
 
-   * - figure (tt)
-     - no mismatch
-     - seed
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - band and vctrl at 6.4 GHz (V)
+     - 4, 0.286 / 4, 0.315
+     - 6, 0.273 / 6, 0.298
+     - 0, 0.285 / 0, 0.314
    * - g, feedback late (UP), first cycle and steady
-     - 0.245, 0.256
-     - 0.214, 0.221
+     - 0.245, 0.256 / 0.214, 0.221
+     - 0.173, 0.190 / 0.142, 0.163
+     - 0.260, 0.261 / 0.225, 0.229
    * - g, feedback early (DN), first cycle and steady
-     - 0.251, 0.262
-     - 0.199, 0.206
+     - 0.251, 0.262 / 0.199, 0.206
+     - 0.180, 0.202 / 0.143, 0.157
+     - 0.241, 0.246 / 0.200, 0.203
    * - h, UP and DN
-     - 0.0102, 0.0065
-     - 0.0081, 0.0051
+     - 0.0102, 0.0065 / 0.0081, 0.0051
+     - 0.0052, 0.0028 / 0.0047, 0.0019
+     - 0.0218, 0.0152 / 0.0168, 0.0125
    * - DN-to-UP gain ratio
-     - 1.02
-     - 0.93
+     - 1.02 / 0.93
+     - 1.06 / 0.96
+     - 0.94 / 0.89
    * - damping estimate
-     - 1.47
-     - 1.36
-   * - ring frequency rising with vtail over ±25 mV
+     - 1.47 / 1.36
+     - 1.58 / 1.42
+     - 1.00 / 0.95
+   * - ring frequency rising with vtail over ±25 mV, with the seed
+     - yes
      - yes
      - yes
 
-The two signs' h differ because the pumps' net charge at the reset overlap keeps moving vctrl
-through the train, which the fit reads as a growth common to both signs. Only tt has been run.
+Kick bench, schematic, from ``make kick`` at each corner (doc/runs.rst); without mismatch the ring
+against vtail is the osc bench's row. The two signs' h differ because the pumps' net charge at the
+reset overlap keeps moving vctrl through the train, which the fit reads as a growth common to both
+signs. At ff the damping estimate misses the 1.1 that the rows ask, because h is two to three
+times its tt value while g is not (``doc/failures.rst``).
+
+A 3-sigma offset of the bias replicas (50.3 mV planted on the half-buffer's loads, the loop preset
+again) moves g to 0.363 and 0.175 at tt, 40% and 33% off its 0.259, against the 15% that the loop
+design allows (replica bench, schematic, ``make replica CORNER=tt``). The damping estimate stays
+between 1.25 and 1.67. This is open in ``doc/failures.rst``.
 
 Divider chain, phase detector and monitor
 -----------------------------------------

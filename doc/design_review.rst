@@ -24,7 +24,8 @@ covering test or run is in the tree and in CI today; a part that is not built ye
      - Lock means a stationary loop (count 64 ± 1, code off its ends and within one step of its
        own mean for 64 cycles). The trim follows and sets its own flag within 256 steps.
      - Logic bench cases ``cpi_up_plus_15`` to ``cpi_up_minus_28``, cold starts of the model with
-       est_ctrl on the fast set. The model bench on fitted sets is pending.
+       est_ctrl on the fast set. The model bench's cold starts on sets fitted at tt (``make
+       model-bench``, outside CI); ss and ff not run.
      - partly
    * - R2
      - high
@@ -73,7 +74,9 @@ covering test or run is in the tree and in CI today; a part that is not built ye
      - ζ = 1.0 with slow parasitic poles peaks by 1.6 dB, and C1's -20% at ff lowers ζ further.
      - ζ at least 1.25 at tt and 1.1 at ff. C2 pole and bias bandwidth at least 10 ω_c at ss.
      - Loop constants set with the behavioural loop from the measured oscillator gain. The model
-       bench printing ζ, peaking and bandwidth per N is pending.
+       bench prints ζ, peaking and bandwidth per N, run at tt only and outside CI (``make
+       model-bench``). With the seed its ζ is 1.11 to 1.17 at tt, under the 1.25 set, while the
+       peaking row holds.
      - partly
    * - R8
      - high
@@ -175,7 +178,8 @@ last column says what covers each today.
        behavioural loop's figure.
      - A kick bench with and without the seed sets the loop constants from measured gains.
      - Kick bench at every corner, rows on the steady gain of each sign.
-     - partly (kick bench run at tt only, its rows pending)
+     - partly (kick bench run at tt, ss and ff as ``make kick``, outside CI; the damping rows
+       miss at ff, and the 3-sigma replica offset moves g by 40%, both open in the failure notes)
    * - R16
      - high
      - The whole transistor loop takes 44 to 81 minutes a corner.
@@ -220,7 +224,7 @@ last column says what covers each today.
      - Sized at one seed, the loop without mismatch has twice the g.
      - Kick bench and model with and without the seed; the bandwidth rows hold at both.
      - Kick bench figures of both; model bench rows.
-     - partly (model bench pending)
+     - partly (model bench run at tt only, outside CI)
    * - R23
      - high
      - The settling deck with the monitor costs as much as the whole transistor run.
@@ -245,4 +249,5 @@ last column says what covers each today.
        rises with one sign.
      - Osc bench row ``osc_tail_monotonic`` (±25 mV about rest, every corner, without the seed);
        kick bench rows on the same with the seed and on the ratio of the two signs' gains.
-     - partly (osc row in CI; kick rows pending, kick bench run at tt)
+     - partly (osc row in CI; the kick rows on the sign ratio and on the seed's ring against vtail
+       met at tt, ss and ff from ``make kick``, outside CI)

@@ -61,6 +61,42 @@ Oscillator core
      - An .ic on op and on made the operating point hard to find.
      - The ring is started by a 100 µA, 20 ps current pulse.
 
+Bias generator
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - A 3-sigma offset of the bias replicas moves the proportional gain by 40% at tt, against the
+       15% that the loop design allows (replica bench, ``make replica CORNER=tt``, schematic). With
+       50.3 mV planted on the half-buffer's loads and the loop preset again to 6.4 GHz, g is 0.363
+       and 0.175 against 0.259, and the damping estimate 1.67 and 1.25 against 1.47.
+     - The ring's current follows vtail, which the half-buffer and the tail buffer derive from vbn
+       without a servo, while both pumps are mirrored from vbn. The loop puts vtail back where the
+       ring runs at 6.4 GHz by moving vctrl by about 45 mV, so vbn, and with it every pump current,
+       moves by the offset's share. The offset planted is an upper bound, because it also counts
+       the amplifier's pair and mirror, whose offset the loop takes out without a change of g.
+       Counting only the half-buffer and tail buffer (3-sigma 39 mV), a linear scaling gives about
+       31%, which is an estimate and not a run.
+     - Open, no redesign tried yet. Ways out are pump references taken from a slow copy of
+       vtail, so that the pump currents follow the ring's own current, or a tail buffer closed
+       around vbn by an amplifier. Larger replica devices alone would also scale the tail
+       buffer's 1/gm, which is the loop resistor.
+   * - The damping estimate from the kick trains is 1.00 without mismatch and 0.95 with the seed
+       at ff, against the 1.1 that the loop design sets (kick bench, ``make kick CORNER=ff``,
+       schematic). tt and ss read 1.47 and 1.36, 1.58 and 1.42.
+     - At ff h is 0.0185 on the mean of both signs against 0.0083 at tt, while g is 0.253 against
+       0.259. C1 is 20% smaller at ff. The rest of the rise, in the integral pump's current or in
+       the ring's gain against vctrl in band 0, has not been taken apart yet.
+     - Open, no change tried yet. Lowering h by a third (est_cpi's sources and sinks, or C1)
+       gives about 1.14 at ff with the seed and 1.65 at tt from the same formula, which is not a
+       run. It must then be checked against the model's least bandwidth at tt (16.2 MHz against
+       the 15 MHz limit) and the loop bench's lock at every corner.
+
 Charge pumps
 ------------
 

@@ -302,6 +302,82 @@ against 36.4 µA with the seed. The fitted tt files with only that DN current ch
 gains kept because a DN train's gain falls with its current, give 5.6 to 6.2 dB of peaking and
 8.3 to 9.2 MHz of bandwidth over N.
 
+Kick and replica benches
+------------------------
+
+The kick bench ran at each corner by ``signoff sim`` of the kick bench, on these commits: tt on
+"Kick bench at tt with the pumps on in its baseline: sign ratios 1.02 and 0.93, damping estimates
+1.47 and 1.36" (22 minutes of wall time, 87 core-minutes, nearly alone on the machine), ss on
+"make loop-full: three times the bench's patience, because the whole transistor loop runs about
+four hours" (101 minutes and 158 core-minutes beside the replica, loop-full and model runs, load
+average 12 to 18), and ff from an uncommitted tree whose kick bench sweeps vtail with the seed
+only and differs from the committed one only in where its train functions are kept (65 minutes and 137 core-minutes beside loop-full and the crossing runs). Both earlier runs also swept the nominal ring against vtail, which rose at every step.
+The figures are from the schematic and are listed in ``doc/datasheet.rst`` (Proportional path).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (benches/kick/kick.toml)
+     - limit
+     - tt
+     - ss
+     - ff
+   * - kick_sign_ratio_nominal, kick_sign_ratio_seed
+     - 0.8 to 1.25
+     - 1.023, 0.930
+     - 1.063, 0.964
+     - 0.943, 0.890
+   * - kick_damping_nominal, kick_damping_seed
+     - at least 1.1 (1.25 at tt)
+     - 1.466, 1.355
+     - 1.581, 1.422
+     - 1.000, 0.953 (missed)
+   * - kick_tail_monotonic_seed
+     - 1
+     - 1
+     - 1
+     - 1
+
+The planted fault ``cpp_up_source_at_unit_count`` (est_cpp's up source at 35 fins) was run by
+hand on a copy of the project with the patch applied, by ``signoff sim`` of the kick bench at tt
+(70 minutes beside other runs, 112 core-minutes). UP's steady gain fell from 0.256 to 0.172, so
+the sign ratio read 1.526 without mismatch and 1.295 with the seed, and the damping estimate 1.236
+and 1.113. kick_sign_ratio_nominal, at which the fault is aimed, misses by 22%, and
+kick_damping_tt_nominal misses too. signoff itself has not planted it, because the kick bench is
+outside the sign-off run.
+
+``make replica CORNER=tt``, from the same uncommitted tree (97 minutes beside other runs, 154
+core-minutes), planted 50.3 mV on the two loads of the half-buffer, with the opposite sign in
+a second netlist, and preset the loop to 6.4 GHz in band 4 again. The loop answered with vctrl at
+0.2437 and 0.3371 V against 0.2863 V, with vtail and vbp within 3 mV of their nominal rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - nominal
+     - offset +50.3 mV
+     - offset -50.3 mV
+   * - vctrl at 6.4 GHz (V)
+     - 0.2863
+     - 0.2437
+     - 0.3371
+   * - g, mean of both signs
+     - 0.259
+     - 0.363
+     - 0.175
+   * - DN-to-UP ratio
+     - 1.023
+     - 1.023
+     - 1.027
+   * - damping estimate
+     - 1.466
+     - 1.673
+     - 1.249
+
+g_shift_pct is 40.15, against the 15% of row replica_offset_gain, so the row misses. The cause and
+the ways out are in ``doc/failures.rst`` (Bias generator). ss and ff were not run.
+
 Monitor bench
 -------------
 
@@ -419,7 +495,7 @@ Crossing corners
 
 The specification's ranges of supply, temperature and passive spread allow combinations that the
 three sign-off corners do not hold. Four of them were run once, outside CI, with the shortest bench
-of every block. signoff/crossings.toml includes the project's configuration and adds them as
+of every block. benches/crossings.toml includes the project's configuration and adds them as
 corners.
 
 .. list-table::
@@ -451,8 +527,10 @@ corners.
      - 0 °C
      - 1.2
 
-Every run is ``signoff sim signoff/crossings.toml BENCH --corner NAME --out
-build/cross_BENCH_NAME -j 1`` on the commit "make loop-full: three times the bench's patience,
+Every run was ``signoff sim signoff/crossings.toml BENCH --corner NAME --out
+build/cross_BENCH_NAME -j 1`` (the file has since moved to benches/crossings.toml, because CI runs
+every configuration in signoff/, and ``make crossing BENCH=osc CORNER=ss_cold`` runs the same) on
+the commit "make loop-full: three times the bench's patience,
 because the whole transistor loop runs about four hours", after ``make meas``. The benches ran one
 at a time, while runs of other work kept the load average at 5 to 18 on the 8 cores. Every figure
 comes from the schematic.

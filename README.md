@@ -25,14 +25,18 @@ that nulls the static phase error.
 Every analog block is a transistor circuit. The whole loop locks at tt, ss and ff in the loop bench,
 which runs in two parts: a settling run in which one behavioural oscillator and divider, fitted to the
 transistor ring at that corner and seed, replaces the ring and the dividers, and ten reference
-cycles of the whole transistor deck after the same 100 ps step. The loop model's fits,
-the logic's stock flow and the monitor bench in the sign-off run are not finished. Every unmet row and every missing
-part is listed in `signoff/pending`.
+cycles of the whole transistor deck after the same 100 ps step. The loop model is fitted to the
+block benches at tt by the model bench, and the kick bench measures the proportional and integral
+gains at every corner. The model, kick, replica and monitor benches cost too much for the sign-off
+run and run as make targets. The model at ss and ff, the jitter estimate, the logic's stock flow
+and a bias generator whose pump currents follow the ring's under a 3-sigma offset are not finished.
+Every unmet row and every missing part is listed in `signoff/pending`.
 
 ## Results
 
-Figures are from the schematic (pre-layout transistor netlists in ngspice 45); none is from the
-model or an extraction yet. Each names its bench, and `doc/runs.rst` names the run that made it.
+Figures are from the schematic (pre-layout transistor netlists in ngspice 45) or from the loop
+model fitted to schematic benches; none is from an extraction. Each names its bench, and
+`doc/runs.rst` names the run that made it.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -45,6 +49,12 @@ model or an extraction yet. Each names its bench, and `doc/runs.rst` names the r
 | static phase error, trim 0 (ps) | 15.2 | 21.7 | 11.0 | at most 20 | loop (settling run), schematic |
 | reference spur (dBc) | -21.5 | -22.1 | -21.0 | at most -32 | loop (transistor run), schematic |
 | supply power (mW) | 0.68 | 0.46 | 1.18 | at most 20 at tt | loop (transistor run), schematic |
+| DN-to-UP proportional gain ratio, without mismatch / seed | 1.02 / 0.93 | 1.06 / 0.96 | 0.94 / 0.89 | 0.8 to 1.25 | kick, schematic |
+| damping estimate from the kick trains, without mismatch / seed | 1.47 / 1.36 | 1.58 / 1.42 | 1.00 / 0.95 | at least 1.25 at tt, 1.1 | kick, schematic |
+| proportional gain moved by a 3-sigma bias replica offset (%) | 40 | | | at most 15 | replica, schematic |
+| lock time from a cold start, worst N (µs) | 1.50 | | | at most 3 | model bench, model |
+| closed-loop bandwidth over N (MHz) | 16.2 to 21.2 | | | 15 to 25 | model bench, model |
+| closed-loop peaking, worst N (dB) | 1.16 | | | at most 1.5 | model bench, model |
 | monitor code step (ps), worst of 8 seeds | | 12.0 (16.0 with wire loads doubled) | | at most 15 at ss | monitor, schematic |
 
 The reference spur is read over the last 8 of the transistor run's 10 cycles, while the phase
@@ -70,7 +80,8 @@ ASAP7 kit under `$PDK_ROOT`. `make test` stops with a message where one of them 
 
 Other targets: `make loop-full CORNER=tt` runs the whole transistor loop for the settling run's
 length (outside CI; a first run, stopped early, was on course for about four hours beside other runs), `make model` builds the loop model with the Verilated
-control logic (`build/bin/estmodel`), `make osc` runs the oscillator bench at one corner,
+control logic (`build/bin/estmodel`), `make model-bench`, `make kick`, `make replica` and
+`make monitor` run those benches at one corner outside CI (`CORNER=tt` by default), `make osc` runs the oscillator bench at one corner,
 `make behav` runs the loop with behavioural blocks that set the first loop constants, and
 `make plots` redraws the plots in `doc/` from the last runs.
 
