@@ -9,8 +9,8 @@ into vtail, and the output resistance of the tail buffer (1/gm of its diode) rep
 resistor. Both pump currents are mirrored from vbn, so the loop gain follows the ring's current.
 
 Every figure below is labelled with its source. "Schematic" means a pre-layout transistor netlist
-in ngspice 45 on the ASAP7 models. No figure comes from the loop model or from an extracted layout
-yet. The corners are tt (0.7 V, 25 °C), ss (0.665 V, 85 °C) and ff (0.735 V, 0 °C), with
+in ngspice 45 on the ASAP7 models. "Model" means the loop model fitted to schematic benches at
+that corner. No figure comes from an extracted layout. The corners are tt (0.7 V, 25 °C), ss (0.665 V, 85 °C) and ff (0.735 V, 0 °C), with
 resistors and capacitors at 1.0, 1.2 and 0.8 times nominal. The runs are named in ``runs.rst``.
 
 Ports
@@ -187,6 +187,34 @@ A 3-sigma offset of the bias replicas (50.3 mV planted on the half-buffer's load
 again) moves g to 0.363 and 0.175 at tt, 40% and 33% off its 0.259, against the 15% that the loop
 design allows (replica bench, schematic, ``make replica CORNER=tt``). The damping estimate stays
 between 1.25 and 1.67. This is open in ``doc/failures.rst``.
+
+Loop dynamics
+-------------
+
+The model bench (``make model-bench``, outside CI) fits the loop model to schematic benches at its
+corner, once without mismatch and once with the loop's seed, and runs cold starts and the
+closed-loop phase response at N = 12, 14 and 16. Each figure is the worst over N and both fits.
+Only tt has been run. Noise is not modelled, so there is no jitter figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (model, tt)
+     - wire loads as drawn
+     - wire loads doubled
+     - limit
+   * - lock time from a cold start (µs)
+     - 1.495
+     - 1.495
+     - at most 3
+   * - closed-loop bandwidth (MHz)
+     - 16.18 to 21.16
+     - 17.86 to 24.17
+     - 15 to 25
+   * - closed-loop peaking (dB)
+     - 1.16
+     - 0.80
+     - at most 1.5
 
 Divider chain, phase detector and monitor
 -----------------------------------------
