@@ -55,7 +55,10 @@ xl19 m19 vdd 0 load
 
 .control
 set num_threads=1
-tran 1p 27.8n 0 1p
+* At ss and 0 C the dc point fails, because the kit models leave the monitor's dynamic nodes
+* with almost no leakage, so the run starts from zero and settles in the first reference cycle,
+* before any figure is read.
+tran 1p 27.8n 0 1p uic
 let half = 0.5*v(vdd)[0]
 let code = (v(m0) gt half) + (v(m1) gt half) + (v(m2) gt half) + (v(m3) gt half) + (v(m4) gt half) + (v(m5) gt half) + (v(m6) gt half) + (v(m7) gt half) + (v(m8) gt half) + (v(m9) gt half) + (v(m10) gt half) + (v(m11) gt half) + (v(m12) gt half) + (v(m13) gt half) + (v(m14) gt half) + (v(m15) gt half) + (v(m16) gt half) + (v(m17) gt half) + (v(m18) gt half) + (v(m19) gt half)
 
@@ -72,10 +75,10 @@ meas tran read9 find code at=25.27n
 meas tran read10 find code at=27.77n
 
 * tap delay of both lines in cycle 1
-meas tran tr1 when v(xmon.r1)=half rise=2
-meas tran tr9 when v(xmon.r9)=half rise=2
-meas tran tf1 when v(xmon.f1)=half rise=2
-meas tran tf10 when v(xmon.f10)=half rise=2
+meas tran tr1 when v(xmon.r1)=half rise=1 td=2.5n
+meas tran tr9 when v(xmon.r9)=half rise=1 td=2.5n
+meas tran tf1 when v(xmon.f1)=half rise=1 td=2.5n
+meas tran tf10 when v(xmon.f10)=half rise=1 td=2.5n
 
 let code_m60 = read6
 let code_m30 = read7

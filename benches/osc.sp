@@ -4,7 +4,9 @@ osc bench: ring and bias generator over the control window in every band
 .param vclo=0.22 vchi=0.38 npts=5 rsrc=1k
 .csparam vclo={vclo} vchi={vchi} npts={npts} vddc={vdd}
 
-.option method=trap
+* At ss, 0.665 V and 0 C some dc points in the upper half of the current range need far more
+* than the default 100 Newton iterations.
+.option method=trap itl1=1000
 
 * supplies, ring and bias apart from their loads
 vdd vdd 0 {vdd}

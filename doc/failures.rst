@@ -402,3 +402,29 @@ Monitor bench
      - The timing error of each line step adds up along the line.
      - A maximum step of 2 ps, which put both thresholds compared where a 1 ps step did, within
        1 ps of a 0.5 ps step (run log).
+
+Crossing corners
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - At ss, 0.665 V and 0 °C the osc deck lost band 0 at every vctrl and band 7 at 0.22 and
+       0.26 V, each with "timestep too small" at node ``en``, so it printed no figures.
+     - The dc point of the bias generator and ring at the high-current end of the window needs
+       more than ngspice's default 100 Newton iterations there, and Newton ran to NaN on the
+       default. Band 6 at 0.30 V still failed at 300 iterations. Every one of the 40 band points
+       converges alone at 1000.
+     - The osc deck sets ``itl1=1000``. Every row of the deck is met at that crossing at both
+       wire loads (run log).
+   * - At ss, 0.665 V and 0 °C the capture deck had no dc point (gmin and source stepping failed,
+       then "timestep too small" in the reference driver).
+     - The monitor's dynamic capture nodes have almost no leakage in the kit models at 0 °C, so
+       the dc matrix is close to singular. The dc point converges at ss from 10 °C up.
+     - The capture deck starts with ``uic`` and reads nothing in its first reference cycle, and
+       the tap delays are measured on the edges of cycle 1 by time rather than by count, because
+       the start from zero adds a rising edge.

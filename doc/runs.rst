@@ -488,7 +488,56 @@ is the skew at which the code passes from 10 to 11.
 
 Every seed's code rises monotonically with skew at both wire loads. The monitor_step row (at most
 15 ps at ss) is met at 12.0 ps, and its stretch row with doubled wires is missed at 16.0 ps (seed
-6). tt and ff were not run.
+6).
+
+Monitor run at tt
+~~~~~~~~~~~~~~~~~
+
+``make monitor CORNER=tt`` on the commit "Datasheet: loop dynamics from the model at tt" ran both
+wire loads in 97 minutes, beside four other runs (load average 15 to 21 on the 8 cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - step (ps)
+     - 8.05
+     - 10.0
+     - 9.97
+     - 8.04
+     - 10.0
+     - 9.98
+     - 8.03
+     - 10.0
+   * - offset (ps)
+     - 2.39
+     - 2.46
+     - -0.03
+     - 1.03
+     - 0.67
+     - 1.59
+     - 2.72
+     - -0.57
+   * - step with wire loads doubled (ps)
+     - 10.0
+     - 10.0
+     - 12.0
+     - 10.0
+     - 10.0
+     - 12.0
+     - 10.0
+     - 10.0
+
+Every seed's code rises monotonically with skew at both wire loads, and spans codes 2 or 3 to 18
+over -70 to +70 ps. The worst step is 10.0 ps, and 12.0 ps with doubled wires.
 
 Crossing corners
 ----------------
