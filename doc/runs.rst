@@ -712,9 +712,9 @@ The rows that these benches' figures are held to:
      - 128 s
    * - capture
      - ss_cold
-     - none, the deck has no operating point
-     - monitor_capture missed (not measured)
-     - 50 s
+     - capture_ok 1, codes 4, 7, 10, 14 and 17, τ 8.90 ps (deck started from zero, see below)
+     - met
+     - 768 s
    * - capture
      - ff_hot_low_vdd
      - capture_ok 1, codes 2, 6, 10, 15 and 19 at -60 to +60 ps, τ 7.18 ps
@@ -732,10 +732,10 @@ The rows that these benches' figures are held to:
      - 638 s
    * - osc
      - ss_cold
-     - none, 7 of the 40 band points have no operating point
-     - range_low, range_high, band_overlap and osc_tail_monotonic missed (not measured), and the
-       three stretch rows too
-     - 1530 s
+     - 1.18 to 9.20 GHz, overlap 44.5%, tail 1, doubled wires 1.17 to 7.87 GHz and 53.4%
+       (deck with 1000 Newton iterations, see below)
+     - all seven met
+     - 1914 s
    * - osc
      - ff_hot_low_vdd
      - 3.10 to 12.55 GHz, overlap 32.0%, tail 1, doubled wires 3.06 to 11.08 GHz and 39.2%
@@ -756,25 +756,26 @@ The pump trim figures are in the order of the rows above (integral pump fall and
 proportional pump fall and rise). A window_hi_v of 0.600 V is the end of the pump bench's sweep,
 so at ss_cold and ff_passives_high the window reaches at least that far.
 
-Every block works at ff_hot_low_vdd, ss_passives_low and ff_passives_high. At ss_cold the capture
-and osc decks stop at their operating point, and both misses stand in signoff/pending. The capture
-deck fails gmin and source stepping and then stops with "timestep too small" at a node inside the
-reference driver (``xdr1.n_m0_d``). The osc deck loses band 0 at every vctrl and band 7 at 0.22
-and 0.26 V, each with "timestep too small" at node ``en``, at both wire loads. Because the bench
-prints no figures once a point fails, the tail sweep is not run. The 33 points that converge span
-1.43 GHz (band 1 at 0.38 V) to 7.50 GHz (band 7 at 0.30 V), and bands 1 to 7 overlap by 44% or
-more, so the ring itself oscillates at this crossing. A dc operating point of the capture
-deck alone (``op`` on a copy of the generated deck, no transient) converges at ss and 0.665 V at
-10, 25 and 50 °C but not within 120 s at 0 °C. In the solutions that converge, the code outputs
-sit near mid-supply (m0 at 0.335 V).
+Every block works at all four crossings. In the first runs at ss_cold the capture and osc decks
+stopped at their operating point. The capture deck failed gmin and source stepping and then
+stopped with "timestep too small" at a node inside the reference driver (``xdr1.n_m0_d``). Its dc
+point converges at ss and 0.665 V at 10, 25 and 50 °C but not at 0 °C, where the monitor's dynamic
+nodes have almost no leakage. The osc deck lost band 0 at every vctrl and band 7 at 0.22 and
+0.26 V, each with "timestep too small" at node ``en``, and printed no figures. Each of its 40 band
+points converges alone with 1000 Newton iterations at the dc point, and band 6 at 0.30 V still
+failed at 300. The osc deck now allows 1000 iterations and the capture deck starts from zero with
+``uic``, reading its tap delays on the edges of cycle 1 by time. Both reruns above were made with
+``signoff sim -j 1 benches/crossings.toml BENCH --corner ss_cold`` on the committed decks, and the
+capture deck so changed also gave capture_ok 1 at tt (codes 3, 6, 10, 14 and 19, τ 7.42 ps, 1068 s),
+both beside other runs at a load average of 12 to 19.
 
 The divider deck chooses its top frequency from the supply alone (10.3 GHz below 0.68 V, 17.9 GHz
 above 0.72 V). At ff_hot_low_vdd and ss_passives_low it therefore counted at 10.3 GHz, although
 those rings reach 12.55 and 9.94 GHz. A copy of each generated deck with the top set to that
 crossing's own ring top plus 10% (13.81 and 10.94 GHz) was run in ngspice and counted correctly at
 all three ratios (count_errors 0, 76 s and 70 s). At ff_passives_high the deck's 17.9 GHz lies
-above that ring's 16.26 GHz. The ring top at ss_cold is not known, because band 7 lost its two
-fastest points.
+above that ring's 16.26 GHz. At ss_cold the deck's 10.3 GHz lies above that ring's 9.20 GHz plus
+10% (10.12 GHz).
 
 At ff_passives_high the captured code reaches 20, its end, at +60 ps of skew. With τ at 6.07 ps
 the monitor's range there ends at about 61 ps.
