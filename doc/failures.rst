@@ -82,10 +82,18 @@ Bias generator
        the amplifier's pair and mirror, whose offset the loop takes out without a change of g.
        Counting only the half-buffer and tail buffer (3-sigma 39 mV), a linear scaling gives about
        31%, which is an estimate and not a run.
-     - Open, no redesign tried yet. Ways out are pump references taken from a slow copy of
-       vtail, so that the pump currents follow the ring's own current, or a tail buffer closed
-       around vbn by an amplifier. Larger replica devices alone would also scale the tail
-       buffer's 1/gm, which is the loop resistor.
+     - Open after attempt 1, which was not taken. In it est_bias drove vbn from vtail through
+       80 kΩ and 1 pF (a 2 MHz pole, a tenth of the loop bandwidth) and kept the amplifier's
+       output inside as vamp, on the replica tails only, so the pumps and the divide-by-2 followed
+       the ring's own tail bias. A transmission gate shorted the filter for 40 ns after the enable
+       so that vbn settled with the bias, and est_cpp went from 35 to 37 units because vtail rests
+       about 5 mV below vamp. With the same 50.3 mV, g was 0.255 and 0.256 against 0.252
+       (g_shift_pct 1.43, ``make replica CORNER=tt``, schematic, 89 minutes). The pump bench's
+       window then started at 0.352 V at tt, 0.335 V at ss and 0.316 V at ff against the 0.22 V
+       of pump_window_low, because the bench reads I_D from the replica tail on vamp while the
+       tail buffer holds vtail 18.5 mV below vamp at vctrl = 0.22 V. The next attempt must make
+       the tail buffer track vamp within a few millivolts over the window. The loop, kick and
+       model benches were not run on attempt 1.
    * - The damping estimate from the kick trains is 1.00 without mismatch and 0.95 with the seed
        at ff, against the 1.1 that the loop design sets (kick bench, ``make kick CORNER=ff``,
        schematic). tt and ss read 1.47 and 1.36, 1.58 and 1.42.

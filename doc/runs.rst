@@ -378,6 +378,13 @@ a second netlist, and preset the loop to 6.4 GHz in band 4 again. The loop answe
 g_shift_pct is 40.15, against the 15% of row replica_offset_gain, so the row misses. The cause and
 the ways out are in ``doc/failures.rst`` (Bias generator). ss and ff were not run.
 
+Attempt 1 at the replica offset, with the pumps and the divide-by-2 biased from a slow copy of
+vtail (doc/failures.rst, Bias generator), was run on a commit that was not landed: ``make replica
+CORNER=tt`` took 89 minutes beside other runs and gave g 0.252 without the offset and 0.255 and
+0.256 with it (g_shift_pct 1.43). On the same change the osc and pfd benches at tt met their rows,
+and the pump bench missed pump_window_low at 0.352 V (tt), 0.335 V (ss) and 0.316 V (ff), which is
+why it was not taken.
+
 Monitor bench
 -------------
 
