@@ -233,10 +233,15 @@ Divider chain, phase detector and monitor
      - 0 (17.9 GHz)
      - divider, schematic
    * - monitor code step, worst of 8 seeds (ps)
-     -
+     - 10.0 (12.0 with wire loads doubled)
      - 12.0 (16.0 with wire loads doubled)
-     -
+     - 8.05 (10.0 with wire loads doubled)
      - monitor, schematic (limit at most 15 at ss)
+   * - monitor code monotonic in skew, all 8 seeds
+     - yes
+     - yes
+     - yes
+     - monitor, schematic
 
 Locked loop
 -----------
@@ -313,6 +318,11 @@ together over the ten cycles they share (``lock_tt.png``). The spur is read whil
 run's error is still falling, so the figure holds that settling as well. The static phase error
 comes from the pumps' mismatch and from est_cpp's net charge of -0.28 fC at the 40 ps reset
 overlap, and is left for the trim.
+
+The whole transistor loop, run for the settling run's 70 cycles at tt with trim 0 (``make
+loop-full``), locked with 16 clocks in every cycle, 0.50 ps of drift and a static phase error of
+-13.9 ps over its last 16 cycles. Its spur there, with the loop settled, is -30.2 dBc and its power
+0.687 mW (``loop_full_tt.png``, schematic, run log).
 
 Static phase error
 ------------------

@@ -185,7 +185,7 @@ last column says what covers each today.
      - The whole transistor loop takes 44 to 81 minutes a corner.
      - Two-run form at every corner; the whole transistor settling run is ``make loop-full``.
      - Loop bench; ``make loop-full CORNER=tt`` recorded in the run log.
-     - partly (the loop bench runs at every corner; the first loop-full run was stopped early)
+     - yes (the loop bench runs at every corner; ``make loop-full CORNER=tt`` locked, run log)
    * - R17
      - high
      - The two-run form alone passes a transistor loop whose proportional path is half the fitted

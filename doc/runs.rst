@@ -131,10 +131,37 @@ machine.
 Whole transistor loop
 ~~~~~~~~~~~~~~~~~~~~~
 
-``make loop-full CORNER=tt`` runs the whole transistor deck for the settling run's 199 ns. Started
-beside the sign-off run above, it reached 23.5 ns of its transistor run in 26 minutes, which puts
-the run at about four hours under that load. It was stopped there to free the cores, so its result
-is not recorded yet.
+``make loop-full CORNER=tt`` runs the whole transistor deck for the settling run's 199 ns, from the
+bench's own preset with the seed, the reference 100 ps early and the trim at 0. A first run beside a
+sign-off run reached 23.5 ns of its transistor run in 26 minutes and was stopped to free the cores.
+
+The second run, on the commit "Datasheet: loop dynamics from the model at tt", took
+180 minutes of wall time and 96 CPU-minutes, of which the 199 ns transistor run took 7028 s, beside
+four other workers' runs (load average 8 to 21 on the 8 cores). The preset put band 4 at vctrl
+0.31611 V, 6.3998 GHz, and the transistor run started 0.021% below 6.4 GHz. Over the last 16 of its
+70 cycles after the step it measured, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - whole transistor loop, tt
+   * - clock cycles in every reference cycle
+     - 16 (locked 1)
+   * - drift of the phase error
+     - 0.50 ps
+   * - static phase error, trim 0
+     - -13.9 ps
+   * - reference spur
+     - -30.2 dBc (lower sideband -30.4 dBc)
+   * - supply power
+     - 0.687 mW
+
+The error falls from 90 ps to zero in 11 cycles after the pumps are released and approaches its
+static value from above without ringing, as doc/loop_full_tt.png shows (drawn by
+scripts/plots.gp from the run's trajectory). The static error lies 1.3 ps from the settling run's
+-15.2 ps at trim 0 in the sign-off run recorded above. The spur, read here with the loop settled
+and not over the transistor run's ten cycles after the step, misses its -32 dBc by 1.8 dB at trim 0.
 
 Model bench
 -----------
@@ -545,6 +572,56 @@ wire loads in 97 minutes, beside four other runs (load average 15 to 21 on the 8
 
 Every seed's code rises monotonically with skew at both wire loads, and spans codes 2 or 3 to 18
 over -70 to +70 ps. The worst step is 10.0 ps, and 12.0 ps with doubled wires.
+
+Monitor run at ff
+~~~~~~~~~~~~~~~~~
+
+``make monitor CORNER=ff`` on the same commit ran both wire loads in 54 minutes, beside other runs
+(load average 8 to 16 on the 8 cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - step (ps)
+     - 8.02
+     - 8.03
+     - 8.03
+     - 8.00
+     - 8.05
+     - 8.01
+     - 7.99
+     - 8.02
+   * - offset (ps)
+     - 2.43
+     - 2.48
+     - 0.14
+     - 1.02
+     - 0.69
+     - 1.50
+     - 2.68
+     - 1.32
+   * - step with wire loads doubled (ps)
+     - 10.0
+     - 8.02
+     - 8.04
+     - 8.01
+     - 8.02
+     - 8.05
+     - 8.00
+     - 8.05
+
+Every seed's code rises monotonically with skew at both wire loads and spans the whole code, 1 to
+20, over -70 to +70 ps (2 or 18 to 19 with doubled wires). The monitor's code is therefore
+monotonic at tt, ss and ff for all 8 seeds.
 
 Crossing corners
 ----------------

@@ -55,7 +55,8 @@ model fitted to schematic benches; none is from an extraction. Each names its be
 | lock time from a cold start, worst N (µs) | 1.50 | | | at most 3 | model bench, model |
 | closed-loop bandwidth over N (MHz) | 16.2 to 21.2 | | | 15 to 25 | model bench, model |
 | closed-loop peaking, worst N (dB) | 1.16 | | | at most 1.5 | model bench, model |
-| monitor code step (ps), worst of 8 seeds | | 12.0 (16.0 with wire loads doubled) | | at most 15 at ss | monitor, schematic |
+| monitor code step (ps), worst of 8 seeds | 10.0 (12.0 with wire loads doubled) | 12.0 (16.0 with wire loads doubled) | 8.05 (10.0 with wire loads doubled) | at most 15 at ss | monitor, schematic |
+| monitor code monotonic in skew, all 8 seeds, both wire loads | yes | yes | yes | monotonic | monitor, schematic |
 
 The reference spur is read over the last 8 of the transistor run's 10 cycles, while the phase
 error is still falling, so it holds the settling as well as the spur. The logic bench, which has no
@@ -79,7 +80,7 @@ ASAP7 kit under `$PDK_ROOT`. `make test` stops with a message where one of them 
 `signoff/pending`, and the last recorded sign-off run is in `doc/runs.rst`.
 
 Other targets: `make loop-full CORNER=tt` runs the whole transistor loop for the settling run's
-length (outside CI; a first run, stopped early, was on course for about four hours beside other runs), `make model` builds the loop model with the Verilated
+length (outside CI; 180 minutes beside other runs, locked at tt, doc/runs.rst), `make model` builds the loop model with the Verilated
 control logic (`build/bin/estmodel`), `make model-bench`, `make kick`, `make replica` and
 `make monitor` run those benches at one corner outside CI (`CORNER=tt` by default), `make osc` runs the oscillator bench at one corner,
 `make behav` runs the loop with behavioural blocks that set the first loop constants, and
