@@ -100,10 +100,16 @@ Bias generator
      - At ff h is 0.0185 on the mean of both signs against 0.0083 at tt, while g is 0.253 against
        0.259. C1 is 20% smaller at ff. The rest of the rise, in the integral pump's current or in
        the ring's gain against vctrl in band 0, has not been taken apart yet.
-     - Open, no change tried yet. Lowering h by a third (est_cpi's sources and sinks, or C1)
-       gives about 1.14 at ff with the seed and 1.65 at tt from the same formula, which is not a
-       run. It must then be checked against the model's least bandwidth at tt (16.2 MHz against
-       the 15 MHz limit) and the loop bench's lock at every corner.
+     - Open after attempt 1, which met the damping rows but was not landed. h is |F'| I_cpi T /
+       (C1 f), and est_cpi keeps its share of the replica current (0.068 at ff, 0.070 at tt),
+       which is 1.78 times larger at ff at the 6.4 GHz preset (a dc deck of est_bias, est_ring and
+       est_cpi). With C1's cscale (1.25) and band 0's slope at ff (1.04) that gives 2.27 against
+       the trains' 2.22, so neither C1 nor est_cpi's size changes the ratio between corners.
+       Attempt 1 set C1 to 7.5 pF: the kick bench read damping 1.78 and 1.63 at tt and 1.18 and
+       1.13 at ff (``make kick``, schematic), and the model bench at tt a least bandwidth of
+       15.22 MHz, peaking 0.86 dB, a 1.67 µs cold start and ζ 1.34 to 1.41 with the seed (model).
+       It was run in the loop bench only together with the loop bench's model change (Loop bench),
+       and ss was not run with it, so it was not landed. The bandwidth margin at tt is 1.5%.
 
 Charge pumps
 ------------
@@ -372,6 +378,22 @@ Loop bench
        14 to 17 ns and 17 to 20 ns.
      - The band probes were held to the preset points' 0.05%, although they only choose a band.
      - Band probes may drift by 0.5%; preset points keep 0.05%.
+   * - With the loop bench running the loop model (a change that was not landed), attempt 1 of
+       model_agreement at tt gave model_error_pct 8003%, and phase_error missed at 20.5 ps with
+       the model's trim of -4, where trim 0 gave 15.2 ps.
+     - About 40 nA leaves C1 when the pumps fire at zero skew, which the pumps' dc currents do not
+       show, so the model trimmed the wrong way and the second-order fit ran to its bound.
+     - The bench fitted that leak from a zero-skew run of the core and gave it to the model.
+   * - Attempt 2 of model_agreement at tt, on the same unlanded change: model_error_pct 92.4%
+       (h 92%, g 78%, ω_n 56%, ζ 25%, crossings 15 to 27%), phase_error met at 5.1 ps with the
+       model's trim of 15, the top code. With C1 at 7.5 pF the same bench at ss read locked 0,
+       model_error_pct 798% and phase_error 8.5 ps at trim 15.
+     - The settling run is slower and more damped than the model. The transistor run's ten cycles
+       fall almost geometrically (95 to 37 ps at ss), so the fit of g, h and d does not separate
+       them: g = 1.10 and d = 94 ps a cycle at tt, g = -0.06 at ss, where the negative g alone
+       set locked to 0.
+     - Not fixed. The fit needs a start that separates g, h and d, or d taken from the release
+       measurement, before the lock decision may use its sign.
 
 
 Monitor bench
