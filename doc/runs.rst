@@ -623,6 +623,45 @@ Every seed's code rises monotonically with skew at both wire loads and spans the
 20, over -70 to +70 ps (2 or 18 to 19 with doubled wires). The monitor's code is therefore
 monotonic at tt, ss and ff for all 8 seeds.
 
+Runs of changes that were not landed
+------------------------------------
+
+These runs were made on commits that were not landed, and the design as landed does not hold
+their changes. Their figures are in ``doc/failures.rst`` with the attempts they belong to. All are
+schematic runs except the model bench's figures, which come from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - run
+     - wall time
+     - result
+   * - C1 at 7.5 pF
+     - ``make kick CORNER=tt`` and ``CORNER=ff``, side by side
+     - 96.2 and 90.8 minutes
+     - damping 1.78 and 1.63 at tt, 1.18 and 1.13 at ff, sign ratios 1.04 and 0.94, 0.96 and
+       0.90, every kick row met
+   * - C1 at 7.5 pF
+     - ``make model-bench CORNER=tt``
+     - 38.3 minutes
+     - lock 1.673 µs, bandwidth 15.22 to 20.41 MHz, peaking 0.86 dB (16.98 to 23.38 MHz and
+       0.59 dB with wire loads doubled)
+   * - loop bench running the model, attempt 1
+     - ``signoff sim signoff/estlock.toml loop --corner tt``
+     - 2440 s
+     - locked 1, model_error_pct 8003%, static phase error 20.5 ps at the model's trim of -4
+   * - loop bench running the model, attempt 2
+     - the same
+     - 2602 s
+     - locked 1, model_error_pct 92.4%, static phase error 5.1 ps at trim 15, spur -21.8 dBc,
+       0.707 mW
+   * - attempt 2 with C1 at 7.5 pF
+     - ``signoff sim signoff/estlock.toml loop --corner ss``
+     - 4216 s
+     - locked 0 (settling run locked with 0.75 ps of drift, transistor run's fitted g -0.06),
+       model_error_pct 798%, static phase error 8.5 ps at trim 15, spur -23.8 dBc, 0.477 mW
+
 Crossing corners
 ----------------
 
