@@ -387,7 +387,8 @@ Loop bench
    * - Attempt 2 of model_agreement at tt, on the same unlanded change: model_error_pct 92.4%
        (h 92%, g 78%, ω_n 56%, ζ 25%, crossings 15 to 27%), phase_error met at 5.1 ps with the
        model's trim of 15, the top code. With C1 at 7.5 pF the same bench at ss read locked 0,
-       model_error_pct 798% and phase_error 8.5 ps at trim 15.
+       model_error_pct 798% and phase_error 8.5 ps at trim 15, and at ff locked 1,
+       model_error_pct 56.8% and phase_error 3.2 ps at trim 15.
      - The settling run is slower and more damped than the model. The transistor run's ten cycles
        fall almost geometrically (95 to 37 ps at ss), so the fit of g, h and d does not separate
        them: g = 1.10 and d = 94 ps a cycle at tt, g = -0.06 at ss, where the negative g alone

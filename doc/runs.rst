@@ -661,6 +661,11 @@ schematic runs except the model bench's figures, which come from the model.
      - 4216 s
      - locked 0 (settling run locked with 0.75 ps of drift, transistor run's fitted g -0.06),
        model_error_pct 798%, static phase error 8.5 ps at trim 15, spur -23.8 dBc, 0.477 mW
+   * - attempt 2 with C1 at 7.5 pF
+     - ``signoff sim signoff/estlock.toml loop --corner ff``
+     - 6765 s (beside a sign-off run, at the lowest priority)
+     - locked 1 (drift 0.42 ps), model_error_pct 56.8%, static phase error 3.2 ps at trim 15,
+       spur -21.7 dBc, 1.22 mW
 
 Crossing corners
 ----------------
