@@ -99,6 +99,12 @@ row off the pending list; ff figures in the README, datasheet and run log", alon
 took 62 minutes and ended ``SIGNOFF OPEN``: the specification rows in 52 minutes, with the ff loop
 bench the longest, and the faults in 8. That is over the 45 minutes that CI aims at.
 
+The whole ``.ci/run`` with an empty HOME on a clean clone of the commit "Replica offset attempt 1 in
+the failure notes, run log and pending list: the row held but the pump window moved, so the change
+was not taken" took 60.4 minutes (3621 s) and ended ``SIGNOFF OPEN``, with the ff loop bench the
+longest. It shared the machine with one loop bench at the lowest priority. The commits after it
+change only the documents, the pending list's wording and the plot script.
+
 Wall times of the bench's parts in that run, with load averages of 15 to 24 on the 8 cores:
 
 .. list-table::
