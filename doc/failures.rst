@@ -446,7 +446,7 @@ Crossing corners
      - fix
    * - At ss, 0.665 V and 0 °C the osc deck lost band 0 at every vctrl and band 7 at 0.22 and
        0.26 V, each with "timestep too small" at node ``en``, so it printed no figures.
-     - The dc point of the bias generator and ring at the high-current end of the window needs
+     - The dc point of the bias generator and ring in the upper half of the current range needs
        more than ngspice's default 100 Newton iterations there, and Newton ran to NaN on the
        default. Band 6 at 0.30 V still failed at 300 iterations. Every one of the 40 band points
        converges alone at 1000.
