@@ -32,7 +32,7 @@ const char* usage_text =
     "  estmodel step --params F --n N --band B --trim T --skew S --cycles K [--trajectory OUT.csv]\n"
     "  estmodel response --params F --n N --band B [--trim T] [--step S] [--settle K] [--cycles K]\n"
     "  estmodel compare --model A.csv --transistor B.csv [--short C.csv --short-model D.csv]\n"
-    "  estmodel fit --trajectory F [--cycles K]\n"
+    "  estmodel fit --trajectory F [--cycles K] [--d-ps D]\n"
     "  estmodel coldstart --params F --n N [--write T:ADDR:DATA ...] [--reset T ...] [--until T]\n"
     "                     [--dead pumps|feedback] [--csv OUT.csv]\n"
     "  estmodel propgain --params F --band B --freq F0 --skew S --cycles K [--baseline K] --g-up G --g-dn G\n"
@@ -219,14 +219,17 @@ std::string run_response(const std::vector<std::string>& args)
 // the per-cycle loop equation fitted to the first cycles of a measured trajectory
 std::string run_fit(const std::vector<std::string>& args)
 {
-    const Options options(args, {"--trajectory", "--cycles"});
+    const Options options(args, {"--trajectory", "--cycles", "--d-ps"});
     const Trajectory trajectory = read_trajectory(options.text("--trajectory"));
     const int cycles = options.integer("--cycles", 4, 100000, 10);
+    std::optional<double> known_d;
+    if (options.has("--d-ps"))
+        known_d = options.number("--d-ps") * 1e-12;
     if (trajectory.error.size() < static_cast<std::size_t>(cycles))
         throw UsageError("the trajectory holds " + std::to_string(trajectory.error.size()) + " cycles, fewer than "
                          + std::to_string(cycles));
     const std::vector<double> first(trajectory.error.begin(), trajectory.error.begin() + cycles);
-    const LoopEquationFit fit = fit_loop_equation(first);
+    const LoopEquationFit fit = fit_loop_equation(first, known_d);
     return line("g", "%.5f", fit.g) + line("h", "%.6f", fit.h) + line("d_ps", "%.4f", fit.d * 1e12)
            + line("loop_fit_rms_ps", "%.4f", fit.rms * 1e12);
 }

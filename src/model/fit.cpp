@@ -201,31 +201,35 @@ void write_trajectory(const Trajectory& trajectory, const std::string& path)
         throw ModelError("cannot write '" + path + "'");
 }
 
-LoopEquationFit fit_loop_equation(const std::vector<double>& errors)
+LoopEquationFit fit_loop_equation(const std::vector<double>& errors, std::optional<double> known_d)
 {
     const int count = static_cast<int>(errors.size());
     if (count < 5)
         throw ModelError("the per-cycle loop equation needs at least 5 cycles, got " + std::to_string(count));
 
     // e[k+1] - e[k] = -g e[k] - h sum(e[0 .. k-1]) + d, in ps
-    Eigen::MatrixXd a(count - 1, 3);
+    const int columns = known_d ? 2 : 3;
+    const double d_ps = known_d ? *known_d / ps : 0.0;
+    Eigen::MatrixXd a(count - 1, columns);
     Eigen::VectorXd b(count - 1);
     double sum = 0.0;
     for (int k = 0; k + 1 < count; ++k) {
         a(k, 0) = -errors[k] / ps;
         a(k, 1) = -sum;
-        a(k, 2) = 1.0;
-        b(k) = (errors[k + 1] - errors[k]) / ps;
+        if (!known_d)
+            a(k, 2) = 1.0;
+        b(k) = (errors[k + 1] - errors[k]) / ps - d_ps;
         sum += errors[k] / ps;
     }
     Eigen::ColPivHouseholderQR<Eigen::MatrixXd> qr(a);
     qr.setThreshold(1e-9);
-    if (qr.rank() < 3)
-        throw ModelError("the per-cycle errors do not determine g, h and d (a pure geometric decay, or too few "
-                         "distinct cycles)");
-    const Eigen::Vector3d x = qr.solve(b);
+    if (qr.rank() < columns)
+        throw ModelError(known_d ? "the per-cycle errors do not determine g and h (too few distinct cycles)"
+                                 : "the per-cycle errors do not determine g, h and d (a pure geometric decay, or "
+                                   "too few distinct cycles)");
+    const Eigen::VectorXd x = qr.solve(b);
     const double rms = std::sqrt((a * x - b).squaredNorm() / (count - 1));
-    return {x(0), x(1), x(2) * ps, rms * ps};
+    return {x(0), x(1), known_d ? *known_d : x(2) * ps, rms * ps};
 }
 
 double phase_step_shape(double omega_n, double zeta, double t)

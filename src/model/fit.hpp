@@ -1,5 +1,6 @@
 #pragma once
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -23,7 +24,10 @@ struct LoopEquationFit {
     double rms;   // s
 };
 
-LoopEquationFit fit_loop_equation(const std::vector<double>& errors);
+// With d known (from the ring's frequency before the release), only g and h are fitted. A free d
+// makes the three columns nearly dependent once the errors fall almost geometrically, because the
+// running sum is then close to a constant less a multiple of the error.
+LoopEquationFit fit_loop_equation(const std::vector<double>& errors, std::optional<double> known_d = std::nullopt);
 
 // phase error of a second-order type-II loop after a reference phase step, 1 at t = 0
 double phase_step_shape(double omega_n, double zeta, double t);

@@ -462,7 +462,21 @@ void test_loop_equation_fit()
     expect_near(compare_runs(base, base, &transistor_short, &model_short).model_error_pct, 50.0, 1e-3,
                 "g of the model half the transistors'");
 
+    // d known: g and h alone, also from a pure geometric decay; a d of the wrong sign shows in g
+    const LoopEquationFit known = fit_loop_equation(e, 0.5 * ps);
+    expect_relative(known.g, 0.26, 1e-6, "g with d known");
+    expect_relative(known.h, 0.011, 1e-6, "h with d known");
+    expect_near(known.d, 0.5 * ps, 1e-9 * ps, "d kept as given");
+    const LoopEquationFit geometric = fit_loop_equation(loop_equation(0.26, 0.0, 0.0, 100 * ps, 10), 0.0);
+    expect_relative(geometric.g, 0.26, 1e-6, "g of a pure geometric decay with d known");
+    expect(std::abs(geometric.h) < 1e-8, "no h in a pure geometric decay");
+    const LoopEquationFit flipped = fit_loop_equation(e, -0.5 * ps);
+    expect(flipped.rms > 0.02 * ps && std::abs(flipped.g - 0.26) > 0.005, "d of the wrong sign leaves a residue");
+    const LoopEquationFit slow = fit_loop_equation(loop_equation(0.13, 0.011, 0.5 * ps, 100 * ps, 10), 0.5 * ps);
+    expect_relative(slow.g, 0.13, 1e-6, "half the proportional gain read as half");
+
     refusal([&] { fit_loop_equation(std::vector<double>(e.begin(), e.begin() + 4)); }, "4 cycles");
+    refusal([&] { fit_loop_equation(std::vector<double>(e.begin(), e.begin() + 4), 0.0); }, "4 cycles, d known");
     refusal([&] { fit_loop_equation(loop_equation(0.26, 0.0, 0.0, 100 * ps, 10)); }, "a pure geometric decay");
     refusal([&] { compare_runs(base, base, &model_short, nullptr); }, "an unpaired short run");
 }
@@ -1133,6 +1147,11 @@ void test_cli_step_and_compare()
     expect_near(get(fitted, "g"), get(values, "g"), 1e-4, "fit of the first ten cycles matches step's own");
     expect_near(get(fitted, "h"), get(values, "h"), 1e-5, "h of the first ten cycles matches step's own");
     expect_refused({"fit", "--trajectory", scratch("model.csv"), "--cycles", "300"}, "more cycles than written");
+    const auto held = results(estmodel({"fit", "--trajectory", scratch("model.csv"), "--d-ps", "0.75"}));
+    expect_near(get(held, "d_ps"), 0.75, 1e-9, "d as given");
+    expect(std::abs(get(held, "g") - get(fitted, "g")) > 1e-4, "a given d moves g");
+    expect_refused({"fit", "--trajectory", scratch("model.csv"), "--d-ps", "0.7x"}, "a garbled d");
+    expect_refused({"fit", "--trajectory", scratch("model.csv"), "--d-ps"}, "no value for d");
 
     const auto response = results(estmodel({"response", "--params", params, "--n", "16", "--band", "4"}));
     expect(get(response, "bandwidth_mhz") > 5.0 && get(response, "bandwidth_mhz") < 50.0, "response bandwidth");
