@@ -393,8 +393,20 @@ Loop bench
        fall almost geometrically (95 to 37 ps at ss), so the fit of g, h and d does not separate
        them: g = 1.10 and d = 94 ps a cycle at tt, g = -0.06 at ss, where the negative g alone
        set locked to 0.
-     - Not fixed. The fit needs a start that separates g, h and d, or d taken from the release
-       measurement, before the lock decision may use its sign.
+     - The fit now takes d from the release measurement (d = -release error × 2.5 ns) and fits g
+       and h alone. On the same ten cycles it reads g = 0.172 at tt, 0.113 at ss and 0.188 at ff,
+       against the model's 0.209, 0.152 and 0.210 by the same fit, so the sign is safe. h stays
+       between -0.002 and 0.003, because ten cycles do not tell the integral path from an
+       offset of the loop's final error. model_agreement itself is not fixed.
+   * - The settling run's step was 90 ps, not 100 ps, and the transistor run's 100.5 ps was
+       right only by chance.
+     - The reference source's pulse was started at the step time, but delay_ref counts from the
+       source's mid-level crossing, 10 ps (half the rise) later. In the transistor run the
+       feedback edge also came about 10 ps later than pass 1 had it, because the two decks' rings
+       warm up within the preset's 0.05% of each other, and the two errors cancelled.
+     - The pulse starts 10 ps before the step time. Both runs print the error of their first
+       cycle (settle_first_error_ps, trans_first_error_ps), and the transistor run's step now
+       lies about 10 ps above 100 ps.
 
 
 Monitor bench
