@@ -137,6 +137,8 @@ pumps no current, and ``--dead feedback`` stops the divider's output.
      - the band whose frequency at the preset lies nearest N · f_ref, the lower one on a tie
    * - ``spe_ps``
      - static phase error at the end
+   * - ``vctrl_v``
+     - mean vctrl over the last 64 reference cycles, ``none`` in a shorter run
    * - ``locked``, ``trimmed``, ``lol``, ``no_band``, ``fail``
      - the flags at the end
    * - ``locks``, ``releases``, ``holds``, ``lol_events``
@@ -425,6 +427,49 @@ fit. A cold start that never locks reads as the run's 4 µs, which fails the loc
 also prints the wall time of a 3 µs cold start against the whole transistor deck's 18 s a
 simulated ns. It prints no jitter, because noise is not modelled yet.
 
+Loop bench
+----------
+
+The loop bench (``benches/loop/run``) fits only what a step from lock in its preset band needs,
+with the seed, and writes ``fit_seed_static.txt`` and ``fit_seed.txt``. Its runs differ from the
+model bench's as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameters
+     - run in the loop bench
+   * - ``band0_points`` … ``band7_points``
+     - The preset's own points in its band (at least three, the last within 0.05% of 6.4 GHz),
+       the end segments carried on to the window's edges. No osc deck runs. Every other band
+       holds a copy of the preset band, because the file needs eight. The cold start writes the
+       band register with its override bit, so the logic neither searches nor enters another band.
+   * - ``t_div_s``, ``t_bias_s``
+     - The preset's last point, which also writes the ring and divider nodes, over 12 to 19 ns.
+   * - ``k_prop_below_hz_per_v``, ``k_prop_above_hz_per_v`` in ``fit_seed_static.txt``
+     - The ring against vtail forced 10 mV below and above its rest at the preset's vctrl, from
+       the behavioural ring's own fit points.
+   * - ``k_prop_below_hz_per_v``, ``k_prop_above_hz_per_v`` in ``fit_seed.txt``
+     - The seed's UP and DN kick trains, as in the model bench.
+
+The dc decks of the bias generator and pumps at the preset's vctrl, the hold deck and the
+nominal pfd and capture decks are those of the model bench, and the last three run beside the
+preset. The model's locked state comes from ``coldstart`` for 6 µs at N = 16 with
+``fit_seed_static.txt``, the band register written at time 0 with 128 plus the band. The model
+must lock and set trimmed in that band, and its ``trim`` and ``vctrl_v`` start the settling run.
+The transistor run takes the same trim code. The static gains serve here because the trim
+balances the integral pump's charge, which the proportional gains do not move. The kick trains run
+one after the other beside the settling and transistor runs, and the bench repeats the cold start
+with ``fit_seed.txt`` and prints its trim and vctrl beside the first.
+
+For the comparison, ``step`` runs ``fit_seed.txt`` from lock with the model's trim and a 100 ps
+step for as many cycles as the settling run has from its step on. ``compare`` takes that
+trajectory against the settling run's for ω_n, ζ and the three crossing times, and the model's
+first ten cycles against the transistor run's ten for g and h. The bench prints each figure of
+the model beside that of the run it was compared with (``zeta_model`` and ``zeta_settling``,
+``g_model`` and ``g_transistor``), each difference as ``NAME_error_pct``, and the largest as
+``model_error_pct``.
+
 Not modelled
 ------------
 
@@ -432,7 +477,7 @@ The logic bench runs on sets written by hand (``tests/cases/logic``), each of wh
 figures it takes. The pump currents and the node's rest are taken at the preset of 6.4 GHz and
 used at every N. The monitor's offsets with the seed and the pumps' dependence on vctrl are not
 fitted, and t_bias is the ring's start from the zero state of a transient rather than from a rise
-of bias_en. The loop bench does not run the model yet, so its model_error_pct is not measured.
+of bias_en.
 Noise is not modelled. The ring's gain against the proportional node is two straight lines meeting
 at rest, so a curve with its minimum away from rest (the first loop's against vbp with its seed)
 is only represented by its slopes next to rest.

@@ -151,10 +151,11 @@ frequency() {
 # open-loop point from zero with vctrl forced and the pumps off, vtail forced when $5 is given;
 # prints the frequency in GHz, vtail and vbp, measured once the bias and ring period are flat
 # within $6 (relative, 0.05% unless given). A point still drifting at the end of its run is run
-# once more at twice the length, because the bias settles slowest at ss without mismatch.
+# once more at twice the length, because the bias settles slowest at ss without mismatch. With
+# open_divider set it also writes the ring and divider nodes.
 open_point() {
     local cells=$1 band=$2 v=$3 tag=$4 vt=${5:-} flat=${6:-0.0005}
-    local length early late f_early f_late vt_mean vbp_mean
+    local length early late f_early f_late vt_mean vbp_mean columns=""
     for length in "$point_ns" $(( 2 * point_ns )); do
         {
             echo "vforce xcore.vctrl 0 $v"
@@ -167,7 +168,12 @@ open_point() {
             echo "set wr_singlescale"
             echo "set wr_vecnames"
             echo "tran 1p ${length}n 0 $max_step uic"
-            echo "wrdata $tag.txt v(clk) v(xcore.vtail) v(xcore.vbp)"
+            if [ -n "${open_divider:-}" ]; then
+                echo "let ring = v(xcore.op) - v(xcore.on)"
+                echo "let half_diff = v(xcore.half_p) - v(xcore.half_n)"
+                columns=" ring half_diff v(xcore.half) v(fbdiv)"
+            fi
+            echo "wrdata $tag.txt v(clk) v(xcore.vtail) v(xcore.vbp)$columns"
             echo ".endc"
         } | core_deck "$cells" "$band" > "$tag.sp"
         run_spice "$tag"
@@ -190,8 +196,8 @@ open_point() {
 }
 
 # band and vctrl for 6.4 GHz within $2 (relative), in band $3 when given; writes
-# VARIANT_preset.txt with the band, vctrl, frequency, vtail and vbp, and VARIANT_points.txt with
-# every point run
+# VARIANT_preset.txt with the band, vctrl, frequency, vtail and vbp, VARIANT_preset.tag with the
+# name of its run, and VARIANT_points.txt with every point run
 find_preset() {
     local variant=$1 cells=cells_$1.spice tolerance=$2 band=${3:-}
     local centre f_mid
@@ -236,6 +242,7 @@ find_preset() {
         echo "$bench: $variant preset, band $band, vctrl $v_c V gives ${result%% *} GHz" >&2
         if awk -v f="${result%% *}" -v t="$target" -v e="$tolerance" 'BEGIN { d = f / t - 1; exit !(d < e && d > -e) }'; then
             echo "$band $v_c $result" > "${variant}_preset.txt"
+            echo "${variant}_pc$step" > "${variant}_preset.tag"
             return 0
         fi
     done

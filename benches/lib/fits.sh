@@ -82,6 +82,33 @@ curve_lines() {
     done
 }
 
+# the preset band's line from the preset points of VARIANT_points.txt, its end segments carried
+# on to the window's edges; every other band gets a copy of it, because the parameter file needs
+# all eight and the model runs with the band written, so no band search reads them
+preset_band_lines() {
+    local band=$1 points=$2 line
+    line=$(sort -g "$points" | awk -v lo="$window_lo" -v hi="$window_hi" '
+        BEGIN { n = 0 }
+        { v[n] = $1; f[n] = $2 * 1e9; n++ }
+        END {
+            if (n < 2 || v[0] == v[n - 1]) exit 1
+            first = f[0] + (lo - v[0]) * (f[1] - f[0]) / (v[1] - v[0])
+            last = f[n - 1] + (hi - v[n - 1]) * (f[n - 1] - f[n - 2]) / (v[n - 1] - v[n - 2])
+            s = ""
+            if (lo < v[0]) s = s sprintf(" %s:%.6e", lo, first)
+            for (i = 0; i < n; i++) if (i == 0 || v[i] > v[i - 1]) s = s sprintf(" %s:%.6e", v[i], f[i])
+            if (hi > v[n - 1]) s = s sprintf(" %s:%.6e", hi, last)
+            print s }') || fail "fewer than two preset points in $points"
+    local k
+    for k in 0 1 2 3 4 5 6 7; do
+        if [ "$k" = "$band" ]; then
+            echo "band${k}_points =$line  # preset points of band $band, ends carried to the window ($points)"
+        else
+            echo "band${k}_points =$line  # copy of band $band, not run"
+        fi
+    done
+}
+
 # bias generator and pumps at dc
 
 # control lines that print both pumps' currents at the operating point as STATE_cpi and STATE_cpp
@@ -331,9 +358,11 @@ fit_seed_preset() {
     fail "no seed preset after three bands"
 }
 
-# divider delay and bias start-up from an up train before its pumps are enabled
+# divider delay and bias start-up from a run with the pumps off until point_ns and the divider's
+# nodes written: an up train before its pumps are enabled unless another run is given
 fit_divider_and_start() {
-    local variant=$1 wave=train_$1_up.txt
+    local variant=$1 wave=${2:-train_$1_up.txt}
+    echo "${wave%.txt}" > "fit_div_$variant.from"
     local from=12e-9 to
     to=$(awk -v t="$point_ns" 'BEGIN { print (t - 1) * 1e-9 }')
     local d1 d2 d3 start
@@ -379,8 +408,10 @@ common_lines() {
     done
     printf '%s  # %s\n' "$(grep '^trim_ratios = ' "$bias")" "est_cpi dn current of each code over code 0 (fit_bias_$variant)"
     param t_ov_s "$(value_of fit_pfd.values t_ov_s)" "pfd bench deck, nominal (fit_pfd)"
-    param t_div_s "$(value_of "$div" t_div_s)" "ring to feedback edge, up train before its pumps (train_${variant}_up)"
-    param t_bias_s "$(value_of "$div" t_bias_s)" "start of the ring from zero, up train (train_${variant}_up)"
+    local run
+    run=$(cat "fit_div_$variant.from")
+    param t_div_s "$(value_of "$div" t_div_s)" "ring to feedback edge with the pumps off ($run)"
+    param t_bias_s "$(value_of "$div" t_bias_s)" "start of the ring from zero ($run)"
     param monitor_tau_s "$(value_of fit_monitor.values monitor_tau_s)" "capture deck tap delays, nominal (fit_monitor)"
     param monitor_offsets_s "0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0" "not fitted, the monitor's seeds are not run here"
 }

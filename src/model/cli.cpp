@@ -379,12 +379,13 @@ std::string run_coldstart(const std::vector<std::string>& args)
     const Flags& f = run.final_flags;
     const std::string error = std::isnan(run.static_error) ? "spe_ps = none\n"
                                                            : line("spe_ps", "%.4f", run.static_error * 1e12);
+    const std::string vctrl = std::isnan(run.final_vctrl) ? "vctrl_v = none\n" : line("vctrl_v", "%.5f", run.final_vctrl);
     return line("n", "%.0f", c.n) + line("until_us", "%.4f", setup.until * 1e6)
            + line("release_us", "%.4f", run.release * 1e6) + time_line("lock_time_us", run.lock_time)
            + time_line("trimmed_time_us", run.trimmed_time) + time_line("last_lock_time_us", run.last_lock_time)
            + time_line("no_band_time_us", run.no_band_time) + time_line("fail_time_us", run.fail_time)
            + line("band", "%.0f", c.band) + line("nearest_band", "%.0f", nearest_band(params, c.n))
-           + line("trim", "%.0f", c.trim) + error
+           + line("trim", "%.0f", c.trim) + error + vctrl
            + line("locked", "%.0f", f.locked) + line("trimmed", "%.0f", f.trimmed) + line("lol", "%.0f", f.lol)
            + line("no_band", "%.0f", f.no_band) + line("fail", "%.0f", f.fail) + line("locks", "%.0f", run.locks)
            + line("releases", "%.0f", run.releases) + line("holds", "%.0f", run.holds)

@@ -94,13 +94,17 @@ ColdStart cold_start(const Params& params, const ColdStartSetup& setup)
     run.final_controls = run.rows.back().logic.controls;
     run.final_flags = run.rows.back().logic.flags;
 
-    // static phase error over the last 64 cycles
+    // static phase error and vctrl over the last 64 cycles
     run.static_error = std::nan("");
+    run.final_vctrl = std::nan("");
     if (run.rows.size() >= static_error_cycles) {
-        double sum = 0.0;
-        for (auto row = run.rows.end() - static_error_cycles; row != run.rows.end(); ++row)
-            sum += row->phase_error;
-        run.static_error = sum / static_error_cycles;
+        double error = 0.0, vctrl = 0.0;
+        for (auto row = run.rows.end() - static_error_cycles; row != run.rows.end(); ++row) {
+            error += row->phase_error;
+            vctrl += row->vctrl;
+        }
+        run.static_error = error / static_error_cycles;
+        run.final_vctrl = vctrl / static_error_cycles;
     }
     return run;
 }

@@ -39,6 +39,7 @@ struct ColdStart {
     Controls final_controls;
     Flags final_flags;
     double static_error = 0.0;   // NaN unless every one of the last 64 cycles has a feedback edge
+    double final_vctrl = 0.0;    // mean over the last 64 cycles, NaN in a shorter run
     std::vector<CycleRow> rows;
 };
 

@@ -292,6 +292,14 @@ void test_cold_start_figures()
     for (std::size_t k = run.rows.size() - static_error_cycles; k < run.rows.size(); ++k)
         sum += run.rows[k].phase_error;
     expect_near(run.static_error, sum / static_error_cycles, 1e-18, "static error over the last 64 cycles");
+
+    // locked, the proportional node rests, so vctrl sits on the chosen band's curve at the target
+    const double on_curve = p.bands[run.final_controls.band].vctrl_for(16 * p.f_ref);
+    expect_near(run.final_vctrl, on_curve, 0.5e-3, "vctrl on the curve at the target");
+    double vctrl = 0.0;
+    for (std::size_t k = run.rows.size() - static_error_cycles; k < run.rows.size(); ++k)
+        vctrl += run.rows[k].vctrl;
+    expect_near(run.final_vctrl, vctrl / static_error_cycles, 1e-15, "vctrl over the last 64 cycles");
 }
 
 void test_cold_start_breaks()
@@ -302,6 +310,10 @@ void test_cold_start_breaks()
     setup.feedback_dead = true;
     const ColdStart stopped = cold_start(p, setup);
     expect(std::isnan(stopped.static_error) && stopped.lock_time == never, "no feedback: no error, no lock");
+
+    ColdStartSetup short_setup;
+    short_setup.until = 60 * p.period();
+    expect(std::isnan(cold_start(p, short_setup).final_vctrl), "no vctrl from fewer than 64 cycles");
     expect(stopped.rows.back().logic.code == 20, "no feedback edge reads code 20");
 
     setup.feedback_dead = false;
@@ -327,7 +339,7 @@ void test_cli_coldstart()
     expect(values.at("trimmed_time_us") == "never", "not trimmed within 2 us");
     expect(number(values, "lock_time_us") < 2.0, "locked within 2 us");
     expect(number(values, "band") == number(values, "nearest_band"), "nearest band kept at N = 12");
-    for (const char* name : {"spe_ps", "locked", "trimmed", "lol", "no_band", "fail", "locks", "releases", "holds",
+    for (const char* name : {"spe_ps", "vctrl_v", "locked", "trimmed", "lol", "no_band", "fail", "locks", "releases", "holds",
                              "lol_events", "release_us", "last_lock_time_us", "no_band_time_us", "fail_time_us"})
         expect(values.count(name) == 1, std::string("no ") + name);
 
