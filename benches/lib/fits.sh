@@ -335,6 +335,30 @@ fit_train() {
         || fail "kick measurement failed on $variant $sign"
 }
 
+# leak on C1 from the preset with both pumps firing at zero skew from the settle on, no train
+fit_zero_skew() {
+    train_deck "$1" zero 0 0
+    run_spice "train_$1_zero"
+}
+
+# the leak line: vctrl's slope over cycles 9 to 11 of the zero-skew run, against the charge
+# that the model's own pumps give at the skew that the phase detector sees there
+leak_line() {
+    local variant=$1 params=$2 wave=train_$1_zero.txt period=2.5e-9
+    local at9 at10 at11 at12 v9 v11 lag skew leak
+    read -r at9 at10 at11 at12 < <(awk 'BEGIN { for (k = 9; k <= 12; k++) printf "%.4e ", 0.5e-9 + k * 2.5e-9; print "" }')
+    v9=$(column_mean "$wave" "v(xcore.vctrl)" "$at9" "$at10")
+    v11=$(column_mean "$wave" "v(xcore.vctrl)" "$at11" "$at12")
+    lag=$("$estmeas" lag --wave "$wave" --from-signal "v(ref)" --from-level "$half" --to-signal "v(fb)" \
+        --to-level "$half" --from "$at9" --to "$at12" | awk -F' = ' '$1 == "lag_mean_s" { print $2 }')
+    [ -n "$v9" ] && [ -n "$v11" ] && [ -n "$lag" ] || fail "$variant: no vctrl slope or skew in $wave"
+    skew=$(awk -v l="$lag" -v p="$period" 'BEGIN { printf "%.6e", (l > p / 2) ? l - p : l }')
+    leak=$("$estmodel" leak --params "$params" --slope "$(awk -v a="$v9" -v b="$v11" -v p="$period" \
+        'BEGIN { printf "%.6e", (b - a) / (2 * p) }')" --skew "$skew" | awk -F' = ' '$1 == "vctrl_leak_a" { print $2 }')
+    [ -n "$leak" ] || fail "$variant: the leak could not be fitted"
+    param vctrl_leak_a "$leak" "vctrl from $v9 to $v11 V over two zero-skew cycles at skew $skew s (train_${variant}_zero)"
+}
+
 # the seed's preset, starting in the nominal band for 6.4 GHz and moving one band at a time
 # while the target lies beyond the window's edge
 fit_seed_preset() {

@@ -36,6 +36,7 @@ const char* usage_text =
     "  estmodel coldstart --params F --n N [--write T:ADDR:DATA ...] [--reset T ...] [--until T]\n"
     "                     [--dead pumps|feedback] [--csv OUT.csv]\n"
     "  estmodel propgain --params F --band B --freq F0 --skew S --cycles K [--baseline K] --g-up G --g-dn G\n"
+    "  estmodel leak --params F --slope V_PER_S --skew S\n"
     "  estmodel seedcurves --params F --band B --point V:F [--point V:F ...] [--check B:V:F ...] --write OUT\n";
 
 class Options {
@@ -287,6 +288,16 @@ std::string run_propgain(const std::vector<std::string>& args)
            + line("g_dn", "%.5f", gains.dn.g) + line("h_up", "%.6f", gains.up.h) + line("h_dn", "%.6f", gains.dn.h);
 }
 
+// the leak on C1 behind a measured vctrl slope with both pumps firing at a fixed skew
+std::string run_leak(const std::vector<std::string>& args)
+{
+    const Options options(args, {"--params", "--slope", "--skew"});
+    const double slope = options.number("--slope");
+    const double skew = options.number("--skew");
+    const Params params = read_params(options.text("--params"));
+    return line("vctrl_leak_a", "%.6e", zero_skew_leak(params, slope, skew));
+}
+
 CurvePoint parse_point(const std::string& text, const std::string& what)
 {
     const auto colon = text.find(':');
@@ -413,6 +424,8 @@ int run_estmodel(const std::vector<std::string>& args, std::ostream& out, std::o
             result = run_coldstart(args);
         else if (command == "propgain")
             result = run_propgain(args);
+        else if (command == "leak")
+            result = run_leak(args);
         else if (command == "seedcurves")
             result = run_seedcurves(args);
         else

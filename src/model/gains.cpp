@@ -326,4 +326,14 @@ CurveShift fit_curve_shift(const Params& nominal, int band, const std::vector<Cu
     return result;
 }
 
+double zero_skew_leak(const Params& params, double slope, double skew)
+{
+    if (!std::isfinite(slope) || !std::isfinite(skew) || std::fabs(skew) >= 0.5 * params.period())
+        throw ModelError("the slope and a skew within half a reference period are needed");
+    const double up = params.t_ov + std::max(skew, 0.0);
+    const double dn = params.t_ov + std::max(-skew, 0.0);
+    const double pumped = params.f_ref * (params.i_cpi_dn * params.dn_ratio(0) * dn - params.i_cpi_up * up);
+    return pumped - params.c1 * slope;
+}
+
 }

@@ -85,4 +85,8 @@ CurveShift fit_curve_shift(const Params& nominal, int band, const std::vector<Cu
 // a band's curve at any vctrl, straight on past its end points
 double curve_at(const TuningCurve& curve, double vctrl);
 
+// the leak on C1 that makes the model's integral pump charge per cycle at phase detector skew
+// `skew` (t_fb - t_ref) and trim 0 match a measured vctrl slope, in V/s
+double zero_skew_leak(const Params& params, double slope, double skew);
+
 }

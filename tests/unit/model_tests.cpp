@@ -1359,6 +1359,31 @@ void test_curve_shift_recovered()
     refusal([&] { fit_curve_shift(p, 3, {{std::nan(""), 6e9}}); }, "a vctrl that is not a number");
 }
 
+// a leak in the model shifts its static error; the leak is read back from that error
+void test_leak_from_static_error()
+{
+    Params p = example();
+    p.i_cpi_dn = 1.05 * p.i_cpi_up;
+    expect_near(zero_skew_leak(p, 0.0, 0.0), p.f_ref * p.t_ov * 0.05 * p.i_cpi_up, 1e-15, "pump mismatch alone");
+    expect_near(zero_skew_leak(p, -2e3, 0.0) - zero_skew_leak(p, 0.0, 0.0), p.c1 * 2e3, 1e-15, "falling vctrl adds leak");
+
+    for (double leak : {20e-9, -20e-9}) {
+        Params leaky = p;
+        leaky.vctrl_leak = leak;
+        const Trajectory run = step_run(leaky, Setting{4, 0, 16}, 5e-12, 1500);
+        const double error = run.error.back();
+        expect(std::fabs(error) > 5e-12, "the leak moves the static error");
+        expect_near(zero_skew_leak(p, 0.0, error), leak, 0.02 * std::fabs(leak), "leak read back from the static error");
+    }
+
+    const std::string params = write_scratch("leak.txt", example_text());
+    const auto values = results(estmodel({"leak", "--params", params, "--slope", "-1e3", "--skew", "0"}));
+    expect_near(get(values, "vctrl_leak_a"), 5e-12 * 1e3, 1e-15, "leak from a falling vctrl");
+    expect_refused({"leak", "--params", params, "--slope", "-1e3"}, "missing --skew");
+    expect_refused({"leak", "--params", params, "--slope", "steep", "--skew", "0"}, "garbled --slope");
+    expect_refused({"leak", "--params", params, "--slope", "0", "--skew", "2e-9"}, "a skew past half a period");
+}
+
 void test_cli_gains()
 {
     Params p = tail_example();
@@ -1463,6 +1488,7 @@ int main(int argc, char** argv)
         {"prop_gains_refused", test_prop_gains_refused},
         {"curve_shift_recovered", test_curve_shift_recovered},
         {"cli_gains", test_cli_gains},
+        {"leak_from_static_error", test_leak_from_static_error},
     };
 
     int passed = 0;
