@@ -31,7 +31,7 @@ const char* usage_text =
     "usage:\n"
     "  estmodel step --params F --n N --band B --trim T --skew S --cycles K [--trajectory OUT.csv]\n"
     "  estmodel response --params F --n N --band B [--trim T] [--step S] [--settle K] [--cycles K]\n"
-    "  estmodel compare --model A.csv --transistor B.csv [--short C.csv --short-model D.csv]\n"
+    "  estmodel compare --model A.csv --transistor B.csv [--short C.csv --short-model D.csv [--short-d-ps D]]\n"
     "  estmodel fit --trajectory F [--cycles K] [--d-ps D]\n"
     "  estmodel coldstart --params F --n N [--write T:ADDR:DATA ...] [--reset T ...] [--until T]\n"
     "                     [--dead pumps|feedback] [--csv OUT.csv]\n"
@@ -237,9 +237,14 @@ std::string run_fit(const std::vector<std::string>& args)
 
 std::string run_compare(const std::vector<std::string>& args)
 {
-    const Options options(args, {"--model", "--transistor", "--short", "--short-model"});
+    const Options options(args, {"--model", "--transistor", "--short", "--short-model", "--short-d-ps"});
     if (options.has("--short") != options.has("--short-model"))
         throw UsageError("--short and --short-model go together");
+    if (options.has("--short-d-ps") && !options.has("--short"))
+        throw UsageError("--short-d-ps needs the short runs");
+    std::optional<double> short_d;
+    if (options.has("--short-d-ps"))
+        short_d = options.number("--short-d-ps") * 1e-12;
     const Trajectory model_run = read_trajectory(options.text("--model"));
     const Trajectory transistor_run = read_trajectory(options.text("--transistor"));
     Trajectory short_model, short_transistor;
@@ -250,7 +255,7 @@ std::string run_compare(const std::vector<std::string>& args)
     }
 
     const Comparison comparison = compare_runs(model_run, transistor_run, with_short ? &short_model : nullptr,
-                                               with_short ? &short_transistor : nullptr);
+                                               with_short ? &short_transistor : nullptr, short_d);
     std::string text;
     for (const auto& difference : comparison.differences) {
         const bool is_time = difference.name.rfind("t_", 0) == 0;

@@ -340,7 +340,7 @@ Settle settle_time(const Trajectory& trajectory, double step)
 }
 
 Comparison compare_runs(const Trajectory& model, const Trajectory& transistor, const Trajectory* short_model,
-                        const Trajectory* short_transistor)
+                        const Trajectory* short_transistor, std::optional<double> short_d)
 {
     const Settling m = settling(model);
     const Settling t = settling(transistor);
@@ -357,8 +357,8 @@ Comparison compare_runs(const Trajectory& model, const Trajectory& transistor, c
     if ((short_model == nullptr) != (short_transistor == nullptr))
         throw ModelError("the short runs come in pairs, model and transistor");
     if (short_model) {
-        const LoopEquationFit sm = fit_loop_equation(short_model->error);
-        const LoopEquationFit st = fit_loop_equation(short_transistor->error);
+        const LoopEquationFit sm = fit_loop_equation(short_model->error, short_d ? std::optional<double>(0.0) : std::nullopt);
+        const LoopEquationFit st = fit_loop_equation(short_transistor->error, short_d);
         add("g", sm.g, st.g);
         add("h", sm.h, st.h);
     }

@@ -90,9 +90,12 @@ struct Comparison {
     double model_error_pct;
 };
 
-// the settling trajectories of a phase step, and optionally ten cycles of each from the same start
+// the settling trajectories of a phase step, and optionally ten cycles of each from the same start;
+// with short_d given, the model's cycles are fitted with d = 0 (it starts at its locked frequency)
+// and the transistors' with short_d
 Comparison compare_runs(const Trajectory& model, const Trajectory& transistor,
-                        const Trajectory* short_model = nullptr, const Trajectory* short_transistor = nullptr);
+                        const Trajectory* short_model = nullptr, const Trajectory* short_transistor = nullptr,
+                        std::optional<double> short_d = std::nullopt);
 
 // closed-loop phase transfer of a second-order type-II loop
 double type2_bandwidth(double omega_n, double zeta);

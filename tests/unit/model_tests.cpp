@@ -462,6 +462,20 @@ void test_loop_equation_fit()
     expect_near(compare_runs(base, base, &transistor_short, &model_short).model_error_pct, 50.0, 1e-3,
                 "g of the model half the transistors'");
 
+    // the transistors' d given: the model's cycles are fitted with d = 0, either way round
+    Trajectory locked_model = model_short;
+    locked_model.error = loop_equation(0.26, 0.011, 0.0, 100 * ps, 10);
+    Trajectory drifting = transistor_short;
+    drifting.error = loop_equation(0.26, 0.011, 0.5 * ps, 100 * ps, 10);
+    const Comparison alike = compare_runs(base, base, &locked_model, &drifting, 0.5 * ps);
+    expect(alike.differences[5].error_pct < 1e-3 && alike.differences[6].error_pct < 1e-3, "same g and h, d given");
+    expect_near(compare_runs(base, base, &locked_model, &transistor_short, 0.5 * ps).differences[5].error_pct, 100.0,
+                1e-3, "g of the model twice the transistors', d given");
+    Trajectory weak_model = model_short;
+    weak_model.error = loop_equation(0.13, 0.011, 0.0, 100 * ps, 10);
+    expect_near(compare_runs(base, base, &weak_model, &drifting, 0.5 * ps).differences[5].error_pct, 50.0, 1e-3,
+                "g of the model half the transistors', d given");
+
     // d known: g and h alone, also from a pure geometric decay; a d of the wrong sign shows in g
     const LoopEquationFit known = fit_loop_equation(e, 0.5 * ps);
     expect_relative(known.g, 0.26, 1e-6, "g with d known");
@@ -1152,6 +1166,15 @@ void test_cli_step_and_compare()
     expect(std::abs(get(held, "g") - get(fitted, "g")) > 1e-4, "a given d moves g");
     expect_refused({"fit", "--trajectory", scratch("model.csv"), "--d-ps", "0.7x"}, "a garbled d");
     expect_refused({"fit", "--trajectory", scratch("model.csv"), "--d-ps"}, "no value for d");
+    const auto given = results(estmodel({"compare", "--model", scratch("model.csv"), "--transistor", scratch("model.csv"),
+                                         "--short", scratch("model.csv"), "--short-model", scratch("model.csv"),
+                                         "--short-d-ps", "0"}));
+    expect_near(get(given, "g_error_pct"), 0.0, 1e-9, "a run against itself, d given");
+    expect_refused({"compare", "--model", scratch("model.csv"), "--transistor", scratch("model.csv"), "--short-d-ps",
+                    "0.5"}, "d without the short runs");
+    expect_refused({"compare", "--model", scratch("model.csv"), "--transistor", scratch("model.csv"), "--short",
+                    scratch("model.csv"), "--short-model", scratch("model.csv"), "--short-d-ps", "zero"},
+                   "a garbled d");
 
     const auto response = results(estmodel({"response", "--params", params, "--n", "16", "--band", "4"}));
     expect(get(response, "bandwidth_mhz") > 5.0 && get(response, "bandwidth_mhz") < 50.0, "response bandwidth");
