@@ -454,18 +454,26 @@ model bench's as follows.
 
 The dc decks of the bias generator and pumps at the preset's vctrl, the hold deck and the
 nominal pfd and capture decks are those of the model bench, and the last three run beside the
-preset. The model's locked state comes from ``coldstart`` for 6 µs at N = 16 with
+preset. ``vctrl_leak_a`` comes from a zero-skew run of the core at the preset with the seed, both
+pumps firing from the settle on: vctrl's slope over cycles 9 to 11, less what the model's own
+pumps give at the skew measured there (``estmodel leak``), is the charge that leaves C1 beyond the
+pumps' dc currents. The model's locked state comes from ``coldstart`` for 6 µs at N = 16 with
 ``fit_seed_static.txt``, the band register written at time 0 with 128 plus the band. The model
-must lock and set trimmed in that band, and its ``trim`` and ``vctrl_v`` start the settling run.
-The transistor run takes the same trim code. The static gains serve here because the trim
-balances the integral pump's charge, which the proportional gains do not move. The kick trains run
-one after the other beside the settling and transistor runs, and the bench repeats the cold start
-with ``fit_seed.txt`` and prints its trim and vctrl beside the first.
+must lock in that band, and its ``trim`` and ``vctrl_v`` start the settling run. The transistor
+run takes the same trim code. ``model_trimmed`` says whether the trim had settled within the
+6 µs. The static gains serve here because the trim balances the integral pump's charge, which the
+proportional gains do not move. The two kick trains run side by side beside the settling and
+transistor runs, and the bench repeats the cold start with ``fit_seed.txt`` and prints its trim
+and vctrl beside the first.
 
 For the comparison, ``step`` runs ``fit_seed.txt`` from lock with the model's trim and a 100 ps
 step for as many cycles as the settling run has from its step on. ``compare`` takes that
 trajectory against the settling run's for ω_n, ζ and the three crossing times, and the model's
-first ten cycles against the transistor run's ten for g and h. The bench prints each figure of
+first ten cycles against the transistor run's ten for g and h. Both sets of ten cycles are fitted
+with d given: 0 for the model, which starts at its locked frequency, and the drift that the
+transistor run's release error gives (d = -release error × 2.5 ns). With d free, ten cycles of an
+almost geometric fall leave g, h and d nearly dependent, because the running sum is then close to
+a constant less a multiple of the error. The bench prints each figure of
 the model beside that of the run it was compared with (``zeta_model`` and ``zeta_settling``,
 ``g_model`` and ``g_transistor``), each difference as ``NAME_error_pct``, and the largest as
 ``model_error_pct``.
