@@ -193,28 +193,42 @@ Loop dynamics
 
 The model bench (``make model-bench``, outside CI) fits the loop model to schematic benches at its
 corner, once without mismatch and once with the loop's seed, and runs cold starts and the
-closed-loop phase response at N = 12, 14 and 16. Each figure is the worst over N and both fits.
-Only tt has been run. Noise is not modelled, so there is no jitter figure.
+closed-loop phase response at N = 12, 14 and 16. Each figure is the worst over N and both fits,
+with C1 at 7.5 pF. Noise is not modelled, so there is no jitter figure.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure (model, tt)
-     - wire loads as drawn
-     - wire loads doubled
+   * - figure (model)
+     - tt
+     - ss
+     - ff
      - limit
    * - lock time from a cold start (µs)
-     - 1.495
-     - 1.495
+     - 1.67
+     - 2.03
+     - never at N = 12 with the seed, 1.49 otherwise
      - at most 3
-   * - closed-loop bandwidth (MHz)
-     - 16.18 to 21.16
-     - 17.86 to 24.17
+   * - closed-loop bandwidth without mismatch / with the seed (MHz)
+     - 20.2 to 20.4 / 15.2 to 15.4
+     - 13.9 to 14.5 / 12.1
+     - 22.7 to 24.3 / 18.5 to 19.2
      - 15 to 25
    * - closed-loop peaking (dB)
-     - 1.16
-     - 0.80
+     - 0.86
+     - 0.62
+     - 1.72
      - at most 1.5
+   * - the same four with wire loads doubled
+     - 1.67, 17.0 to 23.4, 0.59
+     - 1.85, 12.3 to 15.5, 0.59
+     - not run
+     -
+
+At ff with the seed the cold start at N = 12 ends with no_band: band 0 at the top of the control
+window still runs above 4.8 GHz, because the seed moves the tuning curves by 37.6 mV. The ff
+bandwidth with the seed is therefore given over N = 14 and 16. The seed lowers the bandwidth by
+about a quarter at tt and a sixth at ss, through the bias replicas' offset (``doc/failures.rst``).
 
 Divider chain, phase detector and monitor
 -----------------------------------------
@@ -247,14 +261,17 @@ Locked loop
 -----------
 
 The loop bench presets the loop at N = 16 in the band that holds 6.4 GHz, with the mismatch seed
-of 30 mV for one fin on every transistor, and runs in two parts. The settling run keeps every block
-on transistors except the ring and the dividers, which one behavioural oscillator replaces. Its
+of 30 mV for one fin on every transistor. Beside the preset it fits the loop model in that band,
+with a leak on C1 taken from a zero-skew run, and locks the model there for its trim code and
+vctrl. It then runs in two parts, both at that trim. The settling run keeps every block on
+transistors except the ring and the dividers, which one behavioural oscillator replaces. Its
 frequency is fitted to transistor runs of the ring against vtail and vbp at that corner and seed,
-and must match a transistor preset point within 0.05% before the run. The run starts with the
-reference 100 ps early and the trim at 0, and is judged over its last 16 reference cycles. The
+and must match a transistor preset point within 0.05% before the run. The run starts at the
+model's vctrl with the reference 100 ps early and is judged over its last 16 reference cycles. The
 transistor run then runs the whole deck for ten reference cycles after the same step. locked is 1
 when the settling run counts exactly 16 clocks a cycle with under 2 ps of drift, and the
-transistor run counts 16 in every cycle and corrects with the right sign.
+transistor run counts 16 in every cycle and corrects with the right sign. The model's own step is
+compared with both runs for model_error_pct.
 
 .. list-table::
    :header-rows: 1
@@ -269,10 +286,15 @@ transistor run counts 16 in every cycle and corrects with the right sign.
      - 6, 0.299 V
      - 0, 0.315 V
      -
+   * - trim code from the model
+     - 15
+     - 15
+     - 15
+     -
    * - frequency error at release (%)
-     - -0.021
      - -0.014
-     - -0.035
+     - -0.014
+     - -0.020
      -
    * - locked
      - 1
@@ -280,52 +302,79 @@ transistor run counts 16 in every cycle and corrects with the right sign.
      - 1
      - 1
    * - settling run, phase drift over the last 16 cycles (ps)
-     - 0.074
-     - 1.5
-     - 0.083
+     - 0.39
+     - 0.68
+     - 0.52
      - under 2
-   * - static phase error at trim 0 (ps)
-     - -15.2
-     - -21.7
-     - -11.0
+   * - static phase error at the model's trim (ps)
+     - -4.0
+     - -8.9
+     - -3.3
      - at most 20 in magnitude
    * - transistor run, phase error at the step and ten cycles later (ps)
-     - 90.4, 6.7
-     - 90.3, 18.9
-     - 90.6, -3.3
+     - 111.1, 23.0
+     - 105.3, 38.3
+     - 111.3, 11.4
      -
-   * - transistor run, fitted proportional gain g
-     - 0.347
-     - 0.455
-     - 0.228
+   * - transistor run, g fitted at the release's drift, and the model's by the same fit
+     - 0.178, 0.213
+     - 0.118, 0.154
+     - 0.196, 0.218
      -
+   * - model_error_pct
+     - 2450
+     - 258
+     - 101
+     - at most 20
    * - reference spur, last 8 transistor cycles (dBc)
-     - -21.5
-     - -22.1
-     - -21.0
+     - -21.6
+     - -23.0
+     - -21.1
      - at most -32
    * - supply power, last 8 transistor cycles (mW)
-     - 0.68
-     - 0.46
-     - 1.18
+     - 0.71
+     - 0.48
+     - 1.22
      - at most 20 at tt
 
-At ff the settling deck has no dc operating point, so there it starts from the preset's bias
-with uic.
+Loop bench, schematic, except the trim, which is the model's (doc/runs.rst, Loop bench with the
+model's trim). At ff the settling deck has no dc operating point, so there it starts from the
+preset's bias with uic. Both runs count exactly 16 clocks in every cycle. The spur is read while
+the transistor run's error is still falling, so the figure holds that settling as well.
+model_error_pct misses at every corner: at tt and ss the settling run does not overshoot, so its
+second-order fit ends at its bound, and the ten transistor cycles' g lies 11 to 30% below the
+model's (``doc/failures.rst``, Loop bench).
 
-Both runs count exactly 16 clocks in every cycle. The settling run and the transistor run fall
-together over the ten cycles they share (``lock_tt.png``). The spur is read while the transistor
-run's error is still falling, so the figure holds that settling as well. The static phase error
-comes from the pumps' mismatch and from est_cpp's net charge of -0.28 fC at the 40 ps reset
-overlap, and is left for the trim.
-
-The whole transistor loop, run for the settling run's 70 cycles at tt with trim 0 (``make
-loop-full``), locked with 16 clocks in every cycle, 0.50 ps of drift and a static phase error of
--13.9 ps over its last 16 cycles. Its spur there, with the loop settled, is -30.2 dBc and its power
-0.687 mW (``loop_full_tt.png``, schematic, run log).
+The whole transistor loop, run for the settling run's 70 cycles at tt with C1 at 5 pF and trim 0
+(``make loop-full``), locked with 16 clocks in every cycle, 0.50 ps of drift and a static phase
+error of -13.9 ps over its last 16 cycles. Its spur there, with the loop settled, is -30.2 dBc and
+its power 0.687 mW (``loop_full_tt.png``, schematic, run log).
 
 Static phase error
 ------------------
 
-The static phase error is given at trim 0. The trim code that would null it comes from the loop
-model, which does not feed the loop bench yet.
+.. list-table::
+   :header-rows: 1
+
+   * - static phase error (ps)
+     - tt
+     - ss
+     - ff
+   * - before trim (code 0), settling run with C1 at 5 pF
+     - -15.2
+     - -21.7
+     - -11.0
+   * - after trim (the model's code 15), settling run with C1 at 7.5 pF
+     - -4.0
+     - -8.9
+     - -3.3
+   * - at code 15 in the model
+     - -3.2
+     - -8.4
+     - -1.6
+
+Loop bench, schematic, from the sign-off run recorded under Loop runs and from the runs with the
+model's trim. The static error comes from the pumps' mismatch, from est_cpp's net charge at the
+reset overlap and from a leak of 40 to 51 nA out of C1 that the pumps' dc currents do not show
+and whose source is not found. The trim reaches its top code at every corner, so it does not null
+the error, and the model does not set trimmed within its 6 µs.

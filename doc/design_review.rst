@@ -117,8 +117,8 @@ covering test or run is in the tree and in CI today; a part that is not built ye
      - Without mismatch in the loop run, the static phase error never sees the monitor offset.
      - The loop deck's fixed seed, and the spread over the monitor bench's seeds in the datasheet.
      - Loop bench with the seed (exists). The monitor bench prints each seed's offset, the skew
-       at which the code passes from 10 to 11 (exists). spe_ps from the model's trim code is
-       pending.
+       at which the code passes from 10 to 11 (exists). spe_ps from the model's trim code
+       (exists; the model's monitor offsets are not fitted).
      - partly
    * - S1
      - high
@@ -178,8 +178,9 @@ last column says what covers each today.
        behavioural loop's figure.
      - A kick bench with and without the seed sets the loop constants from measured gains.
      - Kick bench at every corner, rows on the steady gain of each sign.
-     - partly (kick bench run at tt, ss and ff as ``make kick``, outside CI; the damping rows
-       miss at ff, and the 3-sigma replica offset moves g by 40%, both open in the failure notes)
+     - partly (kick bench run at tt, ss and ff as ``make kick``, outside CI; with C1 at 7.5 pF
+       every kick row holds, and the 3-sigma replica offset moves g by 40%, open in the failure
+       notes)
    * - R16
      - high
      - The whole transistor loop takes 44 to 81 minutes a corner.
@@ -192,7 +193,7 @@ last column says what covers each today.
        one.
      - model_error_pct compares the g and h fitted to the ten transistor cycles with the model's.
      - Loop bench ``model_error_pct``.
-     - pending (model bench)
+     - yes (printed at every corner; it misses, doc/failures.rst)
    * - R18
      - high
      - no_band from a count at the window's centre flags a band that reaches the target near the
@@ -209,8 +210,9 @@ last column says what covers each today.
    * - R20
      - high
      - The total correction over ten cycles cannot tell g = 0.13 from 0.26.
-     - g, h and d fitted to the ten transistor cycles after a 100 ps step.
-     - Loop bench ``trans_g``, ``trans_h``; ``estmodel fit``.
+     - g and h fitted to the ten transistor cycles after a 100 ps step, with d from the ring's
+       frequency at the release, because with d free the fit does not separate them.
+     - Loop bench ``trans_g``, ``trans_h``; ``estmodel fit --d-ps``.
      - yes
    * - R21
      - high
@@ -224,7 +226,8 @@ last column says what covers each today.
      - Sized at one seed, the loop without mismatch has twice the g.
      - Kick bench and model with and without the seed; the bandwidth rows hold at both.
      - Kick bench figures of both; model bench rows.
-     - partly (model bench run at tt only, outside CI)
+     - partly (model bench run at every corner, outside CI; with the seed the bandwidth misses
+       at ss and N = 12 finds no band at ff)
    * - R23
      - high
      - The settling deck with the monitor costs as much as the whole transistor run.

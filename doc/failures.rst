@@ -100,16 +100,32 @@ Bias generator
      - At ff h is 0.0185 on the mean of both signs against 0.0083 at tt, while g is 0.253 against
        0.259. C1 is 20% smaller at ff. The rest of the rise, in the integral pump's current or in
        the ring's gain against vctrl in band 0, has not been taken apart yet.
-     - Open after attempt 1, which met the damping rows but was not landed. h is |F'| I_cpi T /
-       (C1 f), and est_cpi keeps its share of the replica current (0.068 at ff, 0.070 at tt),
-       which is 1.78 times larger at ff at the 6.4 GHz preset (a dc deck of est_bias, est_ring and
-       est_cpi). With C1's cscale (1.25) and band 0's slope at ff (1.04) that gives 2.27 against
-       the trains' 2.22, so neither C1 nor est_cpi's size changes the ratio between corners.
-       Attempt 1 set C1 to 7.5 pF: the kick bench read damping 1.78 and 1.63 at tt and 1.18 and
-       1.13 at ff (``make kick``, schematic), and the model bench at tt a least bandwidth of
-       15.22 MHz, peaking 0.86 dB, a 1.67 µs cold start and ζ 1.34 to 1.41 with the seed (model).
-       It was run in the loop bench only together with the loop bench's model change (Loop bench),
-       and ss was not run with it, so it was not landed. The bandwidth margin at tt is 1.5%.
+     - C1 is 7.5 pF (attempt 1). h is |F'| I_cpi T / (C1 f), and est_cpi keeps its share of
+       the replica current (0.068 at ff, 0.070 at tt), which is 1.78 times larger at ff at the
+       6.4 GHz preset (a dc deck of est_bias, est_ring and est_cpi). With C1's cscale (1.25) and
+       band 0's slope at ff (1.04) that gives 2.27 against the trains' 2.22, so neither C1 nor
+       est_cpi's size changes the ratio between corners, and C1 was raised so that ff clears 1.1.
+       The kick bench reads 1.78 and 1.63 at tt, 1.93 and 1.74 at ss and 1.18 and 1.13 at ff
+       (``make kick``, schematic), and every kick row holds. The bandwidth at tt then lies 1.5%
+       above 15 MHz with the seed (model bench).
+   * - With the seed the model finds no band for N = 12 at ff, and its bandwidth at ss is
+       12.1 MHz against the 15 MHz that the specification asks (model bench at each corner,
+       model; 13.9 MHz at ss without mismatch).
+     - The seed moves the ring's tuning curves against vctrl by 35 to 38 mV at every corner, a
+       quarter of the control window, and lowers g by 14 to 18% and the bandwidth by up to a
+       quarter, through the bias replicas' offset of the row above. At ff band 0 at the top of
+       the window then still runs above 4.8 GHz, though it reaches 4.35 GHz without mismatch. At
+       ss g is lower than at tt even without mismatch (0.197 against 0.259 in the kick trains).
+     - Open. The replicas' offset must fall to a few millivolts, with larger replica and
+       amplifier devices or a servo of vtail on the replica, which moves the band range and g
+       at every corner, so the osc, kick, model and loop benches all run again. Not attempted.
+   * - The model's closed-loop response at ff peaks by 1.72 dB at N = 12 without mismatch (ζ 0.84)
+       and 1.67 dB at N = 14 with the seed, against 1.5 dB (model bench at ff, model), while the
+       kick trains' damping estimate there is 1.18.
+     - Not taken apart. The estimate (g + h) / (2 √h) leaves out the loop's delay and vtail's
+       pole, which the model's response holds, and at ff h is largest.
+     - Open.
+
 
 Charge pumps
 ------------
@@ -396,8 +412,10 @@ Loop bench
      - The fit now takes d from the release measurement (d = -release error × 2.5 ns) and fits g
        and h alone. On the same ten cycles it reads g = 0.172 at tt, 0.113 at ss and 0.188 at ff,
        against the model's 0.209, 0.152 and 0.210 by the same fit, so the sign is safe. h stays
-       between -0.002 and 0.003, because ten cycles do not tell the integral path from an
-       offset of the loop's final error. model_agreement itself is not fixed.
+       between -0.002 and 0.003. A trajectory of the loop equation itself with 0.3 ps of noise
+       gives h back within 5%, so the loop's runs depart from the equation: the proportional
+       node's slow part and the loop's final error, which the equation leaves out, weigh as much
+       over ten cycles as the integral path. model_agreement itself is not fixed.
    * - The settling run's step was 90 ps, not 100 ps, and the transistor run's 100.5 ps was
        right only by chance.
      - The reference source's pulse was started at the step time, but delay_ref counts from the
@@ -405,9 +423,24 @@ Loop bench
        feedback edge also came about 10 ps later than pass 1 had it, because the two decks' rings
        warm up within the preset's 0.05% of each other, and the two errors cancelled.
      - The pulse starts 10 ps before the step time. Both runs print the error of their first
-       cycle (settle_first_error_ps, trans_first_error_ps), and the transistor run's step now
-       lies about 10 ps above 100 ps.
+       cycle (settle_first_error_ps, trans_first_error_ps). The settling run's step now reads
+       100.0 ps at every corner and the transistor run's 105 to 111 ps.
 
+   * - Attempt 3 of model_agreement, the landed loop bench that runs the model with C1 at 7.5 pF,
+       the fit with d given and the 100 ps step: model_error_pct 2450% at tt, 258% at ss and
+       101% at ff, while the loop locked at every corner and phase_error was met at 4.0, 8.9 and
+       3.3 ps with the model's trim of 15.
+     - At tt and ss the settling run's error falls to its final value without passing through
+       zero, so the second-order fit ends at its bound of ζ = 50; at tt the model's own step,
+       with ζ 2.3, sets ω_n and ζ apart by 2450% and 95%. At ss and ff the ten transistor cycles'
+       h (-0.0010 and 0.0041) misses the model's (0.0016 and 0.0082) as in attempt 2, and their g
+       lies 11 to 30% below the model's, which takes g from kick trains at 50 ps. Whether g falls
+       with the skew (the loop's first cycles run at 105 to 111 ps) has not been run. The
+       crossing times agree within 5% at ss and 10 to 17% at ff.
+     - Open after three attempts. The next steps are a kick train at the step's 100 ps beside the
+       one at 50 ps, so that the model's pump charge follows the skew, a comparison that does not
+       rest on a second-order fit where the settling run does not overshoot, and a transistor
+       run that starts at the loop's final error.
 
 Monitor bench
 -------------

@@ -56,6 +56,91 @@ reference period at ss and 85 °C, so the 458-transistor monitor stays.
 Loop runs
 ---------
 
+Loop bench with the model's trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make loop CORNER=tt``, ``ss`` and ``ff`` ran side by side on the commit "Loop bench: the two kick
+trains side by side beside the long runs" (C1 at 7.5 pF, the model's trim and start, the ten-cycle
+fit at the release's d, the 100 ps step), each in its own copy of the tree, beside a kick bench and
+two model benches (load average 9 to 26 on the 8 cores). The commits after it change only the
+model bench, the documents and the pending list. The bench fits the model beside its preset, locks
+the model in the preset band, and starts both runs at the model's trim. Figures are from the
+schematic unless the row says model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - preset band, vctrl (V)
+     - 4, 0.31611
+     - 6, 0.29880
+     - 0, 0.31513
+   * - leak on C1 from the zero-skew run (nA)
+     - 39.6
+     - 43.5
+     - 50.7
+   * - trim and locked vctrl (V), model
+     - 15, 0.31582
+     - 15, 0.29827
+     - 15, 0.31494
+   * - static phase error at that trim, model (ps)
+     - -3.2
+     - -8.4
+     - -1.6
+   * - locked (both runs)
+     - 1
+     - 1
+     - 1
+   * - settling run: first error, drift over the last 16 cycles (ps)
+     - 100.0, 0.39
+     - 100.0, 0.68
+     - 100.0, 0.52
+   * - static phase error at the model's trim (ps)
+     - -4.03
+     - -8.92
+     - -3.26
+   * - transistor run: release error (%), error at the step and ten cycles later (ps)
+     - -0.014, 111.1, 23.0
+     - -0.014, 105.3, 38.3
+     - -0.020, 111.3, 11.4
+   * - transistor run: g and h at the release's d, model's g and h by the same fit
+     - 0.178, -0.0012; 0.213, 0.0032
+     - 0.118, -0.0010; 0.154, 0.0016
+     - 0.196, 0.0041; 0.218, 0.0082
+   * - ω_n (rad/s) and ζ, model against settling run
+     - 2.08e7, 2.32 against 8.2e5, 50
+     - 6.3e5, 50 against 6.0e5, 50
+     - 3.97e7, 1.26 against 3.02e7, 1.51
+   * - 50%, 1/e and zero crossings, model against settling run (ns)
+     - 7.19, 10.18, 33.1 against 8.47, 12.17, 117.6
+     - 10.94, 15.73, 123.6 against 11.54, 16.60, 125.6
+     - 6.74, 9.29, 23.1 against 7.46, 10.46, 27.8
+   * - model_error_pct (largest part)
+     - 2450 (ω_n)
+     - 258 (h)
+     - 101 (h)
+   * - spur over the last 8 transistor cycles (dBc), power (mW)
+     - -21.6, 0.707
+     - -23.0, 0.477
+     - -21.1, 1.22
+   * - bench wall time (s): whole, preset, zero-skew run, trains, settling and transistor runs
+     - 2541, 743, 341, 972, 881 and 1041
+     - 2657, 1016, 427, 833, 593 and 746
+     - 3403, 1395, 690, 547, 529 and 788
+
+The trim saturates at its top code at every corner: the model does not set trimmed within its
+6 µs, and with the leak the static error at code 15 still lies 1.6 to 8.4 ps below zero. The
+settling run's error falls without passing through zero at tt and ss, so the second-order fit
+ends at its bound of ζ = 50 there, and at tt that bound against the model's 2.32 sets
+model_error_pct. The transistor run's step is 5 to 11 ps larger than 100 ps, because its
+feedback edge comes later than pass 1 predicts (doc/failures.rst, Loop bench).
+
+Earlier runs
+~~~~~~~~~~~~
+
 The first loop's bench ran the whole transistor deck for 170 ns after the step at every corner and
 did not lock at any of them (tt drifted 61 ps over its last 8 cycles, ss 11 ps, ff 4.5 ps). The
 loop bench now runs in two parts, as the datasheet describes, and the figures below are from a
@@ -335,6 +420,68 @@ against 36.4 µA with the seed. The fitted tt files with only that DN current ch
 gains kept because a DN train's gain falls with its current, give 5.6 to 6.2 dB of peaking and
 8.3 to 9.2 MHz of bandwidth over N.
 
+Model bench at every corner with C1 at 7.5 pF
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-bench`` ran at tt on the commit "C1 at 7.5 pF, which lowers h by a third for damping
+1.1 at ff with the seed" (38.3 minutes, load average 11 to 18), at ss on "Loop bench: the ten-cycle
+fit takes d from the ring's frequency at the release and fits g and h alone; C1 at 7.5 pF for
+damping 1.1 at ff with the seed" (1682 s for the wire loads as drawn, 1233 s of fits with them
+doubled), and at ff on "Model bench: a cold start that does not lock still prints its figures, and
+the bandwidth and peaking rows then have none" (1856 s), whose fits and model are the same. A first
+ff run on the earlier commit stopped with "band 0 does not reach 4.8 GHz inside the control
+window", because the bench then asked for a response where the cold start had not locked.
+Figures are from the model fitted to schematic benches at that corner, worst over N and over the
+files without mismatch and with the seed, with the wire loads as drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (model)
+     - tt
+     - ss
+     - ff
+     - limit
+   * - lock time from a cold start, worst N (µs)
+     - 1.67
+     - 2.03
+     - never at N = 12 with the seed (4, the run's length); 1.49 otherwise
+     - at most 3
+   * - bandwidth without mismatch over N (MHz)
+     - 20.2 to 20.4
+     - 13.9 to 14.5
+     - 22.7 to 24.3
+     - 15 to 25
+   * - bandwidth with the seed over N (MHz)
+     - 15.2 to 15.4
+     - 12.06 to 12.08
+     - 18.5 and 19.2 (N = 14 and 16)
+     - 15 to 25
+   * - largest peaking (dB)
+     - 0.86
+     - 0.62
+     - 1.72 (N = 12, ζ 0.84, without mismatch)
+     - at most 1.5
+   * - band and trim at N = 16 with the seed
+     - 4, -4
+     - 6, -3
+     - 0, -3
+     -
+   * - seed's tuning curves against the nominal ones: shift (mV) and ratio
+     - -36.0, 0.977
+     - -35.3, 0.973
+     - -37.6, 0.976
+     -
+
+With doubled wire loads the ss run reads 12.35 to 15.46 MHz, 0.59 dB and 1.85 µs. At ff with the
+seed the cold start at N = 12 ends with no_band at the slow end: band 0 at the top of the control
+window still runs above 4.8 GHz, because the seed moves the ring's curves by 37.6 mV, a quarter of
+the window (the osc bench's band 0 reaches 4.35 GHz without mismatch). The seed lowers the bandwidth
+by about a quarter at tt and a sixth at ss, as it lowers g in the kick trains (0.259 to 0.212 at tt,
+0.197 to 0.161 at ss), which the bias replicas' offset explains (doc/failures.rst, Bias
+generator). The model bench fits no leak on C1, so its trim codes differ from the loop bench's
+15, which the leak fitted there sets.
+
 Kick and replica benches
 ------------------------
 
@@ -417,6 +564,60 @@ CORNER=tt`` took 89 minutes beside other runs and gave g 0.252 without the offse
 0.256 with it (g_shift_pct 1.43). On the same change the osc and pfd benches at tt met their rows,
 and the pump bench missed pump_window_low at 0.352 V (tt), 0.335 V (ss) and 0.316 V (ff), which is
 why it was not taken.
+
+C1 at 7.5 pF
+~~~~~~~~~~~~
+
+``make kick CORNER=tt`` and ``CORNER=ff`` ran side by side on the commit "C1 at 7.5 pF, which lowers
+h by a third for damping 1.1 at ff with the seed", whose only change is C1 (90.8 minutes at ff and
+96.2 at tt, load average 15 to 21). ``make kick CORNER=ss`` ran on the commit "Loop bench: the ten-cycle fit
+takes d from the ring's frequency at the release and fits g and h alone; C1 at 7.5 pF for damping
+1.1 at ff with the seed", whose kick bench and netlists are the same, in about 63 minutes beside the
+loop and model benches (load average 9 to 26). Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, without mismatch / seed
+     - tt
+     - ss
+     - ff
+   * - band and vctrl at 6.4 GHz (V)
+     - 4, 0.2863 / 4, 0.3151
+     - 6, 0.2730 / 6, 0.2976
+     - 0, 0.2848 / 0, 0.3141
+   * - g, mean of both signs
+     - 0.259 / 0.212
+     - 0.197 / 0.161
+     - 0.250 / 0.214
+   * - h, mean of both signs
+     - 0.00552 / 0.00442
+     - 0.00266 / 0.00219
+     - 0.0123 / 0.00973
+   * - DN-to-UP ratio
+     - 1.041 / 0.937
+     - 1.112 / 0.941
+     - 0.964 / 0.903
+   * - damping estimate
+     - 1.781 / 1.627
+     - 1.932 / 1.740
+     - 1.181 / 1.132
+   * - ring rising with vtail over ±25 mV, with the seed
+     - 1 (5.03 to 7.49 GHz)
+     - 1 (5.44 to 7.19 GHz)
+     - 1 (5.09 to 7.42 GHz)
+
+h fell to about two thirds of its 5 pF value, as the ratio of C1 asks, and g moved by 1.5% or less
+at tt and ff. Every kick row holds at every corner. signoff sim also judges the two rows that hold
+at tt only (kick_damping_tt_nominal and kick_damping_tt_seed) at the other corners. They hold at
+ss, and at ff they read as missed, so ``make kick CORNER=ff`` exits non-zero on them.
+
+The analysis of h used the kick runs' preset points and a dc deck of est_bias loaded by est_ring,
+with est_cpi on a forced vctrl and its UP, then DN, input held on (0.25 to 0.35 V in 5 mV steps,
+band 0, trim 0, the kick runs' netlists without mismatch), run by hand at tt and ff. Between tt and
+ff the replica current rises 1.78 times (82.8 to 147.6 µA) and est_cpi's current with it (5.78 to
+10.10 µA), the ring's slope against vctrl 1.04 times (-19.4 GHz/V in band 4, -20.1 GHz/V in band
+0), and C1 falls to 0.8 of its value, so h rises 2.3 times.
 
 Monitor bench
 -------------
@@ -632,8 +833,10 @@ monotonic at tt, ss and ff for all 8 seeds.
 Runs of changes that were not landed
 ------------------------------------
 
-These runs were made on commits that were not landed, and the design as landed does not hold
-their changes. Their figures are in ``doc/failures.rst`` with the attempts they belong to. All are
+These runs were made on commits that were not landed in that form. C1 at 7.5 pF and the loop
+bench running the model were landed later with the fixes under Loop runs, and their landed figures
+are there and under Model bench and Kick and replica benches. The replica change is not in the
+design. Their figures are in ``doc/failures.rst`` with the attempts they belong to. All are
 schematic runs except the model bench's figures, which come from the model.
 
 .. list-table::

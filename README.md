@@ -25,12 +25,15 @@ that nulls the static phase error.
 Every analog block is a transistor circuit. The whole loop locks at tt, ss and ff in the loop bench,
 which runs in two parts: a settling run in which one behavioural oscillator and divider, fitted to the
 transistor ring at that corner and seed, replaces the ring and the dividers, and ten reference
-cycles of the whole transistor deck after the same 100 ps step. The loop model is fitted to the
-block benches at tt by the model bench, and the kick bench measures the proportional and integral
-gains at every corner. The model, kick, replica and monitor benches cost too much for the sign-off
-run and run as make targets. The model at ss and ff, the jitter estimate, the logic's stock flow
-and a bias generator whose pump currents follow the ring's under a 3-sigma offset are not finished.
-Every unmet row and every missing part is listed in `signoff/pending`.
+cycles of the whole transistor deck after the same 100 ps step. Before the two runs the bench fits
+the loop model at its preset and starts both at the trim code and vctrl that the model locks at.
+The model bench fits the model to the block benches at each corner and runs its cold starts and
+closed-loop response, and the kick bench measures the proportional and integral gains at every
+corner. The model, kick, replica and monitor benches cost too much for the sign-off run and run as
+make targets. The model's agreement with the transistors, its bandwidth at ss and range at ff with
+the mismatch seed, the jitter estimate, the logic's stock flow and a bias generator whose offset
+leaves the loop gain and the tuning curves in place are not finished. Every unmet row and every
+missing part is listed in `signoff/pending`.
 
 ## Results
 
@@ -46,20 +49,25 @@ model fitted to schematic benches; none is from an extraction. Each names its be
 | ring frequency rises with vtail over ±25 mV at 6.4 GHz | yes | yes | yes | | osc, schematic |
 | divider miscounts at 4.8 GHz and at the ring's top plus 10% | 0 | 0 | 0 | 0 | divider, schematic |
 | whole loop locked at N = 16 (1 = yes) | 1 | 1 | 1 | at least 1 | loop, schematic |
-| static phase error, trim 0 (ps) | 15.2 | 21.7 | 11.0 | at most 20 | loop (settling run), schematic |
-| reference spur (dBc) | -21.5 | -22.1 | -21.0 | at most -32 | loop (transistor run), schematic |
-| supply power (mW) | 0.68 | 0.46 | 1.18 | at most 20 at tt | loop (transistor run), schematic |
-| DN-to-UP proportional gain ratio, without mismatch / seed | 1.02 / 0.93 | 1.06 / 0.96 | 0.94 / 0.89 | 0.8 to 1.25 | kick, schematic |
-| damping estimate from the kick trains, without mismatch / seed | 1.47 / 1.36 | 1.58 / 1.42 | 1.00 / 0.95 | at least 1.25 at tt, 1.1 | kick, schematic |
+| trim code found by the model in the loop bench | 15 | 15 | 15 | | loop, model |
+| static phase error at that trim (ps) | -4.0 | -8.9 | -3.3 | at most 20 | loop (settling run), schematic |
+| model against transistors on a 100 ps step, model_error_pct (%) | 2450 | 258 | 101 | at most 20 | loop, model and schematic |
+| reference spur (dBc) | -21.6 | -23.0 | -21.1 | at most -32 | loop (transistor run), schematic |
+| supply power (mW) | 0.71 | 0.48 | 1.22 | at most 20 at tt | loop (transistor run), schematic |
+| DN-to-UP proportional gain ratio, without mismatch / seed | 1.04 / 0.94 | 1.11 / 0.94 | 0.96 / 0.90 | 0.8 to 1.25 | kick, schematic |
+| damping estimate from the kick trains, without mismatch / seed | 1.78 / 1.63 | 1.93 / 1.74 | 1.18 / 1.13 | at least 1.25 at tt, 1.1 | kick, schematic |
 | proportional gain moved by a 3-sigma bias replica offset (%) | 40 | | | at most 15 | replica, schematic |
-| lock time from a cold start, worst N (µs) | 1.50 | | | at most 3 | model bench, model |
-| closed-loop bandwidth over N (MHz) | 16.2 to 21.2 | | | 15 to 25 | model bench, model |
-| closed-loop peaking, worst N (dB) | 1.16 | | | at most 1.5 | model bench, model |
+| lock time from a cold start, worst N (µs) | 1.67 | 2.03 | never at N = 12 with the seed | at most 3 | model bench, model |
+| closed-loop bandwidth over N (MHz) | 15.2 to 20.4 | 12.1 to 14.5 | 18.5 to 24.3 | 15 to 25 | model bench, model |
+| closed-loop peaking, worst N (dB) | 0.86 | 0.62 | 1.72 | at most 1.5 | model bench, model |
 | monitor code step (ps), worst of 8 seeds | 10.0 (12.0 with wire loads doubled) | 12.0 (16.0 with wire loads doubled) | 8.05 (10.0 with wire loads doubled) | at most 15 at ss | monitor, schematic |
 | monitor code monotonic in skew, all 8 seeds, both wire loads | yes | yes | yes | monotonic | monitor, schematic |
 
 The reference spur is read over the last 8 of the transistor run's 10 cycles, while the phase
-error is still falling, so it holds the settling as well as the spur. The logic bench, which has no
+error is still falling, so it holds the settling as well as the spur. The trim sits at its top
+code at every corner, because about 40 to 50 nA leaves C1 when the pumps fire at zero skew. At ff
+with the seed the model finds no band for N = 12, and its bandwidth there is given over N = 14 and
+16 only. The logic bench, which has no
 corner, prints `failures = 0` and `no_band_flagged = 1` (model, written parameter sets), and the
 reset test finds no unknown output. `doc/datasheet.rst` has the figures in more detail, and
 `doc/lock_tt.png` and `doc/tuning_tt.png` show the loop run and the tuning curves.
