@@ -94,6 +94,13 @@ Bias generator
        tail buffer holds vtail 18.5 mV below vamp at vctrl = 0.22 V. The next attempt must make
        the tail buffer track vamp within a few millivolts over the window. The loop, kick and
        model benches were not run on attempt 1.
+       A dc run of est_bias alone at vctrl = 0.30 V, one device at a time offset by its 1-sigma
+       (30 mV over the root of its fins), with a 48-fin ring tail on vtail over a 32-fin mirror
+       on vbn, puts the 1-sigma move of their current ratio at 12.6% at tt, 12.4% at ss and
+       11.4% at ff. nvd gives 7.5%, nbt 6.6%, nvs 5.6% and nbl1 and nbl2 3.6% each, and every
+       other device under 1.2%, so 3 sigma is about 38%, close to the replica bench's 40%. Those
+       five devices' share must fall 2.5 times, but nvd's 1/gm is the loop resistor, so nvd and
+       nvs cannot simply grow (schematic, by hand, not a bench).
    * - The damping estimate from the kick trains is 1.00 without mismatch and 0.95 with the seed
        at ff, against the 1.1 that the loop design sets (kick bench, ``make kick CORNER=ff``,
        schematic). tt and ss read 1.47 and 1.36, 1.58 and 1.42.
