@@ -219,10 +219,10 @@ with C1 at 7.5 pF. Noise is not modelled, so there is no jitter figure.
      - 0.62
      - 1.72
      - at most 1.5
-   * - the same four with wire loads doubled
+   * - the same three with wire loads doubled
      - 1.67, 17.0 to 23.4, 0.59
      - 1.85, 12.3 to 15.5, 0.59
-     - not run
+     - never at N = 12 with the seed, 18.1 to 24.2, 1.76
      -
 
 At ff with the seed the cold start at N = 12 ends with no_band: band 0 at the top of the control

@@ -473,7 +473,8 @@ files without mismatch and with the seed, with the wire loads as drawn.
      - -37.6, 0.976
      -
 
-With doubled wire loads the ss run reads 12.35 to 15.46 MHz, 0.59 dB and 1.85 µs. At ff with the
+With doubled wire loads the ss run reads 12.35 to 15.46 MHz, 0.59 dB and 1.85 µs, and the ff run
+(1923 s) 18.1 to 24.2 MHz and 1.76 dB, with no lock at N = 12 with the seed again. At ff with the
 seed the cold start at N = 12 ends with no_band at the slow end: band 0 at the top of the control
 window still runs above 4.8 GHz, because the seed moves the ring's curves by 37.6 mV, a quarter of
 the window (the osc bench's band 0 reaches 4.35 GHz without mismatch). The seed lowers the bandwidth
