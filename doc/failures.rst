@@ -441,13 +441,16 @@ Loop bench
        zero, so the second-order fit ends at its bound of ζ = 50; at tt the model's own step,
        with ζ 2.3, sets ω_n and ζ apart by 2450% and 95%. At ss and ff the ten transistor cycles'
        h (-0.0010 and 0.0041) misses the model's (0.0016 and 0.0082) as in attempt 2, and their g
-       lies 11 to 30% below the model's, which takes g from kick trains at 50 ps. Whether g falls
-       with the skew (the loop's first cycles run at 105 to 111 ps) has not been run. The
-       crossing times agree within 5% at ss and 10 to 17% at ff.
-     - Open after three attempts. The next steps are a kick train at the step's 100 ps beside the
-       one at 50 ps, so that the model's pump charge follows the skew, a comparison that does not
-       rest on a second-order fit where the settling run does not overshoot, and a transistor
-       run that starts at the loop's final error.
+       lies 11 to 30% below the model's, which takes g from kick trains at 50 ps and trim 0.
+       Neither the skew nor the trim explains that: the seed's UP train at tt, run by hand from
+       the loop bench's own deck, gives g 0.216 in its first cycle at 100 ps and trim 0 and 0.209
+       at 50 ps and trim 15, against 0.214 at 50 ps and trim 0 (schematic). The crossing times
+       agree within 5% at ss and 10 to 17% at ff.
+     - Open after three attempts. The next steps are to find where the transistor run's first
+       cycles lose a sixth of the trains' g (the trains start 12 cycles after the pumps are
+       enabled, the transistor run's step 1.6 cycles after), a comparison that does not rest on a
+       second-order fit where the settling run does not overshoot, and a transistor run that
+       starts at the loop's final error.
 
 Monitor bench
 -------------
