@@ -184,6 +184,15 @@ row off the pending list; ff figures in the README, datasheet and run log", alon
 took 62 minutes and ended ``SIGNOFF OPEN``: the specification rows in 52 minutes, with the ff loop
 bench the longest, and the faults in 8. That is over the 45 minutes that CI aims at.
 
+The whole ``.ci/run`` with an empty HOME on a clean clone of the commit "Pending list:
+phase_error met at the model's trim at every corner; model_agreement attempt 3; kick rows with C1
+at 7.5 pF at every corner; the model rows at ss and ff" took 38.4 minutes (2306 s) and ended
+``SIGNOFF OPEN`` with exit 0: the specification rows in 1993 s, with the loop bench's wall time
+1992 s at ff, 1570 s at ss and 1438 s at tt, then the faults. It shared the machine with one model
+bench at nice 10 and, in its last minutes, two hand runs of ngspice. Every loop figure it printed
+equals the runs under Loop bench with the model's trim, and every failing item is on the pending
+list.
+
 The whole ``.ci/run`` with an empty HOME on a clean clone of the commit "Replica offset attempt 1 in
 the failure notes, run log and pending list: the row held but the pump window moved, so the change
 was not taken" took 60.4 minutes (3621 s) and ended ``SIGNOFF OPEN``, with the ff loop bench the
