@@ -446,11 +446,19 @@ Loop bench
        the loop bench's own deck, gives g 0.216 in its first cycle at 100 ps and trim 0 and 0.209
        at 50 ps and trim 15, against 0.214 at 50 ps and trim 0 (schematic). The crossing times
        agree within 5% at ss and 10 to 17% at ff.
-     - Open after three attempts. The next steps are to find where the transistor run's first
-       cycles lose a sixth of the trains' g (the trains start 12 cycles after the pumps are
-       enabled, the transistor run's step 1.6 cycles after), a comparison that does not rest on a
-       second-order fit where the settling run does not overshoot, and a transistor run that
-       starts at the loop's final error.
+     - Open after three attempts. The transistor run starts at the preset's vctrl, found with the
+       pumps off, while the settling run starts at the model's locked vctrl, 0.29, 0.53 and
+       0.19 mV lower at tt, ss and ff: with the pumps on, est_cpp's net charge at the reset
+       overlap lowers vtail, and the model's lock makes up for it. The transistor run therefore
+       runs slow once the pumps are enabled, and its ten cycles fall as if towards +7 ps
+       instead of the settling run's -4 ps at tt. Its g is lowest where that offset is largest
+       (0.118 at ss, against the settling run's 0.149 by the same fit), and at ff, with the
+       smallest offset, it equals the settling run's (0.196 against 0.199). The settling run's
+       own ten cycles read g 0.191, 0.149 and 0.199 against the model's 0.213, 0.154 and 0.218,
+       and h 0.0014, 0.0022 and 0.0052 against 0.0032, 0.0016 and 0.0082 (``estmodel fit`` on the
+       bench's files, d = 0). The next steps are a transistor run that starts at the model's
+       vctrl with a release check that allows for the model's shift, and a comparison that does
+       not rest on a second-order fit where the settling run does not overshoot.
 
 Monitor bench
 -------------
