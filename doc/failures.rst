@@ -100,7 +100,13 @@ Bias generator
        11.4% at ff. nvd gives 7.5%, nbt 6.6%, nvs 5.6% and nbl1 and nbl2 3.6% each, and every
        other device under 1.2%, so 3 sigma is about 38%, close to the replica bench's 40%. Those
        five devices' share must fall 2.5 times, but nvd's 1/gm is the loop resistor, so nvd and
-       nvs cannot simply grow (schematic, by hand, not a bench).
+       nvs cannot simply grow (schematic, by hand, not a bench). The same run's vtail and vbp
+       moves, weighted with the loop bench's ring fit at tt (5.76e10 Hz/V on vtail, 9.43e9 Hz/V
+       on vbp) and the ring's -19.4 GHz/V against vctrl, shift the tuning curve by 24.7 mV at
+       1 sigma: nvd 15.0 mV, nvs 10.8, nrt 8.8, nbt 8.5, the four replica and half-buffer loads
+       4.7 each and the amplifier's four devices 2.8 each (an estimate). The seed's 35 to 38 mV
+       is 1.5 sigma of that. A servo of vtail on vbn would remove nvd's and nvs's share of both
+       figures, and the replica tails and loads would still leave 16 mV.
    * - The damping estimate from the kick trains is 1.00 without mismatch and 0.95 with the seed
        at ff, against the 1.1 that the loop design sets (kick bench, ``make kick CORNER=ff``,
        schematic). tt and ss read 1.47 and 1.36, 1.58 and 1.42.
