@@ -459,8 +459,11 @@ pumps firing from the settle on: vctrl's slope over cycles 9 to 11, less what th
 pumps give at the skew measured there (``estmodel leak``), is the charge that leaves C1 beyond the
 pumps' dc currents. The model's locked state comes from ``coldstart`` for 6 µs at N = 16 with
 ``fit_seed_static.txt``, the band register written at time 0 with 128 plus the band. The model
-must lock in that band, and its ``trim`` and ``vctrl_v`` start the settling run. The transistor
-run takes the same trim code. ``model_trimmed`` says whether the trim had settled within the
+must lock in that band, and its ``trim`` and ``vctrl_v`` start the settling run and the
+transistor run. With the pumps off before the release, the transistor ring at that vctrl must run
+within 0.05% of the frequency that the preset's two points nearest the target give there
+(``release_expected_pct``), and the difference (``release_offset_pct``) is the drift d of its
+ten-cycle fit. ``model_trimmed`` says whether the trim had settled within the
 6 µs. The static gains serve here because the trim balances the integral pump's charge, which the
 proportional gains do not move. The two kick trains run side by side beside the settling and
 transistor runs, and the bench repeats the cold start with ``fit_seed.txt`` and prints its trim
@@ -471,7 +474,7 @@ step for as many cycles as the settling run has from its step on. ``compare`` ta
 trajectory against the settling run's for ω_n, ζ and the three crossing times, and the model's
 first ten cycles against the transistor run's ten for g and h. Both sets of ten cycles are fitted
 with d given: 0 for the model, which starts at its locked frequency, and the drift that the
-transistor run's release error gives (d = -release error × 2.5 ns). With d free, ten cycles of an
+transistor run's release offset gives (d = -release offset × 2.5 ns). With d free, ten cycles of an
 almost geometric fall leave g, h and d nearly dependent, because the running sum is then close to
 a constant less a multiple of the error. The bench prints each figure of
 the model beside that of the run it was compared with (``zeta_model`` and ``zeta_settling``,
