@@ -268,9 +268,11 @@ transistors except the ring and the dividers, which one behavioural oscillator r
 frequency is fitted to transistor runs of the ring against vtail and vbp at that corner and seed,
 and must match a transistor preset point within 0.05% before the run. The run starts at the
 model's vctrl with the reference 100 ps early and is judged over its last 16 reference cycles. The
-transistor run then runs the whole deck for ten reference cycles after the same step. locked is 1
-when the settling run counts exactly 16 clocks a cycle with under 2 ps of drift, and the
-transistor run counts 16 in every cycle and corrects with the right sign. The model's own step is
+transistor run then runs the whole deck from the same vctrl for ten reference cycles after the
+same step; with the pumps off before the release its ring must run within 0.05% of what the
+preset gives at that vctrl. locked is 1 when the settling run counts exactly 16 clocks a cycle
+with under 2 ps of drift, and the transistor run counts 16 clocks between every two feedback
+edges and corrects with the right sign. The model's own step is
 compared with both runs for model_error_pct.
 
 .. list-table::
@@ -291,11 +293,11 @@ compared with both runs for model_error_pct.
      - 15
      - 15
      -
-   * - frequency error at release (%)
-     - -0.014
-     - -0.014
-     - -0.020
-     -
+   * - release offset, pumps off against the preset at the model's vctrl (%)
+     - -0.012
+     - -0.009
+     - -0.029
+     - within 0.05
    * - locked
      - 1
      - 1
@@ -312,24 +314,24 @@ compared with both runs for model_error_pct.
      - -3.3
      - at most 20 in magnitude
    * - transistor run, phase error at the step and ten cycles later (ps)
-     - 111.1, 23.0
-     - 105.3, 38.3
-     - 111.3, 11.4
+     - 110.9, 14.9
+     - 105.5, 23.6
+     - 118.2, 6.5
      -
-   * - transistor run, g fitted at the release's drift, and the model's by the same fit
-     - 0.178, 0.213
-     - 0.118, 0.154
-     - 0.196, 0.218
+   * - transistor run, g fitted at the release offset's drift, and the model's by the same fit
+     - 0.195, 0.213
+     - 0.146, 0.154
+     - 0.212, 0.218
      -
    * - model_error_pct
      - 2450
-     - 258
-     - 101
+     - 9.2
+     - 31.6
      - at most 20
    * - reference spur, last 8 transistor cycles (dBc)
+     - -21.0
      - -21.6
-     - -23.0
-     - -21.1
+     - -20.4
      - at most -32
    * - supply power, last 8 transistor cycles (mW)
      - 0.71
@@ -338,12 +340,12 @@ compared with both runs for model_error_pct.
      - at most 20 at tt
 
 Loop bench, schematic, except the trim, which is the model's (doc/runs.rst, Loop bench with the
-model's trim). At ff the settling deck has no dc operating point, so there it starts from the
+model's trim and Transistor run from the model's lock). At ff the settling deck has no dc operating point, so there it starts from the
 preset's bias with uic. Both runs count exactly 16 clocks in every cycle. The spur is read while
 the transistor run's error is still falling, so the figure holds that settling as well.
-model_error_pct misses at every corner: at tt and ss the settling run does not overshoot, so its
-second-order fit ends at its bound, and the ten transistor cycles' g lies 11 to 30% below the
-model's (``doc/failures.rst``, Loop bench).
+model_error_pct is met at ss and misses at tt and ff: at tt the settling run does not overshoot,
+so its second-order fit ends at its bound, and at ff the fitted ω_n lies 24% below the model's.
+The ten transistor cycles' g lies 3 to 9% from the model's (``doc/failures.rst``, Loop bench).
 
 The whole transistor loop, run for the settling run's 70 cycles at tt with C1 at 5 pF and trim 0
 (``make loop-full``), locked with 16 clocks in every cycle, 0.50 ps of drift and a static phase

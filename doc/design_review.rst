@@ -193,7 +193,7 @@ last column says what covers each today.
        one.
      - model_error_pct compares the g and h fitted to the ten transistor cycles with the model's.
      - Loop bench ``model_error_pct``.
-     - yes (printed at every corner; it misses, doc/failures.rst)
+     - yes (printed at every corner; met at ss, missed at tt and ff, doc/failures.rst)
    * - R18
      - high
      - no_band from a count at the window's centre flags a band that reaches the target near the

@@ -462,9 +462,23 @@ Loop bench
        smallest offset, it equals the settling run's (0.196 against 0.199). The settling run's
        own ten cycles read g 0.191, 0.149 and 0.199 against the model's 0.213, 0.154 and 0.218,
        and h 0.0014, 0.0022 and 0.0052 against 0.0032, 0.0016 and 0.0082 (``estmodel fit`` on the
-       bench's files, d = 0). The next steps are a transistor run that starts at the model's
-       vctrl with a release check that allows for the model's shift, and a comparison that does
-       not rest on a second-order fit where the settling run does not overshoot.
+       bench's files, d = 0). Attempt 4 below starts the transistor run at the model's vctrl.
+   * - Attempt 4 of model_agreement, with the transistor run and its pass 1 started at the model's
+       locked vctrl: model_error_pct 2450% at tt and 31.6% at ff, met at ss with 9.2%.
+     - The transistor run's g now lies 3 to 9% from the model's (0.195, 0.146 and 0.212 against
+       0.213, 0.154 and 0.218) and h 9 to 21% at ss and ff, but 119% at tt (0.0015 against
+       0.0032). At tt the settling run still falls to its final value without overshoot, so its
+       second-order fit ends at ζ = 50 against the model's 2.3, and at ff the fit gives ω_n 24%
+       below the model's while the crossings lie 10 to 17% apart.
+     - Open. The comparison of ω_n and ζ by a second-order fit does not hold where the run does
+       not overshoot; the settling run is 10 to 20% slower than the model at tt and ff.
+   * - In attempt 4 the transistor run at ff counted 17 clocks in one reference cycle, and locked
+       read 0, though its error fell from 118 to 6.5 ps with the right sign.
+     - The count ran between reference edges. A 118 ps step moved the ring by 0.72 of a clock
+       against the reference over the ten cycles, so one window held an extra clock.
+     - The transistor run counts clocks between its feedback edges, where only a divider miscount
+       changes the count; a slip shows in the trajectory's sign check. The same waves give 16 in
+       every cycle at every corner.
 
 Monitor bench
 -------------

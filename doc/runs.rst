@@ -138,6 +138,57 @@ ends at its bound of ζ = 50 there, and at tt that bound against the model's 2.3
 model_error_pct. The transistor run's step is 5 to 11 ps larger than 100 ps, because its
 feedback edge comes later than pass 1 predicts (doc/failures.rst, Loop bench).
 
+Transistor run from the model's lock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make loop CORNER=tt``, ``ss`` and ``ff`` ran side by side on the commit "Model notes: the
+transistor run's start at the model's vctrl and its release check" (the transistor run and its
+pass 1 start at the model's locked vctrl, the release check allows for the preset's frequency
+there), each in its own copy, with nothing else on the machine. The settling run and the model
+are unchanged from the runs above, so their figures are the same. Figures are from the schematic
+unless the row says model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - release: frequency with the pumps off, expected from the preset, offset (%)
+     - 0.069, 0.081, -0.012
+     - 0.110, 0.119, -0.009
+     - 0.034, 0.063, -0.029
+   * - transistor run: error at the step and ten cycles later (ps)
+     - 110.9, 14.9
+     - 105.5, 23.6
+     - 118.2, 6.5
+   * - transistor run: g and h at the release offset's d, model's g and h by the same fit
+     - 0.195, 0.0015; 0.213, 0.0032
+     - 0.146, 0.0018; 0.154, 0.0016
+     - 0.212, 0.0068; 0.218, 0.0082
+   * - model_error_pct (largest part)
+     - 2450 (ω_n; g 9.3%, h 119%)
+     - 9.2 (h; g 5.8%, ω_n 5.8%, crossings within 5.3%)
+     - 31.6 (ω_n; ζ 16.6%, crossings 9.6 to 17.1%, g 3.3%, h 20.9%)
+   * - clocks a reference cycle in the transistor run, min and max
+     - 16, 16
+     - 16, 16
+     - 16, 17 (locked 0)
+   * - spur (dBc), power (mW)
+     - -21.0, 0.708
+     - -21.6, 0.478
+     - -20.4, 1.22
+   * - bench wall time (s): whole, preset, settling run, transistor run
+     - 824, 205, 305, 408
+     - 914, 313, 244, 336
+     - 1773, 414, 342, 500
+
+At ff the error fell by 112 ps over the ten cycles, so the ring gained 0.72 of a clock on the
+reference, and one reference cycle held 17 clocks. Counted between feedback edges, the same waves
+give 16 in every cycle at all three corners (``estmeas loop`` with the feedback as its reference,
+by hand), and the bench now counts there.
+
 Earlier runs
 ~~~~~~~~~~~~
 

@@ -51,8 +51,8 @@ model fitted to schematic benches; none is from an extraction. Each names its be
 | whole loop locked at N = 16 (1 = yes) | 1 | 1 | 1 | at least 1 | loop, schematic |
 | trim code found by the model in the loop bench | 15 | 15 | 15 | | loop, model |
 | static phase error at that trim (ps) | -4.0 | -8.9 | -3.3 | at most 20 | loop (settling run), schematic |
-| model against transistors on a 100 ps step, model_error_pct (%) | 2450 | 258 | 101 | at most 20 | loop, model and schematic |
-| reference spur (dBc) | -21.6 | -23.0 | -21.1 | at most -32 | loop (transistor run), schematic |
+| model against transistors on a 100 ps step, model_error_pct (%) | 2450 | 9.2 | 31.6 | at most 20 | loop, model and schematic |
+| reference spur (dBc) | -21.0 | -21.6 | -20.4 | at most -32 | loop (transistor run), schematic |
 | supply power (mW) | 0.71 | 0.48 | 1.22 | at most 20 at tt | loop (transistor run), schematic |
 | DN-to-UP proportional gain ratio, without mismatch / seed | 1.04 / 0.94 | 1.11 / 0.94 | 0.96 / 0.90 | 0.8 to 1.25 | kick, schematic |
 | damping estimate from the kick trains, without mismatch / seed | 1.78 / 1.63 | 1.93 / 1.74 | 1.18 / 1.13 | at least 1.25 at tt, 1.1 | kick, schematic |
