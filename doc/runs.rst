@@ -235,6 +235,16 @@ row off the pending list; ff figures in the README, datasheet and run log", alon
 took 62 minutes and ended ``SIGNOFF OPEN``: the specification rows in 52 minutes, with the ff loop
 bench the longest, and the faults in 8. That is over the 45 minutes that CI aims at.
 
+The whole ``.ci/run`` with an empty HOME on a clean clone of the commit "Loop bench: the
+transistor run's clocks are counted between feedback edges, because a 110 ps step moves the ring
+by more than half a clock against the reference; pending list with attempt 4 of model_agreement"
+took 34.0 minutes (2041 s), alone on the machine, and ended ``SIGNOFF OPEN`` with exit 0: the
+specification rows in 1758 s, with the loop bench's wall time 1758 s at ff, 968 s at ss and 890 s
+at tt. The loop locked at every corner with 16 clocks between every two feedback edges,
+model_agreement was met at ss (9.2%), and every other loop figure equals the runs under
+Transistor run from the model's lock. Every failing item is on the pending list. The commits
+after it change only the documents.
+
 The whole ``.ci/run`` with an empty HOME on a clean clone of the commit "Pending list:
 phase_error met at the model's trim at every corner; model_agreement attempt 3; kick rows with C1
 at 7.5 pF at every corner; the model rows at ss and ff" took 38.4 minutes (2306 s) and ended
