@@ -106,7 +106,11 @@ Bias generator
        1 sigma: nvd 15.0 mV, nvs 10.8, nrt 8.8, nbt 8.5, the four replica and half-buffer loads
        4.7 each and the amplifier's four devices 2.8 each (an estimate). The seed's 35 to 38 mV
        is 1.5 sigma of that. A servo of vtail on vbn would remove nvd's and nvs's share of both
-       figures, and the replica tails and loads would still leave 16 mV.
+       figures, and the replica tails and loads would still leave 16 mV. The same dc run on
+       resized copies gives 10.2% and 20.7 mV with both replicas four times wider, unchanged with
+       the amplifier four times wider as well, and 6.3% and 13.1 mV with the tail buffer four
+       times wider too, whose output resistance then falls from 855 to 214 Ω, a quarter of the
+       loop resistor (schematic, by hand, tt).
    * - The damping estimate from the kick trains is 1.00 without mismatch and 0.95 with the seed
        at ff, against the 1.1 that the loop design sets (kick bench, ``make kick CORNER=ff``,
        schematic). tt and ss read 1.47 and 1.36, 1.58 and 1.42.
