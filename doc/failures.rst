@@ -456,11 +456,11 @@ Loop bench
        the loop bench's own deck, gives g 0.216 in its first cycle at 100 ps and trim 0 and 0.209
        at 50 ps and trim 15, against 0.214 at 50 ps and trim 0 (schematic). The crossing times
        agree within 5% at ss and 10 to 17% at ff.
-     - Open after three attempts. The transistor run starts at the preset's vctrl, found with the
+     - Found afterwards: the transistor run started at the preset's vctrl, found with the
        pumps off, while the settling run starts at the model's locked vctrl, 0.29, 0.53 and
        0.19 mV lower at tt, ss and ff: with the pumps on, est_cpp's net charge at the reset
        overlap lowers vtail, and the model's lock makes up for it. The transistor run therefore
-       runs slow once the pumps are enabled, and its ten cycles fall as if towards +7 ps
+       ran slow once the pumps were enabled, and its ten cycles fell as if towards +7 ps
        instead of the settling run's -4 ps at tt. Its g is lowest where that offset is largest
        (0.118 at ss, against the settling run's 0.149 by the same fit), and at ff, with the
        smallest offset, it equals the settling run's (0.196 against 0.199). The settling run's
