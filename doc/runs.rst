@@ -235,6 +235,11 @@ row off the pending list; ff figures in the README, datasheet and run log", alon
 took 62 minutes and ended ``SIGNOFF OPEN``: the specification rows in 52 minutes, with the ff loop
 bench the longest, and the faults in 8. That is over the 45 minutes that CI aims at.
 
+The whole ``.ci/run`` with an empty HOME on a clean clone of the commit "Model bench: the missing
+responses are counted where they are skipped" took 33.0 minutes (1978 s), alone on the machine,
+and ended ``SIGNOFF OPEN`` with exit 0. Its loop figures equal the run below to the last digit
+printed, and every failing item is on the pending list.
+
 The whole ``.ci/run`` with an empty HOME on a clean clone of the commit "Loop bench: the
 transistor run's clocks are counted between feedback edges, because a 110 ps step moves the ring
 by more than half a clock against the reference; pending list with attempt 4 of model_agreement"
