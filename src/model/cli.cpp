@@ -31,7 +31,8 @@ const char* usage_text =
     "usage:\n"
     "  estmodel step --params F --n N --band B --trim T --skew S --cycles K [--trajectory OUT.csv]\n"
     "  estmodel response --params F --n N --band B [--trim T] [--step S] [--settle K] [--cycles K]\n"
-    "  estmodel compare --model A.csv --transistor B.csv [--short C.csv --short-model D.csv [--short-d-ps D]]\n"
+    "  estmodel compare --model M.csv --model-twin MT.csv --settling S.csv --settling-twin ST.csv\n"
+    "                   --short T.csv --short-model TM.csv --step-ps P [--short-d-ps D]\n"
     "  estmodel fit --trajectory F [--cycles K] [--d-ps D]\n"
     "  estmodel coldstart --params F --n N [--write T:ADDR:DATA ...] [--reset T ...] [--until T]\n"
     "                     [--dead pumps|feedback] [--csv OUT.csv]\n"
@@ -185,15 +186,20 @@ std::string run_step(const std::vector<std::string>& args)
 
     const auto& e = trajectory.error;
     const Settle settle = settle_time(trajectory, skew);
+    const std::string errors = line("cycles", "%.0f", static_cast<double>(cycles))
+                               + line("first_error_ps", "%.4f", e.front() * 1e12)
+                               + line("final_error_ps", "%.4f", settle.final_error * 1e12)
+                               + line("min_error_ps", "%.4f", *std::min_element(e.begin(), e.end()) * 1e12)
+                               + line("max_error_ps", "%.4f", *std::max_element(e.begin(), e.end()) * 1e12);
+
+    // an unstepped run, the twin of a comparison, has no settling to fit
+    if (skew == 0.0)
+        return errors;
+
     const Settling figures = settling(trajectory);
     const std::vector<double> first_ten(e.begin(), e.begin() + std::min<std::size_t>(10, e.size()));
     const LoopEquationFit ten = fit_loop_equation(first_ten);
-
-    return line("cycles", "%.0f", static_cast<double>(cycles)) + line("first_error_ps", "%.4f", e.front() * 1e12)
-           + line("final_error_ps", "%.4f", settle.final_error * 1e12)
-           + line("min_error_ps", "%.4f", *std::min_element(e.begin(), e.end()) * 1e12)
-           + line("max_error_ps", "%.4f", *std::max_element(e.begin(), e.end()) * 1e12)
-           + line("settled", "%.0f", settle.settled ? 1.0 : 0.0) + line("settle_ns", "%.4f", settle.time * 1e9)
+    return errors + line("settled", "%.0f", settle.settled ? 1.0 : 0.0) + line("settle_ns", "%.4f", settle.time * 1e9)
            + fit_lines(figures.fit) + line("t_half_ns", "%.4f", figures.crossings.half * 1e9)
            + line("t_inverse_e_ns", "%.4f", figures.crossings.inverse_e * 1e9)
            + line("t_zero_ns", "%.4f", figures.crossings.zero * 1e9) + line("g", "%.5f", ten.g)
@@ -235,38 +241,54 @@ std::string run_fit(const std::vector<std::string>& args)
            + line("loop_fit_rms_ps", "%.4f", fit.rms * 1e12);
 }
 
+std::string optional_line(const std::string& name, const char* format, const std::optional<double>& value,
+                          double scale = 1.0)
+{
+    return value ? line(name, format, *value * scale) : name + " = none\n";
+}
+
+std::string part_lines(const std::string& name, const Part& part, const std::string& reference, const std::string& unit,
+                       double scale)
+{
+    return optional_line(name + "_model" + unit, "%.4f", part.model, scale)
+           + optional_line(name + "_" + reference + unit, "%.4f", part.reference, scale)
+           + optional_line(name + "_error_pct", "%.3f", part.error_pct);
+}
+
+// omega_n and zeta of a fit at its search's limits mean nothing, so they print as none
+std::string fit_figures(const std::string& run, const SecondOrderFit& fit)
+{
+    if (!fit.inside_bounds)
+        return "fn_" + run + "_mhz = none\nzeta_" + run + " = none\n";
+    return line("fn_" + run + "_mhz", "%.4f", fit.omega_n / (2.0 * pi) * 1e-6) + line("zeta_" + run, "%.4f", fit.zeta);
+}
+
 std::string run_compare(const std::vector<std::string>& args)
 {
-    const Options options(args, {"--model", "--transistor", "--short", "--short-model", "--short-d-ps"});
-    if (options.has("--short") != options.has("--short-model"))
-        throw UsageError("--short and --short-model go together");
-    if (options.has("--short-d-ps") && !options.has("--short"))
-        throw UsageError("--short-d-ps needs the short runs");
-    std::optional<double> short_d;
-    if (options.has("--short-d-ps"))
-        short_d = options.number("--short-d-ps") * 1e-12;
-    const Trajectory model_run = read_trajectory(options.text("--model"));
-    const Trajectory transistor_run = read_trajectory(options.text("--transistor"));
-    Trajectory short_model, short_transistor;
-    const bool with_short = options.has("--short");
-    if (with_short) {
-        short_transistor = read_trajectory(options.text("--short"));
-        short_model = read_trajectory(options.text("--short-model"));
-    }
+    const Options options(args, {"--model", "--model-twin", "--settling", "--settling-twin", "--short", "--short-model",
+                                 "--step-ps", "--short-d-ps"});
+    const double step = options.number("--step-ps") * 1e-12;
+    if (step == 0.0)
+        throw UsageError("--step-ps must not be zero");
+    const double short_d = options.has("--short-d-ps") ? options.number("--short-d-ps") * 1e-12 : 0.0;
+    const StepResponse model_run = step_response(read_trajectory(options.text("--model")),
+                                                 read_trajectory(options.text("--model-twin")), step, "model");
+    const StepResponse settling_run = step_response(read_trajectory(options.text("--settling")),
+                                                    read_trajectory(options.text("--settling-twin")), step, "settling");
+    const Trajectory short_transistor = read_trajectory(options.text("--short"));
+    const Trajectory short_model = read_trajectory(options.text("--short-model"));
 
-    const Comparison comparison = compare_runs(model_run, transistor_run, with_short ? &short_model : nullptr,
-                                               with_short ? &short_transistor : nullptr, short_d);
-    std::string text;
-    for (const auto& difference : comparison.differences) {
-        const bool is_time = difference.name.rfind("t_", 0) == 0;
-        const std::string unit = difference.name == "omega_n" ? "_rad_per_s" : is_time ? "_ns" : "";
-        const double scale = is_time ? 1e9 : 1.0;
-        const char* format = difference.name == "omega_n" ? "%.6e" : "%.6f";
-        text += line(difference.name + "_model" + unit, format, difference.model * scale)
-                + line(difference.name + "_transistor" + unit, format, difference.transistor * scale)
-                + line(difference.name + "_error_pct", "%.3f", difference.error_pct);
-    }
-    return text + line("model_error_pct", "%.3f", comparison.model_error_pct);
+    const StepComparison c = compare_step(model_run, settling_run, short_model, short_transistor, short_d);
+    return line("step_ps", "%.4f", step * 1e12) + line("cycles", "%.0f", c.cycles)
+           + part_lines("t_half", c.t_half, "settling", "_ns", 1e9)
+           + part_lines("t_inverse_e", c.t_inverse_e, "settling", "_ns", 1e9)
+           + part_lines("t_tenth", c.t_tenth, "settling", "_ns", 1e9)
+           + part_lines("t_zero", c.t_zero, "settling", "_ns", 1e9)
+           + part_lines("undershoot", c.undershoot, "settling", "_pct", 100.0)
+           + line("cycle_error_pct", "%.3f", *c.cycle.error_pct) + line("cycle_error_at_ns", "%.4f", c.cycle_time * 1e9)
+           + part_lines("first_correction", c.first_correction, "transistor", "_ps", 1e12)
+           + fit_figures("model", c.model_fit) + fit_figures("settling", c.settling_fit)
+           + line("model_error_pct", "%.3f", c.model_error_pct);
 }
 
 // gains of the proportional node's sides that reproduce the kick bench's steady g of each sign

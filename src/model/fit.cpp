@@ -126,11 +126,43 @@ Projection project(const Trajectory& trajectory, double omega_n, double zeta)
     return {amplitude * ps, final_error * ps, squares};
 }
 
-double relative_pct(double model, double transistor, const std::string& name)
+// against the settling or transistor run's value: the model is the one judged
+double relative_pct(double model, double reference, const std::string& name)
 {
-    if (transistor == 0.0)
-        throw ModelError(name + " of the transistor run is zero, no relative difference");
-    return 100.0 * std::fabs(model - transistor) / std::fabs(transistor);
+    if (reference == 0.0)
+        throw ModelError(name + " of the reference run is zero, no relative difference");
+    return 100.0 * std::fabs(model - reference) / std::fabs(reference);
+}
+
+Part relative_part(double model, double reference, const std::string& name)
+{
+    return {model, reference, relative_pct(model, reference, name)};
+}
+
+// first time from the step's cycle at which the response falls to `level` of the step, between cycles
+std::optional<double> time_to(const StepResponse& response, double level)
+{
+    for (std::size_t k = 1; k < response.error.size(); ++k) {
+        const double y0 = response.error[k - 1] / response.step;
+        const double y1 = response.error[k] / response.step;
+        if (y0 > level && y1 <= level)
+            return response.time[k - 1] + (response.time[k] - response.time[k - 1]) * (y0 - level) / (y0 - y1);
+    }
+    return std::nullopt;
+}
+
+double level_time(const StepResponse& response, double level, const std::string& run, const std::string& name)
+{
+    const auto time = time_to(response, level);
+    if (!time)
+        throw ModelError("the " + run + " run never falls to " + name + " of the step in its "
+                         + std::to_string(response.error.size()) + " cycles");
+    return *time;
+}
+
+double mean_period(const std::vector<double>& time)
+{
+    return (time.back() - time.front()) / static_cast<double>(time.size() - 1);
 }
 
 }
@@ -283,8 +315,11 @@ SecondOrderFit fit_second_order(const Trajectory& trajectory)
     const Projection projection = project(trajectory, omega_n, zeta);
     if (!std::isfinite(projection.squares))
         throw ModelError("the second-order fit did not converge");
+    const double margin = std::log(1.02);
+    const bool inside = best[0] > x_low + margin && best[0] < x_high - margin && best[1] > z_low + margin
+                        && best[1] < z_high - margin;
     return {omega_n, zeta, projection.amplitude, projection.final_error,
-            std::sqrt(projection.squares / static_cast<double>(count)) * ps};
+            std::sqrt(projection.squares / static_cast<double>(count)) * ps, inside};
 }
 
 Crossings level_crossings(const Trajectory& trajectory, double final_error)
@@ -339,32 +374,104 @@ Settle settle_time(const Trajectory& trajectory, double step)
     return {final_error, trajectory.time[last] - trajectory.time.front(), settled};
 }
 
-Comparison compare_runs(const Trajectory& model, const Trajectory& transistor, const Trajectory* short_model,
-                        const Trajectory* short_transistor, std::optional<double> short_d)
+StepResponse step_response(const Trajectory& run, const Trajectory& twin, double step, const std::string& name)
 {
-    const Settling m = settling(model);
-    const Settling t = settling(transistor);
-    Comparison result;
-    auto add = [&](const std::string& name, double model_value, double transistor_value) {
-        result.differences.push_back(
-            {name, model_value, transistor_value, relative_pct(model_value, transistor_value, name)});
-    };
-    add("omega_n", m.fit.omega_n, t.fit.omega_n);
-    add("zeta", m.fit.zeta, t.fit.zeta);
-    add("t_half", m.crossings.half, t.crossings.half);
-    add("t_inverse_e", m.crossings.inverse_e, t.crossings.inverse_e);
-    add("t_zero", m.crossings.zero, t.crossings.zero);
-    if ((short_model == nullptr) != (short_transistor == nullptr))
-        throw ModelError("the short runs come in pairs, model and transistor");
-    if (short_model) {
-        const LoopEquationFit sm = fit_loop_equation(short_model->error, short_d ? std::optional<double>(0.0) : std::nullopt);
-        const LoopEquationFit st = fit_loop_equation(short_transistor->error, short_d);
-        add("g", sm.g, st.g);
-        add("h", sm.h, st.h);
+    if (!(std::fabs(step) > 0.0))
+        throw ModelError("the step must not be zero");
+    const std::size_t count = run.error.size();
+    if (count < 16)
+        throw ModelError("the " + name + " run holds " + std::to_string(count) + " cycles, fewer than 16");
+    if (twin.error.size() != count)
+        throw ModelError("the " + name + " run holds " + std::to_string(count) + " cycles and its twin "
+                         + std::to_string(twin.error.size()));
+
+    // The stepped reference edge sits one step from its twin's, so a row of the twin more than
+    // half a period away belongs to another cycle.
+    const double period = mean_period(run.time);
+    for (std::size_t k = 0; k < count; ++k)
+        if (!(std::fabs(run.time[k] - twin.time[k]) < 0.5 * period))
+            throw ModelError("row " + std::to_string(k + 1) + " of the " + name + " run's twin is another cycle ("
+                             + std::to_string(twin.time[k] * 1e9) + " ns against " + std::to_string(run.time[k] * 1e9)
+                             + " ns)");
+
+    StepResponse response{{}, {}, step};
+    for (std::size_t k = 0; k < count; ++k) {
+        response.time.push_back(run.time[k] - run.time.front());
+        response.error.push_back(run.error[k] - twin.error[k]);
     }
+    const double opening = response.error.front() / step;
+    if (!(std::fabs(opening - 1.0) <= 0.1))
+        throw ModelError("the " + name + " run opens " + std::to_string(response.error.front() / ps)
+                         + " ps from its twin, not the step of " + std::to_string(step / ps) + " ps");
+    return response;
+}
+
+StepComparison compare_step(const StepResponse& model, const StepResponse& settling, const Trajectory& short_model,
+                            const Trajectory& short_transistor, double short_d)
+{
+    const std::size_t count = settling.error.size();
+    if (model.error.size() != count)
+        throw ModelError("the model run holds " + std::to_string(model.error.size()) + " cycles and the settling run "
+                         + std::to_string(count));
+    if (model.step != settling.step)
+        throw ModelError("the model and settling runs take different steps");
+    const double period = mean_period(settling.time);
+    if (!(std::fabs(mean_period(model.time) / period - 1.0) < 0.01))
+        throw ModelError("the model run's reference period differs from the settling run's by more than 1%");
+    for (const auto* run : {&short_model, &short_transistor})
+        if (run->error.size() < 2)
+            throw ModelError(std::string(run == &short_model ? "the model's short run" : "the transistor run")
+                             + " holds " + std::to_string(run->error.size()) + " cycles, fewer than 2");
+
+    StepComparison result;
+    result.cycles = static_cast<int>(count);
+    auto times = [&](double level, const std::string& name) {
+        return relative_part(level_time(model, level, "model", name), level_time(settling, level, "settling", name),
+                             "the time to " + name);
+    };
+    result.t_half = times(0.5, "50%");
+    result.t_inverse_e = times(std::exp(-1.0), "1/e");
+    result.t_tenth = times(0.1, "10%");
+
+    // the undershoot's depth and the zero crossing, where both runs undershoot
+    auto depth = [](const StepResponse& response) -> std::optional<double> {
+        const double lowest = *std::min_element(response.error.begin(), response.error.end()) / response.step;
+        return lowest < 0.0 ? std::optional<double>(-lowest) : std::nullopt;
+    };
+    const auto model_depth = depth(model);
+    const auto settling_depth = depth(settling);
+    result.undershoot = {model_depth, settling_depth, std::nullopt};
+    result.t_zero = {model_depth ? time_to(model, 0.0) : std::nullopt,
+                     settling_depth ? time_to(settling, 0.0) : std::nullopt, std::nullopt};
+    if (model_depth && settling_depth) {
+        result.undershoot = relative_part(*model_depth, *settling_depth, "the undershoot's depth");
+        result.t_zero = relative_part(*result.t_zero.model, *result.t_zero.reference, "the zero crossing");
+    }
+
+    double worst = 0.0;
+    result.cycle_time = 0.0;
+    for (std::size_t k = 0; k < count; ++k) {
+        const double difference = std::fabs(model.error[k] - settling.error[k]) / std::fabs(settling.step);
+        if (difference > worst) {
+            worst = difference;
+            result.cycle_time = settling.time[k];
+        }
+    }
+    result.cycle = {std::nullopt, std::nullopt, 100.0 * worst};
+
+    const double model_correction = short_model.error[0] - short_model.error[1];
+    const double transistor_correction = short_transistor.error[0] - short_transistor.error[1] + short_d;
+    result.first_correction = relative_part(model_correction, transistor_correction, "the first cycle's correction");
+
+    auto trajectory = [](const StepResponse& response) { return Trajectory{response.time, response.error}; };
+    result.model_fit = fit_second_order(trajectory(model));
+    result.settling_fit = fit_second_order(trajectory(settling));
+
     result.model_error_pct = 0.0;
-    for (const auto& difference : result.differences)
-        result.model_error_pct = std::max(result.model_error_pct, difference.error_pct);
+    for (const Part* part : {&result.t_half, &result.t_inverse_e, &result.t_tenth, &result.t_zero, &result.undershoot,
+                             &result.cycle, &result.first_correction})
+        if (part->error_pct)
+            result.model_error_pct = std::max(result.model_error_pct, *part->error_pct);
     return result;
 }
 

@@ -38,6 +38,7 @@ struct SecondOrderFit {
     double amplitude;    // s
     double final_error;  // s
     double rms;          // s
+    bool inside_bounds;  // neither omega_n T nor zeta within 2% of the search's limits
 };
 
 SecondOrderFit fit_second_order(const Trajectory& trajectory);
@@ -78,24 +79,42 @@ struct Settle {
 
 Settle settle_time(const Trajectory& trajectory, double step);
 
-struct Difference {
-    std::string name;
-    double model;
-    double transistor;
-    double error_pct;   // |model - transistor| / |transistor|
+// a stepped run less its unstepped twin from the same start, from the step's cycle on
+struct StepResponse {
+    std::vector<double> time;    // s, from the step's cycle
+    std::vector<double> error;   // s
+    double step;                 // s
 };
 
-struct Comparison {
-    std::vector<Difference> differences;
+// the twin must hold the same reference cycles as the run, and the difference must open at the step
+StepResponse step_response(const Trajectory& run, const Trajectory& twin, double step, const std::string& name);
+
+// one part of model_error_pct, none where it does not apply
+struct Part {
+    std::optional<double> model;
+    std::optional<double> reference;   // the settling run's, or the transistor run's
+    std::optional<double> error_pct;
+};
+
+struct StepComparison {
+    Part t_half;                // s
+    Part t_inverse_e;           // s
+    Part t_tenth;               // s
+    Part t_zero;                // s, where both runs undershoot
+    Part undershoot;            // depth in shares of the step, where both runs undershoot
+    Part cycle;                 // error_pct alone, the largest difference at a cycle
+    double cycle_time;          // s, from the step's cycle
+    Part first_correction;      // s
+    SecondOrderFit model_fit;
+    SecondOrderFit settling_fit;
+    int cycles;
     double model_error_pct;
 };
 
-// the settling trajectories of a phase step, and optionally ten cycles of each from the same start;
-// with short_d given, the model's cycles are fitted with d = 0 (it starts at its locked frequency)
-// and the transistors' with short_d
-Comparison compare_runs(const Trajectory& model, const Trajectory& transistor,
-                        const Trajectory* short_model = nullptr, const Trajectory* short_transistor = nullptr,
-                        std::optional<double> short_d = std::nullopt);
+// short_d is the transistor run's drift a cycle that the model's short run does not have, and is
+// added back to the transistor run's first correction
+StepComparison compare_step(const StepResponse& model, const StepResponse& settling, const Trajectory& short_model,
+                            const Trajectory& short_transistor, double short_d = 0.0);
 
 // closed-loop phase transfer of a second-order type-II loop
 double type2_bandwidth(double omega_n, double zeta);

@@ -173,6 +173,7 @@ Run estmodel(const std::vector<std::string>& args)
     return {status, out.str(), err.str()};
 }
 
+// a part that does not apply prints as none, kept here as NaN
 std::map<std::string, double> results(const Run& run)
 {
     expect(run.status == 0, "estmodel exit " + std::to_string(run.status) + ": " + run.err);
@@ -184,6 +185,10 @@ std::map<std::string, double> results(const Run& run)
         std::string name, equals, number, rest;
         fields >> name >> equals >> number;
         expect(equals == "=" && !(fields >> rest), "unparsed output line '" + line + "'");
+        if (number == "none") {
+            values[name] = std::nan("");
+            continue;
+        }
         char* end = nullptr;
         const double value = std::strtod(number.c_str(), &end);
         expect(!number.empty() && *end == '\0' && std::isfinite(value), "unparsed value in '" + line + "'");
@@ -196,7 +201,15 @@ double get(const std::map<std::string, double>& values, const std::string& name)
 {
     const auto found = values.find(name);
     expect(found != values.end(), "no " + name + " in output");
+    expect(!std::isnan(found->second), name + " is none");
     return found->second;
+}
+
+bool none(const std::map<std::string, double>& values, const std::string& name)
+{
+    const auto found = values.find(name);
+    expect(found != values.end(), "no " + name + " in output");
+    return std::isnan(found->second);
 }
 
 void expect_refused(const std::vector<std::string>& args, const std::string& what)
@@ -391,49 +404,235 @@ void test_excursion()
     refusal([&] { excursion(Trajectory{}); }, "an empty run");
 }
 
-void test_factor_of_two_caught()
+// comparison of a step against the settling run
+
+// h = (omega_n T)^2 and g = 2 zeta omega_n T, as the sampled loop approaches the continuous one
+struct SampledLoop {
+    double g;
+    double h;
+};
+
+SampledLoop sampled_loop(double omega_n_period, double zeta)
 {
-    const double omega_n = 2.0 * pi * 6.6e6;
-    const Trajectory base = analytic(omega_n, 1.27, 100 * ps, 0.0, 150);
-    expect(compare_runs(base, base).model_error_pct < 0.1, "identical runs agree");
-    for (const auto& [name, other] : {std::pair<std::string, Trajectory>{"omega_n", analytic(2 * omega_n, 1.27, 100 * ps, 0.0, 150)},
-                                      {"zeta", analytic(omega_n, 2 * 1.27, 100 * ps, 0.0, 150)}}) {
-        expect(compare_runs(other, base).model_error_pct > 40.0, name + " doubled in the model");
-        expect(compare_runs(base, other).model_error_pct > 40.0, name + " doubled in the transistors");
-    }
+    return {2.0 * zeta * omega_n_period, omega_n_period * omega_n_period};
 }
 
-// design review R10: a final-value offset must pass, a damping error must not
-void test_offset_passes_damping_fails()
-{
-    const double omega_n = 2.0 * pi * 6.6e6;
-    const Trajectory clean = analytic(omega_n, 1.2, 100 * ps, 0.0, 150);
-    const Trajectory offset = analytic(omega_n, 1.2, 100 * ps, 2 * ps, 150);
-    expect(compare_runs(offset, clean).model_error_pct < 20.0, "2 ps offset in the model passes");
-    expect(compare_runs(clean, offset).model_error_pct < 20.0, "2 ps offset in the transistors passes");
+const SampledLoop nominal_loop = sampled_loop(0.08, 1.4);
 
-    const Trajectory low = analytic(omega_n, 0.9, 100 * ps, 0.0, 150);
-    const Trajectory high = analytic(omega_n, 1.4, 100 * ps, 0.0, 150);
-    expect(compare_runs(low, high).model_error_pct > 20.0, "zeta 0.9 against 1.4 fails");
-    expect(compare_runs(high, low).model_error_pct > 20.0, "zeta 1.4 against 0.9 fails");
+Trajectory sampled_run(const SampledLoop& loop, double drift, double first, int cycles, double start = 50e-9)
+{
+    Trajectory t;
+    t.error = loop_equation(loop.g, loop.h, drift, first, cycles);
+    for (int k = 0; k < cycles; ++k)
+        t.time.push_back(start + k * period);
+    return t;
 }
 
-void test_worst_in_both_orders()
+Trajectory shifted(Trajectory t, double offset)
 {
-    const double omega_n = 2.0 * pi * 6.6e6;
-    const Trajectory base = analytic(omega_n, 1.27, 100 * ps, 0.0, 150);
-    const Trajectory fast = analytic(1.3 * omega_n, 1.05 * 1.27, 100 * ps, 0.0, 150);
-    const Trajectory damped = analytic(1.05 * omega_n, 1.3 * 1.27, 100 * ps, 0.0, 150);
-    for (const auto* model : {&fast, &damped}) {
-        const Comparison c = compare_runs(*model, base);
-        double worst = 0.0;
-        for (const auto& d : c.differences)
-            worst = std::max(worst, d.error_pct);
-        expect_near(c.model_error_pct, worst, 1e-9, "model_error_pct is the largest difference");
-        expect(c.model_error_pct >= 29.0, "a 30% difference is the worst");
-    }
-    expect_near(compare_runs(fast, base).differences[0].error_pct, 30.0, 0.6, "omega_n 30% off");
-    expect_near(compare_runs(damped, base).differences[1].error_pct, 30.0, 0.6, "zeta 30% off");
+    for (double& time : t.time)
+        time += offset;
+    return t;
+}
+
+// the run from lock, its twin resting at zero, and the step taken 100 ps early
+StepResponse from_lock(const Trajectory& run)
+{
+    Trajectory twin = shifted(run, 100 * ps);
+    std::fill(twin.error.begin(), twin.error.end(), 0.0);
+    return step_response(run, twin, 100 * ps, "test");
+}
+
+Trajectory first_cycles(const Trajectory& run, int cycles)
+{
+    return {std::vector<double>(run.time.begin(), run.time.begin() + cycles),
+            std::vector<double>(run.error.begin(), run.error.begin() + cycles)};
+}
+
+// settling runs alone, with equal short runs
+StepComparison settling_only(const Trajectory& model, const Trajectory& settling)
+{
+    const Trajectory ten = first_cycles(settling, 10);
+    return compare_step(from_lock(model), from_lock(settling), ten, ten);
+}
+
+double worst_part(const StepComparison& c)
+{
+    double worst = 0.0;
+    for (const Part* part : {&c.t_half, &c.t_inverse_e, &c.t_tenth, &c.t_zero, &c.undershoot, &c.cycle,
+                             &c.first_correction})
+        if (part->error_pct)
+            worst = std::max(worst, *part->error_pct);
+    return worst;
+}
+
+void expect_worst_is(const StepComparison& c, double expected, const std::string& what)
+{
+    expect_near(c.model_error_pct, worst_part(c), 1e-12, what + ": the figure is the worst part");
+    expect_near(c.model_error_pct, expected, 1e-6, what);
+}
+
+// design review R31: a start off lock cancels against the twin
+void test_start_off_lock_cancels()
+{
+    const int cycles = 120;
+    const Trajectory model = sampled_run(nominal_loop, 0.0, 100 * ps, cycles, 2.5e-9);
+    const Trajectory settling = sampled_run(nominal_loop, 3 * ps, 96 * ps, cycles);
+    const Trajectory settling_twin = shifted(sampled_run(nominal_loop, 3 * ps, -4 * ps, cycles), 100 * ps);
+    Trajectory locked_twin = settling_twin;
+    std::fill(locked_twin.error.begin(), locked_twin.error.end(), -4 * ps);
+
+    // the model's short run from the transistor run's first error, at its own locked frequency
+    const Trajectory model_short = first_cycles(sampled_run(nominal_loop, 0.0, 96 * ps, cycles), 10);
+    const Trajectory transistor_short = first_cycles(settling, 10);
+    const StepResponse model_response = from_lock(model);
+    const StepComparison alike = compare_step(model_response, step_response(settling, settling_twin, 100 * ps, "settling"),
+                                              model_short, transistor_short, 3 * ps);
+    expect(alike.model_error_pct < 1e-6, "3 ps a cycle off lock, against its own twin");
+    expect(alike.t_zero.error_pct && alike.undershoot.error_pct, "both runs undershoot");
+
+    // against a twin held at the static error, the drift reads as a model error
+    const StepComparison drifting = compare_step(model_response, step_response(settling, locked_twin, 100 * ps, "settling"),
+                                                 model_short, transistor_short, 3 * ps);
+    expect(drifting.model_error_pct > 20.0, "3 ps a cycle off lock against a locked twin fails");
+
+    // the drift added back with the wrong sign shows in the first correction
+    const StepComparison flipped = compare_step(model_response, step_response(settling, settling_twin, 100 * ps, "settling"),
+                                                model_short, transistor_short, -3 * ps);
+    expect_near(*flipped.first_correction.error_pct, 100.0 * 6.0 / (nominal_loop.g * 96.0 - 6.0), 1e-6,
+                "a drift of the wrong sign");
+}
+
+// design review R10 and R31: damping, proportional gain and natural frequency errors fail
+void test_loop_errors_fail()
+{
+    const int cycles = 120;
+    const Trajectory base = sampled_run(nominal_loop, 0.0, 100 * ps, cycles);
+    expect(settling_only(base, base).model_error_pct < 1e-9, "identical runs agree");
+
+    const Trajectory low = sampled_run(sampled_loop(0.08, 0.9), 0.0, 100 * ps, cycles);
+    const Trajectory high = sampled_run(sampled_loop(0.08, 1.4), 0.0, 100 * ps, cycles);
+    expect(settling_only(low, high).model_error_pct > 20.0, "zeta 0.9 against 1.4 fails");
+    expect(settling_only(high, low).model_error_pct > 20.0, "zeta 1.4 against 0.9 fails");
+
+    const Trajectory fast = sampled_run(sampled_loop(1.3 * 0.08, 1.4), 0.0, 100 * ps, cycles);
+    const StepComparison faster = settling_only(fast, base);
+    const StepComparison slower = settling_only(base, fast);
+    expect(faster.model_error_pct > 20.0, "omega_n 30% high in the model fails");
+    expect(slower.model_error_pct > 20.0, "omega_n 30% high in the settling run fails");
+    expect_relative(*faster.t_half.reference / *faster.t_half.model, 1.3, 0.06, "time to 50% with omega_n 30% high");
+    expect_near(*slower.t_half.error_pct, *faster.t_half.reference / *faster.t_half.model * 100.0 - 100.0, 1e-9,
+                "time to 50% with omega_n 30% low");
+
+    // half the model's g: its first correction is half, exactly
+    const SampledLoop weak_loop = {0.5 * nominal_loop.g, nominal_loop.h};
+    const Trajectory weak = sampled_run(weak_loop, 0.0, 100 * ps, cycles);
+    const StepComparison half = compare_step(from_lock(weak), from_lock(base), first_cycles(weak, 10),
+                                             first_cycles(base, 10));
+    expect_near(*half.first_correction.error_pct, 50.0, 1e-9, "half the model's g");
+    expect_near(*half.first_correction.model, 0.5 * *half.first_correction.reference, 1e-9 * ps,
+                "half the model's first correction");
+    expect(settling_only(weak, base).model_error_pct > 20.0, "half the model's g in the settling run fails");
+    const StepComparison twice = compare_step(from_lock(base), from_lock(weak), first_cycles(base, 10),
+                                              first_cycles(weak, 10));
+    expect_near(*twice.first_correction.error_pct, 100.0, 1e-9, "twice the transistors' g");
+}
+
+// piecewise straight responses whose every part is known, in both orders
+void test_parts_known()
+{
+    // settling: 1 - 0.1 k down to -0.2 at cycle 12, back to 0 by cycle 22; model: 1 - 0.08 k down
+    // to -0.28 at cycle 16, back to 0 by cycle 26; both flat to cycle 40
+    auto response = [](double slope, int bottom) {
+        Trajectory t;
+        const double depth = 1.0 - slope * bottom;
+        for (int k = 0; k < 40; ++k) {
+            const double share = k <= bottom ? 1.0 - slope * k : std::min(0.0, depth - depth * (k - bottom) / 10.0);
+            t.time.push_back(k * period);
+            t.error.push_back(100 * ps * share);
+        }
+        return t;
+    };
+    const Trajectory settling = response(0.1, 12);
+    const Trajectory model = response(0.08, 16);
+
+    const StepComparison c = settling_only(model, settling);
+    expect_near(*c.t_half.reference, 5 * period, 1e-18, "settling time to 50%");
+    expect_near(*c.t_inverse_e.reference, (1.0 - std::exp(-1.0)) / 0.1 * period, 1e-18, "settling time to 1/e");
+    expect_near(*c.t_tenth.reference, 9 * period, 1e-18, "settling time to 10%");
+    expect_near(*c.t_zero.reference, 10 * period, 1e-18, "settling zero crossing");
+    expect_near(*c.undershoot.reference, 0.2, 1e-12, "settling undershoot");
+    expect_near(*c.t_half.model, 6.25 * period, 1e-18, "model time to 50%");
+    expect_near(*c.undershoot.model, 0.28, 1e-12, "model undershoot");
+    for (const Part* part : {&c.t_half, &c.t_inverse_e, &c.t_tenth, &c.t_zero})
+        expect_near(*part->error_pct, 25.0, 1e-9, "times 1.25 the settling run's");
+    expect_near(*c.undershoot.error_pct, 40.0, 1e-9, "undershoot 1.4 times the settling run's");
+    expect_near(*c.cycle.error_pct, 24.0, 1e-9, "largest difference at a cycle");
+    expect_near(c.cycle_time, 12 * period, 1e-18, "cycle of the largest difference");
+    expect_near(*c.first_correction.error_pct, 0.0, 1e-12, "equal short runs");
+    expect_worst_is(c, 40.0, "the model undershoots deeper");
+
+    const StepComparison swapped = settling_only(settling, model);
+    for (const Part* part : {&swapped.t_half, &swapped.t_inverse_e, &swapped.t_tenth, &swapped.t_zero})
+        expect_near(*part->error_pct, 20.0, 1e-9, "times 0.8 the settling run's");
+    expect_near(*swapped.cycle.error_pct, 24.0, 1e-9, "largest difference at a cycle, swapped");
+    expect_worst_is(swapped, 100.0 * 0.08 / 0.28, "the settling run undershoots deeper");
+
+    // a late bump of 30% of the step outweighs every other part, in either run
+    Trajectory bumped = settling;
+    bumped.error[30] += 30 * ps;
+    expect_worst_is(settling_only(bumped, settling), 30.0, "a bump in the model");
+    expect_worst_is(settling_only(settling, bumped), 30.0, "a bump in the settling run");
+
+    // the first correction outweighs the rest: g 0.75 against 1 reads 25% one way and 33% the other
+    const Trajectory base = sampled_run(nominal_loop, 0.0, 100 * ps, 120);
+    const Trajectory slow = sampled_run({0.75 * nominal_loop.g, nominal_loop.h}, 0.0, 100 * ps, 10);
+    const Trajectory fast = first_cycles(base, 10);
+    expect_worst_is(compare_step(from_lock(base), from_lock(base), slow, fast), 25.0, "the model corrects less");
+    expect_worst_is(compare_step(from_lock(base), from_lock(base), fast, slow), 100.0 / 3.0, "the model corrects more");
+
+    // only one run undershoots: neither its depth nor its zero crossing is judged
+    const Trajectory geometric = sampled_run({nominal_loop.g, 0.0}, 0.0, 100 * ps, 120);
+    const StepComparison one = settling_only(base, geometric);
+    expect(one.undershoot.model && !one.undershoot.reference && !one.undershoot.error_pct, "undershoot of one run");
+    expect(one.t_zero.model && !one.t_zero.reference && !one.t_zero.error_pct, "zero crossing of one run");
+    expect(!settling_only(geometric, geometric).t_zero.model, "no zero crossing without an undershoot");
+}
+
+void test_step_response_refused()
+{
+    const Trajectory run = sampled_run(nominal_loop, 0.0, 96 * ps, 40);
+    const Trajectory twin = shifted(sampled_run(nominal_loop, 0.0, -4 * ps, 40), 100 * ps);
+    const StepResponse response = step_response(run, twin, 100 * ps, "settling");
+    expect_near(response.error.front(), 100 * ps, 1e-18, "the difference opens at the step");
+    expect_near(response.time[3], 3 * period, 1e-18, "times from the step's cycle");
+
+    refusal([&] { step_response(run, first_cycles(twin, 39), 100 * ps, "settling"); }, "a twin a row short");
+    refusal([&] { step_response(run, shifted(twin, period), 100 * ps, "settling"); }, "a twin a cycle late");
+    refusal([&] { step_response(twin, run, 100 * ps, "settling"); }, "run and twin swapped");
+    refusal([&] { step_response(run, twin, -100 * ps, "settling"); }, "the step's sign swapped");
+    refusal([&] { step_response(run, twin, 50 * ps, "settling"); }, "half the step given");
+    refusal([&] { step_response(run, twin, 0.0, "settling"); }, "a zero step");
+    refusal([&] { step_response(first_cycles(run, 15), first_cycles(twin, 15), 100 * ps, "settling"); },
+            "15 cycles");
+
+    const StepResponse locked = from_lock(sampled_run(nominal_loop, 0.0, 100 * ps, 40));
+    const Trajectory ten = first_cycles(run, 10);
+    refusal([&] { compare_step(from_lock(sampled_run(nominal_loop, 0.0, 100 * ps, 41)), locked, ten, ten); },
+            "model and settling runs of different lengths");
+    refusal([&] { compare_step(locked, locked, first_cycles(run, 1), ten); }, "a model short run of one cycle");
+    refusal([&] { compare_step(locked, locked, ten, first_cycles(run, 1)); }, "a transistor short run of one cycle");
+    // 0.95^20 is below 1/e and 0.95^39 still above 10%
+    const Trajectory slow = sampled_run({0.05, 0.0}, 0.0, 100 * ps, 40);
+    expect_contains(refusal([&] { compare_step(from_lock(slow), locked, ten, ten); }, "a run that stays above 10%"),
+                    "10%", "a run that stays above 10%");
+    Trajectory stretched = sampled_run(nominal_loop, 0.0, 100 * ps, 40);
+    for (std::size_t k = 0; k < stretched.time.size(); ++k)
+        stretched.time[k] *= 1.02;
+    refusal([&] { compare_step(from_lock(stretched), locked, ten, ten); }, "another reference period");
+    Trajectory still = ten;
+    still.error[1] = still.error[0];
+    refusal([&] { compare_step(locked, locked, ten, still); }, "a transistor run that does not correct");
 }
 
 // per-cycle loop equation
@@ -446,35 +645,6 @@ void test_loop_equation_fit()
     expect_relative(fit.h, 0.011, 1e-6, "h");
     expect_near(fit.d, 0.5 * ps, 1e-6 * ps, "d");
     expect(fit.rms < 1e-6 * ps, "residue of an exact trajectory");
-
-    // half the proportional gain on transistors must fail the comparison, either way round
-    const Trajectory base = analytic(2.0 * pi * 6.6e6, 1.27, 100 * ps, 0.0, 150);
-    Trajectory model_short, transistor_short;
-    for (int k = 0; k < 10; ++k) {
-        model_short.time.push_back(k * period);
-        transistor_short.time.push_back(k * period);
-    }
-    model_short.error = e;
-    transistor_short.error = loop_equation(0.13, 0.011, 0.5 * ps, 100 * ps, 10);
-    const Comparison weak = compare_runs(base, base, &model_short, &transistor_short);
-    expect_near(weak.differences[5].error_pct, 100.0, 1e-3, "g of the model twice the transistors'");
-    expect(weak.model_error_pct > 20.0, "weak transistor path fails");
-    expect_near(compare_runs(base, base, &transistor_short, &model_short).model_error_pct, 50.0, 1e-3,
-                "g of the model half the transistors'");
-
-    // the transistors' d given: the model's cycles are fitted with d = 0, either way round
-    Trajectory locked_model = model_short;
-    locked_model.error = loop_equation(0.26, 0.011, 0.0, 100 * ps, 10);
-    Trajectory drifting = transistor_short;
-    drifting.error = loop_equation(0.26, 0.011, 0.5 * ps, 100 * ps, 10);
-    const Comparison alike = compare_runs(base, base, &locked_model, &drifting, 0.5 * ps);
-    expect(alike.differences[5].error_pct < 1e-3 && alike.differences[6].error_pct < 1e-3, "same g and h, d given");
-    expect_near(compare_runs(base, base, &locked_model, &transistor_short, 0.5 * ps).differences[5].error_pct, 100.0,
-                1e-3, "g of the model twice the transistors', d given");
-    Trajectory weak_model = model_short;
-    weak_model.error = loop_equation(0.13, 0.011, 0.0, 100 * ps, 10);
-    expect_near(compare_runs(base, base, &weak_model, &drifting, 0.5 * ps).differences[5].error_pct, 50.0, 1e-3,
-                "g of the model half the transistors', d given");
 
     // d known: g and h alone, also from a pure geometric decay; a d of the wrong sign shows in g
     const LoopEquationFit known = fit_loop_equation(e, 0.5 * ps);
@@ -492,7 +662,6 @@ void test_loop_equation_fit()
     refusal([&] { fit_loop_equation(std::vector<double>(e.begin(), e.begin() + 4)); }, "4 cycles");
     refusal([&] { fit_loop_equation(std::vector<double>(e.begin(), e.begin() + 4), 0.0); }, "4 cycles, d known");
     refusal([&] { fit_loop_equation(loop_equation(0.26, 0.0, 0.0, 100 * ps, 10)); }, "a pure geometric decay");
-    refusal([&] { compare_runs(base, base, &model_short, nullptr); }, "an unpaired short run");
 }
 
 // simulator
@@ -1133,7 +1302,7 @@ void test_recorded_first_loop_run()
 
 // command line
 
-void test_cli_step_and_compare()
+void test_cli_step_and_fit()
 {
     const std::string params = case_file("model_example.txt");
     const Run step = estmodel({"step", "--params", params, "--n", "16", "--band", "4", "--trim", "0", "--skew",
@@ -1146,17 +1315,6 @@ void test_cli_step_and_compare()
     const Trajectory written = read_trajectory(scratch("model.csv"));
     expect(written.error.size() == 200, "200 cycles written");
 
-    const Run same = estmodel({"compare", "--model", scratch("model.csv"), "--transistor", scratch("model.csv"),
-                               "--short", scratch("model.csv"), "--short-model", scratch("model.csv")});
-    expect_near(get(results(same), "model_error_pct"), 0.0, 1e-9, "a run against itself");
-    expect(results(same).count("g_error_pct") == 1, "g compared");
-
-    write_trajectory(analytic(2.0 * pi * 6.6e6, 0.9, 100 * ps, 0.0, 150), scratch("low.csv"));
-    write_trajectory(analytic(2.0 * pi * 6.6e6, 1.4, 100 * ps, 0.0, 150), scratch("high.csv"));
-    const auto apart = results(estmodel({"compare", "--model", scratch("low.csv"), "--transistor", scratch("high.csv")}));
-    expect(get(apart, "model_error_pct") > 20.0, "zeta 0.9 against 1.4 through the command");
-    expect(apart.count("g_error_pct") == 0, "no g without the short runs");
-
     const auto fitted = results(estmodel({"fit", "--trajectory", scratch("model.csv")}));
     expect_near(get(fitted, "g"), get(values, "g"), 1e-4, "fit of the first ten cycles matches step's own");
     expect_near(get(fitted, "h"), get(values, "h"), 1e-5, "h of the first ten cycles matches step's own");
@@ -1166,18 +1324,112 @@ void test_cli_step_and_compare()
     expect(std::abs(get(held, "g") - get(fitted, "g")) > 1e-4, "a given d moves g");
     expect_refused({"fit", "--trajectory", scratch("model.csv"), "--d-ps", "0.7x"}, "a garbled d");
     expect_refused({"fit", "--trajectory", scratch("model.csv"), "--d-ps"}, "no value for d");
-    const auto given = results(estmodel({"compare", "--model", scratch("model.csv"), "--transistor", scratch("model.csv"),
-                                         "--short", scratch("model.csv"), "--short-model", scratch("model.csv"),
-                                         "--short-d-ps", "0"}));
-    expect_near(get(given, "g_error_pct"), 0.0, 1e-9, "a run against itself, d given");
-    expect_refused({"compare", "--model", scratch("model.csv"), "--transistor", scratch("model.csv"), "--short-d-ps",
-                    "0.5"}, "d without the short runs");
-    expect_refused({"compare", "--model", scratch("model.csv"), "--transistor", scratch("model.csv"), "--short",
-                    scratch("model.csv"), "--short-model", scratch("model.csv"), "--short-d-ps", "zero"},
-                   "a garbled d");
 
     const auto response = results(estmodel({"response", "--params", params, "--n", "16", "--band", "4"}));
     expect(get(response, "bandwidth_mhz") > 5.0 && get(response, "bandwidth_mhz") < 50.0, "response bandwidth");
+}
+
+void test_cli_compare()
+{
+    const std::string params = case_file("model_example.txt");
+    const std::vector<std::string> step = {"step", "--params", params, "--n", "16", "--band", "4", "--trim", "0",
+                                           "--cycles", "200", "--trajectory"};
+    auto with = [](std::vector<std::string> args, const std::vector<std::string>& extra) {
+        args.insert(args.end(), extra.begin(), extra.end());
+        return args;
+    };
+    expect(estmodel(with(step, {scratch("model.csv"), "--skew", "100e-12"})).status == 0, "model step");
+    const auto twin = results(estmodel(with(step, {scratch("model_twin.csv"), "--skew", "0"})));
+    expect(twin.count("first_error_ps") == 1 && twin.count("zeta") == 0, "an unstepped run prints its errors alone");
+    write_trajectory(first_cycles(read_trajectory(scratch("model.csv")), 10), scratch("model_short.csv"));
+
+    auto compare = [](const std::string& model, const std::string& model_twin, const std::string& settling,
+                      const std::string& settling_twin, const std::string& transistor, const std::string& short_model) {
+        return std::vector<std::string>{"compare", "--model", model, "--model-twin", model_twin, "--settling", settling,
+                                        "--settling-twin", settling_twin, "--short", transistor, "--short-model",
+                                        short_model, "--step-ps", "100"};
+    };
+    const auto self = compare(scratch("model.csv"), scratch("model_twin.csv"), scratch("model.csv"),
+                              scratch("model_twin.csv"), scratch("model_short.csv"), scratch("model_short.csv"));
+    const auto same = results(estmodel(self));
+    expect_near(get(same, "model_error_pct"), 0.0, 1e-9, "a run against itself");
+    expect_near(get(same, "cycles"), 200.0, 0.0, "cycles compared");
+    for (const std::string name : {"t_half", "t_inverse_e", "t_tenth", "t_zero", "undershoot", "first_correction"})
+        expect_near(get(same, name + "_error_pct"), 0.0, 1e-9, name + " against itself");
+    for (const std::string name : {"step_ps", "t_half_model_ns", "t_half_settling_ns", "t_inverse_e_model_ns",
+                                   "t_inverse_e_settling_ns", "t_tenth_model_ns", "t_tenth_settling_ns",
+                                   "t_zero_model_ns", "t_zero_settling_ns", "undershoot_model_pct",
+                                   "undershoot_settling_pct", "cycle_error_pct", "cycle_error_at_ns",
+                                   "first_correction_model_ps", "first_correction_transistor_ps", "fn_model_mhz",
+                                   "zeta_model", "fn_settling_mhz", "zeta_settling"})
+        expect(same.count(name) == 1, name + " printed");
+    expect(get(same, "t_half_model_ns") < get(same, "t_tenth_model_ns"), "50% before 10%");
+    const auto drifting = results(estmodel(with(self, {"--short-d-ps", "0.5"})));
+    expect_near(get(drifting, "first_correction_error_pct"),
+                100.0 * 0.5 / (get(same, "first_correction_transistor_ps") + 0.5), 1e-3, "d added to the transistors");
+
+    // sampled loops: zeta 0.9 against 1.4, and decays that never undershoot
+    auto write = [](const Trajectory& run, const std::string& name) {
+        Trajectory twin = shifted(run, 100 * ps);
+        std::fill(twin.error.begin(), twin.error.end(), 0.0);
+        write_trajectory(run, scratch(name + ".csv"));
+        write_trajectory(twin, scratch(name + "_twin.csv"));
+        write_trajectory(first_cycles(run, 10), scratch(name + "_short.csv"));
+    };
+    write(sampled_run(sampled_loop(0.08, 0.9), 0.0, 100 * ps, 120), "low");
+    write(sampled_run(sampled_loop(0.08, 1.4), 0.0, 100 * ps, 120), "high");
+    write(sampled_run({nominal_loop.g, 0.0}, 0.0, 100 * ps, 120), "geometric");
+    auto pair = [&](const std::string& model, const std::string& settling) {
+        return compare(scratch(model + ".csv"), scratch(model + "_twin.csv"), scratch(settling + ".csv"),
+                       scratch(settling + "_twin.csv"), scratch(settling + "_short.csv"), scratch(settling + "_short.csv"));
+    };
+    const auto apart = results(estmodel(pair("low", "high")));
+    expect(get(apart, "model_error_pct") > 20.0, "zeta 0.9 against 1.4 through the command");
+    expect_relative(get(apart, "zeta_settling"), 1.4, 0.15, "zeta of the settling run's fit");
+    expect_relative(get(apart, "fn_settling_mhz"), 0.08 / (2.0 * pi * period) * 1e-6, 0.15, "fn of the settling run's fit");
+    expect(get(results(estmodel(pair("high", "low"))), "model_error_pct") > 20.0, "zeta 1.4 against 0.9");
+    const auto flat = results(estmodel(pair("geometric", "geometric")));
+    for (const std::string name : {"t_zero_model_ns", "t_zero_error_pct", "undershoot_settling_pct",
+                                   "undershoot_error_pct", "zeta_model", "fn_settling_mhz"})
+        expect(none(flat, name), name + " is none without an undershoot");
+    expect_near(get(flat, "model_error_pct"), 0.0, 1e-9, "a decay against itself");
+    const auto one = results(estmodel(pair("high", "geometric")));
+    expect(!none(one, "undershoot_model_pct") && none(one, "undershoot_error_pct"), "one run undershoots");
+
+    // every input present, whole and of the same cycles
+    for (std::size_t i = 1; i + 1 < self.size(); i += 2) {
+        auto args = self;
+        args.erase(args.begin() + static_cast<long>(i), args.begin() + static_cast<long>(i) + 2);
+        expect_refused(args, "without " + self[i]);
+        args = self;
+        args[i + 1] = scratch("absent.csv");
+        expect_refused(args, "absent " + self[i]);
+        if (self[i] != "--step-ps") {
+            args[i + 1] = case_file("trajectory_garbled.csv");
+            expect_refused(args, "garbled " + self[i]);
+        }
+    }
+    expect_refused(with(self, {"--transistor", scratch("model.csv")}), "the old --transistor");
+    expect_refused(with(self, {"--short-d-ps", "0.5x"}), "a garbled d");
+    auto replaced = [&](const std::string& key, const std::string& value) {
+        auto args = self;
+        *(std::find(args.begin(), args.end(), key) + 1) = value;
+        return args;
+    };
+    expect_refused(replaced("--step-ps", "1OO"), "a garbled step");
+    expect_refused(replaced("--step-ps", "0"), "a zero step");
+    expect_refused(replaced("--step-ps", "-100"), "the step's sign swapped");
+    expect_refused(replaced("--model-twin", scratch("model.csv")), "the run as its own twin");
+    write_trajectory(first_cycles(read_trajectory(scratch("model_twin.csv")), 199), scratch("twin_short.csv"));
+    expect_refused(replaced("--settling-twin", scratch("twin_short.csv")), "a twin a cycle short");
+    write_trajectory(shifted(read_trajectory(scratch("model_twin.csv")), period), scratch("twin_late.csv"));
+    expect_refused(replaced("--model-twin", scratch("twin_late.csv")), "a twin a cycle late");
+    expect_refused(replaced("--settling", scratch("high.csv")), "a settling run against another twin");
+    write_trajectory(first_cycles(read_trajectory(scratch("model.csv")), 1), scratch("one.csv"));
+    expect_refused(replaced("--short", scratch("one.csv")), "a transistor run of one cycle");
+    expect_refused(compare(scratch("high.csv"), scratch("high_twin.csv"), scratch("model.csv"), scratch("model_twin.csv"),
+                           scratch("model_short.csv"), scratch("model_short.csv")),
+                   "runs of different lengths");
 }
 
 void test_cli_refused()
@@ -1477,9 +1729,10 @@ int main(int argc, char** argv)
         {"trajectory_files", test_trajectory_files},
         {"second_order_fit", test_second_order_fit},
         {"excursion", test_excursion},
-        {"factor_of_two_caught", test_factor_of_two_caught},
-        {"offset_passes_damping_fails", test_offset_passes_damping_fails},
-        {"worst_in_both_orders", test_worst_in_both_orders},
+        {"start_off_lock_cancels", test_start_off_lock_cancels},
+        {"loop_errors_fail", test_loop_errors_fail},
+        {"parts_known", test_parts_known},
+        {"step_response_refused", test_step_response_refused},
         {"loop_equation_fit", test_loop_equation_fit},
         {"span_against_quadrature", test_span_against_quadrature},
         {"closed_form_against_stepped", test_closed_form_against_stepped},
@@ -1502,7 +1755,8 @@ int main(int argc, char** argv)
         {"figures_file", test_figures_file},
         {"kick_gains", test_kick_gains},
         {"recorded_first_loop_run", test_recorded_first_loop_run},
-        {"cli_step_and_compare", test_cli_step_and_compare},
+        {"cli_step_and_fit", test_cli_step_and_fit},
+        {"cli_compare", test_cli_compare},
         {"cli_refused", test_cli_refused},
         {"gain_follows_band_frequency", test_gain_follows_band_frequency},
         {"model_kick_known_gains", test_model_kick_known_gains},
