@@ -1258,7 +1258,9 @@ void test_kick_gains()
     refusal([&] { with_kick_gains(example(), up, dn, 50 * ps, 7, 12); }, "band 7 at N = 12");
 }
 
-// design review R21: the first loop's recorded run at tt against the model built from its kick gains
+// design review R21 and R33: the first loop's recorded run at tt against the model built from its
+// kick gains. The model takes the steady g of each sign from the trains. With the first cycle's g
+// it misses the recorded swing.
 void test_recorded_first_loop_run()
 {
     const Figures kick(case_file("first_loop_tt.txt"));
@@ -1280,24 +1282,44 @@ void test_recorded_first_loop_run()
     const int cycles = static_cast<int>(recorded.error.size());
     auto run = [&](const SignGains& up_side, const SignGains& dn_side) {
         const Params p = with_kick_gains(example_set, up_side, dn_side, skew, setting.band, setting.n);
-        return excursion(preset_run(p, setting, f_start, recorded.error.front(), cycles));
+        return preset_run(p, setting, f_start, recorded.error.front(), cycles);
     };
+    const Trajectory steady = run(up, dn);
     const Excursion want = excursion(recorded);
-    const Excursion typed = run(up, dn);
-    const Excursion right = run({kick["up_g_first"], up.h}, {kick["up_g_first"], dn.h});
+    const Excursion typed = excursion(steady);
+    const Excursion first = excursion(run({kick["up_g_first"], up.h}, {kick["up_g_first"], dn.h}));
+
+    double squares = 0.0;
+    double worst = 0.0;
+    double worst_time = 0.0;
+    for (int k = 0; k < cycles; ++k) {
+        const double difference = std::fabs(steady.error[k] - recorded.error[k]);
+        squares += difference * difference;
+        if (difference > worst) {
+            worst = difference;
+            worst_time = recorded.time[k] - recorded.time.front();
+        }
+    }
+    const double rms = std::sqrt(squares / cycles);
 
     auto show = [](const std::string& name, const Excursion& e) {
-        std::printf("  %-10s zero %6.2f ns, lowest %7.2f ps at %6.2f ns\n", name.c_str(), e.zero_time * 1e9,
+        std::printf("  %-12s zero %6.2f ns, lowest %7.2f ps at %6.2f ns\n", name.c_str(), e.zero_time * 1e9,
                     e.lowest / ps, e.lowest_time * 1e9);
     };
     show("recorded", want);
-    show("model", typed);
-    show("right sign", right);
+    show("steady g", typed);
+    show("first UP g", first);
+    std::printf("  steady g against recorded: %.2f ps rms, %.2f ps at %.2f ns, over %d cycles\n", rms / ps, worst / ps,
+                worst_time * 1e9, cycles);
 
     expect_relative(typed.zero_time, want.zero_time, 0.2, "zero crossing");
     expect_relative(typed.lowest, want.lowest, 0.2, "lowest error");
     expect_relative(typed.lowest_time, want.lowest_time, 0.2, "time of the lowest error");
-    expect(right.lowest > -40 * ps, "the right-signed DN gain swings below -40 ps");
+    expect(first.lowest > -40 * ps, "with the UP train's first-cycle g on both sides the model stays above -40 ps");
+
+    // The specification asks for agreement within 20% on a 100 ps step. A run within 20 ps of the
+    // recorded one at every cycle is within 20 ps rms, so a larger rms misses that agreement.
+    expect(rms <= 20 * ps, "rms difference over the whole run at most 20 ps");
 }
 
 // command line
