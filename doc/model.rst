@@ -223,7 +223,8 @@ Each command prints ``name = value`` lines, and exits with 2 and a message on an
        (within 2% of the step of the final error, over at least the last quarter of the run),
        the fitted ``omega_n_rad_per_s``, ``fn_mhz``, ``zeta``, ``fit_final_error_ps`` and
        ``fit_rms_ps``, the crossings ``t_half_ns``, ``t_inverse_e_ns`` and ``t_zero_ns``, and
-       ``g``, ``h``, ``d_ps`` and ``loop_fit_rms_ps`` fitted to the first ten cycles.
+       ``g``, ``h``, ``d_ps`` and ``loop_fit_rms_ps`` fitted to the first ten cycles. With S = 0 it
+       writes the unstepped twin of a comparison and prints the first four error figures alone.
    * - ``estmodel response --params F --n N --band B [--trim T] [--step S] [--settle K] [--cycles K]``
      - Runs the locked loop for ``--settle`` cycles (400) and then again with a reference step of S
        (5 ps), and differences the two over ``--cycles`` cycles (800). The output's step response
@@ -231,12 +232,11 @@ Each command prints ``name = value`` lines, and exits with 2 and a message on an
        ``peaking_db``. The same differenced response gives the fitted ``omega_n_rad_per_s``,
        ``fn_mhz`` and ``zeta``, and ``fit_bandwidth_mhz`` and ``fit_peaking_db`` of a second-order
        loop with those values.
-   * - ``estmodel compare --model A.csv --transistor B.csv [--short C.csv --short-model D.csv]``
-     - Fits both settling trajectories and prints, for ``omega_n``, ``zeta``, ``t_half``,
-       ``t_inverse_e`` and ``t_zero``, the model's and the transistors' values and their
-       difference in percent of the transistors' value. With the ten-cycle runs (C from the
-       transistors, D from the model) it does the same for ``g`` and ``h``. ``model_error_pct`` is
-       the largest of these differences.
+   * - ``estmodel compare --model M.csv --model-twin MT.csv --settling S.csv --settling-twin ST.csv --short T.csv --short-model TM.csv --step-ps P [--short-d-ps D]``
+     - Compares the model's step of P ps with the settling run's, each against its unstepped
+       twin, and the transistor run's ten cycles (T) with the model's from the same start (TM),
+       the transistor run's drift D in ps a cycle being added back to its first correction. It
+       prints ``model_error_pct`` and its parts (see Comparison).
 
    * - ``estmodel coldstart --params F --n N [--write T:ADDR:DATA ...] [--reset T ...] [--until T] [--dead pumps|feedback] [--csv OUT.csv]``
      - Runs from reset with the Verilated logic for ``--until`` (4 µs) and prints the figures of
@@ -282,6 +282,53 @@ transistors are fitted the same way. Over ten cycles of a 100 ps step, h is sens
 noise of the edges. In a trial on the equation's own trajectories (g = 0.26, h = 0.011) with
 Gaussian noise added to every error, 0.1 ps rms spread the fitted h by about 25% and g by 3.5%
 (one standard deviation over 200 draws), and 0.01 ps spread h by about 2.5%.
+
+Comparison
+----------
+
+``compare`` judges the model against the transistors after the same reference phase step. Neither
+run starts exactly at its own lock, so each is differenced against its unstepped twin from the
+same start, which removes the start's own drift, and the difference is divided by the step. A twin
+must hold as many rows as its run, each within half a period of the run's, and the difference must
+open within 10% of the step. The model and settling runs must hold the same number of cycles, at
+least 16, at reference periods within 1% of each other. Every relative difference is taken against
+the settling run's value, or the transistor run's for the first correction, because the model is
+the one judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - printed as
+     - judged
+   * - time to 50%, 1/e and 10% of the step, from the step's cycle, interpolated between cycles
+     - ``t_half``, ``t_inverse_e``, ``t_tenth``
+     - always; a run that never reaches a level is an error
+   * - zero crossing
+     - ``t_zero``
+     - where both runs undershoot
+   * - depth of the undershoot in percent of the step
+     - ``undershoot``
+     - where both runs undershoot
+   * - largest difference at any cycle, in percent of the step
+     - ``cycle_error_pct``, at ``cycle_error_at_ns``
+     - always, in percent of the step rather than relative
+   * - correction over the first cycle, e[0] − e[1] (+ D for the transistors)
+     - ``first_correction``
+     - always
+
+A part prints ``NAME_model`` and ``NAME_settling`` (``NAME_transistor`` for the first correction)
+with ``NAME_error_pct``, and ``none`` where it does not apply. ``model_error_pct`` is the largest
+part. Each difference is also fitted to the second-order step response, and ``fn_model_mhz``,
+``zeta_model``, ``fn_settling_mhz`` and ``zeta_settling`` are printed only when the fit ends more
+than 2% inside its search's limits (ω_n T from 1e-5 to 3, ζ from 0.05 to 50), and otherwise as
+``none``. They are not judged, because on an overdamped response ω_n and ζ are ill-conditioned.
+Neither is h, which ten cycles of a 100 ps step do not separate from the drift.
+
+The unit tests run the comparison on sampled loops from the per-cycle equation. The same loop
+started 3 ps a cycle off lock agrees with itself from lock when differenced against its twin, and
+fails against a twin held at its static error. ζ 0.9 against 1.4, half the model's g and ω_n 30%
+apart fail in either order.
 
 The first loop's recorded run
 -----------------------------
@@ -336,9 +383,15 @@ recording's 69 cycles. Times are taken from the first reference edge.
      - 105.00
      - within 20%
 
-With the UP train's first-cycle gain (0.1842) on both sides of vbp's rest and the same integral
-path, the model's lowest error is −17.94 ps, the static error that the leak leaves, and the test
-requires it to stay above −40 ps.
+The model takes the steady g of each sign. With the UP train's first-cycle gain (0.1842) on both
+sides of vbp's rest and the same integral path, its lowest error is −17.94 ps, the static error
+that the leak leaves, and the test requires it to stay above −40 ps.
+
+Over the whole run the model with the steady gains differs from the recorded schematic run by 17.04
+ps rms, and by 36.95 ps at most, 147.5 ns after the first reference edge. The test bounds the rms
+difference at 20 ps. The specification's 20% agreement on a 100 ps step allows 20 ps at every cycle,
+so a larger rms cannot meet it. The largest difference at a cycle is printed but not bounded here,
+and it would miss 20 ps.
 
 Neither the preset start nor the split of h can be left out:
 
@@ -469,17 +522,11 @@ proportional gains do not move. The two kick trains run side by side beside the 
 transistor runs, and the bench repeats the cold start with ``fit_seed.txt`` and prints its trim
 and vctrl beside the first.
 
-For the comparison, ``step`` runs ``fit_seed.txt`` from lock with the model's trim and a 100 ps
-step for as many cycles as the settling run has from its step on. ``compare`` takes that
-trajectory against the settling run's for ω_n, ζ and the three crossing times, and the model's
-first ten cycles against the transistor run's ten for g and h. Both sets of ten cycles are fitted
-with d given: 0 for the model, which starts at its locked frequency, and the drift that the
-transistor run's release offset gives (d = -release offset × 2.5 ns). With d free, ten cycles of an
-almost geometric fall leave g, h and d nearly dependent, because the running sum is then close to
-a constant less a multiple of the error. The bench prints each figure of
-the model beside that of the run it was compared with (``zeta_model`` and ``zeta_settling``,
-``g_model`` and ``g_transistor``), each difference as ``NAME_error_pct``, and the largest as
-``model_error_pct``.
+For the comparison, ``compare`` takes the model's step from lock with the model's trim and its
+unstepped twin, the settling run from its step on and its own twin, and the transistor run's ten
+cycles against the model's ten from the same start. The drift given for the transistor run is the
+one that its release offset gives (d = −release offset × 2.5 ns). The bench prints every line of
+the comparison.
 
 Not modelled
 ------------
