@@ -2,7 +2,8 @@
 
 # signoff counts a command as one core while it runs eight points at once, so a command holds
 # each run back while the machine's ngspice processes already fill its cores
-cores=$(nproc)
+# nproc alone follows OMP_NUM_THREADS, which signoff sets to 1 for its points
+cores=$(nproc --all)
 wait_for_core() {
     local running
     while :; do
