@@ -2,7 +2,7 @@
 
 # signoff counts a command as one core while it runs eight points at once, so a command holds
 # each run back while the machine's ngspice processes already fill its cores
-# nproc alone follows OMP_NUM_THREADS, which signoff sets to 1 for its points
+# nproc alone follows OMP_NUM_THREADS, and one bench run under signoff saw a count of 1
 cores=$(nproc --all)
 wait_for_core() {
     local running
