@@ -254,3 +254,83 @@ last column says what covers each today.
        kick bench rows on the same with the seed and on the ratio of the two signs' gains.
      - partly (osc row in CI; the kick rows on the sign ratio and on the seed's ring against vtail
        met at tt, ss and ff from ``make kick``, outside CI)
+   * - R26
+     - high
+     - About 40 to 50 nA left C1 at zero skew and drove the trim to its top code at every corner.
+       Most of it was est_cpi's own net charge. The detector's NOR outputs outlast its NAND
+       complements by about 10 ps, and est_cpi took UP from the long pulse and DN from the short.
+     - Every switch pair of both pumps is driven by pulses of equal width into its real load, the
+       currents are steered rather than switched at their sources, and each pump's net charge at
+       zero skew is at most 0.05 fC, so the trim settles near its centre.
+     - Pump bench rows on each pump's net charge at zero skew, driven by est_pfd, with and
+       without the seed; pfd bench row on the widths of each switch pair's drive; loop and model
+       bench rows on the trim code (-8 to +7). Fault ``pump_drive_old_pairing``.
+     - pending
+   * - R27
+     - high
+     - The reference spur was the proportional pump's net charge on vtail. est_cpp took DN from
+       the long pulse, so it left 0.39 fC a cycle at zero skew, and the skew that balanced est_cpi
+       doubled it (-28.5 dBc estimated).
+     - The matched drive of R26 for est_cpp too, with steering or dummies so that its unequal
+       switches cancel.
+     - Pump bench row on est_cpp's net charge; loop bench ``spur_dbc`` in lock.
+     - pending
+   * - R28
+     - high
+     - spur_dbc was read while the phase error still fell from 111 to 15 ps, so it showed the
+       settling and no design could meet it.
+     - The transistor run holds lock at the model's state and trim until its error stays within
+       ±2 ps, reads the spur over the next 16 cycles and then takes its step. The settling run's
+       spur over its last 16 cycles is printed beside it.
+     - Loop bench ``spur_dbc`` and ``settle_spur_dbc`` at every corner.
+     - pending
+   * - R29
+     - high
+     - A 3σ offset of the bias replicas moved g by 38% and the seed shifted the tuning curves by
+       35 to 38 mV, because the pumps mirrored vbn while the ring followed a tail buffer with no
+       servo. Hence 12.1 MHz at ss, no band for N = 12 at ff with the seed and 1.72 dB at ff.
+     - The pumps and the ring take their current from the same node, and the tail buffer tracks
+       the replica over the control window. The replica bench plants 3σ offsets on every device
+       that matters, both signs.
+     - Replica bench row ``replica_offset_gain`` at every corner; osc bench with the seed; model
+       bench rows at ss and ff with the seed.
+     - pending
+   * - R30
+     - high
+     - The model, kick and monitor benches ran outside the sign-off run because they were timed
+       under heavy load, so a third of the specification's rows were judged by no sign-off run.
+     - One script serves as the model and the loop bench, the model bench reads the kick rows from
+       its own trains, every command waits for a free core before each ngspice run, the monitor
+       bench ramps in 4 ps steps, and the replica bench works at dc.
+     - ``signoff/estlock.toml`` holding every bench; CI wall time in the run log.
+     - pending
+   * - R31
+     - high
+     - model_error_pct read 2450% at tt for a model that matched the settling run, because a
+       second-order fit to an overdamped trajectory is ill-conditioned and the two runs started
+       at different distances from their own lock.
+     - Each run is differenced against an unstepped twin from the same start and normalised to
+       the step; the figure is the worst of the crossing times, the largest difference at any
+       cycle and the first cycle's correction. ω_n and ζ are printed only inside their fit's
+       bounds.
+     - Loop bench ``model_error_pct``; unit tests of the comparison on analytic trajectories.
+     - pending
+   * - R32
+     - medium
+     - The first text of R25 blamed the next stage's input-pair gate capacitance for the minimum
+       of the frequency against vbp. A narrower pair and fixed capacitance left it in place.
+     - The cause is the loads' conductance minimum in weak and moderate inversion, as R25 now
+       reads. The proportional pump drives vtail.
+     - Osc bench row ``osc_tail_monotonic`` at every corner.
+     - yes
+   * - R33
+     - high
+     - The model bench fitted no leak and locked at a trim the loop never reaches, so its
+       bandwidth and peaking were taken at the wrong trim. A 5 ps response step crossed ff's
+       static error. The first-loop test held on three points only with the steady gains.
+     - The model bench fits each pump's net charge from its own trains and takes the response at
+       the trim and operating point where its cold start locks, with a step well under the static
+       error. The first-loop test states its gains and bounds the whole trajectory's rms
+       difference.
+     - Model bench rows at every corner; model test ``recorded_first_loop_run``.
+     - pending
