@@ -98,16 +98,27 @@ std::vector<MonitorPoint> read_monitor_codes(const Wave& wave, const MonitorColu
     return points;
 }
 
-MonitorFigures monitor_figures(const std::vector<MonitorPoint>& points, double window_low, double window_high)
+std::vector<MonitorPoint> by_skew(const std::vector<MonitorPoint>& points)
+{
+    auto sorted = points;
+    std::stable_sort(sorted.begin(), sorted.end(),
+                     [](const MonitorPoint& a, const MonitorPoint& b) { return a.skew < b.skew; });
+    for (std::size_t i = 1; i < sorted.size(); ++i)
+        if (!(sorted[i].skew - sorted[i - 1].skew >= min_skew_gap))
+            throw MeasError("periods at " + ns(sorted[i - 1].t_ref) + " and " + ns(sorted[i].t_ref) + " have skews "
+                            + ps(sorted[i - 1].skew) + " and " + ps(sorted[i].skew) + ", closer than "
+                            + ps(min_skew_gap));
+    return sorted;
+}
+
+MonitorFigures monitor_figures(const std::vector<MonitorPoint>& period_points, double window_low,
+                               double window_high)
 {
     if (!(window_high > window_low))
         throw MeasError("empty skew window");
-    if (points.size() < 2)
-        throw MeasError(std::to_string(points.size()) + " periods, need at least 2");
-    for (std::size_t i = 1; i < points.size(); ++i)
-        if (!(points[i].skew > points[i - 1].skew))
-            throw MeasError("skew does not rise from " + ps(points[i - 1].skew) + " to " + ps(points[i].skew)
-                            + " at " + ns(points[i].t_ref));
+    if (period_points.size() < 2)
+        throw MeasError(std::to_string(period_points.size()) + " periods, need at least 2");
+    const auto points = by_skew(period_points);
     if (points.front().skew > window_low || points.back().skew < window_high)
         throw MeasError("sweep from " + ps(points.front().skew) + " to " + ps(points.back().skew)
                         + " does not cover " + ps(window_low) + " to " + ps(window_high));
@@ -164,11 +175,17 @@ void write_monitor_table(const std::vector<MonitorSeed>& seeds, const std::strin
     std::FILE* file = std::fopen(path.c_str(), "w");
     if (!file)
         throw MeasError("cannot write '" + path + "'");
-    std::fprintf(file, "seed,period,t_ref_ns,skew_ps,code\n");
-    for (const auto& seed : seeds)
-        for (std::size_t k = 0; k < seed.points.size(); ++k)
-            std::fprintf(file, "%s,%zu,%.6f,%.3f,%d\n", seed.seed.c_str(), k + 1, seed.points[k].t_ref * 1e9,
-                         seed.points[k].skew * 1e12, seed.points[k].code);
+    std::fprintf(file, "seed,t_ref_ns,skew_ps,code,change_ps\n");
+    for (const auto& seed : seeds) {
+        const auto points = by_skew(seed.points);
+        for (std::size_t i = 0; i < points.size(); ++i) {
+            std::fprintf(file, "%s,%.6f,%.3f,%d,", seed.seed.c_str(), points[i].t_ref * 1e9, points[i].skew * 1e12,
+                         points[i].code);
+            if (i + 1 < points.size() && points[i + 1].code != points[i].code)
+                std::fprintf(file, "%.3f", 0.5e12 * (points[i].skew + points[i + 1].skew));
+            std::fprintf(file, "\n");
+        }
+    }
     if (std::fclose(file) != 0)
         throw MeasError("cannot write '" + path + "'");
 }

@@ -14,6 +14,8 @@ struct MonitorColumns {
     std::vector<std::string> bits;
 };
 
+constexpr double min_skew_gap = 0.1e-12;
+
 struct MonitorSettings {
     double vdd = 0.7;
     double from = whole_file_start;   // first reference edge of the sweep
@@ -53,11 +55,15 @@ struct MonitorWorst {
 std::vector<MonitorPoint> read_monitor_codes(const Wave& wave, const MonitorColumns& columns,
                                              const MonitorSettings& settings);
 
-// points in period order, skew rising; the sweep must reach both ends of the window
+// points in skew order; periods closer than min_skew_gap in skew are refused
+std::vector<MonitorPoint> by_skew(const std::vector<MonitorPoint>& points);
+
+// points in any period order, read in skew order; the sweep must reach both ends of the window
 MonitorFigures monitor_figures(const std::vector<MonitorPoint>& points, double window_low, double window_high);
 
 MonitorWorst worst_monitor(const std::vector<MonitorSeed>& seeds);
 
+// rows in skew order; change_ps is the skew halfway to the next row where the code differs
 void write_monitor_table(const std::vector<MonitorSeed>& seeds, const std::string& path);
 
 // comma-separated items, none empty; with whole_numbers, each of at most 9 digits

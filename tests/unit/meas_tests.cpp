@@ -625,10 +625,10 @@ void test_monitor_refused()
     no_fb.skews[20] = 600e-12;
     expect_refused(monitor(monitor_file(no_fb, "monitor_no_fb.txt"), "1"), "period without a feedback edge");
 
-    // skew falls between two periods
-    auto swapped = good;
-    std::swap(swapped.skews[30], swapped.skews[31]);
-    expect_refused(monitor(monitor_file(swapped, "monitor_swapped.txt"), "1"), "skew not rising");
+    // two periods at one skew
+    auto repeated = good;
+    repeated.skews[31] = repeated.skews[30] + 0.05e-12;
+    expect_refused(monitor(monitor_file(repeated, "monitor_repeated.txt"), "1"), "two periods at one skew");
 
     // sweep short of the window
     MonitorCase narrow;
@@ -637,6 +637,105 @@ void test_monitor_refused()
         narrow.codes.push_back(10);
     }
     expect_refused(monitor(monitor_file(narrow, "monitor_narrow.txt"), "1"), "sweep inside the window");
+}
+
+// odd boundaries, so that every one lies inside a 2 ps interval of the refined sweep
+const std::vector<double> refine_boundaries = {-51e-12, -39e-12, -25e-12, -13e-12, -1e-12, 11e-12,
+                                               25e-12,  37e-12,  49e-12};
+
+// skews in the given order, code = 5 + number of boundaries below the skew
+MonitorCase refine_case(const std::vector<double>& skews)
+{
+    MonitorCase c;
+    c.skews = skews;
+    for (double skew : skews)
+        c.codes.push_back(5 + static_cast<int>(std::count_if(refine_boundaries.begin(), refine_boundaries.end(),
+                                                             [skew](double b) { return b < skew; })));
+    return c;
+}
+
+// -62 to +62 ps in 4 ps steps and one more step to +66 ps
+std::vector<double> coarse_skews()
+{
+    std::vector<double> skews;
+    for (int k = 0; k <= 32; ++k)
+        skews.push_back((-62.0 + 4.0 * k) * 1e-12);
+    return skews;
+}
+
+// change_ps column of a table written for one seed
+std::vector<double> table_changes(const std::string& path)
+{
+    std::ifstream file(path);
+    expect(static_cast<bool>(file), "table " + path + " written");
+    std::string text;
+    std::getline(file, text);
+    expect(text == "seed,t_ref_ns,skew_ps,code,change_ps", "table header '" + text + "'");
+    std::vector<double> changes;
+    double last_skew = -1e9;
+    while (std::getline(file, text)) {
+        std::vector<std::string> fields;
+        std::istringstream line(text);
+        for (std::string field; std::getline(line, field, ',');)
+            fields.push_back(field);
+        if (!text.empty() && text.back() == ',')
+            fields.push_back("");
+        expect(fields.size() == 5, "five fields in '" + text + "'");
+        const double skew = std::stod(fields[2]);
+        expect(skew > last_skew, "table rows in skew order");
+        last_skew = skew;
+        if (!fields[4].empty())
+            changes.push_back(std::stod(fields[4]));
+    }
+    return changes;
+}
+
+void test_monitor_refined()
+{
+    const auto coarse = coarse_skews();
+    const auto coarse_figures = meas::monitor_figures(monitor_points(refine_case(coarse)), -60e-12, 60e-12);
+    expect_near(coarse_figures.step * 1e12, 16.0, 1e-3, "step_ps of the 4 ps sweep");
+    expect_near(coarse_figures.offset * 1e12, 12.0, 1e-3, "offset_ps of the 4 ps sweep");
+
+    // the table names the midpoints to refine
+    const std::string coarse_wave = monitor_file(refine_case(coarse), "monitor_coarse.txt");
+    results(estmeas({"monitor", "--waves", coarse_wave, "--seeds", "1", "--vdd", "0.7", "--table",
+                     scratch("monitor_coarse.csv")}));
+    const auto midpoints = table_changes(scratch("monitor_coarse.csv"));
+    const std::vector<double> expected = {-52, -40, -24, -12, 0, 12, 24, 36, 48};
+    expect(midpoints.size() == expected.size(), std::to_string(midpoints.size()) + " changes in the table, expected 9");
+    for (std::size_t i = 0; i < expected.size(); ++i)
+        expect_near(midpoints[i], expected[i], 1e-2, "change " + std::to_string(i));
+
+    // one more period at each midpoint, after the sweep or ahead of it
+    auto after = coarse;
+    auto ahead = std::vector<double>{};
+    for (double midpoint : midpoints) {
+        after.push_back(midpoint * 1e-12);
+        ahead.push_back(midpoint * 1e-12);
+    }
+    ahead.insert(ahead.end(), coarse.begin(), coarse.end());
+    for (const auto& skews : {after, ahead}) {
+        const auto refined = refine_case(skews);
+        const auto figures = meas::monitor_figures(monitor_points(refined), -60e-12, 60e-12);
+        expect_near(figures.step * 1e12, 14.0, 1e-3, "step_ps refined to 2 ps");
+        expect(figures.monotonic, "refined staircase is monotonic");
+        expect_near(figures.offset * 1e12, 11.0, 1e-3, "offset_ps refined to 2 ps");
+        const auto values = results(estmeas({"monitor", "--waves", monitor_file(refined, "monitor_refined.txt"),
+                                             "--seeds", "4", "--vdd", "0.7", "--table",
+                                             scratch("monitor_refined.csv")}));
+        expect_near(get(values, "step_ps"), 14.0, 1e-3, "step_ps of the refined run");
+        const auto refined_changes = table_changes(scratch("monitor_refined.csv"));
+        expect(refined_changes.size() == expected.size(), "one change a boundary after refinement");
+        for (std::size_t i = 0; i < expected.size(); ++i)
+            expect_near(refined_changes[i], refine_boundaries[i] * 1e12, 1e-2, "refined change " + std::to_string(i));
+    }
+
+    // a midpoint that reads below both neighbours
+    auto falling = refine_case(after);
+    falling.codes[coarse.size() + 3] -= 2;   // -12 ps reads 7 between 8 and 9
+    expect(!meas::monitor_figures(monitor_points(falling), -60e-12, 60e-12).monotonic,
+           "a falling code at a midpoint reads monotonic 0");
 }
 
 void test_kick_known_gains()
@@ -1086,6 +1185,7 @@ int main(int argc, char** argv)
         {"monitor_falling_code", test_monitor_falling_code},
         {"monitor_worst_seed", test_monitor_worst_seed},
         {"monitor_refused", test_monitor_refused},
+        {"monitor_refined", test_monitor_refined},
         {"kick_known_gains", test_kick_known_gains},
         {"kick_sign_of_slowing", test_kick_sign_of_slowing},
         {"kick_first_cycle_apart", test_kick_first_cycle_apart},
