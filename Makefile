@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/estlock.toml
 CORNER ?= tt
 
-.PHONY: all deps tools meas model loop loop-full osc monitor model-bench kick replica crossing behav plots test test-unit test-mismatch signoff clean
+.PHONY: all deps tools meas model loop loop-full osc monitor monitor-wire2x model-bench kick replica crossing behav plots test test-unit test-mismatch signoff clean
 
 all: meas model
 
@@ -38,13 +38,16 @@ loop-full: deps tools meas model
 osc: deps tools
 	signoff sim $(SIGNOFF_CONFIG) osc --corner $(CORNER)
 
-# The monitor bench costs about 80 CPU-minutes a corner, which would take the sign-off run past
-# its time, so it runs here, from a configuration that adds it to the project's own.
 monitor: deps tools meas
+	signoff sim $(SIGNOFF_CONFIG) monitor --corner $(CORNER) --out build/monitor_$(CORNER)
+
+# The monitor bench with the wire loads doubled doesn't fit the sign-off run's budget yet, so it
+# runs here, from a configuration that includes the project's own.
+monitor-wire2x: deps tools meas
 	@mkdir -p build
-	@printf '%s\n' 'include = "$(SIGNOFF_CONFIG)"' 'name = "estlock"' '' '[[bench]]' 'name = "monitor"' \
-	    'cell = ["est_monitor", "est_refbuf"]' 'command = "benches/monitor/run"' 'minutes = 120' > build/monitor.toml
-	signoff sim build/monitor.toml monitor --corner $(CORNER) --out build/monitor_$(CORNER)
+	@printf '%s\n' 'include = "$(SIGNOFF_CONFIG)"' 'name = "estlock"' > build/monitor_wire2x.toml
+	ESTLOCK_WIRE2X=1 signoff sim build/monitor_wire2x.toml monitor --corner $(CORNER) --at cwire=0.3f \
+	    --out build/monitor_wire2x_$(CORNER)
 
 # The model bench fits the loop model at one corner, about 70 CPU-minutes a run and two runs a
 # corner with the doubled wire loads, so it runs here, from a configuration that adds it and the
