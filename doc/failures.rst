@@ -520,6 +520,31 @@ Monitor bench
      - The timing error of each line step adds up along the line.
      - A maximum step of 2 ps, which put both thresholds compared where a 1 ps step did, within
        1 ps of a 0.5 ps step (run log).
+   * - Run by ``signoff sim``, the bench waited for a free core forever with five ngspice
+       processes on the machine.
+     - signoff sets ``OMP_NUM_THREADS=1`` for a command, and ``nproc`` obeys it, so
+       ``benches/lib/cores.sh`` counted one core.
+     - The bench counts the cores again with ``nproc`` run without the OpenMP variables, after it
+       has read the library.
+   * - After the refinement was written into the feedback source of the paused run, the resumed
+       run stepped over the new corners (a small test deck).
+     - A PWL source sets its next breakpoint only when the time passes one of its own corners,
+       and none after its last corner. ``source`` of a command file, the first way tried to hand
+       over the corners, loaded an empty circuit in place of the bench.
+     - The corners are loaded as a vector from a raw file and set by ``alter``. The first feedback
+       source holds a corner after the pause and one at the end, so the source finds the new
+       corners from there.
+   * - Attempt 1 of the refinement at ss, seed 1: thresholds up to 2.4 ps away from the 2 ps
+       sweep's (-58.2 against -55.8 ps).
+     - Two causes. The midpoints were taken from the skews read at the pins, and the driver offset
+       was added to them again, so every refined period ran 0.8 ps low. The first refined period
+       followed the extra period at +66 ps and read code 5 at -57.6 ps, where the sweep read 4 at
+       -56.8 ps, so the code leans towards the previous period's skew. The size of that lean was
+       not measured.
+     - Attempt 2: the midpoints are taken between the source skews of the two ramp periods, and
+       the extra period sits below the ramp (-64 ps), so the refined periods follow each other
+       upwards as the ramp's do. The 12 thresholds then matched the 2 ps sweep's within
+       0.01 ps (run log).
 
 Crossing corners
 ----------------

@@ -906,6 +906,161 @@ Every seed's code rises monotonically with skew at both wire loads and spans the
 20, over -70 to +70 ps (2 or 18 to 19 with doubled wires). The monitor's code is therefore
 monotonic at tt, ss and ff for all 8 seeds.
 
+Monitor bench in the sign-off run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench runs inside the sign-off run at the drawn wire load. Each seed is one transient with a
+reference period of 0.6 ns: one period at zero skew, then 32 periods with the skew at the pins
+ramped from -62 to +62 ps in 4 ps steps. At ss one more period follows at -64 ps, in which the
+run pauses while the ramp's codes are read, and the same transient then resumes through one
+period at the midpoint of every code change, in rising skew. Every threshold at ss is therefore
+known to 2 ps, and the bench fails if a change inside -60 to +60 ps lies between periods more
+than 2 ps apart. At tt and ff the thresholds are known to 4 ps. Before each ngspice run the
+bench waits while the machine's ngspice processes fill its cores, and with the wire loads doubled
+it stops with a message unless ``make monitor-wire2x`` runs it.
+
+The refinement was checked on seed 1 at ss against the bench before this change (2 ps steps from
+-70 to +70 ps at a 1 ns period), each run by ``signoff sim`` at ``--at cwire=0.15f`` from a
+configuration in ``build/`` that held a copy of the bench with seed 1 alone. The second
+refinement attempt is listed (the first is in Design failures, under Monitor bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - wall time, load average
+     - thresholds between -62 and +62 ps (ps at the pins)
+     - step, offset (ps)
+   * - 2 ps sweep, 1 ns period
+     - 239 s, 2 to 5
+     - -55.82, -45.82, -35.82, -25.81, -15.82, -5.81, 4.19, 14.17, 22.21, 34.18, 42.18, 54.18
+     - 12.00, 4.19
+   * - 4 ps ramp and 12 midpoints, 1 ns period
+     - 158 s, 3.9 to 5.4
+     - the same within 0.01 ps
+     - 12.00, 4.19
+   * - 4 ps ramp and 12 midpoints, 0.6 ns period
+     - 109 s, 4.6 to 5.4
+     - the same within 0.01 ps
+     - 12.00, 4.19
+
+The 0.6 ns period agrees with the 1 ns period within 0.5 ps at every threshold of the seed, so
+the bench uses it.
+
+``signoff sim signoff/estlock.toml monitor --corner ss --out build/sim_monitor_ss`` on the commit
+"Sign-off: the monitor bench at the drawn wire load, and make monitor-wire2x for the doubled-wire
+rerun" took 395 s of wall time at a load average of 4.3 to 7.8 on the 8 cores. The seeds took
+117 to 144 s each, three side by side, about 17 CPU-minutes in all. The same command at tt took
+304 s (load average 4.7 to 7.2, seeds 84 to 131 s) and at ff 265 s (load average 5.7 to 7.8,
+seeds 78 to 96 s). Each run's rerun at cwire = 0.3 fF stopped at once with the message, so
+signoff exited with 1 and printed the two doubled-wire rows as not measured. The 2 ps check on
+the codes of the ss run was added in the commit after it and was applied to that run's table by
+hand: every change inside the window lies between periods about 2 ps apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - step at ss (ps)
+     - 12.00
+     - 12.00
+     - 12.03
+     - 10.04
+     - 12.02
+     - 12.03
+     - 12.00
+     - 12.00
+   * - offset at ss (ps)
+     - 4.19
+     - 4.28
+     - 1.62
+     - 1.04
+     - 0.57
+     - 3.78
+     - 4.64
+     - -0.45
+   * - step at tt (ps)
+     - 8.03
+     - 12.00
+     - 10.96
+     - 8.04
+     - 8.03
+     - 8.59
+     - 8.03
+     - 8.04
+   * - step at ff (ps)
+     - 8.09
+     - 8.09
+     - 8.07
+     - 8.07
+     - 8.09
+     - 8.03
+     - 8.08
+     - 8.06
+
+Every seed's code rises monotonically with skew at every corner, over codes 4 to 16 or 17 at ss,
+2 or 3 to 18 at tt and 1 to 19 or 20 at ff. monitor_step is met at ss with 12.03 ps (seed 3) and
+monitor_monotonic at tt, ss and ff. The worst steps at tt and ff (12.00 and 8.09 ps) are read
+with 4 ps resolution and are not judged.
+
+``make monitor-wire2x CORNER=ss``, then ``tt`` and ``ff``, on the commit "Monitor bench: at ss
+every code change inside the window must lie between periods 2 ps apart" ran the same bench at
+cwire = 0.3 fF in 409, 304 and 285 s of wall time (load averages 6.5 to 8.6, 5.4 to 8.4 and 5.3
+to 7.3). signoff judges every row of the bench at that wire load there, so monitor_step at ss
+reads as missed too, and only the two doubled-wire rows apply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - step at ss, wire loads doubled (ps)
+     - 12.05
+     - 14.00
+     - 14.00
+     - 14.00
+     - 14.01
+     - 15.97
+     - 14.03
+     - 14.01
+   * - step at tt, wire loads doubled (ps)
+     - 12.00
+     - 12.00
+     - 12.04
+     - 12.03
+     - 12.00
+     - 12.03
+     - 12.02
+     - 12.00
+   * - step at ff, wire loads doubled (ps)
+     - 8.02
+     - 8.02
+     - 8.07
+     - 8.07
+     - 8.04
+     - 8.09
+     - 8.04
+     - 8.05
+
+Every seed's code is monotonic at all three corners with the wire loads doubled.
+monitor_step_wire2x is missed at ss with 15.97 ps (seed 6), as the 2 ps sweep found before (16.0 ps,
+seed 6), and monitor_monotonic_wire2x is met.
+
 Runs of changes that were not landed
 ------------------------------------
 
