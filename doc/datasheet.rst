@@ -247,9 +247,9 @@ Divider chain, phase detector and monitor
      - 0 (17.9 GHz)
      - divider, schematic
    * - monitor code step, worst of 8 seeds (ps)
-     - 10.0 (12.0 with wire loads doubled)
-     - 12.0 (16.0 with wire loads doubled)
-     - 8.05 (10.0 with wire loads doubled)
+     - 12.00 (12.04 with wire loads doubled)
+     - 12.03 (15.97 with wire loads doubled)
+     - 8.09 (8.09 with wire loads doubled)
      - monitor, schematic (limit at most 15 at ss)
    * - monitor code monotonic in skew, all 8 seeds
      - yes

@@ -60,7 +60,7 @@ model fitted to schematic benches; none is from an extraction. Each names its be
 | lock time from a cold start, worst N (µs) | 1.67 | 2.03 | never at N = 12 with the seed | at most 3 | model bench, model |
 | closed-loop bandwidth over N (MHz) | 15.2 to 20.4 | 12.1 to 14.5 | 18.5 to 24.3 | 15 to 25 | model bench, model |
 | closed-loop peaking, worst N (dB) | 0.86 | 0.62 | 1.72 | at most 1.5 | model bench, model |
-| monitor code step (ps), worst of 8 seeds | 10.0 (12.0 with wire loads doubled) | 12.0 (16.0 with wire loads doubled) | 8.05 (10.0 with wire loads doubled) | at most 15 at ss | monitor, schematic |
+| monitor code step (ps), worst of 8 seeds | 12.00 (12.04 with wire loads doubled) | 12.03 (15.97 with wire loads doubled) | 8.09 (8.09 with wire loads doubled) | at most 15 at ss | monitor, schematic |
 | monitor code monotonic in skew, all 8 seeds, both wire loads | yes | yes | yes | monotonic | monitor, schematic |
 
 The reference spur is read over the last 8 of the transistor run's 10 cycles, while the phase
