@@ -38,12 +38,18 @@ Nmfp vdd fbp vdd vdd pmos_lvt l=20n nfin=3
 
 xpfd en refp fbp up upb dn dnb vdd 0 est_pfd
 
-* copies of the pump switch gates in est_cpi and est_cpp
-* The pumps themselves are left out, because their operating point does not converge at ff in this deck.
-Ncpiup 0 up 0 0 nmos_slvt l=20n nfin=5
-Ncppup vdd upb vdd vdd pmos_slvt l=20n nfin=14
-Ncppdn 0 dn 0 0 nmos_slvt l=20n nfin=35
-Ncpidn vdd dnb vdd vdd pmos_slvt l=20n nfin=2
+* copies of the steering switches in est_cpi and est_cpp, at the loop window's centre
+* Every output drives one nmos and one pmos pair member of the same sizes. The pumps themselves
+* are left out, because their operating point does not converge at ff in this deck.
+vmid mid 0 0.3
+Nlupn mid up mid 0 nmos_slvt l=20n nfin=16
+Nlupp mid up mid vdd pmos_slvt l=20n nfin=16
+Nlupbn mid upb mid 0 nmos_slvt l=20n nfin=16
+Nlupbp mid upb mid vdd pmos_slvt l=20n nfin=16
+Nldnn mid dn mid 0 nmos_slvt l=20n nfin=16
+Nldnp mid dn mid vdd pmos_slvt l=20n nfin=16
+Nldnbn mid dnb mid 0 nmos_slvt l=20n nfin=16
+Nldnbp mid dnb mid vdd pmos_slvt l=20n nfin=16
 cup up 0 {cwire}
 cupb upb 0 {cwire}
 cdn dn 0 {cwire}
@@ -127,6 +133,10 @@ cdnb dnb 0 {cwire}
 .meas tran error_m20 param='abs(up_m20 - dn_m20 - skew_m20) / abs(skew_m20)'
 .meas tran error_50 param='0.5 * (error_p50 + error_m50 + abs(error_p50 - error_m50))'
 .meas tran error_20 param='0.5 * (error_p20 + error_m20 + abs(error_p20 - error_m20))'
+* each pump's switch pair: up against dnb for est_cpi, dn against upb for est_cpp
+* The pins' residual skew (fb's edge minus ref's) lengthens one side by itself, so it is taken out.
+.meas tran up_dnb_width_ps param='1e12 * (up_0 - dnb_0 - skew_0)'
+.meas tran dn_upb_width_ps param='1e12 * (dn_0 - upb_0 + skew_0)'
 .meas tran gain_error_pct param='50 * (error_50 + error_20 + abs(error_50 - error_20))'
 
 .end

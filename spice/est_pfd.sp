@@ -21,41 +21,51 @@ Ndl1p rdl rstn vdd vdd pmos_lvt l=20n nfin=2 $ two fins take back most of the 5 
 Ndl2n rdd rdl vss vss nmos_lvt l=20n nfin=2 $ drives the gating pair
 Ndl2p rdd rdl vdd vdd pmos_lvt l=20n nfin=2 $ drives the gating pair
 
-* output gating, asserted high and low
-* The outputs end on the delayed reset instead of on the flip-flops clearing, because the kit
+* output gating
+* The pulses end on the delayed reset instead of on the flip-flops clearing, because the kit
 * flip-flop takes about 65 ps from RESETN to QN at tt and would hold the overlap near 90 ps.
 Ngatn gate rdd vss vss nmos_lvt l=20n nfin=2 $ drives two nor inputs
 Ngatp gate rdd vdd vdd pmos_lvt l=20n nfin=2 $ drives two nor inputs
-Ngbtn gateb vdd rdd vss nmos_lvt l=20n nfin=2 $ pass gate matches the gate inverter
-Ngbtp gateb vss rdd vdd pmos_lvt l=20n nfin=2 $ pass gate matches the gate inverter
 
 * up and upb
-Nuptn upt vdd qnup vss nmos_lvt l=20n nfin=1 $ pass gate matches the upi inverter
-Nuptp upt vss qnup vdd pmos_lvt l=20n nfin=1 $ pass gate matches the upi inverter
-Nupin upi qnup vss vss nmos_lvt l=20n nfin=1 $ light load on qnup
-Nupip upi qnup vdd vdd pmos_lvt l=20n nfin=1 $ light load on qnup
-Nupn1 up upt vss vss nmos_lvt l=20n nfin=2 $ nor pull-down
-Nupn2 up gate vss vss nmos_lvt l=20n nfin=2 $ nor pull-down
-Nupp1 upm upt vdd vdd pmos_lvt l=20n nfin=3 $ series pull-up drives switch gates
-Nupp2 up gate upm vdd pmos_lvt l=20n nfin=3 $ series pull-up drives switch gates
-Nupbn1 upbm upi vss vss nmos_lvt l=20n nfin=6 $ series pull-down, 6 fins for the 14-fin up switch of est_cpp
-Nupbn2 upb gateb upbm vss nmos_lvt l=20n nfin=6 $ series pull-down, 6 fins for the 14-fin up switch of est_cpp
-Nupbp1 upb upi vdd vdd pmos_lvt l=20n nfin=4 $ nand pull-up, 4 fins end the pulse on the 14-fin switch
-Nupbp2 upb gateb vdd vdd pmos_lvt l=20n nfin=4 $ nand pull-up, 4 fins end the pulse on the 14-fin switch
+* up and upb leave identical inverters from a true and complement pair that the cross-coupled
+* pair holds together, so both pulses have one width. est_cpi and est_cpp load every output
+* with one nmos and one pmos steering switch of the same sizes, and the dn side repeats the up
+* side device for device.
+Nupn1 pu qnup vss vss nmos_lvt l=20n nfin=2 $ nor pull-down
+Nupn2 pu gate vss vss nmos_lvt l=20n nfin=2 $ nor pull-down
+Nupp1 pum qnup vdd vdd pmos_lvt l=20n nfin=3 $ series pull-up
+Nupp2 pu gate pum vdd pmos_lvt l=20n nfin=3 $ series pull-up
+Nupin pui pu vss vss nmos_lvt l=20n nfin=2 $ complement of pu
+Nupip pui pu vdd vdd pmos_lvt l=20n nfin=2 $ complement of pu
+Nuptn put vdd pu vss nmos_lvt l=20n nfin=2 $ pass gate matches the pui inverter
+Nuptp put vss pu vdd pmos_lvt l=20n nfin=2 $ pass gate matches the pui inverter
+Nupxn1 put pui vss vss nmos_lvt l=20n nfin=1 $ cross-coupled, aligns put and pui
+Nupxp1 put pui vdd vdd pmos_lvt l=20n nfin=1 $ cross-coupled, aligns put and pui
+Nupxn2 pui put vss vss nmos_lvt l=20n nfin=1 $ cross-coupled, aligns put and pui
+Nupxp2 pui put vdd vdd pmos_lvt l=20n nfin=1 $ cross-coupled, aligns put and pui
+Nupon up pui vss vss nmos_lvt l=20n nfin=6 $ output, rise and fall balanced into the switch gates
+Nupop up pui vdd vdd pmos_lvt l=20n nfin=5 $ output, rise and fall balanced into the switch gates
+Nupbn upb put vss vss nmos_lvt l=20n nfin=6 $ output, as up
+Nupbp upb put vdd vdd pmos_lvt l=20n nfin=5 $ output, as up
 
-* dn and dnb
-Ndntn dnt vdd qndn vss nmos_lvt l=20n nfin=1 $ pass gate matches the dni inverter
-Ndntp dnt vss qndn vdd pmos_lvt l=20n nfin=1 $ pass gate matches the dni inverter
-Ndnin dni qndn vss vss nmos_lvt l=20n nfin=1 $ light load on qndn
-Ndnip dni qndn vdd vdd pmos_lvt l=20n nfin=1 $ light load on qndn
-Ndnn1 dn dnt vss vss nmos_lvt l=20n nfin=4 $ nor pull-down, 4 fins end the pulse on the 35-fin switch
-Ndnn2 dn gate vss vss nmos_lvt l=20n nfin=4 $ nor pull-down, 4 fins end the pulse on the 35-fin switch
-Ndnp1 dnm dnt vdd vdd pmos_lvt l=20n nfin=8 $ series pull-up; with 3 fins the shortest pulse reached 91% on the 35-fin dn switch of est_cpp at ff
-Ndnp2 dn gate dnm vdd pmos_lvt l=20n nfin=8 $ series pull-up; with 3 fins the shortest pulse reached 91% on the 35-fin dn switch of est_cpp at ff
-Ndnbn1 dnbm dni vss vss nmos_lvt l=20n nfin=3 $ series pull-down drives switch gates
-Ndnbn2 dnb gateb dnbm vss nmos_lvt l=20n nfin=3 $ series pull-down drives switch gates
-Ndnbp1 dnb dni vdd vdd pmos_lvt l=20n nfin=2 $ nand pull-up
-Ndnbp2 dnb gateb vdd vdd pmos_lvt l=20n nfin=2 $ nand pull-up
+* dn and dnb, as up and upb
+Ndnn1 pd qndn vss vss nmos_lvt l=20n nfin=2 $ nor pull-down
+Ndnn2 pd gate vss vss nmos_lvt l=20n nfin=2 $ nor pull-down
+Ndnp1 pdm qndn vdd vdd pmos_lvt l=20n nfin=3 $ series pull-up
+Ndnp2 pd gate pdm vdd pmos_lvt l=20n nfin=3 $ series pull-up
+Ndnin pdi pd vss vss nmos_lvt l=20n nfin=2 $ complement of pd
+Ndnip pdi pd vdd vdd pmos_lvt l=20n nfin=2 $ complement of pd
+Ndntn pdt vdd pd vss nmos_lvt l=20n nfin=2 $ pass gate matches the pdi inverter
+Ndntp pdt vss pd vdd pmos_lvt l=20n nfin=2 $ pass gate matches the pdi inverter
+Ndnxn1 pdt pdi vss vss nmos_lvt l=20n nfin=1 $ cross-coupled, aligns pdt and pdi
+Ndnxp1 pdt pdi vdd vdd pmos_lvt l=20n nfin=1 $ cross-coupled, aligns pdt and pdi
+Ndnxn2 pdi pdt vss vss nmos_lvt l=20n nfin=1 $ cross-coupled, aligns pdt and pdi
+Ndnxp2 pdi pdt vdd vdd pmos_lvt l=20n nfin=1 $ cross-coupled, aligns pdt and pdi
+Ndnon dn pdi vss vss nmos_lvt l=20n nfin=6 $ output, as up
+Ndnop dn pdi vdd vdd pmos_lvt l=20n nfin=5 $ output, as up
+Ndnbn dnb pdt vss vss nmos_lvt l=20n nfin=6 $ output, as up
+Ndnbp dnb pdt vdd vdd pmos_lvt l=20n nfin=5 $ output, as up
 
 cw_qnup qnup vss {cwire}
 cw_qndn qndn vss {cwire}
@@ -66,13 +76,12 @@ cw_rstn rstn vss {cwire}
 cw_rdl rdl vss {cwire}
 cw_rdd rdd vss {cwire}
 cw_gate gate vss {cwire}
-cw_gateb gateb vss {cwire}
-cw_upt upt vss {cwire}
-cw_upi upi vss {cwire}
-cw_upm upm vss {cwire}
-cw_upbm upbm vss {cwire}
-cw_dnt dnt vss {cwire}
-cw_dni dni vss {cwire}
-cw_dnm dnm vss {cwire}
-cw_dnbm dnbm vss {cwire}
+cw_pu pu vss {cwire}
+cw_pum pum vss {cwire}
+cw_pui pui vss {cwire}
+cw_put put vss {cwire}
+cw_pd pd vss {cwire}
+cw_pdm pdm vss {cwire}
+cw_pdi pdi vss {cwire}
+cw_pdt pdt vss {cwire}
 .ends est_pfd
