@@ -7,6 +7,8 @@
 * The trimmed reference sets the dn sink with the same sense as in est_cpi (48 + t units),
 * so one code moves the dn-to-up ratio of both pumps the same way and by the same steps.
 * x_p scales with the fins of Nup1 to Nup3 and of Ndn1, Ndn2 and Ndnsw; keep both at 35 units
+* As in est_cpi, both halves run all the time and are steered between vtail and a dump node
+* that a buffer holds at vtail.
 
 * up source, fixed 48-unit reference
 xrefu vbn vss vss vss vss vdd pgu vdd vss est_trimref
@@ -14,10 +16,12 @@ Npusw pua vss vdd vdd pmos_slvt l=20n nfin=19 $ replica of the up switch at its 
 Npu1 pua1 pgu pua vdd pmos_slvt l=80n nfin=96 $ low density leaves the reference headroom at code +15
 Npu2 pua2 pgu pua1 vdd pmos_slvt l=80n nfin=96 $ three-stack for output resistance
 Npu3 pgu pgu pua2 vdd pmos_slvt l=80n nfin=96 $ diode of the reference
-Nupsw upsrc upb vdd vdd pmos_slvt l=20n nfin=14 $ source switch
+Nupsw upsrc vss vdd vdd pmos_slvt l=20n nfin=14 $ always-on, as the diode's
 Nup1 upa1 pgu upsrc vdd pmos_slvt l=80n nfin=70 $ 70/96 of 48 units, 35 units
 Nup2 upa2 pgu upa1 vdd pmos_slvt l=80n nfin=70 $ stacked like the diode
-Nup3 vtail pgu upa2 vdd pmos_slvt l=80n nfin=70 $ stacked like the diode
+Nup3 ups pgu upa2 vdd pmos_slvt l=80n nfin=70 $ stacked like the diode
+Nupo vtail upb ups vdd pmos_slvt l=20n nfin=16 $ steering; with 6 fins the net charge read -0.094 fC at tt
+Nupd dump up ups vdd pmos_slvt l=20n nfin=16 $ steering, as Nupo
 
 * trimmed reference, 48 + t units
 Ninv4p t4b t4 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
@@ -40,9 +44,21 @@ Nnd1 nda nd nds vss nmos_lvt l=80n nfin=10 $ diode, one unit a fin
 Nnd2 nd nd nda vss nmos_lvt l=80n nfin=10 $ stacked like the sink
 rf nd ndf {10k*rscale} $ 320 mhz with cf, well above the loop bandwidth
 cf ndf vss {50f*cscale} $ holds the sink gates through a switch edge
-Ndnsw dnsrc dn vss vss nmos_slvt l=20n nfin=35 $ source switch, one fin a fin of the sink
+Ndnsw dnsrc vdd vss vss nmos_slvt l=20n nfin=35 $ always-on, one fin a fin of the sink
 Ndn1 dna ndf dnsrc vss nmos_lvt l=80n nfin=35 $ 3.5 times the diode, 35 units
-Ndn2 vtail ndf dna vss nmos_lvt l=80n nfin=35 $ stacked for output resistance
+Ndn2 dns ndf dna vss nmos_lvt l=80n nfin=35 $ stacked for output resistance
+Ndno vtail dn dns vss nmos_slvt l=20n nfin=16 $ steering, as the up pair so every input sees one load
+Ndnd dump dnb dns vss nmos_slvt l=20n nfin=16 $ steering, as Ndno
+
+* dump buffer, unity gain, as in est_cpi
+Nbt1 bta1 pgu vdd vdd pmos_slvt l=80n nfin=32 $ about 16 units from the up diode
+Nbt2 bta2 pgu bta1 vdd pmos_slvt l=80n nfin=32 $ stacked like the diode
+Nbt3 bts pgu bta2 vdd pmos_slvt l=80n nfin=32 $ stacked like the diode
+Nbi1 bm vtail bts vdd pmos_slvt l=20n nfin=48 $ wide pair for a low offset
+Nbi2 dump dump bts vdd pmos_slvt l=20n nfin=48 $ wide pair for a low offset
+Nbm1 bm bm vss vss nmos_lvt l=80n nfin=24 $ long mirror for gain and offset
+Nbm2 dump bm vss vss nmos_lvt l=80n nfin=24 $ long mirror for gain and offset
+cdump dump vss {50f*cscale} $ holds the dump through a one-sided pulse
 
 cw_pgu pgu vss {cwire}
 cw_pua pua vss {cwire}
@@ -65,4 +81,10 @@ cw_nda nda vss {cwire}
 cw_ndf ndf vss {cwire}
 cw_dnsrc dnsrc vss {cwire}
 cw_dna dna vss {cwire}
+cw_ups ups vss {cwire}
+cw_dns dns vss {cwire}
+cw_bta1 bta1 vss {cwire}
+cw_bta2 bta2 vss {cwire}
+cw_bts bts vss {cwire}
+cw_bm bm vss {cwire}
 .ends est_cpp

@@ -16,8 +16,8 @@ Nrstn rstn rstx vss vss nmos_lvt l=20n nfin=2 $ drives both reset pins
 Nrstp rstn rstx vdd vdd pmos_lvt l=20n nfin=2 $ drives both reset pins
 
 * reset delay sets the overlap
-Ndl1n rdl rstn vss vss nmos_lvt l=20n nfin=2 $ two fins take back most of the 5 ps that the larger dn and upb stages add to the overlap
-Ndl1p rdl rstn vdd vdd pmos_lvt l=20n nfin=2 $ two fins take back most of the 5 ps that the larger dn and upb stages add to the overlap
+Ndl1n rdl rstn vss vss nmos_lvt l=20n nfin=2 $ two fins, short overlap
+Ndl1p rdl rstn vdd vdd pmos_lvt l=20n nfin=2 $ two fins, short overlap
 Ndl2n rdd rdl vss vss nmos_lvt l=20n nfin=2 $ drives the gating pair
 Ndl2p rdd rdl vdd vdd pmos_lvt l=20n nfin=2 $ drives the gating pair
 
