@@ -66,34 +66,6 @@ con on 0 1f
 xcpi vbn up upb dn dnb t0 t1 t2 t3 t4 vctrl vdd 0 est_cpi
 xcpp vbn up upb dn dnb t0 t1 t2 t3 t4 vpo vdd 0 est_cpp
 
-* a second pair of pumps driven by est_pfd, outputs held for the net charge per event
-* ref and fb leave copies of one driver, so zero skew at the sources is zero at the pins. Each
-* 2.5 ns period holds one event: the first after the release at zero skew, zero skew again,
-* ref 20 ps early, ref 20 ps late.
-vpen pens 0 pwl(0 0 0.5n 0 0.525n {vdd})
-rpen pens pen 1k
-vrefq refq 0 pwl(0 0 1n 0 1.02n {vdd} 2.25n {vdd} 2.27n 0 3.5n 0 3.52n {vdd} 4.75n {vdd} 4.77n 0
-+ 6n 0 6.02n {vdd} 7.25n {vdd} 7.27n 0 8.5n 0 8.52n {vdd} 9.75n {vdd} 9.77n 0)
-vfbq fbq 0 pwl(0 0 1n 0 1.02n {vdd} 2.25n {vdd} 2.27n 0 3.5n 0 3.52n {vdd} 4.75n {vdd} 4.77n 0
-+ 6.02n 0 6.04n {vdd} 7.25n {vdd} 7.27n 0 8.48n 0 8.5n {vdd} 9.75n {vdd} 9.77n 0)
-rrefq refq refs 50
-rfbq fbq fbs 50
-xrefq refs refp vdd 0 est_refbuf
-xfbq fbs fbp vdd 0 est_refbuf
-xpfd pen refp fbp upq2 upbq2 dnq2 dnbq2 vdd 0 est_pfd
-cw_upq2 upq2 0 {cwire}
-cw_upbq2 upbq2 0 {cwire}
-cw_dnq2 dnq2 0 {cwire}
-cw_dnbq2 dnbq2 0 {cwire}
-vq vqs 0 0.3
-vmq vqs mq 0
-rq mq vcq 10
-vtq vtqs 0 0.3
-vmtq vtqs mtq 0
-rtq mtq vtpq 10
-xcpiq vbn upq2 upbq2 dnq2 dnbq2 t0 t1 t2 t3 t4 vcq vdd 0 est_cpi
-xcppq vbn upq2 upbq2 dnq2 dnbq2 t0 t1 t2 t3 t4 vtpq vdd 0 est_cpp
-
 .control
 * i_d is the current of the replica tail in est_bias
 save all @n.xbias.nrt[ids]
@@ -229,41 +201,6 @@ meas tran qd40p integ vmp#branch from=2.45n to=2.85n
 meas tran qd120p integ vmp#branch from=2.85n to=3.25n
 meas tran qb40p integ vmp#branch from=3.25n to=3.65n
 set pltr = $curplot
-
-* net charge per event from est_pfd at 0.30 V, the centre of the loop's control window
-* Each pump's output is held, est_cpi's at 0.30 V and est_cpp's at vtail's rest there, and its
-* current is integrated over one reference period, less the idle current before the release
-* over the same time. Charges count in the direction of each pump's own up current.
-setplot const
-let kq = floor((0.3 - vstart)/vstep + 0.5)
-let vtrest = vt[kq]
-alter vc dc=0.3
-alter vtq dc=$&vtrest
-tran 1p 10.5n
-meas tran iqi avg vmq#branch from=0.1n to=0.45n
-meas tran iqp avg vmtq#branch from=0.1n to=0.45n
-meas tran qfi integ vmq#branch from=0.5n to=3n
-meas tran qzi integ vmq#branch from=3n to=5.5n
-meas tran qei integ vmq#branch from=5.5n to=8n
-meas tran qli integ vmq#branch from=8n to=10.5n
-meas tran qfp integ vmtq#branch from=0.5n to=3n
-meas tran qzp integ vmtq#branch from=3n to=5.5n
-meas tran qep integ vmtq#branch from=5.5n to=8n
-meas tran qlp integ vmtq#branch from=8n to=10.5n
-set plq = $curplot
-alter vc dc=$&vcen
-setplot const
-let tref = 2.5e-9
-let cpi_net_first_fc = 1e15*({$plq}.qfi - tref*{$plq}.iqi)
-let cpi_net_fc = 1e15*({$plq}.qzi - tref*{$plq}.iqi)
-let cpi_net_early20_fc = 1e15*({$plq}.qei - tref*{$plq}.iqi)
-let cpi_net_late20_fc = 1e15*({$plq}.qli - tref*{$plq}.iqi)
-let cpp_net_first_fc = -1e15*({$plq}.qfp - tref*{$plq}.iqp)
-let cpp_net_fc = -1e15*({$plq}.qzp - tref*{$plq}.iqp)
-let cpp_net_early20_fc = -1e15*({$plq}.qep - tref*{$plq}.iqp)
-let cpp_net_late20_fc = -1e15*({$plq}.qlp - tref*{$plq}.iqp)
-let cpi_idle_na = 1e9*{$plq}.iqi
-let cpp_idle_na = -1e9*{$plq}.iqp
 
 * charges counted positive in the direction of each pump's own up current
 setplot const
@@ -415,16 +352,6 @@ echo "cpp_q_dn120_fc = $&cpp_q_dn120_fc"
 echo "cpp_q_both40_fc = $&cpp_q_both40_fc"
 echo "cpp_q0_up_fc = $&cpp_q0_up_fc"
 echo "cpp_q0_dn_fc = $&cpp_q0_dn_fc"
-echo "cpi_net_fc = $&cpi_net_fc"
-echo "cpp_net_fc = $&cpp_net_fc"
-echo "cpi_net_first_fc = $&cpi_net_first_fc"
-echo "cpp_net_first_fc = $&cpp_net_first_fc"
-echo "cpi_net_early20_fc = $&cpi_net_early20_fc"
-echo "cpp_net_early20_fc = $&cpp_net_early20_fc"
-echo "cpi_net_late20_fc = $&cpi_net_late20_fc"
-echo "cpp_net_late20_fc = $&cpp_net_late20_fc"
-echo "cpi_idle_na = $&cpi_idle_na"
-echo "cpp_idle_na = $&cpp_idle_na"
 let pgi = {$plidle}.v(xcpi.pg)
 let pgu = {$plidle}.v(xcpp.pgu)
 let pgd = {$plidle}.v(xcpp.pgd)

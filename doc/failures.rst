@@ -218,6 +218,44 @@ Charge pumps
      - Several bits flip at once between codes, and the source nodes of the units turned off float.
      - The sweep steps through a gray sequence, one bit a step, with the shunt at 1 GΩ for the code
        sweeps only (0.7 nA at most). The bench takes under 1.5 min at tt.
+   * - At zero skew, driven by est_pfd, 22.8 nA left C1 at tt (about 40 nA with the mismatch seed),
+       and est_cpp left 0.386 fC of DN charge on vtail a cycle, so the trim sat at code 15 and the
+       reference spur read about -31.6 dBc.
+     - est_cpi took UP from up and DN from dnb, est_cpp UP from upb and DN from dn, and est_pfd's
+       NOR outputs outlasted its NAND complements by about 10 ps. The switches sat at the sources
+       of the mirrors, whose inner nodes were recharged from the output after each pulse.
+     - Matched outputs in est_pfd (Phase detector). Both halves of both pumps run all the time
+       and are steered between the output and a dump node that a unity-gain buffer holds at the
+       output's voltage. The pump bench drives a second pair of pumps from est_pfd and prints
+       each pump's net charge a period.
+   * - Attempt 1 of the steering: with 4-fin nmos and 6-fin pmos pairs est_cpp left -0.094 fC at
+       tt and -0.077 fC at ss (vctrl 0.30 V, 38 µA a half at tt). est_cpi read -0.011 fC.
+     - The 6-fin pmos pair dropped 92 mV, so its steering node stood well above vtail and both
+       devices of the pair were off around the crossing of upb and up, while the nmos pair's were
+       not. The up half lost charge at its edges.
+     - Attempt 2 put nmos pairs on both halves of both pumps: est_cpp read +0.018 fC, but the
+       window's low edge rose to 0.249 V at tt (est_cpp 44% off at vctrl = 0.22 V), because
+       an nmos pass device cannot carry the up current into vtail near 0.39 V, and est_cpi read
+       -0.044 fC. Not taken.
+   * - Attempt 3: 16-fin pairs in both pumps gave est_cpp -0.025 fC but est_cpi -0.060 fC at tt.
+     - The 16-fin devices move several times the charge of est_cpi's 5 µA pulse at their edges.
+     - est_cpp keeps 16-fin pairs and est_cpi 4-fin nmos and 6-fin pmos pairs, with gate-only
+       dummies that give each of up, upb, dn and dnb 16 nmos and 16 pmos fins, so the detector
+       sees one load on every output (-0.009 and -0.032 fC at tt).
+   * - The pump bench's transient from est_pfd stopped with "Transient op failed, timestep too
+       small" at ss, and at tt and ss when the dummies had their sources and drains on the dump
+       node.
+     - The transient started from the last point of the trim sweeps, at the 1 GΩ shunt and with
+       est_cpi's dn held on.
+     - The transient runs right after the first one, before the trim sweeps, and the dummies hang
+       on the rails.
+   * - At ff the pump bench's trim sweep with up held on stops at its dc operating point (gmin
+       and source stepping fail), so every pump row reads no value at ff. Not mended.
+     - With up held on, each pump's other half sends its whole current into the dump node, more
+       than the dump buffer can carry, and the solver does not find the point where the buffer
+       saturates.
+     - Attempt 1, nmos_rvt clamps of 2 and 8 fins both ways between the dump and the output,
+       did not mend it and was taken out. The charge rows are in their own deck, pump_charge.
 
 Phase detector
 --------------
@@ -259,6 +297,19 @@ Phase detector
        error of 19.3 ps and a -20.9 dBc spur, against 15.2 ps and -21.5 dBc before. The change
        is not taken until the trim and the spur are worked on, because it lengthens up by 3.6 ps
        and moves the static error toward its 20 ps limit.
+   * - At zero skew up outlasted dnb and dn outlasted upb by about 10 ps (up rose 4.2 ps before
+       dnb fell and fell 6.0 ps after it rose at tt, 6.4 and 8.0 ps at ss).
+     - up and dn came from NOR gates with series pull-ups, upb and dnb from NAND gates with series
+       pull-downs, each sized for a different switch.
+     - Each side makes one pulse in a NOR, splits it into a true and complement pair held together
+       by a cross-coupled pair, and drives up and upb (dn and dnb) from equal inverters. The dn
+       side repeats the up side, and the pumps give every output the same load. The pfd bench holds
+       up against dnb and dn against upb within 2 ps, with the pins' residual skew taken out.
+   * - With 4-fin nmos and 3-fin pmos output inverters, dnb outlasted up by 2.3 ps at ss (pfd
+       bench with the first steering switches as loads, pins' skew not taken out).
+     - The output inverters rose more slowly than they fell into the switch gates.
+     - 6-fin nmos and 5-fin pmos output inverters (-0.24 and +0.51 ps at tt, -0.81 and +0.34 ps at
+       ss, -0.01 and +0.56 ps at ff).
 
 Dividers
 --------

@@ -906,6 +906,84 @@ Every seed's code rises monotonically with skew at both wire loads and spans the
 20, over -70 to +70 ps (2 or 18 to 19 with doubled wires). The monitor's code is therefore
 monotonic at tt, ss and ff for all 8 seeds.
 
+Matched pump drive
+------------------
+
+These runs hold the matched detector outputs and the steered pumps. Every figure comes from the
+schematic. Each run is ``signoff sim signoff/estlock.toml BENCH --corner C --out build/sim_BENCH_C``
+on the worktree before the commit that added it, two runs at a time, while runs of other work kept
+the load average at 6 to 8 on the 8 cores.
+
+The pfd bench ran in 27 s at tt. The widths are in ps, with the pins' residual skew taken out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - up less dnb
+     - dn less upb
+     - reset overlap (ps)
+     - least swing (%)
+     - gain error (%)
+   * - tt
+     - -0.24
+     - 0.51
+     - 23.8
+     - 100.7
+     - 16.3
+   * - ss
+     - -0.81
+     - 0.34
+     - 27.7
+     - 100.1
+     - 25.4
+   * - ff
+     - -0.01
+     - 0.56
+     - 20.2
+     - 100.8
+     - 13.6
+
+The overlap was 42.4, 56.3 and 34.2 ps before. The gain error (largest relative error of the
+width difference against the skew at ±20 and ±50 ps) was 7.2% at tt, and now reads higher,
+because a late side's pulse is about 5 ps shorter than a pulse at zero skew.
+
+The net charge per event at zero skew, driven by est_pfd at vctrl = 0.30 V, trim 0, in fC and
+positive in each pump's own UP direction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - est_cpi
+     - est_cpp
+     - run
+   * - tt
+     - -0.0088
+     - -0.030
+     - pump deck with the charge transient, 3.5 min
+   * - ss
+     - -0.0072
+     - -0.021
+     - pump deck with the charge transient, 3.4 min
+   * - ff
+     - -0.0066
+     - -0.0625
+     - pump_charge, 1.2 min
+   * - tt, loop's seed
+     - +0.015
+     - +0.240
+     - pump_seed on the pump deck with the charge transient, 4.4 min
+
+The tt, ss and seed runs took the charge transient inside the pump deck, before it moved to the
+pump_charge deck with the same sources and windows. At tt a 20 ps lead of ref gave +0.11 fC
+(est_cpi) and +0.82 fC (est_cpp), a 20 ps lag -0.13 and -0.88 fC, and the idle currents were
+0.12 and 0.14 nA. In the same runs the pump rows read a window of 0.188 to 0.600 V at tt and
+0.178 to 0.572 V at ss, trim falls of 32.8 and 32.7% and rises of 30.4 and 30.4% at tt (32.2,
+32.2, 29.6 and 29.8% at ss), monotonic at both. The pump bench at ff stops in its trim sweep
+(Charge pumps in the failure notes), and the pump_seed bench was not run at ss and ff. The
+crossing corners were not run.
+
 Runs of changes that were not landed
 ------------------------------------
 
