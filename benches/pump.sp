@@ -1,7 +1,9 @@
 pump bench: integral and proportional pumps on the bias generator
 
 * a 10 gohm shunt on every node lets the dc solver settle the source nodes of switched-off pumps
-.option method=trap rshunt=1e10
+* KLU, because with the default solver the trim sweeps lost their operating point at ss from
+* vctrl = 0.38 V up, with the dump buffers' output stages and without them from 0.42 V.
+.option method=trap rshunt=1e10 klu
 
 vdd vdd 0 {vdd}
 vddr vddr 0 {vdd}

@@ -41,15 +41,18 @@ Ndn2 dns pg dna vdd pmos_slvt l=80n nfin=3 $ stacked like the diode; a three-sta
 Ndno vctrl dnb dns vdd pmos_slvt l=20n nfin=6 $ steering, small for the charge that its channel moves
 Ndnd dump dn dns vdd pmos_slvt l=20n nfin=6 $ steering, as Ndno
 
-* dump buffer, unity gain
-* The dump node carries the difference of the two halves, so the buffer only needs the trim's
-* 30% of one half. Its offset, times the steering nodes' capacitance, is charge on vctrl.
+* dump buffer, two stages, as in est_cpp
+* The source takes 10 units at code 0 from pg, so 6.7 at code -16, above the up half's 5.
 Nbt1 bta pg vdd vdd pmos_slvt l=80n nfin=6 $ about 10 units from the dn diode
 Nbt2 bts pg bta vdd pmos_slvt l=80n nfin=6 $ stacked like the diode
-Nbi1 bm vctrl bts vdd pmos_slvt l=20n nfin=32 $ wide pair for a low offset
-Nbi2 dump dump bts vdd pmos_slvt l=20n nfin=32 $ wide pair for a low offset
-Nbm1 bm bm vss vss nmos_lvt l=80n nfin=16 $ long mirror for gain and offset
-Nbm2 dump bm vss vss nmos_lvt l=80n nfin=16 $ long mirror for gain and offset
+Nbi1 bm dump bts vdd pmos_slvt l=20n nfin=32 $ wide pair for a low offset
+Nbi2 bo vctrl bts vdd pmos_slvt l=20n nfin=32 $ wide pair for a low offset
+Nbm1 bm bm vss vss nmos_lvt l=80n nfin=16 $ long mirror for gain
+Nbm2 bo bm vss vss nmos_lvt l=80n nfin=16 $ long mirror for gain
+Nbo dump bo vss vss nmos_lvt l=80n nfin=32 $ at the mirror's density, so bo sits at bm when idle
+Nbp1 bpa pg vdd vdd pmos_slvt l=80n nfin=6 $ 10 units
+Nbp2 dump pg bpa vdd pmos_slvt l=80n nfin=6 $ stacked like the diode
+ccomp bo dump {100f*cscale} $ miller, splits the poles of bo and the dump
 cdump dump vss {20f*cscale} $ holds the dump through a one-sided pulse
 
 cw_upsrc upsrc vss {cwire}
@@ -66,4 +69,6 @@ cw_dns dns vss {cwire}
 cw_bta bta vss {cwire}
 cw_bts bts vss {cwire}
 cw_bm bm vss {cwire}
+cw_bo bo vss {cwire}
+cw_bpa bpa vss {cwire}
 .ends est_cpi

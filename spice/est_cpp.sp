@@ -50,14 +50,22 @@ Ndn2 dns ndf dna vss nmos_lvt l=80n nfin=35 $ stacked for output resistance
 Ndno vtail dn dns vss nmos_slvt l=20n nfin=16 $ steering, as the up pair so every input sees one load
 Ndnd dump dnb dns vss nmos_slvt l=20n nfin=16 $ steering, as Ndno
 
-* dump buffer, unity gain, as in est_cpi
+* dump buffer, two stages
+* With one side held on at dc the other half's whole current, up to 46 units at code +15, goes
+* into the dump. A 56-unit source and an nmos output stage at the mirror's density take it, so
+* the dump stays within a few millivolts of vtail. The output stage idles at 56 units.
 Nbt1 bta1 pgu vdd vdd pmos_slvt l=80n nfin=32 $ about 16 units from the up diode
 Nbt2 bta2 pgu bta1 vdd pmos_slvt l=80n nfin=32 $ stacked like the diode
 Nbt3 bts pgu bta2 vdd pmos_slvt l=80n nfin=32 $ stacked like the diode
-Nbi1 bm vtail bts vdd pmos_slvt l=20n nfin=48 $ wide pair for a low offset
-Nbi2 dump dump bts vdd pmos_slvt l=20n nfin=48 $ wide pair for a low offset
-Nbm1 bm bm vss vss nmos_lvt l=80n nfin=24 $ long mirror for gain and offset
-Nbm2 dump bm vss vss nmos_lvt l=80n nfin=24 $ long mirror for gain and offset
+Nbi1 bm dump bts vdd pmos_slvt l=20n nfin=48 $ wide pair for a low offset
+Nbi2 bo vtail bts vdd pmos_slvt l=20n nfin=48 $ wide pair for a low offset
+Nbm1 bm bm vss vss nmos_lvt l=80n nfin=16 $ long mirror for gain, half a unit a fin
+Nbm2 bo bm vss vss nmos_lvt l=80n nfin=16 $ long mirror for gain, half a unit a fin
+Nbo dump bo vss vss nmos_lvt l=80n nfin=112 $ at the mirror's density, so bo sits at bm when idle
+Nbp1 bpa1 pgu vdd vdd pmos_slvt l=80n nfin=112 $ 56 units, above the dn half's 46 at code +15
+Nbp2 bpa2 pgu bpa1 vdd pmos_slvt l=80n nfin=112 $ stacked like the diode
+Nbp3 dump pgu bpa2 vdd pmos_slvt l=80n nfin=112 $ stacked like the diode
+ccomp bo dump {100f*cscale} $ miller, splits the poles of bo and the dump
 cdump dump vss {50f*cscale} $ holds the dump through a one-sided pulse
 
 cw_pgu pgu vss {cwire}
@@ -87,4 +95,7 @@ cw_bta1 bta1 vss {cwire}
 cw_bta2 bta2 vss {cwire}
 cw_bts bts vss {cwire}
 cw_bm bm vss {cwire}
+cw_bo bo vss {cwire}
+cw_bpa1 bpa1 vss {cwire}
+cw_bpa2 bpa2 vss {cwire}
 .ends est_cpp
