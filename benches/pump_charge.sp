@@ -30,13 +30,15 @@ con on 0 1f
 
 * ref and fb leave copies of one driver, so zero skew at the sources is zero at the pins. Each
 * 2.5 ns period holds one event: the first after the release at zero skew, zero skew again,
-* ref 20 ps early, ref 20 ps late.
+* ref 20 ps early, ref 20 ps late, ref 5 ps early, ref 5 ps late.
 vpen pens 0 pwl(0 0 0.5n 0 0.525n {vdd})
 rpen pens pen 1k
 vrefq refq 0 pwl(0 0 1n 0 1.02n {vdd} 2.25n {vdd} 2.27n 0 3.5n 0 3.52n {vdd} 4.75n {vdd} 4.77n 0
-+ 6n 0 6.02n {vdd} 7.25n {vdd} 7.27n 0 8.5n 0 8.52n {vdd} 9.75n {vdd} 9.77n 0)
++ 6n 0 6.02n {vdd} 7.25n {vdd} 7.27n 0 8.5n 0 8.52n {vdd} 9.75n {vdd} 9.77n 0
++ 11n 0 11.02n {vdd} 12.25n {vdd} 12.27n 0 13.5n 0 13.52n {vdd} 14.75n {vdd} 14.77n 0)
 vfbq fbq 0 pwl(0 0 1n 0 1.02n {vdd} 2.25n {vdd} 2.27n 0 3.5n 0 3.52n {vdd} 4.75n {vdd} 4.77n 0
-+ 6.02n 0 6.04n {vdd} 7.25n {vdd} 7.27n 0 8.48n 0 8.5n {vdd} 9.75n {vdd} 9.77n 0)
++ 6.02n 0 6.04n {vdd} 7.25n {vdd} 7.27n 0 8.48n 0 8.5n {vdd} 9.75n {vdd} 9.77n 0
++ 11.005n 0 11.025n {vdd} 12.25n {vdd} 12.27n 0 13.495n 0 13.515n {vdd} 14.75n {vdd} 14.77n 0)
 rrefq refq refs 50
 rfbq fbq fbs 50
 xrefq refs refp vdd 0 est_refbuf
@@ -66,7 +68,7 @@ alter vtq dc=$&vtrest
 
 * Each output current is integrated over one reference period, less the idle current before
 * the release over the same time. Charges count in the direction of each pump's own up current.
-tran 1p 10.5n
+tran 1p 15.5n
 meas tran iqi avg vmq#branch from=0.1n to=0.45n
 meas tran iqp avg vmtq#branch from=0.1n to=0.45n
 meas tran qfi integ vmq#branch from=0.5n to=3n
@@ -77,6 +79,10 @@ meas tran qfp integ vmtq#branch from=0.5n to=3n
 meas tran qzp integ vmtq#branch from=3n to=5.5n
 meas tran qep integ vmtq#branch from=5.5n to=8n
 meas tran qlp integ vmtq#branch from=8n to=10.5n
+meas tran qe5i integ vmq#branch from=10.5n to=13n
+meas tran ql5i integ vmq#branch from=13n to=15.5n
+meas tran qe5p integ vmtq#branch from=10.5n to=13n
+meas tran ql5p integ vmtq#branch from=13n to=15.5n
 let tref = 2.5e-9
 let cpi_net_first_fc = 1e15*(qfi - tref*iqi)
 let cpi_net_fc = 1e15*(qzi - tref*iqi)
@@ -86,6 +92,10 @@ let cpp_net_first_fc = -1e15*(qfp - tref*iqp)
 let cpp_net_fc = -1e15*(qzp - tref*iqp)
 let cpp_net_early20_fc = -1e15*(qep - tref*iqp)
 let cpp_net_late20_fc = -1e15*(qlp - tref*iqp)
+let cpi_net_early5_fc = 1e15*(qe5i - tref*iqi)
+let cpi_net_late5_fc = 1e15*(ql5i - tref*iqi)
+let cpp_net_early5_fc = -1e15*(qe5p - tref*iqp)
+let cpp_net_late5_fc = -1e15*(ql5p - tref*iqp)
 let cpi_idle_na = 1e9*iqi
 let cpp_idle_na = -1e9*iqp
 let vtail_rest_v = {$plop}.v(vtail)
@@ -98,6 +108,10 @@ echo "cpi_net_early20_fc = $&cpi_net_early20_fc"
 echo "cpp_net_early20_fc = $&cpp_net_early20_fc"
 echo "cpi_net_late20_fc = $&cpi_net_late20_fc"
 echo "cpp_net_late20_fc = $&cpp_net_late20_fc"
+echo "cpi_net_early5_fc = $&cpi_net_early5_fc"
+echo "cpp_net_early5_fc = $&cpp_net_early5_fc"
+echo "cpi_net_late5_fc = $&cpi_net_late5_fc"
+echo "cpp_net_late5_fc = $&cpp_net_late5_fc"
 echo "cpi_idle_na = $&cpi_idle_na"
 echo "cpp_idle_na = $&cpp_idle_na"
 .endc
