@@ -20,7 +20,11 @@ vfb fbsrc 0 pwl(
 + 6062.8p 0 6437.8p 0 6462.8p {vdd} 6937.8p {vdd}
 + 6962.8p 0 7507.8p 0 7532.8p {vdd} 8007.8p {vdd}
 + 8032.8p 0 8467.8p 0 8492.8p {vdd} 8967.8p {vdd}
-+ 8992.8p 0)
++ 8992.8p 0 9492.8p 0 9517.8p {vdd} 9992.8p {vdd}
++ 10017.8p 0 10482.8p 0 10507.8p {vdd} 10982.8p {vdd}
++ 11007.8p 0 11497.8p 0 11522.8p {vdd} 11997.8p {vdd}
++ 12022.8p 0 12477.8p 0 12502.8p {vdd} 12977.8p {vdd}
++ 13002.8p 0)
 rfb fbsrc fbin 50
 xfb1 0 vdd fbin fbmid INVx1_ASAP7_75t_R
 xfb2 0 vdd fbmid fbp INVx2_ASAP7_75t_R
@@ -56,7 +60,7 @@ cdn dn 0 {cwire}
 cdnb dnb 0 {cwire}
 
 .option method=trap
-.tran 1p 9.2n 0 1p
+.tran 1p 13.2n 0 1p
 
 * en low
 .meas tran up_off_max max v(up) from=0.2n to=3.2n
@@ -110,6 +114,26 @@ cdnb dnb 0 {cwire}
 .meas tran up_m20 trig v(up) val='0.5*vdd' td=8.2n rise=1 targ v(up) val='0.5*vdd' td=8.2n fall=1
 .meas tran dn_m20 trig v(dn) val='0.5*vdd' td=8.2n rise=1 targ v(dn) val='0.5*vdd' td=8.2n fall=1
 
+* ref 5 ps early
+.meas tran skew_p5 trig v(refp) val='0.5*vdd' td=9.2n rise=1 targ v(fbp) val='0.5*vdd' td=9.2n rise=1
+.meas tran up_p5 trig v(up) val='0.5*vdd' td=9.2n rise=1 targ v(up) val='0.5*vdd' td=9.2n fall=1
+.meas tran dn_p5 trig v(dn) val='0.5*vdd' td=9.2n rise=1 targ v(dn) val='0.5*vdd' td=9.2n fall=1
+
+* ref 5 ps late
+.meas tran skew_m5 trig v(refp) val='0.5*vdd' td=10.2n rise=1 targ v(fbp) val='0.5*vdd' td=10.2n rise=1
+.meas tran up_m5 trig v(up) val='0.5*vdd' td=10.2n rise=1 targ v(up) val='0.5*vdd' td=10.2n fall=1
+.meas tran dn_m5 trig v(dn) val='0.5*vdd' td=10.2n rise=1 targ v(dn) val='0.5*vdd' td=10.2n fall=1
+
+* ref 10 ps early
+.meas tran skew_p10 trig v(refp) val='0.5*vdd' td=11.2n rise=1 targ v(fbp) val='0.5*vdd' td=11.2n rise=1
+.meas tran up_p10 trig v(up) val='0.5*vdd' td=11.2n rise=1 targ v(up) val='0.5*vdd' td=11.2n fall=1
+.meas tran dn_p10 trig v(dn) val='0.5*vdd' td=11.2n rise=1 targ v(dn) val='0.5*vdd' td=11.2n fall=1
+
+* ref 10 ps late
+.meas tran skew_m10 trig v(refp) val='0.5*vdd' td=12.2n rise=1 targ v(fbp) val='0.5*vdd' td=12.2n rise=1
+.meas tran up_m10 trig v(up) val='0.5*vdd' td=12.2n rise=1 targ v(up) val='0.5*vdd' td=12.2n fall=1
+.meas tran dn_m10 trig v(dn) val='0.5*vdd' td=12.2n rise=1 targ v(dn) val='0.5*vdd' td=12.2n fall=1
+
 * figures
 .meas tran overlap_ps param='0.5e12 * (up_0 + dn_0)'
 .meas tran up_ps_at_p50 param='1e12 * up_p50'
@@ -138,5 +162,36 @@ cdnb dnb 0 {cwire}
 .meas tran up_dnb_width_ps param='1e12 * (up_0 - dnb_0 - skew_0)'
 .meas tran dn_upb_width_ps param='1e12 * (dn_0 - upb_0 + skew_0)'
 .meas tran gain_error_pct param='50 * (error_50 + error_20 + abs(error_50 - error_20))'
+
+* width difference up - dn against the skew at the pins, in ps
+.meas tran diff_0_ps param='1e12 * (up_0 - dn_0)'
+.meas tran diff_p5_ps param='1e12 * (up_p5 - dn_p5)'
+.meas tran diff_m5_ps param='1e12 * (up_m5 - dn_m5)'
+.meas tran diff_p10_ps param='1e12 * (up_p10 - dn_p10)'
+.meas tran diff_m10_ps param='1e12 * (up_m10 - dn_m10)'
+.meas tran diff_p20_ps param='1e12 * (up_p20 - dn_p20)'
+.meas tran diff_m20_ps param='1e12 * (up_m20 - dn_m20)'
+.meas tran diff_p50_ps param='1e12 * (up_p50 - dn_p50)'
+.meas tran diff_m50_ps param='1e12 * (up_m50 - dn_m50)'
+.meas tran skew_0_ps param='1e12 * skew_0'
+.meas tran skew_p5_ps param='1e12 * skew_p5'
+.meas tran skew_m5_ps param='1e12 * skew_m5'
+.meas tran skew_p10_ps param='1e12 * skew_p10'
+.meas tran skew_m10_ps param='1e12 * skew_m10'
+
+* gain near lock against the gain at 50 ps, each sign, with the zero-skew point as origin
+* The zero-skew difference is taken out, so a residual skew at the pins or an offset of the
+* detector does not read as a gain change.
+.meas tran gain_p5 param='(up_p5 - dn_p5 - up_0 + dn_0) / (skew_p5 - skew_0)'
+.meas tran gain_m5 param='(up_m5 - dn_m5 - up_0 + dn_0) / (skew_m5 - skew_0)'
+.meas tran gain_p10 param='(up_p10 - dn_p10 - up_0 + dn_0) / (skew_p10 - skew_0)'
+.meas tran gain_m10 param='(up_m10 - dn_m10 - up_0 + dn_0) / (skew_m10 - skew_0)'
+.meas tran gain_p50 param='(up_p50 - dn_p50 - up_0 + dn_0) / (skew_p50 - skew_0)'
+.meas tran gain_m50 param='(up_m50 - dn_m50 - up_0 + dn_0) / (skew_m50 - skew_0)'
+.meas tran gain_p5_pct param='100 * (gain_p5 / gain_p50 - 1)'
+.meas tran gain_m5_pct param='100 * (gain_m5 / gain_m50 - 1)'
+.meas tran gain_p10_pct param='100 * (gain_p10 / gain_p50 - 1)'
+.meas tran gain_m10_pct param='100 * (gain_m10 / gain_m50 - 1)'
+.meas tran gain_near_lock_pct param='max(max(abs(gain_p5_pct), abs(gain_m5_pct)), max(abs(gain_p10_pct), abs(gain_m10_pct)))'
 
 .end

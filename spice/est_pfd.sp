@@ -62,7 +62,7 @@ Ndnxn1 pdt pdi vss vss nmos_lvt l=20n nfin=1 $ cross-coupled, aligns pdt and pdi
 Ndnxp1 pdt pdi vdd vdd pmos_lvt l=20n nfin=1 $ cross-coupled, aligns pdt and pdi
 Ndnxn2 pdi pdt vss vss nmos_lvt l=20n nfin=1 $ cross-coupled, aligns pdt and pdi
 Ndnxp2 pdi pdt vdd vdd pmos_lvt l=20n nfin=1 $ cross-coupled, aligns pdt and pdi
-Ndnon dn pdi vss vss nmos_lvt l=20n nfin=7 $ one fin over up's, ends dn 0.7 ps earlier for est_cpp's net charge at ff
+Ndnon dn pdi vss vss nmos_lvt l=20n nfin=7 $ one fin over up's, ends dn about 0.9 ps earlier (ff) for est_cpp's net charge
 Ndnop dn pdi vdd vdd pmos_lvt l=20n nfin=5 $ output, as up
 Ndnbn dnb pdt vss vss nmos_lvt l=20n nfin=6 $ output, as up
 Ndnbp dnb pdt vdd vdd pmos_lvt l=20n nfin=5 $ output, as up
