@@ -249,13 +249,40 @@ Charge pumps
        est_cpi's dn held on.
      - The transient runs right after the first one, before the trim sweeps, and the dummies hang
        on the rails.
-   * - At ff the pump bench's trim sweep with up held on stops at its dc operating point (gmin
-       and source stepping fail), so every pump row reads no value at ff. Not mended.
-     - With up held on, each pump's other half sends its whole current into the dump node, more
-       than the dump buffer can carry, and the solver does not find the point where the buffer
-       saturates.
+   * - At ff the pump bench's trim sweep with up held on stopped at its dc operating point (gmin
+       and source stepping failed), so every pump row read no value at ff.
+     - With up held on, each pump's other half sends its whole current into the dump node, up to
+       46 units in est_cpp at code +15, while the 5-transistor buffer could carry at most its
+       16-unit tail. The dump fell away from the output by up to 0.35 V at tt, and at ff the
+       solver found no point.
      - Attempt 1, nmos_rvt clamps of 2 and 8 fins both ways between the dump and the output,
-       did not mend it and was taken out. The charge rows are in their own deck, pump_charge.
+       did not mend it and was taken out. Attempt 2, a second stage of a pmos driven by the
+       pair against a fixed nmos sink, left the dump 13 to 77 mV off (tt), because bo sat about
+       0.2 V from the mirror's diode and the first stage's low gain turned that into offset.
+       Attempt 3, taken: an nmos output stage at the mirror's current density against a fixed
+       pmos source (56 units in est_cpp, 10 in est_cpi), with 100 fF of Miller capacitance.
+       Either half held on at codes +15 and -16 leaves the dump within 2.5 mV of the output
+       over 0.22 to 0.38 V at tt and ff, and every pump row holds at tt, ss and ff.
+   * - With those buffers the pump bench's trim sweep with up held on lost its operating point at
+       ss (window centre 0.38 V, code step 23 to 24), and the earlier circuit did the same from
+       vctrl = 0.42 V.
+     - The default sparse solver fails to reach the next code's point from the last one, while a
+       fresh operating point at that code converges.
+     - Attempt 1, half steps of the code with the changing bit ramped over the middle of each
+       step, failed at the first step and took three times as long. Attempt 2, taken: the pump
+       bench solves with KLU (sweeps at ss hold up to vctrl = 0.42 V).
+   * - est_cpp left -0.056 fC at zero skew at ff with the new buffers (-0.0625 fC before).
+     - dn outlasted upb by 0.56 ps at ff, and est_cpp takes DN from dn and UP from upb.
+     - dn's output pull-down in est_pfd is 7 fins against up's 6, which ends dn about 0.9 ps
+       earlier (dn less upb -0.32 ps at ff): est_cpp +0.005, +0.011 and -0.022 fC at tt, ss and
+       ff.
+   * - The seed rows judged both pumps' net charge at zero skew, where the loop with mismatch does
+       not settle.
+     - With mismatch the loop settles where est_cpi's net charge is zero, and est_cpp's charge at
+       that skew sets the spur.
+     - The charge deck adds events at 5 ps of skew each way. The seed row reads est_cpp's charge
+       at the skew where est_cpi's charge is zero, interpolated between 0, ±5 and ±20 ps, and
+       est_cpi's charge with the seed is judged only through the trim.
 
 Phase detector
 --------------
@@ -310,6 +337,19 @@ Phase detector
      - The output inverters rose more slowly than they fell into the switch gates.
      - 6-fin nmos and 5-fin pmos output inverters (-0.24 and +0.51 ps at tt, -0.81 and +0.34 ps at
        ss, -0.01 and +0.56 ps at ff).
+   * - Near zero skew the detector's gain is 25 to 40% above its gain at ±50 ps (pfd bench, ±5 ps,
+       32% at tt, 40% at ss, 29% at ff), 17 to 30% at ±10 ps. Not mended, and no row holds it.
+     - Once the skew exceeds a few ps, the late side's pulse is 1.5 to 2.5 ps shorter than a
+       pulse at zero skew, and it stays so up to 50 ps. The cause inside the detector was not
+       found.
+     - Not attempted. The pfd bench prints the width difference at 0, ±5, ±10, ±20 and ±50 ps and
+       the gain figure gain_near_lock_pct.
+   * - The pfd bench finds no operating point at the crossing corner ss_cold (0 °C, 0.665 V).
+       Not mended.
+     - Gmin and source stepping fail at the start, with KLU as well. The detector of 69b27e0,
+       before the matched outputs, converges in the same deck, so the cross-coupled output pairs
+       are the likely cause; it was not pinned down.
+     - Not attempted.
 
 Dividers
 --------

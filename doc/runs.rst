@@ -984,6 +984,102 @@ pump_charge deck with the same sources and windows. At tt a 20 ps lead of ref ga
 (Charge pumps in the failure notes), and the pump_seed bench was not run at ss and ff. The
 crossing corners were not run.
 
+The dump buffers were then rebuilt with two stages, the pump bench solves with KLU, and dn's
+output pull-down in est_pfd is one fin wider (Charge pumps and Phase detector in the failure
+notes). The runs below were made on that design, two at a time, at load averages of 3 to 7.
+
+The pump bench ran in 36 s at tt and 42 s at ss. Its run at ff (49 s) was made before KLU was
+added to the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - window (V)
+     - est_cpi trim fall and rise (%)
+     - est_cpp trim fall and rise (%)
+     - monotonic
+   * - tt
+     - 0.188 to 0.600
+     - 32.8, 30.4
+     - 32.6, 30.3
+     - 1
+   * - ss
+     - 0.178 to 0.573
+     - 32.2, 29.6
+     - 32.1, 29.7
+     - 1
+   * - ff
+     - 0.204 to 0.600
+     - 32.9, 30.5
+     - 32.7, 30.4
+     - 1
+
+A dc deck of the bias generator and both pumps, with either half held on at codes +15 and -16,
+left each dump within 2.5 mV of its output over vctrl = 0.22 to 0.38 V at tt and ff. The loop
+benches' own dc fit of the pumps, written from the bias_deck function on the new cells at 0.30 V,
+reached every operating point and all 32 codes of both trim sweeps at tt, ss and ff.
+
+The pump_charge deck now holds events at ±5 ps as well and ran in 2.4, 2.5 and 2.3 min at tt,
+ss and ff. The pump_seed bench took 2.1, 2.0 and 2.3 min. Charges are in fC a period, and the
+balance point is the skew at which est_cpi's charge is zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - est_cpi at zero skew
+     - est_cpp at zero skew
+     - with the seed, est_cpi and est_cpp at zero skew
+     - with the seed, balance point (ps) and est_cpp there
+   * - tt
+     - -0.0060
+     - +0.0045
+     - +0.040, +0.381
+     - -6.33, +0.072
+   * - ss
+     - -0.0061
+     - +0.0108
+     - +0.036, +0.376
+     - -8.49, +0.100
+   * - ff
+     - -0.0024
+     - -0.0218
+     - +0.059, +0.445
+     - -4.74, +0.032
+
+The seed was taken apart at tt by running the pump_seed deck with the seed's sigma on one group
+of blocks and a sigma a billion times smaller on the rest, so that every device keeps its draw
+(the full run repeats the bench's figures exactly). At zero skew est_cpi and est_cpp read
++0.008 and +0.108 fC with the seed on est_pfd alone, -0.007 and +0.030 fC on the pumps and
+est_trimref alone, and -0.005 and -0.001 fC on the bias generator, ring and reference buffers
+alone, against +0.040 and +0.381 fC with all of it. At their own balance points est_cpp reads
++0.050 fC (est_pfd alone, -1.13 ps) and +0.081 fC (pumps alone, +1.10 ps). The parts do not add
+up to the whole, so the interaction between the detector's and the pumps' offsets was not
+separated.
+
+The pfd bench now runs four more cycles and took 62 s at ff. The width difference up less dn
+against the skew at the pins reads, at ff, +0.26 ps at zero skew, +6.83 and -6.51 ps at about
+±5 ps, +12.50 and -12.04 at ±10, +23.09 and -22.42 at ±20, +52.74 and -52.12 at ±50. Taken from
+the zero-skew point, the gain at ±5 ps is 25.3 and 29.3% above the gain at ±50 ps of the same
+sign, and at ±10 ps 16.6 and 17.4% above. At tt (53 s) and ss (37 s) the largest of the four
+is 31.5 and 39.8%, up less dnb reads +0.30 and -0.05 ps, dn less upb -0.54 and -1.05 ps, and
+the reset overlap 23.3 and 27.0 ps. Up less dnb and dn less upb read +0.45 and -0.32 ps at ff.
+
+The pump and pfd benches ran once at each crossing corner of benches/crossings.toml with
+``signoff sim -j 1 benches/crossings.toml BENCH --corner C``, the command of ``make crossing``,
+at load averages of 4 to 5. Every pump row holds at all four, with windows of 0.168 to 0.600 V
+(ss_cold), 0.183 to 0.569 V (ff_hot_low_vdd), 0.178 to 0.576 V (ss_passives_low) and 0.204 to
+0.600 V (ff_passives_high), and trim falls and rises of 29.5% or more, monotonic (21 to 35 s a
+run). The pfd rows hold at ff_hot_low_vdd, ss_passives_low and ff_passives_high (dn less upb
+-1.14, -1.05 and -0.32 ps; gain near lock 40.9, 39.8 and 29.3%). At ss_cold the pfd bench
+finds no operating point (Phase detector in the failure notes).
+
+The planted fault cpp_dn_switched_at_source was applied with patch -p1 to a scratch copy of the
+worktree, and the pump_charge bench ran on it with signoff sim at each corner (2.0 min at tt).
+pump_cpp_net_charge failed at every corner, with -0.545, -0.460 and -0.596 fC at tt, ss and ff,
+while est_cpi read -0.006, -0.007 and -0.002 fC.
+
 Runs of changes that were not landed
 ------------------------------------
 
