@@ -31,7 +31,7 @@ Ngatp gate rdd vdd vdd pmos_lvt l=20n nfin=2 $ drives two nor inputs
 * up and upb leave identical inverters from a true and complement pair that the cross-coupled
 * pair holds together, so both pulses have one width. est_cpi and est_cpp load every output
 * with one nmos and one pmos steering switch of the same sizes, and the dn side repeats the up
-* side device for device.
+* side device for device except for dn's output pull-down.
 Nupn1 pu qnup vss vss nmos_lvt l=20n nfin=2 $ nor pull-down
 Nupn2 pu gate vss vss nmos_lvt l=20n nfin=2 $ nor pull-down
 Nupp1 pum qnup vdd vdd pmos_lvt l=20n nfin=3 $ series pull-up
