@@ -36,7 +36,7 @@ const char* usage_text =
     "  estmodel coldstart --params F --n N [--write T:ADDR:DATA ...] [--reset T ...] [--until T]\n"
     "                     [--dead pumps|feedback] [--csv OUT.csv]\n"
     "  estmodel propgain --params F --band B --freq F0 --skew S --cycles K [--baseline K] --g-up G --g-dn G\n"
-    "  estmodel leak --params F --slope V_PER_S --skew S\n"
+    "  estmodel leak --params F --slope V_PER_S --skew S [--prop-shift V]\n"
     "  estmodel seedcurves --params F --band B --point V:F [--point V:F ...] [--check B:V:F ...] --write OUT\n";
 
 class Options {
@@ -296,11 +296,18 @@ std::string run_propgain(const std::vector<std::string>& args)
 // the leak on C1 behind a measured vctrl slope with both pumps firing at a fixed skew
 std::string run_leak(const std::vector<std::string>& args)
 {
-    const Options options(args, {"--params", "--slope", "--skew"});
+    const Options options(args, {"--params", "--slope", "--skew", "--prop-shift"});
     const double slope = options.number("--slope");
     const double skew = options.number("--skew");
+    const bool shifted = options.has("--prop-shift");
+    const double shift = shifted ? options.number("--prop-shift") : 0.0;
     const Params params = read_params(options.text("--params"));
-    return line("vctrl_leak_a", "%.6e", zero_skew_leak(params, slope, skew));
+    const EventCharge charge = zero_skew_charge(params, slope, shift, skew);
+    std::string text = line("vctrl_leak_a", "%.6e", zero_skew_leak(params, slope, skew))
+                       + line("q_cpi_fc", "%.5f", charge.integral * 1e15);
+    if (shifted)
+        text += line("q_cpp_fc", "%.5f", charge.proportional * 1e15);
+    return text;
 }
 
 CurvePoint parse_point(const std::string& text, const std::string& what)

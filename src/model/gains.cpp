@@ -336,4 +336,20 @@ double zero_skew_leak(const Params& params, double slope, double skew)
     return pumped - params.c1 * slope;
 }
 
+EventCharge zero_skew_charge(const Params& params, double slope, double prop_shift, double skew)
+{
+    if (!std::isfinite(slope) || !std::isfinite(prop_shift) || !std::isfinite(skew)
+        || std::fabs(skew) >= 0.5 * params.period())
+        throw ModelError("the slope, the shift and a skew within half a reference period are needed");
+    const double late = std::max(skew, 0.0);
+    const double early = std::max(-skew, 0.0);
+    const double sign = params.prop_up_raises ? 1.0 : -1.0;
+    EventCharge charge;
+    charge.integral = params.c1 * slope * params.period() + params.i_cpi_up * late
+                      - params.i_cpi_dn * params.dn_ratio(0) * early;
+    charge.proportional = prop_shift * params.period() / params.r_prop
+                          - sign * (params.i_cpp_up * late - params.i_cpp_dn * params.dn_ratio(0) * early);
+    return charge;
+}
+
 }

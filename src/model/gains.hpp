@@ -89,4 +89,15 @@ double curve_at(const TuningCurve& curve, double vctrl);
 // `skew` (t_fb - t_ref) and trim 0 match a measured vctrl slope, in V/s
 double zero_skew_leak(const Params& params, double slope, double skew);
 
+// charge that each pump leaves on its own node in one event at zero skew, positive when it
+// raises the node, in C
+struct EventCharge {
+    double integral;
+    double proportional;
+};
+
+// from vctrl's slope (V/s) and the proportional node's mean shift from its rest (V) over
+// events at skew `skew`, less the charge that the skew itself adds at trim 0
+EventCharge zero_skew_charge(const Params& params, double slope, double prop_shift, double skew);
+
 }

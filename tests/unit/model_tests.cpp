@@ -1407,6 +1407,47 @@ void test_leak_from_static_error()
     expect_refused({"leak", "--params", params, "--slope", "0", "--skew", "2e-9"}, "a skew past half a period");
 }
 
+// each pump's charge at zero skew, from vctrl's slope and the proportional node's shift
+void test_zero_skew_charge()
+{
+    Params p = example();
+    p.f_ref = 400e6;
+    p.c1 = 5e-12;
+    p.r_prop = 2e3;
+    p.i_cpi_up = 4e-6;
+    p.i_cpi_dn = 5e-6;
+    p.i_cpp_up = 40e-6;
+    p.i_cpp_dn = 30e-6;
+    p.prop_up_raises = true;
+
+    const EventCharge still = zero_skew_charge(p, 1e3, 1e-3, 0.0);
+    expect_near(still.integral, 12.5e-18, 1e-22, "rising vctrl is charge into C1");
+    expect_near(still.proportional, 1.25e-15, 1e-21, "a shift above rest is charge into the node");
+    expect_near(zero_skew_charge(p, -1e3, -1e-3, 0.0).integral, -12.5e-18, 1e-22, "falling vctrl");
+
+    // late feedback widens UP: its share comes off before the charge is read
+    const EventCharge late = zero_skew_charge(p, 0.0, 0.0, 10e-12);
+    expect_near(late.integral, 40e-18, 1e-22, "late: UP's extra on C1");
+    expect_near(late.proportional, -400e-18, 1e-21, "late: UP's extra on the node");
+    const EventCharge early = zero_skew_charge(p, 0.0, 0.0, -10e-12);
+    expect_near(early.integral, -50e-18, 1e-22, "early: DN's extra on C1");
+    expect_near(early.proportional, 300e-18, 1e-21, "early: DN's extra on the node");
+
+    p.prop_up_raises = false;
+    expect_near(zero_skew_charge(p, 0.0, 0.0, 10e-12).proportional, 400e-18, 1e-21, "UP lowers the first loop's node");
+    refusal([&] { zero_skew_charge(p, 0.0, std::nan(""), 0.0); }, "a shift that is not a number");
+    refusal([&] { zero_skew_charge(p, 0.0, 0.0, 1.3e-9); }, "a skew past half a period");
+
+    const std::string params = write_scratch("charge.txt", example_text());
+    const Params read = read_params(params);
+    const auto plain = results(estmodel({"leak", "--params", params, "--slope", "2e3", "--skew", "0"}));
+    expect_near(get(plain, "q_cpi_fc"), read.c1 * 2e3 * read.period() * 1e15, 1e-5, "q_cpi_fc");
+    expect(plain.count("q_cpp_fc") == 0, "no q_cpp_fc without the node's shift");
+    const auto both = results(estmodel({"leak", "--params", params, "--slope", "0", "--skew", "0", "--prop-shift", "-2e-3"}));
+    expect_near(get(both, "q_cpp_fc"), -2e-3 * read.period() / read.r_prop * 1e15, 1e-5, "q_cpp_fc");
+    expect_refused({"leak", "--params", params, "--slope", "0", "--skew", "0", "--prop-shift", "2mV"}, "garbled --prop-shift");
+}
+
 void test_cli_gains()
 {
     Params p = tail_example();
@@ -1512,6 +1553,7 @@ int main(int argc, char** argv)
         {"curve_shift_recovered", test_curve_shift_recovered},
         {"cli_gains", test_cli_gains},
         {"leak_from_static_error", test_leak_from_static_error},
+        {"zero_skew_charge", test_zero_skew_charge},
     };
 
     int passed = 0;
