@@ -36,7 +36,7 @@ const char* usage_text =
     "usage:\n"
     "  estmeas freq --wave F --signal COL --level V [--from T0] [--to T1]\n"
     "  estmeas loop --wave F --ref COL --fb COL --clk COL --supply COL --n N --vdd V\n"
-    "               [--cycles K] [--trajectory OUT.csv]\n"
+    "               [--cycles K] [--to T] [--hold-ps P] [--trajectory OUT.csv]\n"
     "  estmeas edges --wave F --signal COL --level V [--from T0] [--to T1] [--falling] [--times]\n"
     "  estmeas mean --wave F --signal COL [--from T0] [--to T1]\n"
     "  estmeas monitor --waves F1,F2,... --seeds S1,S2,... --vdd V [--from T0] [--table OUT.csv]\n"
@@ -47,7 +47,7 @@ const char* usage_text =
     "  estmeas monotonic --table F (--rising | --falling)\n"
     "  estmeas ringfit --table F [--check F]\n"
     "  estmeas settle --wave F --ref COL --fb COL --phase COL --freq F --n N --vdd V\n"
-    "               [--cycles K] [--trajectory OUT.csv]\n"
+    "               [--cycles K] [--to T] [--hold-ps P] [--trajectory OUT.csv]\n"
     "  estmeas lag --wave F --from-signal COL --from-level V [--from-falling] --to-signal COL --to-level V\n"
     "               [--to-falling] [--from T0] [--to T1]\n"
     "  estmeas startup --wave F --signal COL --level V --settle-from T0 --to T1\n"
@@ -414,36 +414,50 @@ void write_trajectory(const std::vector<PhaseError>& trajectory, const std::stri
         throw MeasError("cannot write '" + path + "'");
 }
 
+LoopSettings loop_settings(const Options& options)
+{
+    LoopSettings settings;
+    settings.n = options.integer("--n");
+    settings.vdd = options.number("--vdd");
+    settings.cycles = options.has("--cycles") ? options.integer("--cycles") : 16;
+    settings.window_end = options.number("--to", settings.window_end);
+    settings.hold_band = options.number("--hold-ps", settings.hold_band * 1e12) * 1e-12;
+    return settings;
+}
+
+// the window's own lines, common to loop and settle
+std::string window_lines(const LoopFigures& figures)
+{
+    return line("locked", figures.locked ? 1L : 0L)
+           + line("cycle_count_min", static_cast<long>(figures.cycle_count_min))
+           + line("cycle_count_max", static_cast<long>(figures.cycle_count_max))
+           + line("phase_error_ps", "%.3f", figures.phase_error_ps)
+           + line("phase_drift_ps", "%.3f", figures.phase_drift_ps)
+           + line("phase_excursion_ps", "%.3f", figures.phase_excursion_ps) + line("hold_k", figures.hold_k)
+           + line("spur_dbc", "%.2f", figures.spur.worst_dbc)
+           + line("spur_lower_dbc", "%.2f", figures.spur.lower_dbc)
+           + line("spur_upper_dbc", "%.2f", figures.spur.upper_dbc);
+}
+
 std::string run_loop(const std::vector<std::string>& args)
 {
     const Options options(args,
-                          {"--wave", "--ref", "--fb", "--clk", "--supply", "--n", "--vdd", "--cycles",
-                           "--trajectory"},
+                          {"--wave", "--ref", "--fb", "--clk", "--supply", "--n", "--vdd", "--cycles", "--to",
+                           "--hold-ps", "--trajectory"},
                           {});
     LoopColumns columns;
     columns.ref = options.text("--ref");
     columns.fb = options.text("--fb");
     columns.clk = options.text("--clk");
     columns.supply = options.text("--supply");
-    LoopSettings settings;
-    settings.n = options.integer("--n");
-    settings.vdd = options.number("--vdd");
-    settings.cycles = options.has("--cycles") ? options.integer("--cycles") : 16;
+    const LoopSettings settings = loop_settings(options);
     const Wave wave = read_wave(options.text("--wave"));
 
     const auto figures = measure_loop(wave, columns, settings);
     if (options.has("--trajectory"))
         write_trajectory(figures.trajectory, options.text("--trajectory"));
 
-    return line("locked", figures.locked ? 1L : 0L)
-           + line("cycle_count_min", static_cast<long>(figures.cycle_count_min))
-           + line("cycle_count_max", static_cast<long>(figures.cycle_count_max))
-           + line("phase_error_ps", "%.3f", figures.phase_error_ps)
-           + line("phase_drift_ps", "%.3f", figures.phase_drift_ps)
-           + line("spur_dbc", "%.2f", figures.spur.worst_dbc)
-           + line("spur_lower_dbc", "%.2f", figures.spur.lower_dbc)
-           + line("spur_upper_dbc", "%.2f", figures.spur.upper_dbc)
-           + line("power_mw", "%.4f", figures.power_mw);
+    return window_lines(figures) + line("power_mw", "%.4f", figures.power_mw);
 }
 
 // one wave a seed, window +-60 ps, 20 code bits
@@ -481,13 +495,10 @@ std::string run_monitor(const std::vector<std::string>& args)
 std::string run_settle(const std::vector<std::string>& args)
 {
     const Options options(args,
-                          {"--wave", "--ref", "--fb", "--phase", "--freq", "--n", "--vdd", "--cycles",
-                           "--trajectory"},
+                          {"--wave", "--ref", "--fb", "--phase", "--freq", "--n", "--vdd", "--cycles", "--to",
+                           "--hold-ps", "--trajectory"},
                           {});
-    LoopSettings settings;
-    settings.n = options.integer("--n");
-    settings.vdd = options.number("--vdd");
-    settings.cycles = options.has("--cycles") ? options.integer("--cycles") : 16;
+    const LoopSettings settings = loop_settings(options);
     const Wave wave = read_wave(options.text("--wave"));
 
     const auto figures = measure_settle(wave, options.text("--ref"), options.text("--fb"), options.text("--phase"),
@@ -495,11 +506,7 @@ std::string run_settle(const std::vector<std::string>& args)
     if (options.has("--trajectory"))
         write_trajectory(figures.trajectory, options.text("--trajectory"));
 
-    return line("locked", figures.locked ? 1L : 0L)
-           + line("cycle_count_min", static_cast<long>(figures.cycle_count_min))
-           + line("cycle_count_max", static_cast<long>(figures.cycle_count_max))
-           + line("phase_error_ps", "%.3f", figures.phase_error_ps)
-           + line("phase_drift_ps", "%.3f", figures.phase_drift_ps);
+    return window_lines(figures);
 }
 
 }

@@ -141,16 +141,19 @@ struct Window {
     std::size_t last;
 };
 
-// phase errors over the last K reference cycles, every one matched
+// phase errors over the last K reference cycles up to the window's end, every one matched
 Window judge_window(LoopFigures& figures, const std::vector<double>& ref, const std::vector<double>& fb,
-                    const std::string& ref_name, const std::string& fb_name, int cycles)
+                    const std::string& ref_name, const std::string& fb_name, const LoopSettings& settings)
 {
-    if (ref.size() < static_cast<std::size_t>(cycles) + 2)
-        throw MeasError(std::to_string(ref.size()) + " rising edges on " + ref_name + ", need "
+    const int cycles = settings.cycles;
+    const std::size_t usable = static_cast<std::size_t>(
+        std::upper_bound(ref.begin(), ref.end(), settings.window_end) - ref.begin());
+    if (usable < static_cast<std::size_t>(cycles) + 2)
+        throw MeasError(std::to_string(usable) + " rising edges on " + ref_name + " up to the window's end, need "
                         + std::to_string(cycles + 2) + " for " + std::to_string(cycles) + " cycles");
     if (fb.empty())
         throw MeasError("no rising edge on " + fb_name);
-    const std::size_t last = ref.size() - 1;
+    const std::size_t last = usable - 1;
     const std::size_t first = last - cycles;
 
     figures.trajectory = phase_errors(ref, fb);
@@ -166,8 +169,19 @@ Window judge_window(LoopFigures& figures, const std::vector<double>& ref, const 
         error_min = std::min(error_min, sample.error);
         error_max = std::max(error_max, sample.error);
     }
-    figures.phase_error_ps = error_sum / static_cast<double>(cycles + 1) * 1e12;
+    const double static_error = error_sum / static_cast<double>(cycles + 1);
+    figures.phase_error_ps = static_error * 1e12;
     figures.phase_drift_ps = (error_max - error_min) * 1e12;
+    figures.phase_excursion_ps = std::max(error_max - static_error, static_error - error_min) * 1e12;
+
+    // walk back from the window's end to the last error outside the band
+    figures.hold_k = -1;
+    for (std::size_t k = last + 1; k-- > 0;) {
+        const auto& sample = figures.trajectory[k];
+        if (!sample.matched || std::fabs(sample.error - static_error) > settings.hold_band)
+            break;
+        figures.hold_k = static_cast<long>(k);
+    }
     return {first, last};
 }
 
@@ -187,6 +201,8 @@ void check_settings(const LoopSettings& settings)
         throw MeasError("cycles must be at least 1");
     if (!(settings.vdd > 0.0))
         throw MeasError("vdd must be positive");
+    if (!(settings.hold_band > 0.0))
+        throw MeasError("the hold band must be positive");
 }
 
 }
@@ -202,7 +218,7 @@ LoopFigures measure_loop(const Wave& wave, const LoopColumns& columns, const Loo
     const auto& supply = wave.column(columns.supply);
 
     LoopFigures figures;
-    const auto window = judge_window(figures, ref, fb, columns.ref, columns.fb, settings.cycles);
+    const auto window = judge_window(figures, ref, fb, columns.ref, columns.fb, settings);
     judge_counts(figures, edges_per_cycle(clk, ref, window.first, window.last), settings.n);
 
     const double start = ref[window.first];
@@ -241,6 +257,31 @@ std::vector<int> phase_counts(const std::vector<double>& t, const std::vector<do
     return counts;
 }
 
+std::vector<double> phase_clock(const std::vector<double>& t, const std::vector<double>& phase, double freq,
+                                double from, double to, int per_cycle, std::vector<double>& grid)
+{
+    if (!(freq > 0.0) || per_cycle < 4 || !(to > from))
+        throw MeasError("a phase clock needs a positive frequency, 4 samples a cycle and a span");
+    if (from < t.front() || to > t.back())
+        throw MeasError("the phase clock's span lies outside the phase column");
+    // one sample past each end, so that the spectrum's bins reach both edges of the span
+    const double step = 1.0 / (freq * per_cycle);
+    const std::size_t count = static_cast<std::size_t>(std::ceil((to - from) / step)) + 3;
+    grid.clear();
+    std::vector<double> clock;
+    std::size_t i = 1;
+    for (std::size_t j = 0; j < count; ++j) {
+        const double x = std::min(std::max(from + (static_cast<double>(j) - 1.0) * step, t.front()), t.back());
+        while (i + 1 < t.size() && t[i] < x)
+            ++i;
+        const double share = t[i] > t[i - 1] ? (x - t[i - 1]) / (t[i] - t[i - 1]) : 1.0;
+        const double cycles = freq * x + phase[i - 1] + share * (phase[i] - phase[i - 1]);
+        grid.push_back(x);
+        clock.push_back(std::sin(2 * M_PI * (cycles - std::floor(cycles))));
+    }
+    return clock;
+}
+
 LoopFigures measure_settle(const Wave& wave, const std::string& ref_column, const std::string& fb_column,
                            const std::string& phase_column, double freq, const LoopSettings& settings)
 {
@@ -251,10 +292,15 @@ LoopFigures measure_settle(const Wave& wave, const std::string& ref_column, cons
     const auto fb = rising_edges(t, wave.column(fb_column), level);
 
     LoopFigures figures;
-    const auto window = judge_window(figures, ref, fb, ref_column, fb_column, settings.cycles);
-    judge_counts(figures, phase_counts(t, wave.column(phase_column), freq, ref, window.first, window.last),
-                 settings.n);
-    figures.spur = {0.0, 0.0, 0.0};
+    const auto window = judge_window(figures, ref, fb, ref_column, fb_column, settings);
+    const auto& phase = wave.column(phase_column);
+    judge_counts(figures, phase_counts(t, phase, freq, ref, window.first, window.last), settings.n);
+
+    const double start = ref[window.first];
+    const double span = ref[window.last] - start;
+    std::vector<double> grid;
+    const auto clock = phase_clock(t, phase, freq, start, ref[window.last], samples_per_clk_period, grid);
+    figures.spur = reference_spur(grid, clock, start, span, settings.n, settings.cycles);
     figures.power_mw = 0.0;
     return figures;
 }

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <cstddef>
+#include <limits>
 #include <string>
 #include <vector>
 
@@ -47,6 +48,10 @@ struct LoopSettings {
     int n = 16;
     double vdd = 0.7;
     int cycles = 16;
+    // the window ends at the last reference edge at or before this time
+    double window_end = std::numeric_limits<double>::infinity();
+    // band about the static error for phase_excursion and hold_k
+    double hold_band = 2e-12;
 };
 
 struct LoopFigures {
@@ -55,6 +60,11 @@ struct LoopFigures {
     int cycle_count_max;
     double phase_error_ps;
     double phase_drift_ps;
+    // largest distance of a window error from the static error
+    double phase_excursion_ps;
+    // first reference edge from which every error up to the window's end lies within the hold
+    // band of the static error; -1 when the window's last edge does not
+    long hold_k;
     Spur spur;
     double power_mw;
     std::vector<PhaseError> trajectory;
@@ -66,8 +76,12 @@ LoopFigures measure_loop(const Wave& wave, const LoopColumns& columns, const Loo
 std::vector<int> phase_counts(const std::vector<double>& t, const std::vector<double>& phase, double freq,
                               const std::vector<double>& ref, std::size_t first, std::size_t last);
 
-// settling run with a behavioural clock given as its phase: lock, drift and static phase error
-// over the last `cycles` reference cycles; no spur or power
+// a clock of freq * t + phase(t) cycles as a sine, `per_cycle` samples a cycle over from .. to
+std::vector<double> phase_clock(const std::vector<double>& t, const std::vector<double>& phase, double freq,
+                                double from, double to, int per_cycle, std::vector<double>& grid);
+
+// settling run with a behavioural clock given as its phase: lock, drift, static phase error and
+// the spur of that clock over the last `cycles` reference cycles; no power
 LoopFigures measure_settle(const Wave& wave, const std::string& ref_column, const std::string& fb_column,
                            const std::string& phase_column, double freq, const LoopSettings& settings);
 

@@ -214,7 +214,9 @@ void test_loop_locked_cli()
     expect_near(get(values, "phase_drift_ps"), 0.0, 0.01, "phase_drift_ps");
     expect_near(get(values, "power_mw"), 3.5, 3.5e-3, "power_mw");
     expect(get(values, "spur_dbc") < -70.0, "spur of a clean clock below -70 dBc");
-    expect(values.size() == 9, "9 result lines");
+    expect_near(get(values, "phase_excursion_ps"), 0.0, 0.01, "phase_excursion_ps");
+    expect(get(values, "hold_k") == 0, "held from the first reference edge");
+    expect(values.size() == 11, "11 result lines");
 
     std::ifstream csv(scratch("trajectory.csv"));
     std::string line;
@@ -321,6 +323,118 @@ void test_loop_drift()
     const auto figures = loop_figures(small);
     expect(figures.locked, "1.5 ps drift is locked");
     expect_near(figures.phase_drift_ps, 1.5, 0.01, "phase_drift_ps");
+}
+
+void test_loop_window_end()
+{
+    // cycle 19, the last, holds 17 clocks; a window that ends at edge 19 leaves it out
+    LoopCase c;
+    c.counts[19] = 17;
+    expect(!loop_figures(c).locked, "the last cycle's extra clock is in the default window");
+    meas::LoopSettings settings{c.n, c.vdd, 16};
+    settings.window_end = c.first_ref + 19.04 * c.ref_period;
+    const auto early = meas::measure_loop(synthetic::loop_wave(c), {"v(ref)", "v(fb)", "v(clk)", "i(vdd)"}, settings);
+    expect(early.locked && early.cycle_count_max == 16, "a window ending at edge 19 is locked");
+    expect(early.trajectory.size() == 21, "the trajectory still holds every edge");
+
+    meas::write_wave(synthetic::loop_wave(c), scratch("window_end.txt"));
+    const std::vector<std::string> base = {"loop", "--wave", scratch("window_end.txt"), "--ref", "v(ref)", "--fb", "v(fb)",
+                                           "--clk", "v(clk)", "--supply", "i(vdd)", "--n", "16", "--vdd", "0.7"};
+    auto ending = [&](const std::string& to) {
+        auto args = base;
+        args.insert(args.end(), {"--to", to});
+        return args;
+    };
+    expect(get(results(estmeas(ending("48.6e-9"))), "locked") == 1, "--to before the last cycle");
+    expect(get(results(estmeas(ending("51.1e-9"))), "locked") == 0, "--to after it");
+    expect_refused(ending("38e-9"), "a window end that leaves 15 cycles");
+    expect_refused(ending("late"), "garbled --to");
+}
+
+// a pulse of `period` / 2 from `rise`, with 20 ps ramps centred on its edges, so that a crossing
+// at half its height lies exactly on the edge
+double ramp_pulse(double x, double rise, double period)
+{
+    const double ramp = 20e-12;
+    const double up = std::clamp((x - rise) / ramp + 0.5, 0.0, 1.0);
+    const double down = std::clamp((rise + period / 2 - x) / ramp + 0.5, 0.0, 1.0);
+    return 0.7 * std::min(up, down);
+}
+
+meas::Wave lag_wave(const std::vector<double>& lags)
+{
+    // reference at 400 MHz from 1 ns and a feedback edge lags[k] after reference edge k, with a
+    // still phase column
+    meas::Wave wave;
+    wave.names = {"v(ref)", "v(fb)", "v(phi)"};
+    wave.columns.resize(3);
+    const double period = 2.5e-9, first = 1e-9;
+    const long samples = std::lround((first + (lags.size() - 0.6) * period) / 1e-12);
+    for (long i = 0; i <= samples; ++i) {
+        const double x = i * 1e-12;
+        const long k = static_cast<long>(std::floor((x - first) / period));
+        double ref = 0.0, fb = 0.0;
+        for (long j = k - 1; j <= k + 1; ++j) {
+            if (j < 0 || j >= static_cast<long>(lags.size()))
+                continue;
+            ref = std::max(ref, ramp_pulse(x, first + j * period, period));
+            fb = std::max(fb, ramp_pulse(x, first + j * period + lags[j], period));
+        }
+        wave.time.push_back(x);
+        wave.columns[0].push_back(ref);
+        wave.columns[1].push_back(fb);
+        wave.columns[2].push_back(0.0);
+    }
+    return wave;
+}
+
+void test_hold_start()
+{
+    // error 5 ps plus 20 ps halving every cycle: within 2 ps of the static error from edge 4 on
+    std::vector<double> lags;
+    for (int k = 0; k < 30; ++k)
+        lags.push_back(5e-12 + 20e-12 * std::pow(0.5, k));
+    meas::LoopSettings settings{16, 0.7, 16};
+    const auto falling = meas::measure_settle(lag_wave(lags), "v(ref)", "v(fb)", "v(phi)", 6.4e9, settings);
+    expect(falling.hold_k == 4, "hold from edge 4, not " + std::to_string(falling.hold_k));
+    expect_near(falling.phase_error_ps, 5.0, 0.02, "static error");
+    settings.hold_band = 3e-12;
+    const auto wider = meas::measure_settle(lag_wave(lags), "v(ref)", "v(fb)", "v(phi)", 6.4e9, settings);
+    expect(wider.hold_k == 3, "a 3 ps band holds from edge 3");
+
+    // a later excursion of either sign moves the hold past it
+    for (double spike : {3e-12, -3e-12}) {
+        auto spiked = lags;
+        spiked[20] += spike;
+        settings.hold_band = 2e-12;
+        const auto figures = meas::measure_settle(lag_wave(spiked), "v(ref)", "v(fb)", "v(phi)", 6.4e9, settings);
+        expect(figures.hold_k == 21, "hold after the spike at edge 20");
+        expect_near(figures.phase_excursion_ps, 3.0 - spike / 17 * 1e12 * (spike > 0 ? 1 : -1), 0.05,
+                    "excursion of the spike");
+    }
+
+    // the window's last edge outside the band: no hold
+    auto late = lags;
+    late.back() += 4e-12;
+    expect(meas::measure_settle(lag_wave(late), "v(ref)", "v(fb)", "v(phi)", 6.4e9, settings).hold_k == -1,
+           "no hold when the last edge is off");
+}
+
+void test_settle_phase_spur()
+{
+    // the phase column modulated at f_ref by beta radians gives sidebands of beta / 2
+    for (double beta : {0.01, 0.04}) {
+        auto wave = lag_wave(std::vector<double>(24, 10e-12));
+        for (std::size_t i = 0; i < wave.time.size(); ++i)
+            wave.columns[2][i] = beta / (2 * M_PI) * std::sin(2 * M_PI * 400e6 * wave.time[i]);
+        const auto figures = meas::measure_settle(wave, "v(ref)", "v(fb)", "v(phi)", 6.4e9, {16, 0.7, 16});
+        const std::string what = "beta " + std::to_string(beta);
+        expect_near(figures.spur.lower_dbc, sideband_dbc(beta), 0.5, what + ": lower sideband");
+        expect_near(figures.spur.upper_dbc, sideband_dbc(beta), 0.5, what + ": upper sideband");
+    }
+    const auto still = meas::measure_settle(lag_wave(std::vector<double>(24, 10e-12)), "v(ref)", "v(fb)", "v(phi)",
+                                            6.4e9, {16, 0.7, 16});
+    expect(still.spur.worst_dbc < -70.0, "a still phase has no spur");
 }
 
 // loop: spur
@@ -1070,6 +1184,9 @@ int main(int argc, char** argv)
         {"loop_cycle_count", test_loop_cycle_count},
         {"count_clk_on_reference_edge", test_count_clk_on_reference_edge},
         {"loop_drift", test_loop_drift},
+        {"loop_window_end", test_loop_window_end},
+        {"hold_start", test_hold_start},
+        {"settle_phase_spur", test_settle_phase_spur},
         {"spur_phase_modulation", test_spur_phase_modulation},
         {"spur_picks_larger_sideband", test_spur_picks_larger_sideband},
         {"power", test_power},
