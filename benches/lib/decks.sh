@@ -1,8 +1,12 @@
-# shared by the kick, model and loop benches; source it from the project root with `bench` set
+# shared by the model and loop benches; source it from the project root with `bench` set
 
 fail() { echo "$bench: $*" >&2; exit 1; }
 
 root=$(pwd)
+source "$root/benches/lib/cores.sh"
+# nproc follows OMP_NUM_THREADS, which signoff sets to 1 in a bench's environment, and the wait
+# must count the machine's cores
+cores=$(nproc --all)
 estmeas=$root/build/bin/estmeas
 top=$root/spice/estlock.sp
 [ -x "$estmeas" ] || fail "build/bin/estmeas is missing (run make meas)"
@@ -63,18 +67,47 @@ c2=$(filter_value c2 vtail)
 cbp=$(filter_value cbp vbp)
 [ -n "$c1" ] && [ -n "$c2" ] && [ -n "$cbp" ] || fail "c1, c2 or cbp not found in $top"
 
+# own ngspice runs at once; each run also waits for a free core on the machine
+jobs=${ESTLOCK_JOBS:-4}
+[[ "$jobs" =~ ^[1-9][0-9]*$ ]] || fail "ESTLOCK_JOBS '$jobs' is not a positive count"
+rm -rf slots
+mkdir slots
+
+# a slot of the bench's own, held by a directory that mkdir makes atomically
+take_slot() {
+    local k
+    while :; do
+        for k in $(seq 1 "$jobs"); do
+            if mkdir "slots/$k" 2> /dev/null; then
+                echo "$k"
+                return 0
+            fi
+        done
+        sleep 2
+    done
+}
+
+spice_once() {
+    local name=$1 slot status=0
+    slot=$(take_slot)
+    wait_for_core
+    ngspice -b "$name.sp" > "$name.log" 2>&1 || status=$?
+    rmdir "slots/$slot"
+    return "$status"
+}
+
 # A run that stalls with "timestep too small" is run once more at a smaller step, because the kit
 # flip-flops in reset stall a longer step now and then. Any other failure stops the bench.
 run_spice() {
     local name=$1
-    if ngspice -b "$name.sp" > "$name.log" 2>&1 && ! grep -qE "$failure_pattern" "$name.log"; then
+    if spice_once "$name" && ! grep -qE "$failure_pattern" "$name.log"; then
         return 0
     fi
     grep -qE "[Tt]imestep too small" "$name.log" || fail "ngspice failed on $name (see $SIGNOFF_DIR/$name.log)"
     echo "$bench: $name stalled, run again at a $retry_step step" >&2
     mv "$name.log" "$name.stalled.log"
     sed -i "s/^\(tran .* 0 \)[0-9.]*p\( uic\)\?\$/\1$retry_step\2/" "$name.sp"
-    ngspice -b "$name.sp" > "$name.log" 2>&1 || fail "ngspice failed on $name (see $SIGNOFF_DIR/$name.log)"
+    spice_once "$name" || fail "ngspice failed on $name (see $SIGNOFF_DIR/$name.log)"
     if grep -qE "$failure_pattern" "$name.log"; then
         fail "ngspice reported a failure in $name at the $retry_step step (see $SIGNOFF_DIR/$name.log)"
     fi
@@ -301,36 +334,4 @@ train_gains() {
     "$estmeas" kick --wave "train_${variant}_$sign.txt" --ref "v(ref)" --clk "v(clk)" --node "v(xcore.vtail)" \
         --level "$half" --skew "$s" --baseline-from "$baseline_from" --baseline-to "$baseline_to" \
         --train-from "$train_from" --cycles "$cycles"
-}
-
-# trains of both signs for every variant given after the cycle count, side by side
-run_trains() {
-    local cycles=$1 variant sign s pids=()
-    shift
-    for variant in "$@"; do
-        for sign in up dn; do
-            s=$skew
-            [ "$sign" = dn ] && s=$(awk -v x="$skew" 'BEGIN { print -x }')
-            train_deck "$variant" "$sign" "$s" "$cycles"
-            ( run_spice "train_${variant}_$sign" ) &
-            pids+=($!)
-        done
-    done
-    for s in "${pids[@]}"; do wait "$s" || fail "a train failed"; done
-}
-
-# gains of both signs for variant $1 over $2 cycles, printed under the variant's name and paired
-# in pair_VARIANT.txt
-pair_gains() {
-    local variant=$1 cycles=$2 sign s
-    for sign in up dn; do
-        s=$skew
-        [ "$sign" = dn ] && s=$(awk -v x="$skew" 'BEGIN { print -x }')
-        train_gains "$variant" "$sign" "$s" "$cycles" > "kick_${variant}_$sign.txt" \
-            || fail "kick measurement failed on $variant $sign"
-        grep -v '^advance_' "kick_${variant}_$sign.txt" | sed "s/^/${sign}_${variant}_/"
-    done
-    "$estmeas" kickpair --up "kick_${variant}_up.txt" --dn "kick_${variant}_dn.txt" > "pair_$variant.txt" \
-        || fail "$variant: the gains of the two signs could not be paired"
-    sed -E "s/^([a-z_]+) = /\1_$variant = /" "pair_$variant.txt"
 }
