@@ -335,28 +335,41 @@ fit_train() {
         || fail "kick measurement failed on $variant $sign"
 }
 
-# leak on C1 from the preset with both pumps firing at zero skew from the settle on, no train
-fit_zero_skew() {
-    train_deck "$1" zero 0 0
-    run_spice "train_$1_zero"
-}
-
-# the leak line: vctrl's slope over cycles 9 to 11 of the zero-skew run, against the charge
-# that the model's own pumps give at the skew that the phase detector sees there
+# each pump's charge at zero skew and the leak on C1, from cycles 9 to 11 of the UP train, in
+# which both pumps fire at zero skew from the settle on: vctrl's slope, vtail's mean against its
+# rest over the period before the settle, and the skew that the phase detector sees there.
+# Writes leak_VARIANT.txt and prints the leak's parameter line.
 leak_line() {
-    local variant=$1 params=$2 wave=train_$1_zero.txt period=2.5e-9
-    local at9 at10 at11 at12 v9 v11 lag skew leak
+    local variant=$1 params=$2 wave=train_$1_up.txt period=2.5e-9
+    local at9 at10 at11 at12 before settle v9 v11 lag skew
     read -r at9 at10 at11 at12 < <(awk 'BEGIN { for (k = 9; k <= 12; k++) printf "%.4e ", 0.5e-9 + k * 2.5e-9; print "" }')
+    settle=$(awk -v t="$point_ns" 'BEGIN { printf "%.4e", t * 1e-9 }')
+    before=$(awk -v t="$point_ns" 'BEGIN { printf "%.4e", t * 1e-9 - 2.5e-9 }')
     v9=$(column_mean "$wave" "v(xcore.vctrl)" "$at9" "$at10")
     v11=$(column_mean "$wave" "v(xcore.vctrl)" "$at11" "$at12")
+    local vc_off vt_off vc_on vt_on
+    vc_off=$(column_mean "$wave" "v(xcore.vctrl)" "$before" "$settle")
+    vt_off=$(column_mean "$wave" "v(xcore.vtail)" "$before" "$settle")
+    vc_on=$(column_mean "$wave" "v(xcore.vctrl)" "$at9" "$at12")
+    vt_on=$(column_mean "$wave" "v(xcore.vtail)" "$at9" "$at12")
     lag=$("$estmeas" lag --wave "$wave" --from-signal "v(ref)" --from-level "$half" --to-signal "v(fb)" \
         --to-level "$half" --from "$at9" --to "$at12" | awk -F' = ' '$1 == "lag_mean_s" { print $2 }')
-    [ -n "$v9" ] && [ -n "$v11" ] && [ -n "$lag" ] || fail "$variant: no vctrl slope or skew in $wave"
+    [ -n "$v9" ] && [ -n "$v11" ] && [ -n "$vc_off" ] && [ -n "$vt_off" ] && [ -n "$vc_on" ] && [ -n "$vt_on" ] \
+        && [ -n "$lag" ] || fail "$variant: no vctrl slope, vtail shift or skew in $wave"
     skew=$(awk -v l="$lag" -v p="$period" 'BEGIN { printf "%.6e", (l > p / 2) ? l - p : l }')
-    leak=$("$estmodel" leak --params "$params" --slope "$(awk -v a="$v9" -v b="$v11" -v p="$period" \
-        'BEGIN { printf "%.6e", (b - a) / (2 * p) }')" --skew "$skew" | awk -F' = ' '$1 == "vctrl_leak_a" { print $2 }')
-    [ -n "$leak" ] || fail "$variant: the leak could not be fitted"
-    param vctrl_leak_a "$leak" "vctrl from $v9 to $v11 V over two zero-skew cycles at skew $skew s (train_${variant}_zero)"
+
+    # vtail's rest follows vctrl, which has moved since the settle
+    local rest_slope shift slope
+    rest_slope=$(awk '$1 == "prop_rest_slope" { print $3 }' "$params")
+    [ -n "$rest_slope" ] || fail "no prop_rest_slope in $params"
+    shift=$(awk -v a="$vt_on" -v b="$vt_off" -v s="$rest_slope" -v c="$vc_on" -v d="$vc_off" \
+        'BEGIN { printf "%.6e", a - b - s * (c - d) }')
+    slope=$(awk -v a="$v9" -v b="$v11" -v p="$period" 'BEGIN { printf "%.6e", (b - a) / (2 * p) }')
+    "$estmodel" leak --params "$params" --slope "$slope" --skew "$skew" --prop-shift "$shift" > "leak_$variant.txt" \
+        || fail "$variant: the leak could not be fitted"
+    echo "skew_ps = $(awk -v s="$skew" 'BEGIN { printf "%.3f", s * 1e12 }')" >> "leak_$variant.txt"
+    param vctrl_leak_a "$(value_of "leak_$variant.txt" vctrl_leak_a)" \
+        "vctrl from $v9 to $v11 V over zero-skew cycles 9 to 11 at skew $skew s (train_${variant}_up)"
 }
 
 # the seed's preset, starting in the nominal band for 6.4 GHz and moving one band at a time
@@ -461,6 +474,8 @@ fit_gains() {
     freq=${freq}e9
     local train=(--band "$band" --freq "$freq" --skew "$fit_skew" --cycles "$fit_cycles" --baseline "$fit_baseline"
                  --g-up "$g_up" --g-dn "$g_dn")
+    { cat "$base"; gain_lines 1e10 1e10 "first guess" "$freq"; } > "fit_${variant}_guess.txt"
+    leak_line "$variant" "fit_${variant}_guess.txt" >> "$base"
     { cat "$base"; gain_lines 1e10 1e10 "first guess" "$freq"; } > "fit_${variant}_guess.txt"
     "$estmodel" propgain --params "fit_${variant}_guess.txt" "${train[@]}" > "fit_gains_$variant.txt" \
         || fail "$variant: proportional gains could not be fitted (g_up $g_up, g_dn $g_dn)"
