@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/estlock.toml
 CORNER ?= tt
 
-.PHONY: all deps tools meas model loop loop-full osc monitor model-bench kick replica crossing behav plots test test-unit test-mismatch signoff clean
+.PHONY: all deps tools meas model loop loop-full osc monitor model-bench model-wire2x replica crossing behav plots test test-unit test-mismatch signoff clean
 
 all: meas model
 
@@ -46,21 +46,20 @@ monitor: deps tools meas
 	    'cell = ["est_monitor", "est_refbuf"]' 'command = "benches/monitor/run"' 'minutes = 120' > build/monitor.toml
 	signoff sim build/monitor.toml monitor --corner $(CORNER) --out build/monitor_$(CORNER)
 
-# The model bench fits the loop model at one corner, about 70 CPU-minutes a run and two runs a
-# corner with the doubled wire loads, so it runs here, from a configuration that adds it and the
-# fault aimed at its rows to the project's own.
+# the model bench at one corner, as the sign-off run has it
 model-bench: deps tools meas model
-	@mkdir -p build
-	@printf '%s\n' 'include = "$(SIGNOFF_CONFIG)"' 'name = "estlock"' '' '[[bench]]' 'name = "model"' \
-	    'cell = ["est_bias", "est_hold", "est_ring", "est_refbuf", "est_pfd", "est_trimref", "est_cpi", "est_cpp",' \
-	    '        "est_div2", "est_d2c", "est_div678", "est_monitor"]' 'command = "benches/model/run"' 'minutes = 120' \
-	    > build/model_bench.toml
-	signoff sim -j 1 build/model_bench.toml model --corner $(CORNER) --out build/model_$(CORNER)
+	signoff sim $(SIGNOFF_CONFIG) model --corner $(CORNER) --out build/model_$(CORNER)
 
-# The kick and replica benches run outside the sign-off run, from a file that adds them and their
-# rows to the project's own.
-kick replica: deps tools meas
-	signoff sim benches/kick/kick.toml $@ --corner $(CORNER) --out build/$@_$(CORNER)
+# The model bench again with every wire load doubled, for the stretch rows *_wire2x, which the
+# sign-off run can't hold yet; record its result in doc/runs.rst.
+model-wire2x: deps tools meas model
+	@mkdir -p build
+	@printf '%s\n' 'include = "$(SIGNOFF_CONFIG)"' 'name = "estlock"' > build/model_wire2x.toml
+	ESTLOCK_WIRE2X=1 signoff sim build/model_wire2x.toml model --corner $(CORNER) --at cwire=0.3f \
+	    --out build/model_wire2x_$(CORNER)
+
+replica: deps tools meas
+	signoff sim $(SIGNOFF_CONFIG) replica --corner $(CORNER) --out build/replica_$(CORNER)
 
 # each block's bench at a crossing corner of benches/crossings.toml, for example
 # make crossing BENCH=osc CORNER=ss_cold
