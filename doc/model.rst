@@ -246,13 +246,19 @@ Each command prints ``name = value`` lines, and exits with 2 and a message on an
        falls after the run's end is an error.
    * - ``estmodel propgain --params F --band B --freq F0 --skew S --cycles K [--baseline K] --g-up G --g-dn G``
      - Runs the model open loop through a train of K phase detector events at skew S (UP) and at
-       -S (DN) in band B where the ring runs at F0, measured as the kick bench measures the
-       transistors, and sets the gain of each side of the node's rest so that the model's steady
+       -S (DN) in band B where the ring runs at F0, measured as the model bench measures the
+       transistors' trains, and sets the gain of each side of the node's rest so that the model's steady
        g of each train equals the given one. With ``--baseline``, that many zero-skew events with
        the pumps on come first, and the ring's rate over the last three of them is the baseline
-       of the train, as in the kick bench. Prints ``k_prop_below_hz_per_v``,
+       of the train, as in the model bench. Prints ``k_prop_below_hz_per_v``,
        ``k_prop_above_hz_per_v``, the model's ``g_up``, ``g_dn``, ``h_up`` and ``h_dn``, and
        ``vctrl_v`` of the trains.
+   * - ``estmodel leak --params F --slope V_PER_S --skew S [--prop-shift V]``
+     - Takes vctrl's slope and the proportional node's mean shift from rest over events at a
+       measured skew S with both pumps on, and prints ``vctrl_leak_a``, the leak that makes the
+       model's integral pump match the slope at trim 0, and each pump's charge in one event at zero
+       skew, positive when it raises its node: ``q_cpi_fc`` and, with the shift, ``q_cpp_fc``. The
+       charge that the skew itself adds, the pump current times the skew, is taken off first.
    * - ``estmodel seedcurves --params F --band B --point V:F ... [--check B:V:F ...] --write OUT``
      - Fits f(v) = ratio · F(v + shift) of band B's curve to the measured points (the ratio stays
        1 with one point), prints ``shift_v``, ``ratio``, ``fit_rms_pct`` and the error at each
@@ -403,9 +409,15 @@ most two decks each, and each run prints its wall time.
    * - ``c1_f``, ``c_prop_f``
      - C1 and C2 of the top netlist times the corner's capacitor scale.
    * - ``k_prop_below_hz_per_v``, ``k_prop_above_hz_per_v``, ``k_prop_at_hz``
-     - Kick trains of the kick bench's deck at ±50 ps, 12 cycles after four zero-skew cycles with
-       the pumps on, converted by ``propgain`` with the same baseline. ``k_prop_at_hz`` is the
-       ring's rate over the baseline cycles of the UP train.
+     - Kick trains of the whole core at the preset, ±50 ps for 12 cycles after four zero-skew
+       cycles with the pumps on, converted by ``propgain`` with the same baseline.
+       ``k_prop_at_hz`` is the ring's rate over the baseline cycles of the UP train.
+   * - ``vctrl_leak_a``
+     - The UP train's zero-skew cycles 9 to 11, in which both pumps fire from the settle on:
+       vctrl's slope less the charge that the model's own pumps give at the skew measured there
+       (``estmodel leak``). The same cycles give each pump's charge at zero skew, from vctrl's
+       slope on C1 and from vtail's mean shift from its rest over the period before the settle,
+       corrected for the rest's move with vctrl.
    * - ``t_div_s``, ``t_bias_s``
      - The UP train before its pumps are enabled: the lags from the ring's falling crossing to the
        divide-by-2's output, on to the converter's output and on to the divide-by-6/7/8's edge,
@@ -419,20 +431,30 @@ most two decks each, and each run prints its wall time.
    * - ``monitor_tau_s``
      - The capture bench's deck over its first two cycles, nominal. The offsets are zero.
 
-The model bench (``benches/model/run``) runs the fits, then ``coldstart`` for 4 µs at N = 12, 14 and
-16 with both files, and ``response`` at each N in the band and with the trim that the cold start
-chose. It prints the worst lock time, the least and largest bandwidth and the largest peaking over
-N and both files (``estmeas worst``), and each N's figures, the kick gains and the seed curves'
-fit. A cold start that never locks reads as the run's 4 µs, which fails the lock row. The bench
-also prints the wall time of a 3 µs cold start against the whole transistor deck's 18 s a
-simulated ns. It prints no jitter, because noise is not modelled yet.
+The model bench runs the fits, then ``coldstart`` for 4 µs at N = 12, 14 and 16 with both files,
+and ``response`` at each N in the band and with the trim that the cold start settled at. Both files
+carry the leak, so the response is taken at the loop's own operating point. Its reference step
+is 0.5 ps, well under the static phase error, so that the error stays on one side and the loop
+answers with the gains of that side alone. The bench prints the worst lock time, the least and
+largest bandwidth and the largest peaking over N and both files (``estmeas worst``), the least and
+largest trim code, and each N's figures. From its own trains it prints the kick figures of both
+files (the steady g and h of each sign, the DN-to-UP ratio ``sign_ratio`` and the damping estimate
+``zeta``, ``estmeas kickpair``) and each pump's charge at zero skew (``q_cpi_*_fc``,
+``q_cpp_*_fc``). A cold start that never locks reads as the run's 4 µs, which fails the lock row.
+It prints no jitter, because noise is not modelled yet.
+
+The model bench and the loop bench are the same script, ``benches/loop/run``;
+``benches/model/run`` is a link to it, and the script takes its part from the folder it is run
+from. They share no results. Each ngspice run waits for one of the bench's own slots
+(``ESTLOCK_JOBS``, 4 unless set) and for a free core on the machine. At a wire load other than the
+drawn 0.15 fF the model bench stops before any run unless ``ESTLOCK_WIRE2X`` is 1, which
+``make model-wire2x`` sets.
 
 Loop bench
 ----------
 
-The loop bench (``benches/loop/run``) fits only what a step from lock in its preset band needs,
-with the seed, and writes ``fit_seed_static.txt`` and ``fit_seed.txt``. Its runs differ from the
-model bench's as follows.
+The loop bench fits only what a step from lock in its preset band needs, with the seed, and
+writes ``fit_seed.txt``. Its runs differ from the model bench's as follows.
 
 .. list-table::
    :header-rows: 1
@@ -446,40 +468,45 @@ model bench's as follows.
        band register with its override bit, so the logic neither searches nor enters another band.
    * - ``t_div_s``, ``t_bias_s``
      - The preset's last point, which also writes the ring and divider nodes, over 12 to 19 ns.
-   * - ``k_prop_below_hz_per_v``, ``k_prop_above_hz_per_v`` in ``fit_seed_static.txt``
-     - The ring against vtail forced 10 mV below and above its rest at the preset's vctrl, from
-       the behavioural ring's own fit points.
-   * - ``k_prop_below_hz_per_v``, ``k_prop_above_hz_per_v`` in ``fit_seed.txt``
-     - The seed's UP and DN kick trains, as in the model bench.
 
-The dc decks of the bias generator and pumps at the preset's vctrl, the hold deck and the
-nominal pfd and capture decks are those of the model bench, and the last three run beside the
-preset. ``vctrl_leak_a`` comes from a zero-skew run of the core at the preset with the seed, both
-pumps firing from the settle on: vctrl's slope over cycles 9 to 11, less what the model's own
-pumps give at the skew measured there (``estmodel leak``), is the charge that leaves C1 beyond the
-pumps' dc currents. The model's locked state comes from ``coldstart`` for 6 µs at N = 16 with
-``fit_seed_static.txt``, the band register written at time 0 with 128 plus the band. The model
-must lock in that band, and its ``trim`` and ``vctrl_v`` start the settling run and the
-transistor run. With the pumps off before the release, the transistor ring at that vctrl must run
-within 0.05% of the frequency that the preset's two points nearest the target give there
-(``release_expected_pct``), and the difference (``release_offset_pct``) is the drift d of its
-ten-cycle fit. ``model_trimmed`` says whether the trim had settled within the
-6 µs. The static gains serve here because the trim balances the integral pump's charge, which the
-proportional gains do not move. The two kick trains run side by side beside the settling and
-transistor runs, and the bench repeats the cold start with ``fit_seed.txt`` and prints its trim
-and vctrl beside the first.
+The dc decks of the bias generator and pumps at the preset's vctrl, the hold deck, the nominal pfd
+and capture decks and the seed's two kick trains are those of the model bench. The behavioural
+ring of the settling run is fitted to the ring against vtail forced 5 and 10 mV either side of its
+rest and against vctrl moved 10 mV, and it must meet the two preset points nearest the target
+within 0.05%. The model's locked state comes from ``coldstart`` for 6 µs at N = 16 with
+``fit_seed.txt``, the band register written at time 0 with 128 plus the band. The model must lock
+in that band, and its ``trim``, ``vctrl_v`` and ``spe_ps`` start both runs: the pumps are released
+between two feedback edges, and the second meets a reference edge at the model's static error.
 
-For the comparison, ``step`` runs ``fit_seed.txt`` from lock with the model's trim and a 100 ps
-step for as many cycles as the settling run has from its step on. ``compare`` takes that
-trajectory against the settling run's for ω_n, ζ and the three crossing times, and the model's
-first ten cycles against the transistor run's ten for g and h. Both sets of ten cycles are fitted
-with d given: 0 for the model, which starts at its locked frequency, and the drift that the
-transistor run's release offset gives (d = -release offset × 2.5 ns). With d free, ten cycles of an
-almost geometric fall leave g, h and d nearly dependent, because the running sum is then close to
-a constant less a multiple of the error. The bench prints each figure of
-the model beside that of the run it was compared with (``zeta_model`` and ``zeta_settling``,
-``g_model`` and ``g_transistor``), each difference as ``NAME_error_pct``, and the largest as
-``model_error_pct``.
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - what it gives
+   * - settling run
+     - The reference 100 ps early from the release on, for 70 cycles. Lock, static error
+       (``spe_ps``) and ``settle_spur_dbc`` over its last 16 cycles, the spur of a clock built
+       from its phase column, and its trajectory from the step on.
+   * - settling run's twin
+     - The same deck from the same start, without the step. The first cycle from which its error
+       stays within 2 ps of its static error sets the transistor run's hold; more than 40 cycles
+       stops the bench.
+   * - transistor run
+     - The whole deck, released in the model's lock, held for the twin's count plus 4 cycles.
+       Over the next 16 cycles its error must stay within 2 ps of their mean, or the bench stops,
+       and they give ``spur_dbc`` and ``power_mw``. The reference then steps 100 ps early for
+       ten cycles, which must hold N clocks between every two feedback edges and a correction of
+       the right sign (g of the loop equation fitted about the static error, d = 0).
+
+Before the release the transistor ring runs with the pumps off at the model's vctrl, and it must
+run within 0.05% of the frequency that the preset's two points nearest the target give there
+(``release_expected_pct``). ``locked`` is 1 when the settling run is locked and the transistor
+run counts N clocks a cycle with the right sign.
+
+For the comparison, ``step`` runs ``fit_seed.txt`` from lock with the model's trim, once with the
+100 ps step and once without, for as many cycles as the settling run has from its step on.
+``estmodel compare`` takes the model's step and twin, the settling run and its twin, and the
+transistor run's ten cycles against the model's first ten, and prints ``model_error_pct``.
 
 Not modelled
 ------------
