@@ -488,9 +488,9 @@ between two feedback edges, and the second meets a reference edge at the model's
        (``spe_ps``) and ``settle_spur_dbc`` over its last 16 cycles, the spur of a clock built
        from its phase column, and its trajectory from the step on.
    * - settling run's twin
-     - The same deck from the same start, without the step. The first cycle from which its error
-       stays within 2 ps of its static error sets the transistor run's hold; more than 40 cycles
-       stops the bench.
+     - The same deck from the same start, without the step. The first 16 cycles whose errors stay
+       within 2 ps of their own mean set the transistor run's hold by where they start; more than
+       40 cycles after the release stops the bench.
    * - transistor run
      - The whole deck, released in the model's lock, held for the twin's count plus 4 cycles.
        Over the next 16 cycles its error must stay within 2 ps of their mean, or the bench stops,

@@ -174,13 +174,22 @@ Window judge_window(LoopFigures& figures, const std::vector<double>& ref, const 
     figures.phase_drift_ps = (error_max - error_min) * 1e12;
     figures.phase_excursion_ps = std::max(error_max - static_error, static_error - error_min) * 1e12;
 
-    // walk back from the window's end to the last error outside the band
+    // the first span of `cycles` cycles up to the window's end whose errors all lie within the
+    // band of their own mean
     figures.hold_k = -1;
-    for (std::size_t k = last + 1; k-- > 0;) {
-        const auto& sample = figures.trajectory[k];
-        if (!sample.matched || std::fabs(sample.error - static_error) > settings.hold_band)
-            break;
-        figures.hold_k = static_cast<long>(k);
+    for (std::size_t k = 0; k + cycles <= last && figures.hold_k < 0; ++k) {
+        double sum = 0.0, low = std::numeric_limits<double>::infinity(), high = -low;
+        bool matched = true;
+        for (std::size_t j = k; j <= k + cycles && matched; ++j) {
+            const auto& sample = figures.trajectory[j];
+            matched = sample.matched;
+            sum += sample.error;
+            low = std::min(low, sample.error);
+            high = std::max(high, sample.error);
+        }
+        const double mean = sum / static_cast<double>(cycles + 1);
+        if (matched && high - mean <= settings.hold_band && mean - low <= settings.hold_band)
+            figures.hold_k = static_cast<long>(k);
     }
     return {first, last};
 }

@@ -50,7 +50,7 @@ struct LoopSettings {
     int cycles = 16;
     // the window ends at the last reference edge at or before this time
     double window_end = std::numeric_limits<double>::infinity();
-    // band about the static error for phase_excursion and hold_k
+    // band about the mean for hold_k
     double hold_band = 2e-12;
 };
 
@@ -62,8 +62,8 @@ struct LoopFigures {
     double phase_drift_ps;
     // largest distance of a window error from the static error
     double phase_excursion_ps;
-    // first reference edge from which every error up to the window's end lies within the hold
-    // band of the static error; -1 when the window's last edge does not
+    // first reference edge from which `cycles` cycles, ending at the window's end at the
+    // latest, stay within the hold band of their own mean; -1 when no such span
     long hold_k;
     Spur spur;
     double power_mw;

@@ -405,19 +405,23 @@ void test_hold_start()
     // a later excursion of either sign moves the hold past it
     for (double spike : {3e-12, -3e-12}) {
         auto spiked = lags;
-        spiked[20] += spike;
+        spiked[8] += spike;
         settings.hold_band = 2e-12;
         const auto figures = meas::measure_settle(lag_wave(spiked), "v(ref)", "v(fb)", "v(phi)", 6.4e9, settings);
-        expect(figures.hold_k == 21, "hold after the spike at edge 20");
-        expect_near(figures.phase_excursion_ps, 3.0 - spike / 17 * 1e12 * (spike > 0 ? 1 : -1), 0.05,
-                    "excursion of the spike");
+        expect(figures.hold_k == 9, "hold after the spike at edge 8, not " + std::to_string(figures.hold_k));
+        auto late = lags;
+        late[20] += spike;
+        const auto window = meas::measure_settle(lag_wave(late), "v(ref)", "v(fb)", "v(phi)", 6.4e9, settings);
+        expect_near(window.phase_excursion_ps, 3.0 - 3.0 / 17, 0.05, "excursion of a spike in the window");
+        expect(window.hold_k == -1, "no 16 cycles clear of a spike at edge 20");
     }
 
-    // the window's last edge outside the band: no hold
-    auto late = lags;
-    late.back() += 4e-12;
-    expect(meas::measure_settle(lag_wave(late), "v(ref)", "v(fb)", "v(phi)", 6.4e9, settings).hold_k == -1,
-           "no hold when the last edge is off");
+    // an error that swings by 5 ps every cycle never holds
+    std::vector<double> swinging;
+    for (int k = 0; k < 30; ++k)
+        swinging.push_back(k % 2 ? 7.5e-12 : 2.5e-12);
+    expect(meas::measure_settle(lag_wave(swinging), "v(ref)", "v(fb)", "v(phi)", 6.4e9, settings).hold_k == -1,
+           "a swinging error never holds");
 }
 
 void test_settle_phase_spur()
