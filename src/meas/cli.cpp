@@ -36,7 +36,7 @@ const char* usage_text =
     "usage:\n"
     "  estmeas freq --wave F --signal COL --level V [--from T0] [--to T1]\n"
     "  estmeas loop --wave F --ref COL --fb COL --clk COL --supply COL --n N --vdd V\n"
-    "               [--cycles K] [--to T] [--hold-ps P] [--trajectory OUT.csv]\n"
+    "               [--cycles K] [--to T] [--hold-ps P] [--hold-from T] [--trajectory OUT.csv]\n"
     "  estmeas edges --wave F --signal COL --level V [--from T0] [--to T1] [--falling] [--times]\n"
     "  estmeas mean --wave F --signal COL [--from T0] [--to T1]\n"
     "  estmeas monitor --waves F1,F2,... --seeds S1,S2,... --vdd V [--from T0] [--table OUT.csv]\n"
@@ -47,7 +47,7 @@ const char* usage_text =
     "  estmeas monotonic --table F (--rising | --falling)\n"
     "  estmeas ringfit --table F [--check F]\n"
     "  estmeas settle --wave F --ref COL --fb COL --phase COL --freq F --n N --vdd V\n"
-    "               [--cycles K] [--to T] [--hold-ps P] [--trajectory OUT.csv]\n"
+    "               [--cycles K] [--to T] [--hold-ps P] [--hold-from T] [--trajectory OUT.csv]\n"
     "  estmeas lag --wave F --from-signal COL --from-level V [--from-falling] --to-signal COL --to-level V\n"
     "               [--to-falling] [--from T0] [--to T1]\n"
     "  estmeas startup --wave F --signal COL --level V --settle-from T0 --to T1\n"
@@ -422,6 +422,7 @@ LoopSettings loop_settings(const Options& options)
     settings.cycles = options.has("--cycles") ? options.integer("--cycles") : 16;
     settings.window_end = options.number("--to", settings.window_end);
     settings.hold_band = options.number("--hold-ps", settings.hold_band * 1e12) * 1e-12;
+    settings.hold_from = options.number("--hold-from", settings.hold_from);
     return settings;
 }
 
@@ -443,7 +444,7 @@ std::string run_loop(const std::vector<std::string>& args)
 {
     const Options options(args,
                           {"--wave", "--ref", "--fb", "--clk", "--supply", "--n", "--vdd", "--cycles", "--to",
-                           "--hold-ps", "--trajectory"},
+                           "--hold-ps", "--hold-from", "--trajectory"},
                           {});
     LoopColumns columns;
     columns.ref = options.text("--ref");
@@ -496,7 +497,7 @@ std::string run_settle(const std::vector<std::string>& args)
 {
     const Options options(args,
                           {"--wave", "--ref", "--fb", "--phase", "--freq", "--n", "--vdd", "--cycles", "--to",
-                           "--hold-ps", "--trajectory"},
+                           "--hold-ps", "--hold-from", "--trajectory"},
                           {});
     const LoopSettings settings = loop_settings(options);
     const Wave wave = read_wave(options.text("--wave"));

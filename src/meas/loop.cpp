@@ -178,6 +178,8 @@ Window judge_window(LoopFigures& figures, const std::vector<double>& ref, const 
     // band of their own mean
     figures.hold_k = -1;
     for (std::size_t k = 0; k + cycles <= last && figures.hold_k < 0; ++k) {
+        if (ref[k] < settings.hold_from)
+            continue;
         double sum = 0.0, low = std::numeric_limits<double>::infinity(), high = -low;
         bool matched = true;
         for (std::size_t j = k; j <= k + cycles && matched; ++j) {

@@ -50,8 +50,9 @@ struct LoopSettings {
     int cycles = 16;
     // the window ends at the last reference edge at or before this time
     double window_end = std::numeric_limits<double>::infinity();
-    // band about the mean for hold_k
+    // band about the mean for hold_k, and the time from which its spans may start
     double hold_band = 2e-12;
+    double hold_from = -std::numeric_limits<double>::infinity();
 };
 
 struct LoopFigures {

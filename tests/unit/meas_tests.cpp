@@ -409,6 +409,10 @@ void test_hold_start()
         settings.hold_band = 2e-12;
         const auto figures = meas::measure_settle(lag_wave(spiked), "v(ref)", "v(fb)", "v(phi)", 6.4e9, settings);
         expect(figures.hold_k == 9, "hold after the spike at edge 8, not " + std::to_string(figures.hold_k));
+        meas::LoopSettings later = settings;
+        later.hold_from = 1e-9 + 11.5 * 2.5e-9;
+        expect(meas::measure_settle(lag_wave(spiked), "v(ref)", "v(fb)", "v(phi)", 6.4e9, later).hold_k == 12,
+               "no span starts before the hold's start time");
         auto late = lags;
         late[20] += spike;
         const auto window = meas::measure_settle(lag_wave(late), "v(ref)", "v(fb)", "v(phi)", 6.4e9, settings);
