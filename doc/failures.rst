@@ -483,6 +483,30 @@ Loop bench
      - The transistor run counts clocks between its feedback edges, where only a divider miscount
        changes the count; a slip shows in the trajectory's sign check. The same waves give 16 in
        every cycle at every corner.
+   * - The first model bench under ``signoff sim`` with the wait for a free core started no
+       ngspice run: its first two decks waited while three ngspice runs of other work shared the
+       machine.
+     - nproc follows OMP_NUM_THREADS, which signoff sets to 1 in a bench's environment, so the
+       wait counted one core.
+     - The bench library counts the machine's cores with ``nproc --all``.
+   * - The first loop bench with the held transistor run stopped before that run at tt: its
+       settling twin stayed within 2 ps of its static error only from 45 cycles after the
+       release, past the 40 allowed.
+     - Released at the model's lock (-3.4 ps in its first cycle), the twin's error rose to +7.5 ps
+       within ten cycles and then fell by about 0.2 ps a cycle, still 0.1 ps a cycle after 70
+       cycles, so a band about its final value was reached late. The integral path removes the
+       small difference between the model's locked vctrl and the behavioural loop's own slowly.
+     - The hold is counted to the first 16 cycles that stay within 2 ps of their own mean (4
+       cycles after the release on the same waves), and the transistor run's spur window must
+       pass the same test.
+   * - The next loop bench at tt stopped after its transistor run: the 16 cycles from 8 after the
+       release, which the twin had set, strayed 2.06 ps from their mean.
+     - The transistor run met its first pumped reference edge at +7.1 ps, not at the model's
+       -3.2 ps, because pass 1 predicts the feedback edge only to the 0.05% at which the two decks'
+       rings agree (10 ps over 20 ns), and it then drifted by 0.2 to 0.3 ps a cycle. The twin,
+       which starts exactly in the model's lock, does not show that.
+     - The transistor run looks for its own first 16 cycles in lock, starting within 32 cycles of
+       its release, and the step comes 49 cycles after the release.
 
 Monitor bench
 -------------

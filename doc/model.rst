@@ -488,15 +488,14 @@ between two feedback edges, and the second meets a reference edge at the model's
        (``spe_ps``) and ``settle_spur_dbc`` over its last 16 cycles, the spur of a clock built
        from its phase column, and its trajectory from the step on.
    * - settling run's twin
-     - The same deck from the same start, without the step. The first 16 cycles whose errors stay
-       within 2 ps of their own mean set the transistor run's hold by where they start; more than
-       40 cycles after the release stops the bench.
+     - The same deck from the same start, without the step.
    * - transistor run
-     - The whole deck, released in the model's lock, held for the twin's count plus 4 cycles.
-       Over the next 16 cycles its error must stay within 2 ps of their mean, or the bench stops,
-       and they give ``spur_dbc`` and ``power_mw``. The reference then steps 100 ps early for
-       ten cycles, which must hold N clocks between every two feedback edges and a correction of
-       the right sign (g of the loop equation fitted about the static error, d = 0).
+     - The whole deck, released in the model's lock. The first 16 cycles whose errors stay within
+       2 ps of their own mean, starting within 32 cycles of the release, give ``spur_dbc`` and
+       ``power_mw``; without them the bench stops. The reference steps 100 ps early 49 cycles
+       after the release, and the ten cycles after the step must hold N clocks between every two
+       feedback edges and a correction of the right sign (g of the loop equation fitted about
+       the mean error of the four cycles before the step, d = 0).
 
 Before the release the transistor ring runs with the pumps off at the model's vctrl, and it must
 run within 0.05% of the frequency that the preset's two points nearest the target give there
