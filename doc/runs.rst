@@ -906,6 +906,176 @@ Every seed's code rises monotonically with skew at both wire loads and spans the
 20, over -70 to +70 ps (2 or 18 to 19 with doubled wires). The monitor's code is therefore
 monotonic at tt, ss and ff for all 8 seeds.
 
+Every bench in the sign-off run
+-------------------------------
+
+The model and loop benches are one script and run inside the sign-off configuration at the drawn
+wire load. The runs below were made by ``signoff sim`` on the commits of the change "Model and
+loop benches are one script", each from a copy of the tree with ``ESTLOCK_JOBS=3``, so that at
+most three ngspice runs of the bench went side by side. Other work shared the machine, and the
+load average is given beside each time. CPU time is the sum of the ngspice runs' wall times,
+because each run is one thread on a core that was not oversubscribed.
+
+Model bench at tt
+~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/estlock.toml model --corner tt --out build/sim_model_tt`` took 509 s of wall
+time and about 22 CPU-minutes (osc deck 117 s, capture and pfd decks 25 and 23 s, the seed's three
+preset points 110 s, the four 12-cycle trains 181 to 271 s each, the seed check point 58 s), at a
+load average of 3.1 to 5.7. The doubled-wire rerun that the same command starts stopped at once,
+as it must outside ``make model-wire2x``. Figures are from the model fitted to schematic benches,
+and the kick figures and pump charges from the schematic trains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - without mismatch
+     - with the seed
+     - limit
+   * - trim code of the cold start at N = 12, 14, 16
+     - 11, 11, 11
+     - 13, 13, 13
+     - -8 to +7 (rows of the project's own)
+   * - lock time, worst N (µs)
+     - 1.673
+     - 1.498
+     - at most 3
+   * - bandwidth over N (MHz)
+     - 26.74 to 26.92
+     - 19.93 to 20.13
+     - 15 to 25
+   * - peaking, worst N (dB)
+     - 0.46
+     - 0.67
+     - at most 1.5
+   * - static phase error of the cold start (ps)
+     - -3.1
+     - -4.3
+     -
+   * - steady g of the UP and DN trains
+     - 0.257, 0.268
+     - 0.217, 0.204
+     -
+   * - h of the UP and DN trains
+     - 0.00689, 0.00422
+     - 0.00560, 0.00360
+     -
+   * - DN-to-UP ratio (kick_sign_ratio rows)
+     - 1.040
+     - 0.938
+     - 0.8 to 1.25
+   * - damping estimate (kick_damping rows)
+     - 1.799
+     - 1.586
+     - at least 1.1, 1.25 at tt
+   * - est_cpi's charge on vctrl at zero skew (fC a cycle)
+     - -0.072
+     - -0.075
+     -
+   * - est_cpp's charge on vtail at zero skew (fC a cycle)
+     - -0.406
+     - -0.145
+     -
+   * - leak on C1 in the model (nA)
+     - 28.9
+     - 40.0
+     -
+
+Every kick row holds at tt. With the leak in both files the cold starts settle at trims 11 and 13,
+and the response taken there with a 0.5 ps step gives 26.9 MHz without mismatch, past the 25 MHz
+of bandwidth_high, because at those codes the DN currents of both pumps are about 1.2 times those
+of trim 0. model_trim_high misses with 13. The bench before this change, which fitted no leak and
+took a 5 ps step, settled at trim -4 with the seed and read 15.2 to 20.4 MHz (Model bench at every
+corner with C1 at 7.5 pF). The pump charges agree with the design
+review's finding on the switch drive: est_cpp's DN wins by 0.41 fC a cycle without mismatch.
+
+Loop bench at tt
+~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/estlock.toml loop --corner tt --out build/sim_loop_tt`` was run three times
+on the way to the landed bench, each from a copy of the tree whose call of ``estmodel compare``
+was put back by hand to the old form, because the new comparison is not merged on this branch.
+Its ``model_error_pct`` is therefore the old comparison's and is not a figure of this bench. The
+first two runs stopped on the hold of the transistor run (doc/failures.rst, Loop bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - wall time, CPU time, load average
+     - result
+   * - 1, the hold set by the settling twin's last 16 cycles
+     - 16.3 minutes, 27.4 CPU-minutes up to its stop
+     - stopped: the twin stayed within 2 ps of its final error only from 45 cycles after the
+       release; the model locked in band 4 at vctrl 0.31586 V with trim 15 and -3.22 ps
+   * - 2, the hold set by the twin's first 16 cycles within 2 ps of their mean (4 cycles) plus 4
+     - 33.5 minutes, 49.0 CPU-minutes, 2.3 to 8.2
+     - stopped after the transistor run, whose 16 cycles from 8 after the release strayed 2.06 ps
+       from their mean; over them it read -31.93 dBc of spur, 0.706 mW and a mean error of
+       8.84 ps; the settling run read -29.47 dBc over its last 16 cycles, its twin -30.05 dBc
+   * - 3, the landed bench: the transistor run finds its own first 16 cycles in lock
+     - 40.7 minutes, 63.4 CPU-minutes (transistor run 1428 s), 3.9 to 7.1; its last 14 minutes
+       beside the ff check of the kick trains below
+     - the figures below
+
+Figures of run 3, from the schematic unless the row says model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - limit
+   * - preset band, vctrl (V)
+     - 4, 0.31611
+     -
+   * - trim, locked vctrl (V) and static error (ps) of the model with the seed
+     - 15, 0.31586, -3.22
+     - trim -8 to +7 (rows of the project's own)
+   * - seed's trains: steady g UP and DN, DN-to-UP ratio, damping estimate
+     - 0.221, 0.209, 0.944, 1.67
+     -
+   * - est_cpi's and est_cpp's charge at zero skew with the seed (fC a cycle)
+     - -0.075, -0.141
+     -
+   * - locked (both runs)
+     - 1
+     - at least 1
+   * - settling run: static error, drift over its last 16 cycles (ps), spur there (dBc)
+     - -3.42, 0.43, -29.47
+     - at most 20 (phase_error)
+   * - settling twin: cycles from the release to its first 16 within 2 ps of their mean
+     - 4
+     -
+   * - transistor run: release frequency offset from the preset's (%)
+     - -0.011
+     - within 0.05
+   * - transistor run: cycles from the release to its first 16 in lock, their mean error and
+       largest distance from it (ps)
+     - 1, 10.10, 1.63
+     -
+   * - reference spur over those 16 cycles (dBc), power there (mW)
+     - -32.64, 0.706
+     - at most -32 (-35 stretch), at most 20
+   * - transistor run: error at the step and ten cycles later (ps), g and h about the error
+       before the step
+     - 102.3, 6.2, 0.221, 0.0052
+     -
+   * - clocks between feedback edges over every cycle after the release, min and max
+     - 16, 16
+     - 16
+
+The spur in lock meets its row by 0.6 dB at tt, where the bench before this change read
+-21.0 dBc over the settling after the step. The settling run reads -29.47 dBc over its last 16
+cycles. The transistor run met its first pumped edge at +7.1 ps rather than at the model's
+-3.2 ps, rose to 10.9 ps and then fell by about 0.3 ps a cycle, and its 16 cycles in lock start
+one cycle after the release. ss and ff were not run on this bench.
+
+Kick trains of 12 and 24 cycles at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+
 Runs of changes that were not landed
 ------------------------------------
 
