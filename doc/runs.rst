@@ -1075,6 +1075,37 @@ one cycle after the release. ss and ff were not run on this bench.
 Kick trains of 12 and 24 cycles at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+The model bench reads its kick rows from 12-cycle trains, where the kick bench read 24. Both
+were checked once at ff without mismatch, on the same waves: a scratch command, not committed,
+found the nominal preset (band 0 at vctrl 0.28477 V, 6.4219 GHz) with the bench library and ran
+the UP and DN trains for 24 cycles at ±50 ps, and ``estmeas kick`` read them over their first 12
+cycles and over all 24. It ran by ``signoff sim`` at ff from a copy of the tree, at most two
+ngspice runs at once and beside the loop bench's transistor run, in 14.1 minutes of wall time and
+23.1 CPU-minutes at a load average of 3.9 to 4.4. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trains read over
+     - steady g, UP and DN
+     - h, UP and DN
+     - DN-to-UP ratio
+     - damping estimate
+   * - 12 cycles
+     - 0.2528, 0.2446
+     - 0.01470, 0.01019
+     - 0.968
+     - 1.170
+   * - 24 cycles
+     - 0.2543, 0.2452
+     - 0.01450, 0.01011
+     - 0.964
+     - 1.181
+
+The 12-cycle damping estimate lies 0.9% below the 24-cycle one, and the 24-cycle figures equal
+those of the kick bench at ff with C1 at 7.5 pF (Kick and replica benches). The seed's trains
+were not run at ff.
+
 
 Runs of changes that were not landed
 ------------------------------------
