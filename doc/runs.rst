@@ -990,6 +990,49 @@ took a 5 ps step, settled at trim -4 with the seed and read 15.2 to 20.4 MHz (Mo
 corner with C1 at 7.5 pF). The pump charges agree with the design
 review's finding on the switch drive: est_cpp's DN wins by 0.41 fC a cycle without mismatch.
 
+Model bench at ff
+~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/estlock.toml model --corner ff --out build/sim_model_ff`` took 12.6 minutes
+of wall time and 31.2 CPU-minutes at a load average of 1.4 to 3.4. Figures are from the model
+fitted to schematic benches, and the kick figures and pump charges from the schematic trains.
+The cold start at N = 12 with the seed ended with no_band, as in the bench before this change,
+so the lock row reads the run's 4 µs and the bandwidth and peaking rows have no figure. In that
+run the unlocked cold start's trim of 0 still counted in trim_min; the bench now leaves an
+unlocked cold start's code out of the trim rows (not run since).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - without mismatch
+     - with the seed
+   * - trim code of the cold start at N = 12, 14, 16
+     - 11, 11, 11
+     - no lock, 13, 13
+   * - lock time, worst locked N (µs)
+     - 1.315
+     - 1.313
+   * - bandwidth over the locked N (MHz)
+     - 27.01 to 28.73
+     - 20.94 to 22.00
+   * - peaking, worst locked N (dB)
+     - 1.54
+     - 1.61
+   * - steady g and h of the UP and DN trains
+     - 0.257 and 0.0143, 0.247 and 0.0102
+     - 0.226 and 0.0110, 0.198 and 0.0089
+   * - DN-to-UP ratio, damping estimate (kick rows)
+     - 0.961, 1.195
+     - 0.876, 1.112
+   * - est_cpi's and est_cpp's charge at zero skew (fC a cycle)
+     - -0.100, -0.460
+     - -0.095, -0.179
+
+Every kick row holds at ff, the seed's damping estimate by 1%. ``signoff sim`` also judged the two
+rows held at tt only (kick_damping_tt_nominal and kick_damping_tt_seed) at ff and printed them as
+missed.
+
 Loop bench at tt
 ~~~~~~~~~~~~~~~~
 
