@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/estlock.toml
 CORNER ?= tt
 
-.PHONY: all deps tools meas model loop loop-full osc monitor monitor-wire2x model-bench kick replica crossing behav plots test test-unit test-mismatch signoff clean
+.PHONY: all deps tools meas model loop loop-full osc monitor monitor-wire2x model-bench model-wire2x replica crossing behav plots test test-unit test-mismatch signoff clean
 
 all: meas model
 
@@ -41,29 +41,18 @@ osc: deps tools
 monitor: deps tools meas
 	signoff sim $(SIGNOFF_CONFIG) monitor --corner $(CORNER) --out build/monitor_$(CORNER)
 
-# The monitor bench with the wire loads doubled doesn't fit the sign-off run's budget yet, so it
-# runs here, from a configuration that includes the project's own.
-monitor-wire2x: deps tools meas
-	@mkdir -p build
-	@printf '%s\n' 'include = "$(SIGNOFF_CONFIG)"' 'name = "estlock"' > build/monitor_wire2x.toml
-	ESTLOCK_WIRE2X=1 signoff sim build/monitor_wire2x.toml monitor --corner $(CORNER) --at cwire=0.3f \
-	    --out build/monitor_wire2x_$(CORNER)
-
-# The model bench fits the loop model at one corner, about 70 CPU-minutes a run and two runs a
-# corner with the doubled wire loads, so it runs here, from a configuration that adds it and the
-# fault aimed at its rows to the project's own.
+# the model bench at one corner, as the sign-off run has it
 model-bench: deps tools meas model
-	@mkdir -p build
-	@printf '%s\n' 'include = "$(SIGNOFF_CONFIG)"' 'name = "estlock"' '' '[[bench]]' 'name = "model"' \
-	    'cell = ["est_bias", "est_hold", "est_ring", "est_refbuf", "est_pfd", "est_trimref", "est_cpi", "est_cpp",' \
-	    '        "est_div2", "est_d2c", "est_div678", "est_monitor"]' 'command = "benches/model/run"' 'minutes = 120' \
-	    > build/model_bench.toml
-	signoff sim -j 1 build/model_bench.toml model --corner $(CORNER) --out build/model_$(CORNER)
+	signoff sim $(SIGNOFF_CONFIG) model --corner $(CORNER) --out build/model_$(CORNER)
 
-# The kick and replica benches run outside the sign-off run, from a file that adds them and their
-# rows to the project's own.
-kick replica: deps tools meas
-	signoff sim benches/kick/kick.toml $@ --corner $(CORNER) --out build/$@_$(CORNER)
+# The model and monitor benches again with every wire load doubled, for the stretch rows *_wire2x,
+# which the sign-off run's budget can't hold yet; record the results in doc/runs.rst.
+model-wire2x monitor-wire2x: deps tools meas model
+	ESTLOCK_WIRE2X=1 signoff sim $(SIGNOFF_CONFIG) $(@:-wire2x=) --corner $(CORNER) --at cwire=0.3f \
+	    --out build/$(subst -,_,$@)_$(CORNER)
+
+replica: deps tools meas
+	signoff sim $(SIGNOFF_CONFIG) replica --corner $(CORNER) --out build/replica_$(CORNER)
 
 # each block's bench at a crossing corner of benches/crossings.toml, for example
 # make crossing BENCH=osc CORNER=ss_cold
