@@ -4,9 +4,6 @@ fail() { echo "$bench: $*" >&2; exit 1; }
 
 root=$(pwd)
 source "$root/benches/lib/cores.sh"
-# nproc follows OMP_NUM_THREADS, which signoff sets to 1 in a bench's environment, and the wait
-# must count the machine's cores
-cores=$(nproc --all)
 estmeas=$root/build/bin/estmeas
 top=$root/spice/estlock.sp
 [ -x "$estmeas" ] || fail "build/bin/estmeas is missing (run make meas)"
