@@ -57,10 +57,13 @@ model-bench: deps tools meas model
 	    > build/model_bench.toml
 	signoff sim -j 1 build/model_bench.toml model --corner $(CORNER) --out build/model_$(CORNER)
 
-# The kick and replica benches run outside the sign-off run, from a file that adds them and their
-# rows to the project's own.
-kick replica: deps tools meas
+# The kick bench runs outside the sign-off run, from a file that adds it and its rows to the
+# project's own.
+kick: deps tools meas
 	signoff sim benches/kick/kick.toml $@ --corner $(CORNER) --out build/$@_$(CORNER)
+
+replica: deps tools meas
+	signoff sim $(SIGNOFF_CONFIG) replica --corner $(CORNER) --out build/replica_$(CORNER)
 
 # each block's bench at a crossing corner of benches/crossings.toml, for example
 # make crossing BENCH=osc CORNER=ss_cold
