@@ -82,35 +82,41 @@ Bias generator
        the amplifier's pair and mirror, whose offset the loop takes out without a change of g.
        Counting only the half-buffer and tail buffer (3-sigma 39 mV), a linear scaling gives about
        31%, which is an estimate and not a run.
-     - Open after attempt 1, which was not taken. In it est_bias drove vbn from vtail through
-       80 kΩ and 1 pF (a 2 MHz pole, a tenth of the loop bandwidth) and kept the amplifier's
-       output inside as vamp, on the replica tails only, so the pumps and the divide-by-2 followed
-       the ring's own tail bias. A transmission gate shorted the filter for 40 ns after the enable
-       so that vbn settled with the bias, and est_cpp went from 35 to 37 units because vtail rests
-       about 5 mV below vamp. With the same 50.3 mV, g was 0.255 and 0.256 against 0.252
-       (g_shift_pct 1.43, ``make replica CORNER=tt``, schematic, 89 minutes). The pump bench's
-       window then started at 0.352 V at tt, 0.335 V at ss and 0.316 V at ff against the 0.22 V
-       of pump_window_low, because the bench reads I_D from the replica tail on vamp while the
-       tail buffer holds vtail 18.5 mV below vamp at vctrl = 0.22 V. The next attempt must make
-       the tail buffer track vamp within a few millivolts over the window. The loop, kick and
-       model benches were not run on attempt 1.
-       A dc run of est_bias alone at vctrl = 0.30 V, one device at a time offset by its 1-sigma
-       (30 mV over the root of its fins), with a 48-fin ring tail on vtail over a 32-fin mirror
-       on vbn, puts the 1-sigma move of their current ratio at 12.6% at tt, 12.4% at ss and
-       11.4% at ff. nvd gives 7.5%, nbt 6.6%, nvs 5.6% and nbl1 and nbl2 3.6% each, and every
-       other device under 1.2%, so 3 sigma is about 38%, close to the replica bench's 40%. Those
-       five devices' share must fall 2.5 times, but nvd's 1/gm is the loop resistor, so nvd and
-       nvs cannot simply grow (schematic, by hand, not a bench). The same run's vtail and vbp
-       moves, weighted with the loop bench's ring fit at tt (5.76e10 Hz/V on vtail, 9.43e9 Hz/V
-       on vbp) and the ring's -19.4 GHz/V against vctrl, shift the tuning curve by 24.7 mV at
-       1 sigma: nvd 15.0 mV, nvs 10.8, nrt 8.8, nbt 8.5, the four replica and half-buffer loads
-       4.7 each and the amplifier's four devices 2.8 each (an estimate). The seed's 35 to 38 mV
-       is 1.5 sigma of that. A servo of vtail on vbn would remove nvd's and nvs's share of both
-       figures, and the replica tails and loads would still leave 16 mV. The same dc run on
-       resized copies gives 10.2% and 20.7 mV with both replicas four times wider, unchanged with
-       the amplifier four times wider as well, and 6.3% and 13.1 mV with the tail buffer four
-       times wider too, whose output resistance then falls from 855 to 214 Ω, a quarter of the
-       loop resistor (schematic, by hand, tt).
+     - Attempt 1 was not taken. In it est_bias drove vbn from vtail through 80 kΩ and 1 pF (a
+       2 MHz pole) and kept the amplifier's output inside as vamp, on the replica tails only, so
+       the pumps and the divide-by-2 followed the ring's own tail bias. With the same 50.3 mV, g
+       was 0.255 and 0.256 against 0.252 (g_shift_pct 1.43, ``make replica CORNER=tt``,
+       schematic, 89 minutes). The pump bench's window then started at 0.352 V at tt, 0.335 V at
+       ss and 0.316 V at ff against the 0.22 V of pump_window_low, because the bench reads I_D
+       from the replica tail on vamp while the open-loop tail buffer held vtail 18.5 mV below
+       vamp at vctrl = 0.22 V (26 mV at ff). A dc run of est_bias alone at vctrl = 0.30 V, one
+       device at a time offset by its 1-sigma, put the 1-sigma move of the ring tail to pump
+       mirror current ratio at 12.6% at tt: nvd 7.5%, nbt 6.6%, nvs 5.6%, nbl1 and nbl2 3.6%
+       each, every other device under 1.2% (schematic, by hand). Open-loop copies of the half
+       buffer (a cascode under nvd, two-stack diodes of several ratios) left 7 to 20 mV of
+       tracking error over the window (dc, by hand), because nvd's drain sits at vtail while the
+       replica tails sit near vctrl.
+
+       Attempt 2 is in the design. vbn is vtail through 10 kΩ and 0.2 pF, so both pumps and the
+       divide-by-2 mirror the ring's tail node, and a servo holds vtail on vamp at dc: a
+       transconductor at about 50 nA integrates vtail - vamp on 30 fF and drives nvx, a sink
+       beside the diode. The servo's unity gain lies near 0.3 to 1 MHz, against a crossover
+       near 16 MHz (g of about 0.26 times 400 MHz in rad/s), and vtail's impedance is 834 Ω at
+       10 MHz and 16 MHz at tt, 98% of it at 3 MHz and 67 Ω at dc (ac run, by hand, vctrl 0.30
+       V). The diode is a two-stack of 64-fin devices, whose 1/gm is within 5% of the 32-fin
+       diode's at every corner and whose offset moves it about half as much. vtail lies within
+       1.6 mV of vamp from 0.22 to 0.38 V at tt, ss and ff (dc, by hand), and the pump window
+       opens at 0.208, 0.214 and 0.217 V (pump bench). For the first 7 ns after the enable (10
+       ns at ss) the transconductor runs at tens of µA so the bias settles as before, but it
+       leaves vtail 1.4 to 2.7 mV from its settled value when it slows, and that rest settles
+       over about a microsecond (transient from zero, by hand). Runs that start from zero and
+       read the ring after 14 ns (the presets of the kick, model and loop benches) see that
+       offset, about 1.4% of frequency at tt, and have not been run on attempt 2. The replica
+       bench at dc reads g_shift_pct 14.57, 13.99 and 15.53% at tt, ss and ff, so the row misses
+       at ff (doc/runs.rst, Bias that tracks). The rest of g's move comes through nvs's output
+       conductance, which is part of the loop resistor and follows vbp, so the servo's pair, the
+       half buffer and nvs still move g by 2 to 5% each at 3 sigma. A cascode under nvs is the
+       next step and has not been tried.
    * - The damping estimate from the kick trains is 1.00 without mismatch and 0.95 with the seed
        at ff, against the 1.1 that the loop design sets (kick bench, ``make kick CORNER=ff``,
        schematic). tt and ss read 1.47 and 1.36, 1.58 and 1.42.

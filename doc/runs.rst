@@ -906,6 +906,83 @@ Every seed's code rises monotonically with skew at both wire loads and spans the
 20, over -70 to +70 ps (2 or 18 to 19 with doubled wires). The monitor's code is therefore
 monotonic at tt, ss and ff for all 8 seeds.
 
+Bias that tracks
+----------------
+
+These runs are on the branch's commit "Bias: pumps and divider biased from a filtered copy of
+vtail; vtail servoed on the replica's tail bias, slow against the loop, fast for a start window"
+and the replica bench after it, each by ``signoff sim signoff/estlock.toml BENCH --corner C --out
+build/sim_BENCH_C``, one at a time beside other workers' runs (load average 4 to 8 on the 8
+cores). Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - pump window (V), pump bench, 40, 45 and 33 s
+     - 0.208 to 0.6
+     - 0.214 to 0.509
+     - 0.217 to 0.6
+   * - x_p and x_i at the pump bench's centre
+     - 0.481, 0.0672
+     - 0.478, 0.0665
+     - 0.478, 0.0670
+   * - lowest and highest frequency (GHz), least overlap (%), osc bench, about 2 minutes each
+     - 2.19, 12.68, 45.0
+     - 1.29, 9.23, 42.5
+     - 4.11, 16.86, 41.3
+   * - the same with the wire loads doubled
+     - 2.17, 11.08, 53.9
+     - 1.28, 7.92, 52.2
+     - 4.08, 15.07, 48.5
+   * - band and vctrl at 6.4 GHz (V), slope (GHz/V), osc bench
+     - 4, 0.2992, -22.5
+     - 6, 0.2814, -21.2
+     - 0, 0.3013, -27.6
+   * - ring over vtail -25 to +25 mV at 6.4 GHz (GHz), osc bench
+     - 4.90 to 7.46, rising
+     - 5.37 to 7.19, rising
+     - 4.96 to 7.39, rising
+   * - replica bench: R at 16 MHz (Ω), ring current (µA), est_cpp (µA)
+     - 840, 297, 36.8
+     - 1840, 126, 15.1
+     - 518, 508, 63.1
+   * - replica bench: root sum of squares of the 3-sigma moves of g, plus and minus (%)
+     - 13.0, 14.6
+     - 13.0, 14.0
+     - 13.4, 15.5
+   * - replica bench: the 3-sigma worst-case vector, plus and minus (%)
+     - 13.2, -11.1
+     - 11.7, -13.7
+     - 14.2, -9.7
+   * - g_shift_pct (row replica_offset_gain, at most 15%)
+     - 14.57
+     - 13.99
+     - 15.53 (missed)
+
+The pump and osc rows hold at every corner, and replica_offset_gain holds at tt and ss and misses
+at ff by 0.5%. The replica bench finds its own 6.4 GHz point by five short transients of the bias,
+ring and their loads (band 4 at 0.2999 V at tt, band 7 at 0.3416 V at ss, band 0 at 0.3022 V at
+ff). Against the landed design the ring runs
+faster at the low end of the window, because its tails now carry 1.5 times the replica's current
+there too: the range is wider and the 6.4 GHz point lies 8 to 17 mV higher in vctrl (against the
+kick bench's presets, which are a different bench). x_p and x_i fell by 4%, because the pumps
+now mirror vtail.
+
+The replica bench took 2.4, 2.6 and 3.2 minutes at tt, ss and ff beside the other runs. Of its moves of g, the largest
+come from the diode's upper device (6.2%), the servo's pair and mirror (4 to 5%), the half
+buffer's tail and loads (3 to 5%) and nvs (2.5%). The replica itself and the amplifier move g by
+less than 0.01%, because their offset is taken out by the loop together with the ring. The pair,
+mirror, half buffer and nvs act through nvs's output conductance, which is part of the loop
+resistor and follows vbp.
+
+The divider and capture benches do not instantiate est_bias and were not run. The kick train
+pair that should confirm the worst vector at tt, the osc bench with the mismatch seed, and the
+kick, model and loop benches on this design were not run.
+
 Runs of changes that were not landed
 ------------------------------------
 
