@@ -29,37 +29,45 @@ cw_asrc asrc vss {cwire}
 cw_vamp vamp vss {cwire}
 
 * half-buffer replica, vbp follows vctrl
-Nbl1 vbp vbp vdd vdd pmos_slvt l=80n nfin=8 $ copy of one ring load half
-Nbl2 vbp vbp vdd vdd pmos_slvt l=80n nfin=8 $ copy of one ring load half
-Nbi vbp vdd btail vss nmos_slvt l=80n nfin=32 $ pair device fully on
-Nbt btail vamp vss vss nmos_lvt l=80n nfin=32 $ copy of the replica tail
+* Twice the replica, because its offset moves vbp against vtail and the ring's current at a
+* given vtail follows vbp.
+Nbl1 vbp vbp vdd vdd pmos_slvt l=80n nfin=16 $ two ring load halves
+Nbl2 vbp vbp vdd vdd pmos_slvt l=80n nfin=16 $ two ring load halves
+Nbi vbp vdd btail vss nmos_slvt l=80n nfin=64 $ pair device fully on, twice the replica's
+Nbt btail vamp vss vss nmos_lvt l=80n nfin=64 $ twice the replica tail
 cw_btail btail vss {cwire}
 
 * tail buffer
 * The ring's tails and both pumps hang on vtail, so an offset of the replicas moves their
-* currents together. The diode's 1/gm is the loop resistor; it is a two-stack of twice the fins
-* of a 32-fin diode, which keeps that resistance and halves the offset that sets it.
+* currents together. The diode's 1/gm is the loop resistor. It is a four-stack of 136 fins,
+* which keeps the resistance of one 32-fin diode and halves the move of g that its offset causes.
 Nvs vtail vbp vdd vdd pmos_slvt l=80n nfin=28 $ 1.75 of the diode's current, nvx sinks the rest
-Nvd1 vtail vtail vdm vss nmos_lvt l=80n nfin=64 $ with nvd2 about one 32-fin diode, 1/gm near 0.9 k
-Nvd2 vdm vtail vss vss nmos_lvt l=80n nfin=64 $ with nvd1 about one 32-fin diode, 1/gm near 0.9 k
-Nvx vtail vx vss vss nmos_lvt l=80n nfin=4 $ servo sink, 0.75 of the diode with vx near 0.2 v above vtail
-cw_vdm vdm vss {cwire}
+Nvd1 vtail vtail vd1 vss nmos_lvt l=80n nfin=136 $ four-stack, 1/gm near 0.83 k
+Nvd2 vd1 vtail vd2 vss nmos_lvt l=80n nfin=136 $ four-stack, 1/gm near 0.83 k
+Nvd3 vd2 vtail vd3 vss nmos_lvt l=80n nfin=136 $ four-stack, 1/gm near 0.83 k
+Nvd4 vd3 vtail vss vss nmos_lvt l=80n nfin=136 $ four-stack, 1/gm near 0.83 k
+Nvx1 vtail vx vxm vss nmos_lvt l=80n nfin=8 $ servo sink, stacked so its conductance stays small
+Nvx2 vxm vx vss vss nmos_lvt l=80n nfin=8 $ servo sink, stacked so its conductance stays small
+cw_vd1 vd1 vss {cwire}
+cw_vd2 vd2 vss {cwire}
+cw_vd3 vd3 vss {cwire}
+cw_vxm vxm vss {cwire}
 
 * servo of vtail on vamp
 * A slow transconductor integrates vtail - vamp on cx, so vtail follows the replica's tail bias
-* at dc while the loop sees the diode alone: unity gain near 0.3 mhz, against a crossover
-* near 17 mhz. It runs fast for the first few ns after the enable, so the bias settles as
-* quickly as before.
-Nsa vsm vtail ssrc vss nmos_lvt l=80n nfin=32 $ 5 mv sigma; lvt keeps ssrc low, so vx can sit near vtail
-Nsb vx vamp ssrc vss nmos_lvt l=80n nfin=32 $ matches nsa
-Nsm1 vsm vsm sma vdd pmos_lvt l=80n nfin=16 $ mirror load, stacked for gain, wide for the start current
-Nsm2 sma vsm vdd vdd pmos_lvt l=80n nfin=16 $ mirror load, stacked for gain, wide for the start current
-Nsm3 vx vsm smb vdd pmos_lvt l=80n nfin=16 $ mirror load, stacked for gain, wide for the start current
-Nsm4 smb vsm vdd vdd pmos_lvt l=80n nfin=16 $ mirror load, stacked for gain, wide for the start current
-rslow ssrc vss {5meg*rscale} $ about 50 na, sets the slow unity gain with cx
-rfast ssrc sfast {2k*rscale} $ tens of ua while starting, so the servo settles within the start window
-Nsf sfast edb vss vss nmos_lvt l=20n nfin=4 $ start switch
-cx vx vss {30f*cscale} $ integrator of the servo
+* at dc while the loop sees the diode alone (unity gain near 1 mhz against a crossover near
+* 16 mhz). Its current is raised for the first few ns after the enable, so the bias settles
+* within that window.
+Nsa vsm vtail ssrc vss nmos_lvt l=80n nfin=128 $ 2.7 mv sigma; lvt keeps ssrc low, so vx can sit near vtail
+Nsb vx vamp ssrc vss nmos_lvt l=80n nfin=128 $ matches nsa
+Nsm1 vsm vsm sma vdd pmos_lvt l=80n nfin=64 $ mirror load, stacked for gain, 3.8 mv sigma
+Nsm2 sma vsm vdd vdd pmos_lvt l=80n nfin=64 $ mirror load, stacked for gain, 3.8 mv sigma
+Nsm3 vx vsm smb vdd pmos_lvt l=80n nfin=64 $ mirror load, stacked for gain, 3.8 mv sigma
+Nsm4 smb vsm vdd vdd pmos_lvt l=80n nfin=64 $ mirror load, stacked for gain, 3.8 mv sigma
+rslow ssrc vss {1.25meg*rscale} $ about 200 na, sets the slow unity gain with cx
+rfast ssrc sfast {2k*rscale} $ about 60 ua while starting, so the servo settles within the start window
+Nsf sfast edb vss vss nmos_lvt l=20n nfin=8 $ start switch, well below rfast
+cx vx vss {120f*cscale} $ integrator of the servo
 cw_vsm vsm vss {cwire}
 cw_sma sma vss {cwire}
 cw_smb smb vss {cwire}
@@ -77,9 +85,12 @@ cw_edb edb vss {cwire}
 
 * pump and divider bias, a quiet copy of vtail
 * The pumps' and the divider's gates sit behind rf, because their switching edges would
-* otherwise kick the ring's tails.
-rf vtail vbn {10k*rscale} $ 8 mhz with cf, well inside the start window
+* otherwise kick the ring's tails. rf is bypassed during the start window, so vbn has
+* settled when the window closes.
+rf vtail vbn {10k*rscale} $ 8 mhz with cf
 cf vbn vss {0.2p*cscale} $ holds the mirror gates through a pump edge
+Nfn vtail edb vbn vss nmos_lvt l=20n nfin=2 $ start bypass of rf
+Nfp vtail ed vbn vdd pmos_lvt l=20n nfin=2 $ start bypass of rf
 
 * off state
 Nva vamp enb vss vss nmos_lvt l=20n nfin=2 $ holds vamp at vss while disabled
