@@ -97,26 +97,56 @@ Bias generator
        tracking error over the window (dc, by hand), because nvd's drain sits at vtail while the
        replica tails sit near vctrl.
 
-       Attempt 2 is in the design. vbn is vtail through 10 kΩ and 0.2 pF, so both pumps and the
-       divide-by-2 mirror the ring's tail node, and a servo holds vtail on vamp at dc: a
-       transconductor at about 50 nA integrates vtail - vamp on 30 fF and drives nvx, a sink
-       beside the diode. The servo's unity gain lies near 0.3 to 1 MHz, against a crossover
-       near 16 MHz (g of about 0.26 times 400 MHz in rad/s), and vtail's impedance is 834 Ω at
-       10 MHz and 16 MHz at tt, 98% of it at 3 MHz and 67 Ω at dc (ac run, by hand, vctrl 0.30
-       V). The diode is a two-stack of 64-fin devices, whose 1/gm is within 5% of the 32-fin
-       diode's at every corner and whose offset moves it about half as much. vtail lies within
-       1.6 mV of vamp from 0.22 to 0.38 V at tt, ss and ff (dc, by hand), and the pump window
-       opens at 0.208, 0.214 and 0.217 V (pump bench). For the first 7 ns after the enable (10
-       ns at ss) the transconductor runs at tens of µA so the bias settles as before, but it
-       leaves vtail 1.4 to 2.7 mV from its settled value when it slows, and that rest settles
-       over about a microsecond (transient from zero, by hand). Runs that start from zero and
-       read the ring after 14 ns (the presets of the kick, model and loop benches) see that
-       offset, about 1.4% of frequency at tt, and have not been run on attempt 2. The replica
-       bench at dc reads g_shift_pct 14.57, 13.99 and 15.53% at tt, ss and ff, so the row misses
-       at ff (doc/runs.rst, Bias that tracks). The rest of g's move comes through nvs's output
-       conductance, which is part of the loop resistor and follows vbp, so the servo's pair, the
-       half buffer and nvs still move g by 2 to 5% each at 3 sigma. A cascode under nvs is the
-       next step and has not been tried.
+       Attempt 2 was replaced by attempt 3. vbn was vtail through 10 kΩ and 0.2 pF, so both
+       pumps and the divide-by-2 mirrored the ring's tail node, and a servo held vtail on vamp
+       at dc: a transconductor at about 50 nA integrated vtail - vamp on 30 fF and drove nvx, a
+       sink beside the diode. The diode was a two-stack of 64-fin devices. vtail lay within 1.6
+       mV of vamp from 0.22 to 0.38 V at tt, ss and ff (dc, by hand), the pump window opened at
+       0.208, 0.214 and 0.217 V (pump bench), and the replica bench read g_shift_pct 14.57,
+       13.99 and 15.53% at tt, ss and ff, so the row missed at ff. The largest moves of g came
+       from the diode's upper device (5.8%), the servo's pair (5.2% each) and mirror (3.4%
+       each), the half buffer's tail (5.2%) and loads (2.9% each) and nvs (2.3%). Apart from
+       the diode's, these offsets act through vbp: the loop puts the ring's current back, and
+       because the ring's tails sit near triode its current at a given vtail follows vbp, so
+       vtail and with it both pump currents settle 2 to 3 mV away (3.7% of est_cpp's current
+       for the servo pair's 15.9 mV at tt, dc run of the replica bench).
+
+       Attempt 3 is in the design. Every device whose offset moves g was made larger at the
+       same current density: the diode is a four-stack of 136 fins (1/gm 823 Ω against 840 Ω
+       at tt), the servo's pair 128 fins and its stacked mirror 64 fins, with its currents and
+       cx four times larger so its unity gain stays near 1 MHz, and the half buffer twice the
+       replica. nvx is a stacked pair, which keeps its output conductance small. A cascode
+       under nvs was not needed, because nvs moves g by 1.6 to 2.4%. The replica bench reads
+       g_shift_pct 8.11% at tt, 7.82% at ss and 9.19% at ff (doc/runs.rst, Bias that
+       tracks), and the tuning bench puts the seed's shift of the tuning curves at -4.3, -1.6
+       and -3.4 mV at tt, ss and ff. The pump window opens at 0.207, 0.218 and 0.216 V, every
+       pump and osc row holds at every corner, and vtail's impedance with C2 at ss falls by 3
+       dB near 110 MHz as with attempt 2 (ac by hand). One pair of 12-cycle kick trains at tt
+       with the worst vector planted reads -14% against the bench's -8.1% and does not confirm
+       it, because both variants still drift after the start window (next row).
+   * - After the servo's start window closes, vtail lies 2.9 mV below its settled value at tt,
+       so the ring runs 2.6% slow 14 ns after the enable and still 1.2% slow at 100 ns, and
+       2.8% and 0.8% slow at ff. At ss it runs 4.1% fast at 14 ns and 0.7% fast at 100 ns
+       (transients of the bias and ring from zero, doc/runs.rst, Bias that tracks). The benches
+       that start from zero and read their presets at 14 to 20 ns see that offset, for
+       example 5 mV of vctrl in the tt preset of the kick trains.
+     - The servo's current falls by about 300 times at the end of the window, so the gate of
+       its mirror rises by about 0.2 V. The mirror's output copies the current that charges
+       that gate, about C·ΔV of the mirror's gate capacitance, onto cx, and vx lands near 14
+       mV above its slow operating point. The slow servo then removes it with a time constant
+       of about 0.1 µs at tt. The offset of the servo in its fast state (+2.3 mV at tt, dc) is
+       not the cause, because it has the other sign. At ss the window closes near 10 ns while
+       the servo is still slewing.
+     - Open. Attempt 1 (not taken) was a two-stage servo with a Miller capacitor, whose second
+       stage copied the mirror's diode so that the first stage's output sat at the diode's
+       level in either state. vx follows the level of the first stage's output through the
+       Miller capacitor, which moves by the same 0.2 V, and vtail fell 33 mV when the window
+       closed. Attempt 2 is in the design: the rf bypass during the window, so vbn is settled
+       when the window closes, and a start current about 300 times the slow one (2 kΩ). A
+       start current 4 times larger or 4 times smaller left the same offset or did not settle
+       within the window (transients by hand at tt). A servo whose mirror gate does not move
+       between the two states, for example a load with its own constant bias and a separate
+       start path, would remove it and has not been tried.
    * - The damping estimate from the kick trains is 1.00 without mismatch and 0.95 with the seed
        at ff, against the 1.1 that the loop design sets (kick bench, ``make kick CORNER=ff``,
        schematic). tt and ss read 1.47 and 1.36, 1.58 and 1.42.
@@ -139,15 +169,12 @@ Bias generator
        quarter, through the bias replicas' offset of the row above. At ff band 0 at the top of
        the window then still runs above 4.8 GHz, though it reaches 4.35 GHz without mismatch. At
        ss g is lower than at tt even without mismatch (0.197 against 0.259 in the kick trains).
-     - Open. The replicas' offset must fall to a few millivolts, with larger replica and
-       amplifier devices or a servo of vtail on the replica, which moves the band range and g
-       at every corner, so the osc, kick, model and loop benches all run again. Not attempted.
-   * - The model's closed-loop response at ff peaks by 1.72 dB at N = 12 without mismatch (ζ 0.84)
-       and 1.67 dB at N = 14 with the seed, against 1.5 dB (model bench at ff, model), while the
-       kick trains' damping estimate there is 1.18.
-     - Not taken apart. The estimate (g + h) / (2 √h) leaves out the loop's delay and vtail's
-       pole, which the model's response holds, and at ff h is largest.
-     - Open.
+     - Open. With attempt 3 of the bias generator (first row) the tuning bench puts the seed's
+       shift of the tuning curves at the 6.4 GHz point at -4.3, -1.6 and -3.4 mV at tt, ss
+       and ff, against 35 to 38 mV before, and the replica bench puts the 3-sigma move of g at
+       8.1, 7.8 and 9.2%. The model, kick and loop benches have not been run on
+       it, so the bandwidth at ss and the band for N = 12 at ff with the seed are not known
+       yet.
 
 
 Charge pumps

@@ -909,11 +909,13 @@ monotonic at tt, ss and ff for all 8 seeds.
 Bias that tracks
 ----------------
 
-These runs are on the branch's commit "Bias: pumps and divider biased from a filtered copy of
-vtail; vtail servoed on the replica's tail bias, slow against the loop, fast for a start window"
-and the replica bench after it, each by ``signoff sim signoff/estlock.toml BENCH --corner C --out
-build/sim_BENCH_C``, one at a time beside other workers' runs (load average 4 to 8 on the 8
-cores). Figures are from the schematic.
+These runs are on the branch's commit "Bias attempt 3: four-stack diode of 136 fins, half buffer
+at twice the replica, servo pair and mirror four times wider, stacked servo sink, and rf bypassed
+during the start window" and the tuning bench after it. Each bench ran by ``signoff sim
+signoff/estlock.toml BENCH --corner C --out build/sim_BENCH_C`` (``-j 1`` for the osc and pump
+benches), one or two ngspice processes at a time beside other workers' runs, at load averages of
+3 to 7 on the 8 cores. Figures are from the schematic. The runs of attempt 2 are in the failure
+notes under Bias generator.
 
 .. list-table::
    :header-rows: 1
@@ -922,66 +924,133 @@ cores). Figures are from the schematic.
      - tt
      - ss
      - ff
-   * - pump window (V), pump bench, 40, 45 and 33 s
-     - 0.208 to 0.6
-     - 0.214 to 0.509
-     - 0.217 to 0.6
-   * - x_p and x_i at the pump bench's centre
-     - 0.481, 0.0672
-     - 0.478, 0.0665
-     - 0.478, 0.0670
-   * - lowest and highest frequency (GHz), least overlap (%), osc bench, about 2 minutes each
-     - 2.19, 12.68, 45.0
-     - 1.29, 9.23, 42.5
-     - 4.11, 16.86, 41.3
+   * - pump window (V), pump bench, 40 to 46 s
+     - 0.207 to 0.6
+     - 0.218 to 0.501
+     - 0.216 to 0.6
+   * - trim rows, fall and rise of the DN-to-UP ratio, est_cpi and est_cpp (%), pump bench
+     - 32.8, 30.5, 32.7, 30.5
+     - 32.4, 29.9, 32.5, 30.1
+     - 32.9, 30.6, 32.8, 30.5
+   * - lowest and highest frequency (GHz), least overlap (%), osc bench, 4.1 to 4.8 minutes with both wire loads
+     - 2.19, 12.67, 45.2
+     - 1.28, 9.20, 43.6
+     - 4.12, 16.85, 41.5
    * - the same with the wire loads doubled
-     - 2.17, 11.08, 53.9
-     - 1.28, 7.92, 52.2
-     - 4.08, 15.07, 48.5
+     - 2.18, 11.06, 54.1
+     - 1.27, 7.90, 53.1
+     - 4.09, 15.06, 48.8
    * - band and vctrl at 6.4 GHz (V), slope (GHz/V), osc bench
-     - 4, 0.2992, -22.5
-     - 6, 0.2814, -21.2
-     - 0, 0.3013, -27.6
-   * - ring over vtail -25 to +25 mV at 6.4 GHz (GHz), osc bench
-     - 4.90 to 7.46, rising
-     - 5.37 to 7.19, rising
-     - 4.96 to 7.39, rising
+     - 4, 0.2982, -22.7
+     - 6, 0.2795, -21.4
+     - 0, 0.3011, -27.4
+   * - osc_tail_monotonic, osc bench
+     - 1
+     - 1
+     - 1
    * - replica bench: R at 16 MHz (Ω), ring current (µA), est_cpp (µA)
-     - 840, 297, 36.8
-     - 1840, 126, 15.1
-     - 518, 508, 63.1
+     - 823, 297, 36.8
+     - 1789, 127, 15.1
+     - 508, 509, 63.1
    * - replica bench: root sum of squares of the 3-sigma moves of g, plus and minus (%)
-     - 13.0, 14.6
-     - 13.0, 14.0
-     - 13.4, 15.5
+     - 7.39, 7.36
+     - 7.00, 6.85
+     - 8.37, 8.31
    * - replica bench: the 3-sigma worst-case vector, plus and minus (%)
-     - 13.2, -11.1
-     - 11.7, -13.7
-     - 14.2, -9.7
+     - 6.78, -8.11
+     - 6.05, -7.82
+     - 7.45, -9.19
    * - g_shift_pct (row replica_offset_gain, at most 15%)
-     - 14.57
-     - 13.99
-     - 15.53 (missed)
+     - 8.11
+     - 7.82
+     - 9.19
+   * - tuning bench: band, vctrl at 6.4 GHz without mismatch and with the seed (V)
+     - 4, 0.29786, 0.29356
+     - 7, 0.33805, 0.33645
+     - 0, 0.30038, 0.29696
+   * - seed_shift_mv
+     - -4.30
+     - -1.60
+     - -3.42
+   * - tuning bench: ring over vtail -25 to +25 mV with the seed (GHz), tail_monotonic_seed
+     - 5.20 to 7.35, 1
+     - 5.52 to 7.78, 1
+     - 5.21 to 7.27, 1
 
-The pump and osc rows hold at every corner, and replica_offset_gain holds at tt and ss and misses
-at ff by 0.5%. The replica bench finds its own 6.4 GHz point by five short transients of the bias,
-ring and their loads (band 4 at 0.2999 V at tt, band 7 at 0.3416 V at ss, band 0 at 0.3022 V at
-ff). Against the landed design the ring runs
-faster at the low end of the window, because its tails now carry 1.5 times the replica's current
-there too: the range is wider and the 6.4 GHz point lies 8 to 17 mV higher in vctrl (against the
-kick bench's presets, which are a different bench). x_p and x_i fell by 4%, because the pumps
-now mirror vtail.
+The replica bench took 3.6, 2.9 and 3.4 minutes at tt, ss and ff with two ngspice processes. Its
+largest moves of g at tt now come from the half buffer's tail (3.7%), the diode's upper device
+(3.0%), the servo's pair (2.5% each), nvs (2.4%), the half buffer's loads (1.9% each) and the
+servo's mirror (1.2 to 1.7% each). The replica and the amplifier move g by less than 0.01%. The
+tuning bench took 5.7, 4.4 and 4.6 minutes at tt, ss and ff with one ngspice process. It reads the
+seed from the corner's header (seed 1 in these runs, as the loop benches do through the same
+library) and builds its deck from est_core's instances in their order. A check by hand at tt
+printed the same delvtrand for nvs, nvd1, nsa and nsm4 of the bias, nup1 of both pumps, the first
+ring cell's tail and the third's pair, and a divide-by-2 device in the tuning bench's deck as in
+the core deck of the loop benches.
 
-The replica bench took 2.4, 2.6 and 3.2 minutes at tt, ss and ff beside the other runs. Of its moves of g, the largest
-come from the diode's upper device (6.2%), the servo's pair and mirror (4 to 5%), the half
-buffer's tail and loads (3 to 5%) and nvs (2.5%). The replica itself and the amplifier move g by
-less than 0.01%, because their offset is taken out by the loop together with the ring. The pair,
-mirror, half buffer and nvs act through nvs's output conductance, which is part of the loop
-resistor and follows vbp.
+Start-up. A transient of est_bias, est_ring, est_div2, est_d2c and the clock load from zero,
+with the enable rising at 0.5 ns and vctrl at the tuning bench's 6.4 GHz point, ran from a script
+in build/ (100 ns at a 3 ps step, 2 ps at ff; 1.7, 1.5 and 2.7 minutes). The frequency over the
+1.5 ns before each time, against the operating point's 6.40 GHz:
 
-The divider and capture benches do not instantiate est_bias and were not run. The kick train
-pair that should confirm the worst vector at tt, the osc bench with the mismatch seed, and the
-kick, model and loop benches on this design were not run.
+.. list-table::
+   :header-rows: 1
+
+   * - after the enable
+     - tt
+     - ss
+     - ff
+   * - 14 ns (GHz)
+     - 6.238
+     - 6.663
+     - 6.227
+   * - 20 ns (GHz)
+     - 6.238
+     - 6.501
+     - 6.241
+   * - 100 ns (GHz)
+     - 6.329
+     - 6.447
+     - 6.354
+   * - vtail - vamp at 14 ns and 100 ns (mV), against -0.4 mV at tt at the operating point
+     - -3.3, -1.9
+     - 0.0, -3.6
+     - -3.3, -1.1
+
+The frequency is not flat within 0.05% by 14 ns at any corner. At tt and ff the kick of the
+servo's mirror gate leaves vtail about 3 mV low when the window closes, and at ss the servo is
+still slewing when the window closes at about 10 ns. The failure notes give the cause.
+
+Kick trains. One pair of 12-cycle trains at ±50 ps at tt, without mismatch and with the replica
+bench's 3-sigma vector of the minus sign planted (the bench's worst, -8.11%), ran by hand from a
+scratch command bench in build/ through ``signoff sim``, with train_deck and find_preset of the
+bench library run one ngspice process at a time (30 minutes at a load average of 2 to 6). The
+presets at 20 ns found band 4 at 0.29281 V (6.391 GHz) and 0.28304 V (6.398 GHz). The gains read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - train
+     - g_first, UP and DN
+     - g_steady, UP and DN
+     - h, UP and DN
+   * - without mismatch
+     - 0.279, 0.178
+     - 0.300, 0.176
+     - 0.0259, -0.0140
+   * - worst vector
+     - 0.172, 0.224
+     - 0.175, 0.233
+     - 0.0021, 0.0128
+
+The means of the two signs fall from 0.238 to 0.204 (-14.3%), and half the difference of the two
+trains' first advances from 11.43 to 9.88 ps (-13.6%), against the replica bench's -8.11%. The pair
+does not confirm the replica figure. Both variants drift as their servos settle (the UP and DN
+gains of one variant differ by 1.3 to 1.7 times, in opposite senses, and the DN train without
+mismatch reads a negative h, so pair_gains refused the pair), and the two presets lie 9.8 mV apart
+in vctrl against the 6.3 mV of the replica bench at dc, so the trains do not run at the same
+ring current. A rerun from the operating point was tried and stopped, because the core deck with
+the phase detector found no operating point.
 
 Runs of changes that were not landed
 ------------------------------------
