@@ -988,6 +988,11 @@ printed the same delvtrand for nvs, nvd1, nsa and nsm4 of the bias, nup1 of both
 ring cell's tail and the third's pair, and a divide-by-2 device in the tuning bench's deck as in
 the core deck of the loop benches.
 
+The seed's draws for the bias generator's 25 analog devices, printed from the core deck of the
+loop benches at tt, weighted by the replica bench's slope of g for each device at each corner,
+sum to a move of g of -3.5, -3.1 and -4.1% at tt, ss and ff. This is a linear estimate, not a run
+with the seed.
+
 Start-up. A transient of est_bias, est_ring, est_div2, est_d2c and the clock load from zero,
 with the enable rising at 0.5 ns and vctrl at the tuning bench's 6.4 GHz point, ran from a script
 in build/ (100 ns at a 3 ps step, 2 ps at ff; 1.7, 1.5 and 2.7 minutes). The frequency over the
