@@ -72,7 +72,7 @@ ikick 0 op pulse(0 100u 5p 5p 5p 20p)
 * latch to one state and the ring and bias near the window centre.
 .nodeset v(xdiv2.mp)=0.6 v(xdiv2.mn)=0.2 v(hp)=0.6 v(hn)=0.2
 .nodeset v(op)=0.45 v(on)=0.45 v(vbn)=0.37 v(vtail)=0.37 v(vbp)=0.30
-.nodeset v(xbias.vamp)=0.37 v(xbias.vx)=0.55 v(xbias.vsm)=0.57 v(xbias.ssrc)=0.25
+.nodeset v(xbias.vamp)=0.37 v(xbias.vx)=0.42 v(xbias.vsm)=0.43 v(xbias.ssrc)=0.14 v(xbias.vtr)=0.35
 
 .control
 set wr_singlescale

@@ -37,45 +37,58 @@ Nbi vbp vdd btail vss nmos_slvt l=80n nfin=64 $ pair device fully on, twice the 
 Nbt btail vamp vss vss nmos_lvt l=80n nfin=64 $ twice the replica tail
 cw_btail btail vss {cwire}
 
-* tail buffer
+* tail buffer and its copy
 * The ring's tails and both pumps hang on vtail, so an offset of the replicas moves their
 * currents together. The diode's 1/gm is the loop resistor. It is a four-stack of 136 fins,
 * which keeps the resistance of one 32-fin diode and halves the move of g that its offset causes.
+* vtail has no servo of its own. A copy of the buffer on vtr is servoed onto vamp, and nvx takes
+* its gate from that servo, so vtail settles as fast as the copy and the loop sees the diode alone
+* at every frequency.
 Nvs vtail vbp vdd vdd pmos_slvt l=80n nfin=28 $ 1.75 of the diode's current, nvx sinks the rest
 Nvd1 vtail vtail vd1 vss nmos_lvt l=80n nfin=136 $ four-stack, 1/gm near 0.83 k
 Nvd2 vd1 vtail vd2 vss nmos_lvt l=80n nfin=136 $ four-stack, 1/gm near 0.83 k
 Nvd3 vd2 vtail vd3 vss nmos_lvt l=80n nfin=136 $ four-stack, 1/gm near 0.83 k
 Nvd4 vd3 vtail vss vss nmos_lvt l=80n nfin=136 $ four-stack, 1/gm near 0.83 k
-Nvx1 vtail vx vxm vss nmos_lvt l=80n nfin=8 $ servo sink, stacked so its conductance stays small
-Nvx2 vxm vx vss vss nmos_lvt l=80n nfin=8 $ servo sink, stacked so its conductance stays small
+Nvx1 vtail vx vxm vss nmos_lvt l=80n nfin=32 $ sink under the servo, stacked so its conductance stays small
+Nvx2 vxm vx vxn vss nmos_lvt l=80n nfin=32 $ sink under the servo, stacked so its conductance stays small
+Nvx3 vxn vx vss vss nmos_lvt l=80n nfin=32 $ sink under the servo, stacked so its conductance stays small
+Nws vtr vbp vdd vdd pmos_slvt l=80n nfin=28 $ copy of nvs
+Nwd1 vtr vtr wd1 vss nmos_lvt l=80n nfin=136 $ copy of the diode
+Nwd2 wd1 vtr wd2 vss nmos_lvt l=80n nfin=136 $ copy of the diode
+Nwd3 wd2 vtr wd3 vss nmos_lvt l=80n nfin=136 $ copy of the diode
+Nwd4 wd3 vtr vss vss nmos_lvt l=80n nfin=136 $ copy of the diode
+Nwx1 vtr vx wxm vss nmos_lvt l=80n nfin=32 $ copy of nvx
+Nwx2 wxm vx wxn vss nmos_lvt l=80n nfin=32 $ copy of nvx
+Nwx3 wxn vx vss vss nmos_lvt l=80n nfin=32 $ copy of nvx
 cw_vd1 vd1 vss {cwire}
 cw_vd2 vd2 vss {cwire}
 cw_vd3 vd3 vss {cwire}
 cw_vxm vxm vss {cwire}
+cw_vxn vxn vss {cwire}
+cw_vtr vtr vss {cwire}
+cw_wd1 wd1 vss {cwire}
+cw_wd2 wd2 vss {cwire}
+cw_wd3 wd3 vss {cwire}
+cw_wxm wxm vss {cwire}
+cw_wxn wxn vss {cwire}
 
-* servo of vtail on vamp
-* A slow transconductor integrates vtail - vamp on cx, so vtail follows the replica's tail bias
-* at dc while the loop sees the diode alone (unity gain near 1 mhz against a crossover near
-* 16 mhz). Its current is raised for the first few ns after the enable, so the bias settles
-* within that window.
-Nsa vsm vtail ssrc vss nmos_lvt l=80n nfin=128 $ 2.7 mv sigma; lvt keeps ssrc low, so vx can sit near vtail
+* servo of vtr on vamp
+* The servo is outside the loop's path, so it can be fast and needs no start-up state.
+Nsa vsm vtr ssrc vss nmos_lvt l=80n nfin=128 $ 2.7 mv sigma; lvt keeps ssrc low, so vx can sit near vtr
 Nsb vx vamp ssrc vss nmos_lvt l=80n nfin=128 $ matches nsa
 Nsm1 vsm vsm sma vdd pmos_lvt l=80n nfin=64 $ mirror load, stacked for gain, 3.8 mv sigma
 Nsm2 sma vsm vdd vdd pmos_lvt l=80n nfin=64 $ mirror load, stacked for gain, 3.8 mv sigma
 Nsm3 vx vsm smb vdd pmos_lvt l=80n nfin=64 $ mirror load, stacked for gain, 3.8 mv sigma
 Nsm4 smb vsm vdd vdd pmos_lvt l=80n nfin=64 $ mirror load, stacked for gain, 3.8 mv sigma
-rslow ssrc vss {1.25meg*rscale} $ about 200 na, sets the slow unity gain with cx
-rfast ssrc sfast {2k*rscale} $ about 60 ua while starting, so the servo settles within the start window
-Nsf sfast edb vss vss nmos_lvt l=20n nfin=8 $ start switch, well below rfast
-cx vx vss {120f*cscale} $ integrator of the servo
+rs ssrc vss {7k*rscale} $ about 20 ua, unity gain near 75 mhz with cx at tt
+cx vx vss {120f*cscale} $ dominant pole of the servo
 cw_vsm vsm vss {cwire}
 cw_sma sma vss {cwire}
 cw_smb smb vss {cwire}
 cw_vx vx vss {cwire}
 cw_ssrc ssrc vss {cwire}
-cw_sfast sfast vss {cwire}
 
-* start window, about 7 ns after the enable rises at tt
+* start window for the rf bypass, about 7 ns after the enable rises at tt
 rd en ed {1meg*rscale} $ with cd, 10 ns
 cd ed vss {10f*cscale} $ with rd, 10 ns
 Nen edb ed vss vss nmos_lvt l=20n nfin=1 $ static inverter, minimum
@@ -89,13 +102,14 @@ cw_edb edb vss {cwire}
 * settled when the window closes.
 rf vtail vbn {10k*rscale} $ 8 mhz with cf
 cf vbn vss {0.2p*cscale} $ holds the mirror gates through a pump edge
-Nfn vtail edb vbn vss nmos_lvt l=20n nfin=2 $ start bypass of rf
-Nfp vtail ed vbn vdd pmos_lvt l=20n nfin=2 $ start bypass of rf
+Nfn vtail edb vbn vss nmos_slvt l=20n nfin=16 $ start bypass of rf, slvt and wide for drive at mid-rail
+Nfp vtail ed vbn vdd pmos_slvt l=20n nfin=16 $ start bypass of rf, slvt and wide for drive at mid-rail
 
 * off state
 Nva vamp enb vss vss nmos_lvt l=20n nfin=2 $ holds vamp at vss while disabled
 Nvn vbn enb vss vss nmos_lvt l=20n nfin=2 $ holds vbn at vss while disabled
 Nvt vtail enb vss vss nmos_lvt l=20n nfin=2 $ holds vtail at vss while disabled
+Nvr vtr enb vss vss nmos_lvt l=20n nfin=2 $ holds vtr at vss while disabled
 Nvo vx enb vss vss nmos_lvt l=20n nfin=1 $ servo sink off while disabled
 Nvp vbp en vdd vdd pmos_lvt l=20n nfin=2 $ lifts vbp to vdd while disabled
 .ends
