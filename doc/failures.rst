@@ -111,7 +111,7 @@ Bias generator
        vtail and with it both pump currents settle 2 to 3 mV away (3.7% of est_cpp's current
        for the servo pair's 15.9 mV at tt, dc run of the replica bench).
 
-       Attempt 3 is in the design. Every device whose offset moves g was made larger at the
+       Attempt 3 is kept. Every device whose offset moves g was made larger at the
        same current density: the diode is a four-stack of 136 fins (1/gm 823 Ω against 840 Ω
        at tt), the servo's pair 128 fins and its stacked mirror 64 fins, with its currents and
        cx four times larger so its unity gain stays near 1 MHz, and the half buffer twice the
@@ -124,6 +124,12 @@ Bias generator
        dB near 110 MHz as with attempt 2 (ac by hand). One pair of 12-cycle kick trains at tt
        with the worst vector planted reads -14% against the bench's -8.1% and does not confirm
        it, because both variants still drift after the start window (next row).
+
+       Attempt 4 keeps these sizes and moves the servo onto a copy of the tail buffer (next
+       row), so the copy's nws, diode and sink now count as well. The replica bench reads
+       g_shift_pct 8.03%, 6.80% and 8.56% at tt, ss and ff, the tuning bench puts the seed's
+       shift at -1.49, -1.12 and 0.19 mV, and the pump window opens at 0.198, 0.194 and
+       0.212 V (doc/runs.rst, Bias that tracks).
    * - After the servo's start window closes, vtail lies 2.9 mV below its settled value at tt,
        so the ring runs 2.6% slow 14 ns after the enable and still 1.2% slow at 100 ns, and
        2.8% and 0.8% slow at ff. At ss it runs 4.1% fast at 14 ns and 0.7% fast at 100 ns
@@ -137,16 +143,36 @@ Bias generator
        of about 0.1 µs at tt. The offset of the servo in its fast state (+2.3 mV at tt, dc) is
        not the cause, because it has the other sign. At ss the window closes near 10 ns while
        the servo is still slewing.
-     - Open. Attempt 1 (not taken) was a two-stage servo with a Miller capacitor, whose second
+     - Attempt 1 (not taken) was a two-stage servo with a Miller capacitor, whose second
        stage copied the mirror's diode so that the first stage's output sat at the diode's
        level in either state. vx follows the level of the first stage's output through the
        Miller capacitor, which moves by the same 0.2 V, and vtail fell 33 mV when the window
-       closed. Attempt 2 is in the design: the rf bypass during the window, so vbn is settled
-       when the window closes, and a start current about 300 times the slow one (2 kΩ). A
-       start current 4 times larger or 4 times smaller left the same offset or did not settle
-       within the window (transients by hand at tt). A servo whose mirror gate does not move
-       between the two states, for example a load with its own constant bias and a separate
-       start path, would remove it and has not been tried.
+       closed. Attempt 2 (replaced) added the rf bypass during the window and a start current
+       about 300 times the slow one (2 kΩ). A start current 4 times larger or 4 times smaller
+       left the same offset or did not settle within the window (transients by hand at tt).
+
+       Attempt 3 is in the design. A slow servo that acts on vtail must leave its start state with
+       its integrator at the settled value to within about 60 µV of vtail, because the ring moves
+       by about 0.8% a mV of vtail, so the servo was taken off vtail. A copy of the tail buffer
+       (nws, the four-stack nwd and the sink nwx, at the same sizes) on its own node vtr is servoed
+       onto vamp by the same transconductor at a fixed 20 µA (7 kΩ tail, cx 120 fF, unity gain near
+       75 MHz at tt), and the main buffer's sink nvx, now a three-stack of 32 fins like its copy,
+       takes its gate from that servo. Without mismatch vtail equals vtr at dc, it settles as fast
+       as the copy, the loop sees the diode alone at every frequency, and there is no slow state to
+       leave. The rf bypass was made wide and slvt (16 fins), because at ss vbn lagged vtail by 5
+       mV when the window closed and then drew vtail down through rf. Half-size dummies on the
+       bypass switches and a switch that tied vtail to vtr during the window were tried and not
+       kept (transients by hand at ss): the dummies left vbn's step at the window's end unchanged,
+       and with the tie the servo, loaded by C2, overshot by 21 mV at 8 ns. The ring is now within
+       0.05% of its settled frequency from 10 ns at tt and ff. At ss it is 0.22% slow at 14 ns and
+       0.10% slow at 20 ns and within 0.05% from about 23 ns, because vtail approaches with the
+       diode's time constant on C2 and vbn still lies 1.8 mV below vtail when the window closes
+       (doc/runs.rst, Bias that tracks). At the top of the control window (vctrl 0.38 V), where the
+       diode conducts least, the ring is 0.21% slow at 14 ns at tt and 1.69% slow at ss, still
+       0.20% slow at 25 ns, while the bottom of the window and ff are within 0.05% from 10 to 12
+       ns. That residue at ss, and at tt at the window's top, is open. Taking vbn from a second
+       copy of the buffer would keep rf's current off vtail, but the pumps would then follow the
+       copy's mismatch, which the planted fault pump_bias_from_replica shows to cost g.
    * - The damping estimate from the kick trains is 1.00 without mismatch and 0.95 with the seed
        at ff, against the 1.1 that the loop design sets (kick bench, ``make kick CORNER=ff``,
        schematic). tt and ss read 1.47 and 1.36, 1.58 and 1.42.

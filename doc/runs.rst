@@ -909,13 +909,13 @@ monotonic at tt, ss and ff for all 8 seeds.
 Bias that tracks
 ----------------
 
-These runs are on the branch's commit "Bias attempt 3: four-stack diode of 136 fins, half buffer
-at twice the replica, servo pair and mirror four times wider, stacked servo sink, and rf bypassed
-during the start window" and the tuning bench after it. Each bench ran by ``signoff sim
-signoff/estlock.toml BENCH --corner C --out build/sim_BENCH_C`` (``-j 1`` for the osc and pump
-benches), one or two ngspice processes at a time beside other workers' runs, at load averages of
-3 to 7 on the 8 cores. Figures are from the schematic. The runs of attempt 2 are in the failure
-notes under Bias generator.
+These runs are on the branch's commit "Bias attempt 4: a copy of the tail buffer servoed onto vamp
+sets the gate of the main buffer's sink, the servo runs at a fixed 20 uA with no start state, and
+the rf bypass is wide and slvt", with the replica bench's six secant steps. Each bench ran by
+``signoff sim signoff/estlock.toml BENCH --corner C --out build/sim4_BENCH_C`` (``-j 1`` for the
+osc and pump benches), one or two ngspice processes at a time, at load averages of 0.6 to 4.6 on
+the 8 cores. Figures are from the schematic. The runs of attempts 2 and 3 are in the failure notes
+under Bias generator.
 
 .. list-table::
    :header-rows: 1
@@ -924,113 +924,183 @@ notes under Bias generator.
      - tt
      - ss
      - ff
-   * - pump window (V), pump bench, 40 to 46 s
-     - 0.207 to 0.6
-     - 0.218 to 0.501
-     - 0.216 to 0.6
+   * - pump window (V), pump bench, 37 to 43 s
+     - 0.198 to 0.6
+     - 0.194 to 0.555
+     - 0.212 to 0.6
    * - trim rows, fall and rise of the DN-to-UP ratio, est_cpi and est_cpp (%), pump bench
-     - 32.8, 30.5, 32.7, 30.5
-     - 32.4, 29.9, 32.5, 30.1
+     - 32.8, 30.4, 32.7, 30.4
+     - 32.4, 29.9, 32.4, 30.1
      - 32.9, 30.6, 32.8, 30.5
-   * - lowest and highest frequency (GHz), least overlap (%), osc bench, 4.1 to 4.8 minutes with both wire loads
-     - 2.19, 12.67, 45.2
-     - 1.28, 9.20, 43.6
-     - 4.12, 16.85, 41.5
+   * - lowest and highest frequency (GHz), least overlap (%), osc bench, 3.8 to 4.5 minutes with both wire loads
+     - 2.24, 12.67, 43.3
+     - 1.36, 9.24, 37.7
+     - 4.16, 16.85, 40.6
    * - the same with the wire loads doubled
-     - 2.18, 11.06, 54.1
-     - 1.27, 7.90, 53.1
-     - 4.09, 15.06, 48.8
+     - 2.22, 11.07, 52.0
+     - 1.35, 7.93, 46.4
+     - 4.13, 15.06, 47.7
    * - band and vctrl at 6.4 GHz (V), slope (GHz/V), osc bench
-     - 4, 0.2982, -22.7
-     - 6, 0.2795, -21.4
-     - 0, 0.3011, -27.4
+     - 4, 0.2991, -22.1
+     - 6, 0.2838, -20.1
+     - 0, 0.3008, -27.3
    * - osc_tail_monotonic, osc bench
      - 1
      - 1
      - 1
    * - replica bench: R at 16 MHz (Ω), ring current (µA), est_cpp (µA)
-     - 823, 297, 36.8
-     - 1789, 127, 15.1
-     - 508, 509, 63.1
+     - 825, 296, 36.7
+     - 1824, 124, 14.8
+     - 512, 509, 63.1
    * - replica bench: root sum of squares of the 3-sigma moves of g, plus and minus (%)
-     - 7.39, 7.36
-     - 7.00, 6.85
-     - 8.37, 8.31
+     - 7.47, 7.80
+     - 6.49, 6.80
+     - 7.85, 8.15
    * - replica bench: the 3-sigma worst-case vector, plus and minus (%)
-     - 6.78, -8.11
-     - 6.05, -7.82
-     - 7.45, -9.19
+     - 8.03, -7.20
+     - 6.42, -6.78
+     - 8.56, -7.32
    * - g_shift_pct (row replica_offset_gain, at most 15%)
-     - 8.11
-     - 7.82
-     - 9.19
+     - 8.03
+     - 6.80
+     - 8.56
    * - tuning bench: band, vctrl at 6.4 GHz without mismatch and with the seed (V)
-     - 4, 0.29786, 0.29356
-     - 7, 0.33805, 0.33645
-     - 0, 0.30038, 0.29696
+     - 4, 0.29852, 0.29703
+     - 7, 0.34521, 0.34409
+     - 0, 0.30000, 0.30019
    * - seed_shift_mv
-     - -4.30
-     - -1.60
-     - -3.42
+     - -1.49
+     - -1.12
+     - 0.19
    * - tuning bench: ring over vtail -25 to +25 mV with the seed (GHz), tail_monotonic_seed
-     - 5.20 to 7.35, 1
-     - 5.52 to 7.78, 1
-     - 5.21 to 7.27, 1
+     - 5.31 to 7.37, 1
+     - 5.59 to 7.76, 1
+     - 5.29 to 7.30, 1
 
-The replica bench took 3.6, 2.9 and 3.4 minutes at tt, ss and ff with two ngspice processes. Its
-largest moves of g at tt now come from the half buffer's tail (3.7%), the diode's upper device
-(3.0%), the servo's pair (2.5% each), nvs (2.4%), the half buffer's loads (1.9% each) and the
-servo's mirror (1.2 to 1.7% each). The replica and the amplifier move g by less than 0.01%. The
-tuning bench took 5.7, 4.4 and 4.6 minutes at tt, ss and ff with one ngspice process. It reads the
-seed from the corner's header (seed 1 in these runs, as the loop benches do through the same
-library) and builds its deck from est_core's instances in their order. A check by hand at tt
-printed the same delvtrand for nvs, nvd1, nsa and nsm4 of the bias, nup1 of both pumps, the first
-ring cell's tail and the third's pair, and a divide-by-2 device in the tuning bench's deck as in
-the core deck of the loop benches.
+The replica bench took 2.3, 4.3 and 5.4 minutes at tt, ss and ff with two ngspice processes, and
+now plants 34 devices, the buffer's copy among them. Its largest moves of g at tt come from the
+diode's upper device (3.8%), the copy's nws (3.3%), the half buffer's tail (2.7%), nvs (2.3%),
+the servo's pair (1.9% each) and the half buffer's loads (1.4% each). The first ff run stopped
+with no vctrl within 0.2% of 6.4 GHz after three secant steps (6.368 GHz at 0.3026 V), so the
+bench now takes up to six. The tuning bench took 3.7 to 4.4 minutes a corner with one ngspice
+process.
 
-The seed's draws for the bias generator's 25 analog devices, printed from the core deck of the
-loop benches at tt, weighted by the replica bench's slope of g for each device at each corner,
-sum to a move of g of -3.5, -3.1 and -4.1% at tt, ss and ff. This is a linear estimate, not a run
-with the seed.
+On attempt 3, the seed's draws for the bias generator's 25 analog devices, printed from the core
+deck of the loop benches at tt, weighted by the replica bench's slope of g for each device at each
+corner, sum to a move of g of -3.5, -3.1 and -4.1% at tt, ss and ff. This is a linear estimate, not
+a run with the seed.
 
-Start-up. A transient of est_bias, est_ring, est_div2, est_d2c and the clock load from zero,
-with the enable rising at 0.5 ns and vctrl at the tuning bench's 6.4 GHz point, ran from a script
-in build/ (100 ns at a 3 ps step, 2 ps at ff; 1.7, 1.5 and 2.7 minutes). The frequency over the
-1.5 ns before each time, against the operating point's 6.40 GHz:
+Start-up. A transient of est_bias, est_ring, est_div2, est_d2c and the clock load from zero, with
+the enable rising at 0.5 ns and vctrl forced at the replica bench's 6.4 GHz point (band 4 at
+0.29990 V, band 7 at 0.34700 V, band 0 at 0.30131 V), ran from a script in build/ (100 ns at a 3 ps
+step, 2 ps at ff; 1.6, 1.5 and 2.6 minutes at a load average near 1.8). The frequency over the 1.5
+ns before each time, against its mean from 30 to 100 ns (6.3855, 6.3844 and 6.3858 GHz, 0.1 to 0.3%
+below the replica bench's short reading at the same vctrl):
 
 .. list-table::
    :header-rows: 1
 
-   * - after the enable
+   * - time
      - tt
      - ss
      - ff
-   * - 14 ns (GHz)
-     - 6.238
-     - 6.663
-     - 6.227
-   * - 20 ns (GHz)
-     - 6.238
-     - 6.501
-     - 6.241
-   * - 100 ns (GHz)
-     - 6.329
-     - 6.447
-     - 6.354
-   * - vtail - vamp at 14 ns and 100 ns (mV), against -0.4 mV at tt at the operating point
-     - -3.3, -1.9
-     - 0.0, -3.6
-     - -3.3, -1.1
+   * - 10 ns
+     - +0.04%
+     - -0.97%
+     - +0.01%
+   * - 14 ns
+     - +0.02%
+     - -0.22%
+     - +0.01%
+   * - 20 ns
+     - 0.00%
+     - -0.10%
+     - 0.00%
+   * - 25 ns
+     - +0.01%
+     - -0.03%
+     - 0.00%
+   * - 50 ns
+     - 0.00%
+     - 0.00%
+     - 0.00%
+   * - 100 ns
+     - -0.01%
+     - +0.01%
+     - 0.00%
 
-The frequency is not flat within 0.05% by 14 ns at any corner. At tt and ff the kick of the
-servo's mirror gate leaves vtail about 3 mV low when the window closes, and at ss the servo is
-still slewing when the window closes at about 10 ns. The failure notes give the cause.
+From 30 ns on, the figures scatter by ±0.015% about the mean at every corner, which is the
+reading's own spread over 1.5 ns. At tt and ff the ring is within 0.05% from 10 ns. At ss it
+reaches 0.05% near 23 ns: vtail approaches its value with the diode's time constant on C2 and the
+ring's gates, and vbn lies 1.8 mV below vtail when the window closes at about 12 ns, so rf draws
+vtail down by about 0.3 mV until vbn catches up. vtr, the servoed copy, is within 40 µV of its
+final value at 14 ns. The same run on attempt 3 read 6.238, 6.663 and 6.227 GHz at 14 ns
+against a settled 6.40 GHz and still drifted at 100 ns (failure notes).
 
-Kick trains. One pair of 12-cycle trains at ±50 ps at tt, without mismatch and with the replica
-bench's 3-sigma vector of the minus sign planted (the bench's worst, -8.11%), ran by hand from a
-scratch command bench in build/ through ``signoff sim``, with train_deck and find_preset of the
-bench library run one ngspice process at a time (30 minutes at a load average of 2 to 6). The
-presets at 20 ns found band 4 at 0.29281 V (6.391 GHz) and 0.28304 V (6.398 GHz). The gains read:
+The same deck at the ends of the control window (vctrl 0.22 and 0.38 V in the same bands, 40 ns
+runs, against the mean of the readings at 30 and 40 ns) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - time
+     - tt, 0.22 V
+     - tt, 0.38 V
+     - ss, 0.22 V
+     - ss, 0.38 V
+     - ff, 0.22 V
+     - ff, 0.38 V
+   * - settled (GHz)
+     - 8.034
+     - 4.228
+     - 9.238
+     - 5.522
+     - 8.108
+     - 4.137
+   * - 14 ns
+     - +0.01%
+     - -0.21%
+     - +0.01%
+     - -1.69%
+     - 0.00%
+     - 0.00%
+   * - 20 ns
+     - -0.01%
+     - -0.02%
+     - 0.00%
+     - -0.58%
+     - 0.00%
+     - -0.01%
+   * - 25 ns
+     - +0.01%
+     - 0.00%
+     - -0.01%
+     - -0.20%
+     - 0.00%
+     - -0.01%
+
+At 0.38 V the ring's current and the diode's conductance are lowest, so vtail and vbn approach
+most slowly. At ss vtr is within 60 µV of its final value at 14 ns while vtail is 1.2 mV and vbn
+4.9 mV low, and the ring is not yet settled at 30 ns (the 30 and 40 ns readings differ by
+0.07%). These six runs overlapped the fault's ff replica run below, so up to four ngspice
+processes of this branch ran at once.
+
+vtail's impedance with C2 and the ring (ac at the same points) is 828, 1851 and 513 Ω at 1 MHz
+and falls by 3 dB near 316, 112 and 631 MHz, so at ss it stays about 9 times the crossover, as
+with attempt 3.
+
+Planted fault. tests/faults/pump_bias_from_replica.patch, which filters vbn from vamp instead of
+vtail, was applied with ``patch -p1`` to a scratch copy of the worktree, and the replica bench ran
+there by ``signoff sim`` at each corner (4.5 minutes a corner, load average near 1.5). It reads
+g_shift_pct 32.9%, 46.9% and 28.8% at tt, ss and ff, so replica_offset_gain fails at every
+corner. On attempt 3 the same slip read 18.2% at tt.
+
+Kick trains, on attempt 3. One pair of 12-cycle trains at ±50 ps at tt, without mismatch and with
+the replica bench's 3-sigma vector of the minus sign planted (the bench's worst, -8.11%), ran by
+hand from a scratch command bench in build/ through ``signoff sim``, with train_deck and
+find_preset of the bench library run one ngspice process at a time (30 minutes at a load average of
+2 to 6). The presets at 20 ns found band 4 at 0.29281 V (6.391 GHz) and 0.28304 V (6.398 GHz). The
+gains read:
 
 .. list-table::
    :header-rows: 1
