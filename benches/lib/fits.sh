@@ -128,7 +128,8 @@ fit bias and pumps, $variant
 .include $SIGNOFF_HEADER
 $seed_option
 .include cells_$variant.spice
-.option rshunt=1e10
+* KLU, because at ff the default solver loses the trim sweep
+.option rshunt=1e10 klu
 
 vdd vdd 0 {vdd}
 ven ens 0 {vdd}
@@ -187,10 +188,6 @@ $(pump_currents dn)
 option rshunt=1e9
 dc vcode 0.5 31.5 1
 wrdata fit_bias_${variant}_trim_on.txt i(vforce)
-alter vdn dc = 0
-alter vdnb dc = $vdd
-dc vcode 0.5 31.5 1
-wrdata fit_bias_${variant}_trim_off.txt i(vforce)
 .endc
 .end
 EOF
@@ -223,17 +220,19 @@ fit_bias() {
         printf "prop_rest_slope = %.6g\nprop_rest_offset_v = %.6g\n", slope, (sy - slope * sx) / n }' \
         "$tag"_rest.txt >> "$tag.values" || fail "$variant: no rest of vtail in ${tag}_rest.txt"
 
-    # dn ratio of codes -16 .. 15 against code 0, with dn on less dn off; step j of the sweeps
-    # sets the code j xor j/2, unsigned
-    paste "$tag"_trim_on.txt "$tag"_trim_off.txt | awk 'NF >= 4 && $1 + 0 == $1 {
+    # dn ratio of codes -16 .. 15 against code 0, with dn on less the idle current; step j of the
+    # sweep sets the code j xor j/2, unsigned. The idle current is taken once, because with both
+    # halves steered into the dumps it is a nanoampere of leakage against microamperes, and its own
+    # sweep over the codes loses its operating point at ff.
+    awk -v idle="$idle_cpi" 'NF >= 2 && $1 + 0 == $1 {
         g = 0; w = 1
         for (k = 0; k < 5; k++) { g += w * ((int(n / w) + int(n / (2 * w))) % 2); w *= 2 }
-        d[g] = $2 - $4; n++ } END {
+        d[g] = $2 - idle; n++ } END {
         if (n != 32 || d[0] == 0) exit 1
         line = "trim_ratios ="
         for (c = -16; c <= 15; c++)
             line = line sprintf(" %.5f", d[(c + 32) % 32] / d[0])
-        print line }' >> "$tag.values" || fail "$variant: no trim sweep in ${tag}_trim_on.txt"
+        print line }' "$tag"_trim_on.txt >> "$tag.values" || fail "$variant: no trim sweep in ${tag}_trim_on.txt"
 }
 
 # hold level at dc, and its time constant from a release of vctrl at the window's low edge
