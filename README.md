@@ -22,18 +22,22 @@ that nulls the static phase error.
                     control logic est_ctrl (reference clock): band search, lock, trim, registers
 ```
 
-Every analog block is a transistor circuit. The whole loop locks at tt, ss and ff in the loop bench,
-which runs in two parts: a settling run in which one behavioural oscillator and divider, fitted to the
-transistor ring at that corner and seed, replaces the ring and the dividers, and ten reference
-cycles of the whole transistor deck after the same 100 ps step. Before the two runs the bench fits
-the loop model at its preset and starts both at the trim code and vctrl that the model locks at.
-The model bench fits the model to the block benches at each corner and runs its cold starts and
-closed-loop response, and the kick bench measures the proportional and integral gains at every
-corner. The model, kick, replica and monitor benches cost too much for the sign-off run and run as
-make targets. The model's agreement with the transistors, its bandwidth at ss and range at ff with
-the mismatch seed, the jitter estimate, the logic's stock flow and a bias generator whose offset
-leaves the loop gain and the tuning curves in place are not finished. Every unmet row and every
-missing part is listed in `signoff/pending`.
+Every analog block is a transistor circuit. Both pumps steer their currents between the output and
+a dump node held at the output's voltage, and every pump switch pair is driven by pulses of equal
+width, so neither pump leaves charge at zero skew and the trim settles near its centre. The pumps
+and est_div2 mirror a filtered copy of vtail, the node on which the ring's tails hang. A copy of the
+tail buffer is servoed onto the replica's tail bias and sets the sink of the real buffer, so vtail
+follows the replica without a servo on the loop's own node, and a bias offset moves neither the
+loop gain nor the tuning curves by much.
+
+The whole loop locks at tt, ss and ff in the loop bench, which runs in two parts: a settling run in
+which one behavioural oscillator and divider, fitted to the transistor ring at that corner and
+seed, replaces the ring and the dividers, and the whole transistor deck released in the model's
+lock, which holds lock for its spur and then takes the same 100 ps step for ten cycles. The model
+bench is the same script: it fits the model to the block benches at each corner, reads the kick
+gains from its own trains, and runs the cold starts and closed-loop responses. Every bench runs in
+the sign-off run at the drawn wire load; the doubled-wire reruns of the model and monitor benches
+run as make targets. Every unmet row and every missing part is listed in `signoff/pending`.
 
 ## Results
 
@@ -89,8 +93,9 @@ ASAP7 kit under `$PDK_ROOT`. `make test` stops with a message where one of them 
 
 Other targets: `make loop-full CORNER=tt` runs the whole transistor loop for the settling run's
 length (outside CI; 180 minutes beside other runs, locked at tt, doc/runs.rst), `make model` builds the loop model with the Verilated
-control logic (`build/bin/estmodel`), `make model-bench`, `make kick`, `make replica` and
-`make monitor` run those benches at one corner outside CI (`CORNER=tt` by default), `make osc` runs the oscillator bench at one corner,
+control logic (`build/bin/estmodel`), `make model-bench`, `make replica`,
+`make monitor` and `make osc` run those benches at one corner (`CORNER=tt` by default), `make model-wire2x` and
+`make monitor-wire2x` run the model and monitor benches with every wire load doubled,
 `make behav` runs the loop with behavioural blocks that set the first loop constants, and
 `make plots` redraws the plots in `doc/` from the last runs.
 
