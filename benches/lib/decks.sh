@@ -93,20 +93,28 @@ spice_once() {
     return "$status"
 }
 
-# A run that stalls with "timestep too small" is run once more at a smaller step, because the kit
-# flip-flops in reset stall a longer step now and then. Any other failure stops the bench.
+# A transient that stalls with "timestep too small" is run once more at a smaller step, because the
+# kit flip-flops in reset stall a longer step now and then. A dc deck that stalls is run once more
+# with KLU, because the trim sweeps of the steered pumps lose their operating point at some corners
+# with the default solver and at others with KLU. Any other failure stops the bench.
 run_spice() {
-    local name=$1
+    local name=$1 retry
     if spice_once "$name" && ! grep -qE "$failure_pattern" "$name.log"; then
         return 0
     fi
     grep -qE "[Tt]imestep too small" "$name.log" || fail "ngspice failed on $name (see $SIGNOFF_DIR/$name.log)"
-    echo "$bench: $name stalled, run again at a $retry_step step" >&2
     mv "$name.log" "$name.stalled.log"
-    sed -i "s/^\(tran .* 0 \)[0-9.]*p\( uic\)\?\$/\1$retry_step\2/" "$name.sp"
+    if grep -q "^tran " "$name.sp"; then
+        retry="at a $retry_step step"
+        sed -i "s/^\(tran .* 0 \)[0-9.]*p\( uic\)\?\$/\1$retry_step\2/" "$name.sp"
+    else
+        retry="with KLU"
+        sed -i '1a .option klu' "$name.sp"
+    fi
+    echo "$bench: $name stalled, run again $retry" >&2
     spice_once "$name" || fail "ngspice failed on $name (see $SIGNOFF_DIR/$name.log)"
     if grep -qE "$failure_pattern" "$name.log"; then
-        fail "ngspice reported a failure in $name at the $retry_step step (see $SIGNOFF_DIR/$name.log)"
+        fail "ngspice reported a failure in $name $retry (see $SIGNOFF_DIR/$name.log)"
     fi
 }
 

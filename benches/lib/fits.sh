@@ -128,8 +128,7 @@ fit bias and pumps, $variant
 .include $SIGNOFF_HEADER
 $seed_option
 .include cells_$variant.spice
-* KLU, because at ff the default solver loses the trim sweep
-.option rshunt=1e10 klu
+.option rshunt=1e10
 
 vdd vdd 0 {vdd}
 ven ens 0 {vdd}
