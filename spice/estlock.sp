@@ -20,7 +20,7 @@ xbias bias_en vctrl vbp vbn vtail vdd vss est_bias
 xhold vctrl_hold vctrl vdd vss est_hold
 xcpi vbn up upb dn dnb t0 t1 t2 t3 t4 vctrl vdd vss est_cpi
 xcpp vbn up upb dn dnb t0 t1 t2 t3 t4 vtail vdd vss est_cpp
-c1 vctrl vss {7.5p*cscale} $ damping 1.1 at ff with the seed, no larger for the bandwidth at tt
+c1 vctrl vss {10p*cscale} $ peaking under 1.5 db at ff with n = 12, bandwidth over 15 mhz at ss with the seed
 c2 vtail vss {0.5p*cscale} $ with 1/gm of the tail buffer, a pole above 10 omega_c at ss
 cbp vbp vss {0.2p*cscale} $ quiets vbp, which no pump drives
 
