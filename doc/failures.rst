@@ -657,6 +657,41 @@ Loop bench
        which starts exactly in the model's lock, does not show that.
      - The transistor run looks for its own first 16 cycles in lock, starting within 32 cycles of
        its release, and the step comes 49 cycles after the release.
+   * - The model bench at ff stopped in its dc deck of the bias generator and pumps on the steered
+       pumps and the servoed bias: the trim sweep with the dn halves steered into the dumps found
+       no operating point at code 16 (``signoff sim`` of the model bench at ff). With KLU that
+       sweep ran, but the same deck with the seed at tt then lost the sweep with the dn halves on
+       at code 4, which the default solver runs.
+     - The dc solver, not the circuit: a transient through the same codes on PWL sources stalls at
+       the same bit changes, and the pump bench's own sweeps hold with KLU.
+     - The trim ratios come from the sweep with the dn halves on less the idle current, which with
+       both halves in the dumps is a nanoampere of leakage, and a dc deck that stalls runs once
+       more with KLU.
+   * - The loop bench at tt stopped at its release check on the matched pumps and the servoed
+       bias: the transistor ring ran 0.051% below what the preset gives at the model's vctrl, with
+       a 0.05% limit (``signoff sim`` of the loop bench at tt, C1 at 7.5 pF).
+     - Starting from zero, the bias and the pumps' dump buffers kick vctrl on C1 by 0.116 mV
+       within 2 ns, and the ring falls by 26 GHz/V times that. The presets force vctrl and do not
+       see it.
+     - Pass 1, on the same blocks and C1, shows the kick before its release, and the transistor
+       run starts that much below the model's vctrl (``start_kick_mv``).
+   * - The model's bandwidth at ff is 24.3 to 27.6 MHz against the 25 MHz that the specification
+       allows, with 16.2 to 17.9 MHz at ss and 22.5 to 23.8 MHz at tt (model bench at each corner,
+       model, C1 at 7.5 pF, matched pumps and the servoed bias).
+     - g is 0.31 at tt and ff and 0.22 at ss, and h at ff is twice tt's. The bandwidth follows g
+       almost alone, so its spread from ss to ff (1.71 with the seed) is wider than the 1.67 of 15
+       to 25 MHz, and no choice of x_p and C1 meets both ends.
+     - Attempt 1: C1 to 10 pF, which puts the peaking at ff at 1.24 dB and the least bandwidth at
+       ss at 16.1 MHz and leaves the ff bandwidth at 26.4 MHz (the model's response on the bench's
+       fitted files, by hand). x_p 6% lower gives 24.9 MHz at ff and 15.0 MHz at ss on the same
+       files, with no margin at either end, and was not taken. Open: g must spread less over the
+       corners.
+   * - With the seed the model's trim settles at +7 at tt and ss and +8 at ff, and the loop bench's
+       model at +8 at tt, against codes -8 to +7 (model and loop benches, model).
+     - With the seed est_cpi's DN current is 20% below its UP current at ff (8.44 against
+       6.78 µA at dc). Its up sink has 5 fins and its dn mirror 3, about 13 and 17 mV a device
+       under the mismatch rule, and the trim moves the DN current by 2% a code.
+     - Open. The integral pump's mirrors must grow for a ratio within about 10% at 3σ.
 
 Monitor bench
 -------------

@@ -1700,6 +1700,71 @@ in vctrl against the 6.3 mV of the replica bench at dc, so the trains do not run
 ring current. A rerun from the operating point was tried and stopped, because the core deck with
 the phase detector found no operating point.
 
+Loop constants on the matched pumps and the tracking bias
+---------------------------------------------------------
+
+The model bench ran once at each corner on the merged tree with the matched pumps, the servoed
+bias and C1 at 7.5 pF (``signoff sim signoff/estlock.toml model --corner C``), the three corners
+side by side at a load average of 4 to 6. The ff run was repeated after the fit's dc deck had
+stalled (failure notes, Loop bench). Figures are from the model fitted to schematic benches,
+except the gains and charges, which are from the bench's own schematic trains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - lock time, worst N (µs)
+     - 1.67
+     - 1.85
+     - 1.49
+   * - bandwidth over N, without mismatch and with the seed (MHz)
+     - 22.5 to 23.8
+     - 16.2 to 17.9
+     - 24.3 to 27.6
+   * - peaking, worst N (dB)
+     - 0.52
+     - 0.51
+     - 1.54
+   * - trim codes at the cold starts
+     - -4 to 7
+     - -5 to 7
+     - -3 to 8
+   * - g and h, mean of both signs, without mismatch / seed
+     - 0.309, 0.0068 / 0.274, 0.0062
+     - 0.222, 0.0038 / 0.205, 0.0030
+     - 0.306, 0.0149 / 0.278, 0.0136
+   * - DN-to-UP ratio of g, without mismatch / seed
+     - 0.987 / 0.891
+     - 0.956 / 0.885
+     - 1.067 / 0.907
+   * - damping estimate, without mismatch / seed
+     - 1.92 / 1.78
+     - 1.82 / 1.88
+     - 1.31 / 1.25
+   * - charge a zero-skew event, est_cpi and est_cpp, without mismatch (fC)
+     - 0.0075, -0.040
+     - 0.0092, 0.051
+     - 0.0074, -0.046
+   * - the same with the seed (fC)
+     - -0.015, 0.114
+     - -0.013, 0.213
+     - -0.032, 0.135
+   * - bench wall time (s)
+     - 639
+     - 758
+     - 1082
+
+The model's response on the fitted files of these runs, with c1_f alone changed, gives at ff 1.24
+dB of peaking and 24.3 to 26.4 MHz with C1 at 10 pF, and at ss 16.1 to 17.5 MHz (``estmodel
+response`` by hand, model). C1 is 10 pF from these runs on.
+
+The loop bench at tt on the same tree stopped at its release check (0.051% against 0.05%), and the
+kick on vctrl that caused it is in the failure notes. Its settling run had locked, and read a
+spur of -50.7 dBc over its last 16 cycles.
+
 Runs of changes that were not landed
 ------------------------------------
 
