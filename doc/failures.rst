@@ -780,3 +780,8 @@ Crossing corners
      - The capture deck starts with ``uic`` and reads nothing in its first reference cycle, and
        the tap delays are measured on the edges of cycle 1 by time rather than by count, because
        the start from zero adds a rising edge.
+   * - On the servoed bias the osc deck again finds no operating point at ss_cold at the drawn wire
+       load, with "timestep too small" at node ``en`` at the start of its transients, and prints
+       no figures; with doubled wires it runs and meets its rows (1.07 to 8.24 GHz, 69.4%).
+     - Not pinned down. The deck's nodesets for the bias's new nodes were set at tt.
+     - Not mended; listed in ``signoff/pending``. The other three crossings meet every osc row.

@@ -1765,6 +1765,33 @@ The loop bench at tt on the same tree stopped at its release check (0.051% again
 kick on vctrl that caused it is in the failure notes. Its settling run had locked, and read a
 spur of -50.7 dBc over its last 16 cycles.
 
+Crossing corners on the matched pumps and the tracking bias
+-----------------------------------------------------------
+
+The osc bench ran once at each of the four crossings after the merge of the matched pumps and the
+servoed bias (``signoff sim -j 1 benches/crossings.toml osc --corner NAME``), one at a time beside
+a sign-off run (load average 8 to 9); the pump and pfd benches' crossings are under Matched pump
+drive. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - band 0 lowest, band 7 highest (GHz), least overlap (%), tail monotonic
+     - with doubled wires
+   * - ss_cold
+     - no figure: no operating point at the start of the transients (failure notes)
+     - 1.07, 8.24, 69.4
+   * - ff_hot_low_vdd
+     - 2.86, 13.17, 46.7, 1
+     - 2.83, 11.66, 55.6
+   * - ss_passives_low
+     - 1.96, 10.34, 38.5, 1
+     - 1.93, 8.83, 47.3
+   * - ff_passives_high
+     - 3.02, 15.64, 40.8, 1
+     - 3.02, 13.99, 47.5
+
 Runs of changes that were not landed
 ------------------------------------
 
