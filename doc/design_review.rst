@@ -264,7 +264,7 @@ last column says what covers each today.
        zero skew is at most 0.05 fC, so the trim settles near its centre.
      - Pump bench rows on each pump's net charge at zero skew, driven by est_pfd, with and
        without the seed; pfd bench row on the widths of each switch pair's drive; loop and model
-       bench rows on the trim code (-8 to +7). Fault ``pump_drive_old_pairing``.
+       bench rows on the trim code (-8 to +7). Fault ``cpp_dn_switched_at_source``.
      - pending
    * - R27
      - high

@@ -4,8 +4,14 @@
 # each run back while the machine's ngspice processes already fill its cores
 # nproc alone follows OMP_NUM_THREADS, and one bench run under signoff saw a count of 1
 cores=$(nproc --all)
+
+# $1: how many ngspice runs of the bench's own are going. A bench with none starts at once, so a
+# full machine slows every bench but starves none: a replica bench that waited for a free core
+# beside the loop and model benches of a sign-off run went past its time-out without one run.
 wait_for_core() {
-    local running
+    local own=${1:-0} running
+    [[ "$own" =~ ^[0-9]+$ ]] || { echo "wait_for_core: '$own' is not a count" >&2; return 1; }
+    [ "$own" -eq 0 ] && return 0
     while :; do
         running=$(pgrep -c -x ngspice || true)
         [ "${running:-0}" -lt "$cores" ] && return 0

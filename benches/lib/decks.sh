@@ -87,8 +87,10 @@ take_slot() {
 spice_once() {
     local name=$1 slot status=0
     slot=$(take_slot)
-    wait_for_core
+    wait_for_core "$(find slots -name running | wc -l)"
+    touch "slots/$slot/running"
     ngspice -b "$name.sp" > "$name.log" 2>&1 || status=$?
+    rm -f "slots/$slot/running"
     rmdir "slots/$slot"
     return "$status"
 }
