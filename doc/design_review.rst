@@ -24,9 +24,9 @@ covering test or run is in the tree and in CI today; a part that is not built ye
      - Lock means a stationary loop (count 64 ± 1, code off its ends and within one step of its
        own mean for 64 cycles). The trim follows and sets its own flag within 256 steps.
      - Logic bench cases ``cpi_up_plus_15`` to ``cpi_up_minus_28``, cold starts of the model with
-       est_ctrl on the fast set. The model bench's cold starts on sets fitted at tt (``make
-       model-bench``, outside CI); ss and ff not run.
-     - partly
+       est_ctrl on the fast set. The model bench's cold starts on sets fitted at tt, ss and ff,
+       with and without the seed, in the sign-off run.
+     - yes
    * - R2
      - high
      - Binary-weighted band capacitors give uneven steps, and the top pair overlaps by only
@@ -73,11 +73,11 @@ covering test or run is in the tree and in CI today; a part that is not built ye
      - high
      - ζ = 1.0 with slow parasitic poles peaks by 1.6 dB, and C1's -20% at ff lowers ζ further.
      - ζ at least 1.25 at tt and 1.1 at ff. C2 pole and bias bandwidth at least 10 ω_c at ss.
-     - Loop constants set with the behavioural loop from the measured oscillator gain. The model
-       bench prints ζ, peaking and bandwidth per N, run at tt only and outside CI (``make
-       model-bench``). With the seed its ζ is 1.11 to 1.17 at tt, under the 1.25 set, while the
-       peaking row holds.
-     - partly
+     - The model bench's damping rows ``kick_damping_*`` (at least 1.25 at tt and 1.1 elsewhere,
+       with and without the seed) and its peaking and bandwidth per N, at every corner in the
+       sign-off run.
+     - yes (damping 2.06 and 2.12 at tt and 1.50 and 1.40 at ff, peaking 1.20 dB at worst;
+       bandwidth_high misses at ff, listed)
    * - R8
      - high
      - The whole transistor loop may take 40 to 75 minutes a corner.
@@ -97,8 +97,8 @@ covering test or run is in the tree and in CI today; a part that is not built ye
      - high
      - Comparing 5% settling times cannot resolve a 20% error in ω_n or ζ.
      - Fit ω_n and ζ to the per-cycle phase-error trajectories of model and transistors.
-     - Unit tests of the fit on analytic trajectories.
-     - no (model pending)
+     - Model tests ``second_order_fit`` and ``loop_equation_fit`` on analytic trajectories.
+     - yes
    * - R11
      - medium
      - Arbiters cleared between edges and read on the rising edge give codes near 0 or 3.
@@ -135,8 +135,8 @@ covering test or run is in the tree and in CI today; a part that is not built ye
        about 30% and the circuit's bandwidth is 1.36 times the model's.
      - The model comparison must also print the largest relative difference of the times at which
        the two trajectories reach fixed levels (50%, 1/e and the zero crossing).
-     - Model bench and loop comparison.
-     - no (model pending)
+     - Loop bench ``model_error_pct``, which takes the times to 50%, 1/e and 10% of the step.
+     - yes
    * - S3
      - high
      - Loss of lock armed before lock restarts a healthy acquisition, and with lock detection
@@ -177,23 +177,24 @@ last column says what covers each today.
      - With the seed the proportional path corrected 0.12 to 0.14 of the error a cycle, half the
        behavioural loop's figure.
      - A kick bench with and without the seed sets the loop constants from measured gains.
-     - Kick bench at every corner, rows on the steady gain of each sign.
-     - partly (kick bench run at tt, ss and ff as ``make kick``, outside CI; with C1 at 7.5 pF
-       every kick row holds, and the 3-sigma replica offset moves g by 40%, open in the failure
-       notes)
+     - The model bench's kick trains at every corner, with rows on the ratio of the two signs'
+       steady gains and on the damping estimate, with and without the seed.
+     - yes (every kick row met in the sign-off run; the 3-sigma replica offset is R29's)
    * - R16
      - high
      - The whole transistor loop takes 44 to 81 minutes a corner.
      - Two-run form at every corner; the whole transistor settling run is ``make loop-full``.
      - Loop bench; ``make loop-full CORNER=tt`` recorded in the run log.
-     - yes (the loop bench runs at every corner; ``make loop-full CORNER=tt`` locked, run log)
+     - yes (the loop bench runs at every corner; ``make loop-full CORNER=tt`` locked on an
+       earlier design and has not been run on the current one, run log)
    * - R17
      - high
      - The two-run form alone passes a transistor loop whose proportional path is half the fitted
        one.
      - model_error_pct compares the g and h fitted to the ten transistor cycles with the model's.
      - Loop bench ``model_error_pct``.
-     - yes (printed at every corner; met at ss, missed at tt and ff, doc/failures.rst)
+     - yes (met at every corner in the full local CI on c1f61d7, 18.30% at worst, with R31's
+       comparison)
    * - R18
      - high
      - no_band from a count at the window's centre flags a band that reaches the target near the
@@ -219,15 +220,15 @@ last column says what covers each today.
      - Something cancelled most of the proportional path over a long run.
      - The kick bench reports g of each sign in the first cycle and in the steady state, and the
        model with the first loop's gains must reproduce its recorded run.
-     - Kick bench; model test ``recorded_first_loop_run``.
+     - The model bench's trains, which print g of each sign in the first cycle and in the steady
+       state; model test ``recorded_first_loop_run``.
      - yes
    * - R22
      - high
      - Sized at one seed, the loop without mismatch has twice the g.
      - Kick bench and model with and without the seed; the bandwidth rows hold at both.
-     - Kick bench figures of both; model bench rows.
-     - partly (model bench run at every corner, outside CI; with the seed the bandwidth misses
-       at ss and N = 12 finds no band at ff)
+     - The model bench's trains and rows, without mismatch and with the seed.
+     - yes (every N locks at every corner with both fits; bandwidth_high misses at ff, listed)
    * - R23
      - high
      - The settling deck with the monitor costs as much as the whole transistor run.
@@ -247,13 +248,36 @@ last column says what covers each today.
      - With the seed the ring's frequency against vbp has its minimum where vbp rests, so DN
        pulses sped the ring.
      - The minimum is the load's conductance minimum in weak inversion and sits where the load
-       carries the replica's current, with or without the seed. The proportional pump drives the
-       ring's tail bias instead, with the tails at 1.5 times the replica, where the frequency
-       rises with one sign.
-     - Osc bench row ``osc_tail_monotonic`` (±25 mV about rest, every corner, without the seed);
-       kick bench rows on the same with the seed and on the ratio of the two signs' gains.
-     - partly (osc row in CI; the kick rows on the sign ratio and on the seed's ring against vtail
-       met at tt, ss and ff from ``make kick``, outside CI)
+       carries the replica's current, with or without the seed (the cause as R32 corrected it).
+       The proportional pump drives the ring's tail bias instead, with the tails at 1.5 times the
+       replica, where the frequency rises with one sign.
+     - Osc bench row ``osc_tail_monotonic`` (±25 mV about rest, without the seed), tuning bench
+       row ``osc_tail_monotonic_seed`` (with it), and the model bench's rows on the ratio of the
+       two signs' gains, every corner.
+     - yes (osc and ratio rows met at every corner; the seed's row met at tt and ff, and the
+       tuning bench has no figure at ss, listed)
+
+Review of the locked loop
+-------------------------
+
+The loop that locked at tt, ss and ff in the two-run form was reviewed in the same way, from its
+netlists, the pump, phase detector and loop benches of a clean-clone sign-off run, short decks of
+the bias generator, the hold switch, both pumps, the detector and the reference buffer at tt, and
+the model against closed-form references of the sampled loop. The findings below changed the plan,
+and no requirement was eased. "Exists" names the rows and benches that cover each finding in the
+sign-off run and gives their result in the full local CI on a clean clone of commit c1f61d7
+(22 Dec 2026). Every miss named there is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 25 7
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - exists
    * - R26
      - high
      - About 40 to 50 nA left C1 at zero skew and drove the trim to its top code at every corner.
@@ -262,10 +286,14 @@ last column says what covers each today.
      - Every switch pair of both pumps is driven by pulses of equal width into its real load, the
        currents are steered rather than switched at their sources, and each pump's net charge at
        zero skew is at most 0.05 fC, so the trim settles near its centre.
-     - Pump bench rows on each pump's net charge at zero skew, driven by est_pfd, with and
-       without the seed; pfd bench row on the widths of each switch pair's drive; loop and model
-       bench rows on the trim code (-8 to +7). Fault ``cpp_dn_switched_at_source``.
-     - pending
+     - pump_charge rows ``pump_cpi_net_charge`` and ``pump_cpp_net_charge`` (without the seed),
+       pump_seed row ``pump_seed_cpp_net_charge`` (with it), pfd rows ``pfd_width_up_dnb`` and
+       ``pfd_width_dn_upb``, the trim rows ``model_trim_low``, ``model_trim_high``,
+       ``loop_trim_low`` and ``loop_trim_high`` (-8 to +7), and the fault
+       ``cpp_dn_switched_at_source`` against ``pump_cpp_net_charge``.
+     - yes (charges -0.006 and -0.023 fC and widths 0.45 and -1.05 ps at worst, met at every
+       corner; with the seed est_cpp misses at every corner, and the trim reaches 8 at ff in the
+       model bench and 8, 9 and 12 in the loop bench, listed)
    * - R27
      - high
      - The reference spur was the proportional pump's net charge on vtail. est_cpp took DN from
@@ -273,8 +301,10 @@ last column says what covers each today.
        doubled it (-28.5 dBc estimated).
      - The matched drive of R26 for est_cpp too, with steering or dummies so that its unequal
        switches cancel.
-     - Pump bench row on est_cpp's net charge; loop bench ``spur_dbc`` in lock.
-     - pending
+     - pump_charge row ``pump_cpp_net_charge``, pump_seed row ``pump_seed_cpp_net_charge`` at
+       est_cpi's balance with the seed, and the loop bench's ``spur_dbc`` in lock.
+     - yes (spur -56.89, -52.07 and -54.02 dBc at tt, ss and ff, met with the stretch; est_cpp
+       leaves +0.14 to +0.17 fC at est_cpi's balance with the seed, missed and listed)
    * - R28
      - high
      - spur_dbc was read while the phase error still fell from 111 to 15 ps, so it showed the
@@ -283,7 +313,7 @@ last column says what covers each today.
        ±2 ps, reads the spur over the next 16 cycles and then takes its step. The settling run's
        spur over its last 16 cycles is printed beside it.
      - Loop bench ``spur_dbc`` and ``settle_spur_dbc`` at every corner.
-     - pending
+     - yes (the settling run reads -50.14, -48.48 and -46.80 dBc beside the spur in lock)
    * - R29
      - high
      - A 3σ offset of the bias replicas moved g by 38% and the seed shifted the tuning curves by
@@ -292,9 +322,13 @@ last column says what covers each today.
      - The pumps and the ring take their current from the same node, and the tail buffer tracks
        the replica over the control window. The replica bench plants 3σ offsets on every device
        that matters, both signs.
-     - Replica bench row ``replica_offset_gain`` at every corner; osc bench with the seed; model
-       bench rows at ss and ff with the seed.
-     - pending
+     - Replica bench row ``replica_offset_gain`` and the fault ``pump_bias_from_replica``
+       against it; tuning bench row ``osc_tail_monotonic_seed`` and its figure of the seed's
+       shift of the tuning curves; model bench rows with the seed, every corner.
+     - yes (the replica bench timed out in that run, and read 7.97% at tt by ``make replica`` on
+       the same day and 8.03, 6.80 and 8.56% in the branch runs; the seed shifts the tuning curves
+       by 18.3 and 17.9 mV at tt and ff against the few millivolts aimed at, and the tuning bench
+       has no figure at ss; bandwidth_high misses at ff with 26.36 MHz, listed)
    * - R30
      - high
      - The model, kick and monitor benches ran outside the sign-off run because they were timed
@@ -303,7 +337,9 @@ last column says what covers each today.
        its own trains, every command waits for a free core before each ngspice run, the monitor
        bench ramps in 4 ps steps, and the replica bench works at dc.
      - ``signoff/estlock.toml`` holding every bench; CI wall time in the run log.
-     - pending
+     - yes (every bench built so far runs in the sign-off run, and the kick bench is gone; the
+       run took about 110 minutes on 8 cores, over the 94 of the plan's budget; the doubled-wire
+       reruns of the model and monitor benches stay make targets, listed)
    * - R31
      - high
      - model_error_pct read 2450% at tt for a model that matched the settling run, because a
@@ -313,8 +349,9 @@ last column says what covers each today.
        the step; the figure is the worst of the crossing times, the largest difference at any
        cycle and the first cycle's correction. ω_n and ζ are printed only inside their fit's
        bounds.
-     - Loop bench ``model_error_pct``; unit tests of the comparison on analytic trajectories.
-     - pending
+     - Loop bench ``model_error_pct``; model tests ``start_off_lock_cancels`` and ``excursion`` on
+       analytic trajectories, and ``cli_compare`` on the command line.
+     - yes (11.65, 18.30 and 7.87% at tt, ss and ff, met)
    * - R32
      - medium
      - The first text of R25 blamed the next stage's input-pair gate capacitance for the minimum
@@ -322,7 +359,7 @@ last column says what covers each today.
      - The cause is the loads' conductance minimum in weak and moderate inversion, as R25 now
        reads. The proportional pump drives vtail.
      - Osc bench row ``osc_tail_monotonic`` at every corner.
-     - yes
+     - yes (met at tt, ss and ff)
    * - R33
      - high
      - The model bench fitted no leak and locked at a trim the loop never reaches, so its
@@ -332,5 +369,7 @@ last column says what covers each today.
        the trim and operating point where its cold start locks, with a step well under the static
        error. The first-loop test states its gains and bounds the whole trajectory's rms
        difference.
-     - Model bench rows at every corner; model test ``recorded_first_loop_run``.
-     - pending
+     - Model bench rows at every corner, with a 0.5 ps response step; model test
+       ``recorded_first_loop_run``, which uses the steady gains of each sign and bounds the rms
+       difference at 20 ps.
+     - yes (the model bench ran at every corner in that run; the test reads 17.04 ps rms)

@@ -351,15 +351,15 @@ which gains the ring K · I · skew · R_prop cycles. The per-cycle gain is ther
 g = K · σ · I · R_prop / f with f = N · f_ref, where σ is +1 when UP raises the node and DN moves it
 the other way. The steady g of the UP train sets K below vbp's rest (−5.37 GHz/V), and that of the
 DN train sets K above it (+1.21 GHz/V, the wrong sign of finding R25). An event of error e steps
-the ring by |F'| · I_cpi · e / C1, so h = |F'| · I_cpi · T / (C1 · f), where F' is the curve's slope
+the ring by \|F'\| · I_cpi · e / C1, so h = \|F'\| · I_cpi · T / (C1 · f), where F' is the curve's slope
 at the locked vctrl.
 
 The two trains read h = 0.01426 (UP) and 0.00673 (DN), but their pumps are equal. vctrl stepped by
 −52.63 µV a cycle in the UP train and +25.36 µV in the DN train, which is a step of 39.0 µV an event
 either way on a common drift of −13.6 µV a cycle. Before the trains vctrl drifted by −13.71 µV a
 cycle with the pumps disabled, and by −13.45 and −12.90 µV in the two cycles after they were enabled
-at zero skew, so the drift is a leak and not the pumps. A leak I_leak speeds the ring by |F'| · I_leak · T / C1 more in every cycle, which a train
-against a fixed baseline reads as h_leak = |F'| · I_leak · T² / (C1 · f · skew), added to h at UP
+at zero skew, so the drift is a leak and not the pumps. A leak I_leak speeds the ring by \|F'\| · I_leak · T / C1 more in every cycle, which a train
+against a fixed baseline reads as h_leak = \|F'\| · I_leak · T² / (C1 · f · skew), added to h at UP
 and taken from it at DN. The model therefore takes equal integral pumps for the mean of the two h
 (4.02 µA) and a leak for half their difference (28.9 nA, against the 27.4 nA of the drift before the
 trains). Unequal pumps would also pump in every reset overlap (41.6 ps), which the first loop's

@@ -24,57 +24,83 @@ that nulls the static phase error.
 
 Every analog block is a transistor circuit. Both pumps steer their currents between the output and
 a dump node held at the output's voltage, and every pump switch pair is driven by pulses of equal
-width, so neither pump leaves charge at zero skew and the trim settles near its centre. The pumps
-and est_div2 mirror a filtered copy of vtail, the node on which the ring's tails hang. A copy of the
-tail buffer is servoed onto the replica's tail bias and sets the sink of the real buffer, so vtail
-follows the replica without a servo on the loop's own node, and a bias offset moves neither the
-loop gain nor the tuning curves by much.
+width, so without mismatch neither pump leaves charge at zero skew. The pumps and est_div2
+mirror vbn, a filtered copy of vtail, the node on which the ring's tails hang. The loop resistor
+is 1/gm of the tail buffer's four-stack diode. A copy of the tail buffer is servoed onto the replica's tail bias and
+sets the sink of the real buffer, so vtail follows the replica without a servo on the loop's own
+node. C1 on vctrl is 10 pF and C2 on vtail 0.5 pF.
 
-The whole loop locks at tt, ss and ff in the loop bench, which runs in two parts: a settling run in
-which one behavioural oscillator and divider, fitted to the transistor ring at that corner and
-seed, replaces the ring and the dividers, and the whole transistor deck released in the model's
-lock, which holds lock for its spur and then takes the same 100 ps step for ten cycles. The model
-bench is the same script: it fits the model to the block benches at each corner, reads the kick
-gains from its own trains, and runs the cold starts and closed-loop responses. Every bench runs in
-the sign-off run at the drawn wire load; the doubled-wire reruns of the model and monitor benches
-run as make targets. Every unmet row and every missing part is listed in `signoff/pending`.
+The whole loop locks at tt, ss and ff in the loop bench, which uses the two-run form. The settling
+run replaces the ring and the dividers by one behavioural oscillator and divider, fitted to the
+transistor ring at that corner and seed, and settles a 100 ps reference step from the model's
+lock. The transistor run releases the whole transistor deck at the model's lock and trim, holds
+lock for 16 cycles in which it reads the spur and the power, and then takes the same step for ten
+cycles. The model bench is the same script. It fits the loop model to the block benches at each
+corner, reads the kick gains and each pump's net charge from its own trains, and runs the cold
+starts and closed-loop responses. Every bench runs in the sign-off run at the drawn wire load.
 
 ## Results
 
-Figures are from the schematic (pre-layout transistor netlists in ngspice 45) or from the loop
-model fitted to schematic benches; none is from an extraction. Each names its bench, and
-`doc/runs.rst` names the run that made it.
+Every figure below is from the full local CI (`make test`) on a clean clone of commit c1f61d7 with
+an empty HOME, on 22 Dec 2026 (about 110 minutes on 8 cores at light extra load), unless its row
+says otherwise. "Schematic" means a pre-layout transistor bench in ngspice 45. "Model" means the
+C++ loop model fitted to schematic benches at that corner by the model bench. No figure is from an
+extracted layout. The design is the one described above, with matched pumps and the tracking bias.
+Where only the worst corner's figure is given, it stands in that corner's column.
 
-| figure | tt | ss | ff | limit | run |
-|---|---|---|---|---|---|
-| lowest frequency of band 0 (GHz) | 2.39 | 1.47 | 4.35 | at most 4.8 | osc, schematic |
-| highest frequency of band 7 (GHz) | 12.08 | 8.85 | 15.98 | at least 6.4 | osc, schematic |
-| least overlap of adjacent bands (%) | 30.3 | 25.0 | 28.7 | at least 5 | osc, schematic |
-| ring frequency rises with vtail over ±25 mV at 6.4 GHz | yes | yes | yes | | osc, schematic |
-| divider miscounts at 4.8 GHz and at the ring's top plus 10% | 0 | 0 | 0 | 0 | divider, schematic |
-| whole loop locked at N = 16 (1 = yes) | 1 | 1 | 1 | at least 1 | loop, schematic |
-| trim code found by the model in the loop bench | 15 | 15 | 15 | | loop, model |
-| static phase error at that trim (ps) | -4.0 | -8.9 | -3.3 | at most 20 | loop (settling run), schematic |
-| model against transistors on a 100 ps step, model_error_pct (%) | 2450 | 9.2 | 31.6 | at most 20 | loop, model and schematic |
-| reference spur (dBc) | -21.0 | -21.6 | -20.4 | at most -32 | loop (transistor run), schematic |
-| supply power (mW) | 0.71 | 0.48 | 1.22 | at most 20 at tt | loop (transistor run), schematic |
-| DN-to-UP proportional gain ratio, without mismatch / seed | 1.04 / 0.94 | 1.11 / 0.94 | 0.96 / 0.90 | 0.8 to 1.25 | kick, schematic |
-| damping estimate from the kick trains, without mismatch / seed | 1.78 / 1.63 | 1.93 / 1.74 | 1.18 / 1.13 | at least 1.25 at tt, 1.1 | kick, schematic |
-| proportional gain moved by a 3-sigma bias replica offset (%) | 40 | | | at most 15 | replica, schematic |
-| lock time from a cold start, worst N (µs) | 1.67 | 2.03 | never at N = 12 with the seed | at most 3 | model bench, model |
-| closed-loop bandwidth over N (MHz) | 15.2 to 20.4 | 12.1 to 14.5 | 18.5 to 24.3 | 15 to 25 | model bench, model |
-| closed-loop peaking, worst N (dB) | 0.86 | 0.62 | 1.72 | at most 1.5 | model bench, model |
-| monitor code step (ps), worst of 8 seeds | 12.00 (12.04 with wire loads doubled) | 12.03 (15.97 with wire loads doubled) | 8.09 (8.09 with wire loads doubled) | at most 15 at ss | monitor, schematic |
-| monitor code monotonic in skew, all 8 seeds, both wire loads | yes | yes | yes | monotonic | monitor, schematic |
+| figure | tt | ss | ff | limit | bench, source | status |
+|---|---|---|---|---|---|---|
+| lowest frequency of band 0 (GHz) | | | 4.16 (worst) | at most 4.8 | osc, schematic | met |
+| highest frequency of band 7 (GHz) | | 9.24 (worst) | | at least 6.4 | osc, schematic | met |
+| least overlap of adjacent bands (%) | | 37.7 (worst) | | at least 5 | osc, schematic | met |
+| the same three with wire loads doubled | | | | as above (stretch) | osc, schematic | met (worst 4.13 GHz, 7.93 GHz, 46.4%) |
+| divider miscounts at 4.8 GHz and at the ring's top plus 10% | 0 | 0 | 0 | 0 | divider, schematic | met |
+| lock time from a cold start, worst N (µs) | 1.85 | 2.03 | 1.49 | at most 3 | model | met |
+| closed-loop bandwidth over N (MHz) | 22.50 to 23.96 | 15.64 to 17.58 | 23.53 to 26.36 | 15 to 25 | model | missed at ff |
+| closed-loop peaking, worst N (dB) | 0.41 | 0.42 | 1.20 | at most 1.5 | model | met |
+| integrated jitter at 6.4 GHz (ps rms) | not built | | | at most 4 at tt | model | open |
+| trim codes of the model's cold starts | -3 to 7 | -5 to 7 | -3 to 8 | -8 to +7 (project row) | model | missed at ff |
+| whole loop locked at N = 16 | 1 | 1 | 1 | 1 | loop, schematic | met |
+| trim code at which the model locks with the seed | 8 | 9 | 12 | -8 to +7 (project row) | loop, model | missed |
+| static phase error at that trim (ps) | 2.80 | 5.66 | 1.22 | at most 20 | loop (settling run), schematic | met |
+| model against transistors on a 100 ps step, model_error_pct (%) | 11.65 | 18.30 | 7.87 | at most 20 | loop, model and schematic | met |
+| reference spur in lock (dBc) | -56.89 | -52.07 | -54.02 | at most -32 (-35 stretch) | loop (transistor run), schematic | met, stretch met |
+| supply power in lock (mW) | 0.982 | 0.640 | 1.73 | at most 20 at tt | loop (transistor run), schematic | met |
+| monitor code step, worst of 8 seeds (ps) | | 12.03 (worst) | | at most 15 at ss | monitor, schematic | met |
+| monitor code monotonic in skew, all 8 seeds | 1 | 1 | 1 | 1 | monitor, schematic | met |
 
-The reference spur is read over the last 8 of the transistor run's 10 cycles, while the phase
-error is still falling, so it holds the settling as well as the spur. The trim sits at its top
-code at every corner, because about 40 to 50 nA leaves C1 when the pumps fire at zero skew. At ff
-with the seed the model finds no band for N = 12, and its bandwidth there is given over N = 14 and
-16 only. The logic bench, which has no
-corner, prints `failures = 0` and `no_band_flagged = 1` (model, written parameter sets), and the
-reset test finds no unknown output. `doc/datasheet.rst` has the figures in more detail, and
-`doc/lock_tt.png` and `doc/tuning_tt.png` show the loop run and the tuning curves.
+The project's own rows on the blocks, from the same run:
+
+| figure | result | limit | bench, source | status |
+|---|---|---|---|---|
+| pump window, lowest and highest vctrl (V) | 0.209 and 0.563, worst corners | at most 0.22, at least 0.38 | pump, schematic | met |
+| trim range, fall and rise of each pump's DN-to-UP ratio (%) | 29.6 to 32.9 | at least 28 | pump, schematic | met |
+| net charge a zero-skew event, est_cpi and est_cpp (fC) | -0.006 and -0.023, worst | within ±0.05 | pump_charge, schematic | met |
+| est_cpp's net charge at est_cpi's balance, with the seed (fC) | +0.173, +0.141, +0.164 at tt, ss, ff | within ±0.05 | pump_seed, schematic | missed |
+| width difference of each pump's switch drive (ps) | 0.45 (up less dnb) and -1.05 (dn less upb), worst | within ±2 | pfd, schematic | met |
+| DN-to-UP ratio of the proportional gain, without mismatch and with the seed | 0.93 and 0.89, worst | 0.8 to 1.25 | model bench trains, schematic | met |
+| damping estimate from the trains, without mismatch and with the seed | 2.06 and 2.12 at tt, worst 1.50 and 1.40 at ff | at least 1.25 at tt, 1.1 | model bench trains, schematic | met |
+| ring frequency rising with vtail over ±25 mV, with the seed | met at tt and ff, no figure at ss | 1 | tuning, schematic | open at ss |
+| seed's shift of the tuning curves (mV) | 18.33 at tt, 17.89 at ff, no figure at ss | | tuning, schematic | |
+| 3-sigma move of the proportional gain under bias offsets (%) | timed out in this run; 7.97 at tt by `make replica` on the same day | at most 15 | replica, schematic | see below |
+
+The run ended `SIGNOFF FAIL`, with 41 of the 51 specification items passed and 3 of the 5
+planted faults caught. The verdict came from two benches that stopped with errors. The replica
+bench timed out, which the bench library has fixed since, and the earlier branch runs of the same
+bias generator gave 8.03, 6.80 and 8.56% at tt, ss and ff (Run log, Bias that tracks). The tuning
+bench stopped at ss, because 25 mV below its rest vtail gives the ring with the seed no clean
+frequency, and that row is now listed as open. The divider, capture, logic, reset, kick and lock
+rows were all met.
+
+The following parts were not built or not run in this CI. Jitter is not modelled yet, so the
+jitter rows have no figure. The stock OpenROAD flow of the logic is not built, so the route, setup
+and hold rows have no figure. The doubled-wire reruns of the model and monitor benches are make
+targets outside the sign-off run. The monitor's last recorded doubled-wire figures are 12.04,
+15.97 and 8.09 ps at tt, ss and ff (stretch row missed at ss), monotonic at all three, and the
+model bench has not been run with doubled wires on this design. The static phase error before
+trim (code 0) has not been measured on this design. Every unmet row and every missing part is
+listed in the pending list (`signoff/pending`). The datasheet has the figures in more detail. The
+plots in `doc/` are from earlier designs, and `make plots` redraws them from the last runs.
 
 ## Use
 
@@ -87,17 +113,21 @@ Two commands do the whole set-up on a fresh machine, from the repository root:
 
 The project needs the machine's `signoff` command, ngspice 45, Verilator 5, Icarus Verilog and the
 ASAP7 kit under `$PDK_ROOT`. `make test` stops with a message where one of them is missing.
-`signoff` is the project's sign-off: the last line of its run is its verdict, and only
-`SIGNOFF PASS` is signed off. The project is not signed off: the open items are in
-`signoff/pending`, and the last recorded sign-off run is in `doc/runs.rst`.
+`signoff` is the project's sign-off tool. The last line of its run is its verdict, and only
+`SIGNOFF PASS` is signed off. The project is not signed off, and its open items are in
+`signoff/pending`.
 
-Other targets: `make loop-full CORNER=tt` runs the whole transistor loop for the settling run's
-length (outside CI; 180 minutes beside other runs, locked at tt, doc/runs.rst), `make model` builds the loop model with the Verilated
-control logic (`build/bin/estmodel`), `make model-bench`, `make replica`,
-`make monitor` and `make osc` run those benches at one corner (`CORNER=tt` by default), `make model-wire2x` and
-`make monitor-wire2x` run the model and monitor benches with every wire load doubled,
-`make behav` runs the loop with behavioural blocks that set the first loop constants, and
-`make plots` redraws the plots in `doc/` from the last runs.
+Other targets run outside CI:
+
+| target | what it does |
+|---|---|
+| `make model-bench`, `make replica`, `make monitor`, `make osc` | one bench at one corner (`CORNER=tt` by default) |
+| `make model-wire2x`, `make monitor-wire2x` | the model and monitor benches with every wire load doubled |
+| `make crossing BENCH=osc CORNER=ss_cold` | one bench at a crossing corner of `benches/crossings.toml` |
+| `make loop-full CORNER=tt` | the whole transistor loop for the settling run's length (about three hours, last run on an earlier design) |
+| `make model` | builds the loop model with the Verilated control logic (`build/bin/estmodel`) |
+| `make behav` | the loop with behavioural blocks that set the first loop constants |
+| `make plots` | redraws the plots in `doc/` from the last runs |
 
 ## Layout of the tree
 
@@ -105,7 +135,7 @@ control logic (`build/bin/estmodel`), `make model-bench`, `make replica`,
 |---|---|
 | `spice/` | one block a file, the core `est_core` and the top `estlock.sp` |
 | `rtl/` | the control logic est_ctrl in SystemVerilog |
-| `benches/` | ngspice decks of the benches, the command benches and their shared decks |
+| `benches/` | ngspice decks of the benches, the command benches and their shared library |
 | `src/meas/` | C++17 measurement code of the command benches (`estmeas`) |
 | `src/model/` | C++17 loop model around the Verilated est_ctrl (`estmodel`) |
 | `tests/` | unit tests, their inputs, and the planted faults |
