@@ -242,8 +242,8 @@ Loop dynamics
 The model bench fits the loop model to schematic benches at its corner, once without mismatch
 and once with the loop's seed, with each pump's net charge read from its own trains. It runs cold
 starts at N = 12, 14 and 16, band search included, and the closed-loop phase response at the trim
-and operating point where each cold start locks. Each figure is the worst over N and both fits,
-with C1 at 10 pF.
+and operating point where each cold start locks. Each figure is the worst, or the range, over N
+and both fits, with C1 at 10 pF.
 
 .. list-table::
    :header-rows: 1

@@ -26,18 +26,9 @@ Every analog block is a transistor circuit. Both pumps steer their currents betw
 a dump node held at the output's voltage, and every pump switch pair is driven by pulses of equal
 width, so without mismatch neither pump leaves charge at zero skew. The pumps and est_div2
 mirror vbn, a filtered copy of vtail, the node on which the ring's tails hang. The loop resistor
-is 1/gm of the tail buffer's four-stack diode. A copy of the tail buffer is servoed onto the replica's tail bias and
-sets the sink of the real buffer, so vtail follows the replica without a servo on the loop's own
-node. C1 on vctrl is 10 pF and C2 on vtail 0.5 pF.
-
-The whole loop locks at tt, ss and ff in the loop bench, which uses the two-run form. The settling
-run replaces the ring and the dividers by one behavioural oscillator and divider, fitted to the
-transistor ring at that corner and seed, and settles a 100 ps reference step from the model's
-lock. The transistor run releases the whole transistor deck at the model's lock and trim, holds
-lock for 16 cycles in which it reads the spur and the power, and then takes the same step for ten
-cycles. The model bench is the same script. It fits the loop model to the block benches at each
-corner, reads the kick gains and each pump's net charge from its own trains, and runs the cold
-starts and closed-loop responses. Every bench runs in the sign-off run at the drawn wire load.
+is 1/gm of the tail buffer's four-stack diode. A copy of the tail buffer is servoed onto the
+replica's tail bias and sets the sink of the real buffer, so vtail follows the replica without a
+servo on the loop's own node. C1 on vctrl is 10 pF and C2 on vtail 0.5 pF.
 
 ## Results
 
@@ -50,10 +41,10 @@ Where only the worst corner's figure is given, it stands in that corner's column
 
 | figure | tt | ss | ff | limit | bench, source | status |
 |---|---|---|---|---|---|---|
-| lowest frequency of band 0 (GHz) | | | 4.16 (worst) | at most 4.8 | osc, schematic | met |
-| highest frequency of band 7 (GHz) | | 9.24 (worst) | | at least 6.4 | osc, schematic | met |
-| least overlap of adjacent bands (%) | | 37.7 (worst) | | at least 5 | osc, schematic | met |
-| the same three with wire loads doubled | | | | as above (stretch) | osc, schematic | met (worst 4.13 GHz, 7.93 GHz, 46.4%) |
+| lowest frequency of band 0 (GHz) | met | met | 4.16 (worst) | at most 4.8 | osc, schematic | met |
+| highest frequency of band 7 (GHz) | met | 9.24 (worst) | met | at least 6.4 | osc, schematic | met |
+| least overlap of adjacent bands (%) | met | 37.7 (worst) | met | at least 5 | osc, schematic | met |
+| the same three with wire loads doubled | met | 7.93 GHz, 46.4% (worst) | 4.13 GHz (worst) | as above (stretch) | osc, schematic | met |
 | divider miscounts at 4.8 GHz and at the ring's top plus 10% | 0 | 0 | 0 | 0 | divider, schematic | met |
 | lock time from a cold start, worst N (µs) | 1.85 | 2.03 | 1.49 | at most 3 | model | met |
 | closed-loop bandwidth over N (MHz) | 22.50 to 23.96 | 15.64 to 17.58 | 23.53 to 26.36 | 15 to 25 | model | missed at ff |
@@ -66,7 +57,7 @@ Where only the worst corner's figure is given, it stands in that corner's column
 | model against transistors on a 100 ps step, model_error_pct (%) | 11.65 | 18.30 | 7.87 | at most 20 | loop, model and schematic | met |
 | reference spur in lock (dBc) | -56.89 | -52.07 | -54.02 | at most -32 (-35 stretch) | loop (transistor run), schematic | met, stretch met |
 | supply power in lock (mW) | 0.982 | 0.640 | 1.73 | at most 20 at tt | loop (transistor run), schematic | met |
-| monitor code step, worst of 8 seeds (ps) | | 12.03 (worst) | | at most 15 at ss | monitor, schematic | met |
+| monitor code step, worst of 8 seeds (ps) | smaller | 12.03 (worst) | smaller | at most 15 at ss | monitor, schematic | met |
 | monitor code monotonic in skew, all 8 seeds | 1 | 1 | 1 | 1 | monitor, schematic | met |
 
 The project's own rows on the blocks, from the same run:
@@ -74,12 +65,13 @@ The project's own rows on the blocks, from the same run:
 | figure | result | limit | bench, source | status |
 |---|---|---|---|---|
 | pump window, lowest and highest vctrl (V) | 0.209 and 0.563, worst corners | at most 0.22, at least 0.38 | pump, schematic | met |
-| trim range, fall and rise of each pump's DN-to-UP ratio (%) | 29.6 to 32.9 | at least 28 | pump, schematic | met |
+| trim range, fall and rise of each pump's DN-to-UP ratio (%) | 29.6 to 32.9 over tt, ss and ff | at least 28 | pump, schematic | met |
 | net charge a zero-skew event, est_cpi and est_cpp (fC) | -0.006 and -0.023, worst | within ±0.05 | pump_charge, schematic | met |
 | est_cpp's net charge at est_cpi's balance, with the seed (fC) | +0.173, +0.141, +0.164 at tt, ss, ff | within ±0.05 | pump_seed, schematic | missed |
 | width difference of each pump's switch drive (ps) | 0.45 (up less dnb) and -1.05 (dn less upb), worst | within ±2 | pfd, schematic | met |
 | DN-to-UP ratio of the proportional gain, without mismatch and with the seed | 0.93 and 0.89, worst | 0.8 to 1.25 | model bench trains, schematic | met |
 | damping estimate from the trains, without mismatch and with the seed | 2.06 and 2.12 at tt, worst 1.50 and 1.40 at ff | at least 1.25 at tt, 1.1 | model bench trains, schematic | met |
+| ring frequency rising with vtail over ±25 mV at 6.4 GHz, without mismatch | met at tt, ss and ff | 1 | osc, schematic | met |
 | ring frequency rising with vtail over ±25 mV, with the seed | met at tt and ff, no figure at ss | 1 | tuning, schematic | open at ss |
 | seed's shift of the tuning curves (mV) | 18.33 at tt, 17.89 at ff, no figure at ss | | tuning, schematic | |
 | 3-sigma move of the proportional gain under bias offsets (%) | timed out in this run; 7.97 at tt by `make replica` on the same day | at most 15 | replica, schematic | see below |
@@ -91,6 +83,16 @@ bias generator gave 8.03, 6.80 and 8.56% at tt, ss and ff (Run log, Bias that tr
 bench stopped at ss, because 25 mV below its rest vtail gives the ring with the seed no clean
 frequency, and that row is now listed as open. The divider, capture, logic, reset, kick and lock
 rows were all met.
+
+The whole loop locks at tt, ss and ff in the loop bench, which uses the two-run form. The settling
+run replaces the ring and the dividers by one behavioural oscillator and divider, fitted to the
+transistor ring at that corner and seed, and settles a 100 ps reference step from the model's
+lock. The transistor run releases the whole transistor deck at the model's lock and trim, holds
+lock for 16 cycles in which it reads the spur and the power, and then takes the same step for ten
+cycles. The model bench is the same script. It fits the loop model to the block benches at each
+corner, reads the kick gains and each pump's net charge from its own trains, and runs the cold
+starts and closed-loop responses. Every bench built so far runs in the sign-off run at the drawn
+wire load.
 
 The following parts were not built or not run in this CI. Jitter is not modelled yet, so the
 jitter rows have no figure. The stock OpenROAD flow of the logic is not built, so the route, setup
