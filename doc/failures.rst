@@ -179,7 +179,7 @@ Bias generator
      - At ff h is 0.0185 on the mean of both signs against 0.0083 at tt, while g is 0.253 against
        0.259. C1 is 20% smaller at ff. The rest of the rise, in the integral pump's current or in
        the ring's gain against vctrl in band 0, has not been taken apart yet.
-     - C1 is 7.5 pF (attempt 1). h is |F'| I_cpi T / (C1 f), and est_cpi keeps its share of
+     - C1 is 7.5 pF (attempt 1). h is \|F'\| I_cpi T / (C1 f), and est_cpi keeps its share of
        the replica current (0.068 at ff, 0.070 at tt), which is 1.78 times larger at ff at the
        6.4 GHz preset (a dc deck of est_bias, est_ring and est_cpi). With C1's cscale (1.25) and
        band 0's slope at ff (1.04) that gives 2.27 against the trains' 2.22, so neither C1 nor
