@@ -34,7 +34,7 @@ public:
 
 const char* usage_text =
     "usage:\n"
-    "  estmeas freq --wave F --signal COL --level V [--from T0] [--to T1]\n"
+    "  estmeas freq --wave F --signal COL --level V [--from T0] [--to T1] [--spread S]\n"
     "  estmeas loop --wave F --ref COL --fb COL --clk COL --supply COL --n N --vdd V\n"
     "               [--cycles K] [--to T] [--hold-ps P] [--hold-from T] [--trajectory OUT.csv]\n"
     "  estmeas edges --wave F --signal COL --level V [--from T0] [--to T1] [--falling] [--times]\n"
@@ -133,10 +133,13 @@ std::string line(const std::string& name, long value)
 
 std::string run_freq(const std::vector<std::string>& args)
 {
-    const Options options(args, {"--wave", "--signal", "--level", "--from", "--to"}, {});
+    const Options options(args, {"--wave", "--signal", "--level", "--from", "--to", "--spread"}, {});
     const double from = options.number("--from", whole_file_start);
     const double to = options.number("--to", whole_file_end);
     const double level = options.number("--level");
+    const double limit = options.number("--spread", 1.0);
+    if (!(limit > 0.0 && limit <= 1.0))
+        throw UsageError("--spread must lie above 0 and at most 1");
     const std::string signal = options.text("--signal");
     const Wave wave = read_wave(options.text("--wave"));
 
@@ -144,8 +147,20 @@ std::string run_freq(const std::vector<std::string>& args)
     if (edges.size() < 3)
         throw MeasError(std::to_string(edges.size()) + " rising edges on " + signal
                         + " in range, need at least 3");
-    const double freq = static_cast<double>(edges.size() - 1) / (edges.back() - edges.front());
-    return line("freq_ghz", "%.6f", freq * 1e-9) + line("edges", static_cast<long>(edges.size()));
+    const double mean = (edges.back() - edges.front()) / static_cast<double>(edges.size() - 1);
+
+    // A buffer that drops or adds edges still gives a mean, so every period is held to the mean.
+    double spread = 0.0;
+    for (std::size_t i = 1; i < edges.size(); ++i)
+        spread = std::max(spread, std::fabs((edges[i] - edges[i - 1]) / mean - 1.0));
+    if (options.has("--spread") && spread > limit) {
+        char text[160];
+        std::snprintf(text, sizeof text, "irregular edges on %s: a period lies %.2f%% from the mean of %.2f ps",
+                      signal.c_str(), 100.0 * spread, mean * 1e12);
+        throw MeasError(text);
+    }
+    return line("freq_ghz", "%.6f", 1e-9 / mean) + line("edges", static_cast<long>(edges.size()))
+           + line("spread", "%.6f", spread);
 }
 
 std::string run_edges(const std::vector<std::string>& args)

@@ -506,6 +506,57 @@ void test_mean_over()
     expect_near(meas::mean_over(t, t, 0.2, 0.3), 0.25, 1e-12, "mean inside one step");
 }
 
+meas::Wave clock_at(const std::vector<double>& rises, double end, std::uint32_t seed)
+{
+    synthetic::PulseTrain clock;
+    clock.rise_time = clock.fall_time = 3e-12;
+    clock.width = 40e-12;
+    clock.rises = rises;
+    return clock_column(clock, synthetic::time_grid(end, 0.4e-12, 2.5e-12, clock.corners(), seed));
+}
+
+void test_freq_spread()
+{
+    // periods of 140 and 160 ps in turn: mean 150 ps, every period 1/15 from it
+    std::vector<double> rises;
+    for (int i = 0; i <= 20; ++i)
+        rises.push_back(20e-12 + 150e-12 * i - (i % 2 ? 10e-12 : 0.0));
+    meas::write_wave(clock_at(rises, 3.3e-9, 5), scratch("uneven.txt"));
+    const std::vector<std::string> uneven = {"freq", "--wave", scratch("uneven.txt"), "--signal", "v(clk)",
+                                             "--level", "0.35"};
+    auto wide = uneven;
+    wide.insert(wide.end(), {"--spread", "0.1"});
+    const auto values = results(estmeas(wide));
+    expect_near(get(values, "spread"), 1.0 / 15.0, 1e-6, "spread of alternating periods");
+    expect_near(get(values, "freq_ghz"), 1e3 / 150.0, 1e-5, "freq_ghz of alternating periods");
+    auto tight = uneven;
+    tight.insert(tight.end(), {"--spread", "0.05"});
+    expect_refused(tight, "alternating periods against --spread 0.05");
+
+    // a regular clock passes, and the same clock with one edge dropped fails
+    rises.clear();
+    for (int i = 0; i <= 20; ++i)
+        rises.push_back(20e-12 + 156.25e-12 * i);
+    meas::write_wave(clock_at(rises, 3.4e-9, 6), scratch("regular.txt"));
+    const auto regular = results(estmeas({"freq", "--wave", scratch("regular.txt"), "--signal", "v(clk)",
+                                          "--level", "0.35", "--spread", "0.02"}));
+    expect_near(get(regular, "freq_ghz"), 6.4, 1e-5, "freq_ghz of a regular clock");
+    expect(get(regular, "spread") < 1e-6, "spread of a regular clock");
+    rises.erase(rises.begin() + 10);
+    meas::write_wave(clock_at(rises, 3.4e-9, 6), scratch("dropped.txt"));
+    const std::vector<std::string> dropped = {"freq", "--wave", scratch("dropped.txt"), "--signal", "v(clk)",
+                                              "--level", "0.35"};
+    expect(get(results(estmeas(dropped)), "spread") > 0.8, "spread with a dropped edge");
+    auto checked = dropped;
+    checked.insert(checked.end(), {"--spread", "0.02"});
+    expect_refused(checked, "dropped edge against --spread 0.02");
+
+    for (const std::string bad : {"0", "-0.02", "1.5", "wide", ""})
+        expect_refused({"freq", "--wave", scratch("regular.txt"), "--signal", "v(clk)", "--level", "0.35",
+                        "--spread", bad},
+                       "--spread '" + bad + "'");
+}
+
 // garbled input
 
 void test_small_case_reference()
@@ -1285,6 +1336,7 @@ int main(int argc, char** argv)
         {"edge_times", test_edge_times},
         {"freq_known_clock", test_freq_known_clock},
         {"freq_range_uses_rising_edges", test_freq_range_uses_rising_edges},
+        {"freq_spread", test_freq_spread},
         {"loop_locked_cli", test_loop_locked_cli},
         {"loop_phase_sign", test_loop_phase_sign},
         {"nearest_fb_edge", test_nearest_fb_edge},
