@@ -60,6 +60,28 @@ Oscillator core
    * - The osc bench's transient operating point failed at some points.
      - An .ic on op and on made the operating point hard to find.
      - The ring is started by a 100 µA, 20 ps current pulse.
+   * - With the loop's seed at ss the tuning bench read no frequency 25 mV below the tail's
+       rest, because clk_out gave two rising edges in its 2.5 ns.
+     - The bench guessed the band from a band step of 1.12, but at ss the step at the window
+       centre is near 1.22 (4.09, 6.07 and 7.55 GHz in bands 4, 6 and 7 at 0.30 V). It took
+       band 7, whose 6.4 GHz point with the seed lies at vctrl 0.3636 V near the top of the
+       window, where the ring runs at low current. 25 mV below the tail's rest the ring still
+       ran at 5.18 GHz, but with 177 mV of differential swing against 250 mV at rest, and
+       est_d2c toggled only every third or fourth ring cycle.
+     - The bench probes the band that it guessed and takes the band nearest the target, as the
+       loop benches' preset does, so ss runs in band 6, the band that the loop's search also
+       picks there. A point now also fails when a clk_out period lies more than 2% from the
+       mean or clk_out differs from the ring's own frequency by more than 1%.
+   * - est_d2c drops ring edges once the ring's differential swing falls to about 170 mV at ss.
+       At the loop's band 6 point with the seed its output is clean 35 mV below the tail's rest
+       and fails at 45 mV, and the ring fades near 55 mV. At the band 7 point above the output
+       fails between 20 and 25 mV below rest and the ring fades near 40 mV.
+     - The cross-coupled pair holds its state against input inverters that see about 100 mV.
+       Mismatch is not needed for it: with every est_d2c device at its nominal threshold and
+       the rest of the seed kept, clk_out ran at a third of the ring.
+     - Open, est_d2c is unchanged. In hand runs at the band 7 point 25 mV below rest, the four
+       cross-coupled devices at 40 or 80 nm, or the input inverters at 4 fins, gave clean edges
+       at the ring's frequency, while coupling capacitors of 16 fF did not.
 
 Bias generator
 --------------

@@ -2078,3 +2078,138 @@ above that ring's 16.26 GHz. At ss_cold the deck's 10.3 GHz lies above that ring
 
 At ff_passives_high the captured code reaches 20, its end, at +60 ps of skew. With τ at 6.07 ps
 the monitor's range there ends at about 61 ps.
+
+Tuning bench with the seed at ss
+--------------------------------
+
+In the full local CI on a clean clone of c1f61d7 the tuning bench stopped at ss on its point 25 mV
+below the tail's rest and printed no figures. It was run again with ``signoff sim
+signoff/estlock.toml tuning --corner ss --out build/tuning_ss`` on that design and stopped the
+same way. Its band guess had taken band 7, and the seed's 6.4 GHz point there lay at vctrl
+0.36360 V with vtail at 0.29757 V. The point's deck was then run by hand for longer, with more
+nodes written and vtail forced at other values (decks in ``build/hand``, 3 ns each, one ngspice
+process, 29 to 37 s apiece, 91 s for 10 ns). Every figure below is from the schematic at ss, with
+the ring's frequency read from op and the output's from clk_out over 1.0 to 2.5 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vtail about its rest (mV)
+     - ring (GHz)
+     - differential swing (mV)
+     - clk_out
+   * - 0
+     - 6.384
+     - 250
+     - 6.394 GHz, clean
+   * - -15
+     - 5.586
+     - 216
+     - 5.587 GHz, clean
+   * - -20
+     - 5.365
+     - 200
+     - 5.427 GHz, one long period at 1.0 ns before it settles
+   * - -25
+     - 5.178
+     - 177
+     - two edges, one every three or four ring cycles
+   * - -30
+     - 5.087
+     - 149
+     - one edge
+   * - -40
+     - 5.12
+     - 35 to 42, not growing
+     - none
+   * - -50
+     - none
+     - 18
+     - none
+
+The ring starts within 0.5 ns of the kick at every point, and a 10 ns run at -25 mV showed the
+same pattern of clk_out (periods of 570 and 779 ps in turn) to its end, so a longer window would
+not have helped. Without the seed, at the nominal 6.4 GHz point in band 7 (vctrl 0.34529 V), the
+ring 25 mV below rest gives 5.117 GHz with 254 mV of swing and clean edges, and at 50 mV it fades
+(15 mV).
+
+Hand runs at the band 7 point 25 mV below rest with est_d2c changed in the netlist copy alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - est_d2c
+     - ring (GHz)
+     - clk_out
+   * - as drawn
+     - 5.178
+     - fails
+   * - as drawn, no mismatch on its own devices
+     - 5.160
+     - 1.724 GHz, a third of the ring
+   * - coupling capacitors 16 fF
+     - 5.163
+     - fails
+   * - cross-coupled pair at 40 nm
+     - 5.309
+     - 5.313 GHz, clean
+   * - cross-coupled pair at 80 nm
+     - 5.324
+     - 5.328 GHz, clean
+   * - input inverters at 4 fins
+     - 5.342
+     - 5.349 GHz, clean
+
+At ss the loop's band search and the loop benches' preset take band 6, because the band step at
+the window centre is near 1.22 there (4.09, 6.07 and 7.55 GHz in bands 4, 6 and 7 at 0.30 V,
+without mismatch, hand runs). The bench now probes the band it guessed and takes the band nearest
+the target. It also fails a point whose clk_out periods lie more than 2% from their mean (``estmeas
+freq --spread``) or whose clk_out frequency is more than 1% from the ring's at op. At the seed's
+band 6 point (vctrl 0.30663 V, vtail 0.33004 V) hand runs give clean edges at 5.194 GHz 35 mV
+below rest (222 mV of swing), two edges in the window at 45 mV (167 mV), and a fading ring at 55
+mV (56 mV) and 65 mV (13 mV).
+
+The bench with these changes ran at each corner with ``signoff sim signoff/estlock.toml tuning
+--corner CORNER --out build/tuning_CORNER_v3``, one corner after the other with one ngspice process,
+at a load average near 6 on the 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - band at 6.4 GHz
+     - 4
+     - 6
+     - 0
+   * - vctrl at 6.4 GHz without mismatch and with the seed (V)
+     - 0.29856, 0.31689
+     - 0.28398, 0.30663
+     - 0.30001, 0.31790
+   * - vtail at rest with the seed (V)
+     - 0.34596
+     - 0.33004
+     - 0.36595
+   * - seed_shift_mv
+     - 18.33
+     - 22.65
+     - 17.89
+   * - ring over vtail -25 to +25 mV with the seed (GHz)
+     - 5.119, 5.530, 6.097, 6.403, 6.694, 7.179, 7.521
+     - 5.420, 5.766, 6.178, 6.395, 6.597, 6.947, 7.205
+     - 5.118, 5.556, 6.116, 6.406, 6.674, 7.117, 7.433
+   * - tail_monotonic_seed
+     - 1
+     - 1
+     - 1
+   * - wall time (minutes)
+     - 7.6
+     - 8.3
+     - 8.8
+
+The osc, replica, kick, model and loop benches were not run for this change, since est_ring and
+every other circuit are unchanged. The est_d2c variants were run by hand only, at ss and at the top
+of band 7 at ff (vctrl 0.22 V, without mismatch), where the cross-coupled pair at 40 nm gives 16.79
+GHz at clk_out as the drawn buffer does.
