@@ -79,9 +79,10 @@ Oscillator core
      - The cross-coupled pair holds its state against input inverters that see about 100 mV.
        Mismatch is not needed for it: with every est_d2c device at its nominal threshold and
        the rest of the seed kept, clk_out ran at a third of the ring.
-     - Open, est_d2c is unchanged. In hand runs at the band 7 point 25 mV below rest, the four
-       cross-coupled devices at 40 or 80 nm, or the input inverters at 4 fins, gave clean edges
-       at the ring's frequency, while coupling capacitors of 16 fF did not.
+     - Open, est_d2c is unchanged. In hand runs at the band 7 point the four cross-coupled
+       devices at 80 nm with the input inverters at 4 fins gave clean edges down to 35 mV below
+       rest (63 mV of swing), and still 16.64 GHz at the top of band 7 at ff. The pair at 40 nm
+       alone held to 25 mV, and coupling capacitors of 16 fF did not help.
 
 Bias generator
 --------------

@@ -2133,32 +2133,60 @@ not have helped. Without the seed, at the nominal 6.4 GHz point in band 7 (vctrl
 ring 25 mV below rest gives 5.117 GHz with 254 mV of swing and clean edges, and at 50 mV it fades
 (15 mV).
 
-Hand runs at the band 7 point 25 mV below rest with est_d2c changed in the netlist copy alone:
+Hand runs at the band 7 point below rest with est_d2c changed in the netlist copy alone. The
+seed's draws stay the same, because only sizes change and the mismatch scales with the fins.
 
 .. list-table::
    :header-rows: 1
 
    * - est_d2c
-     - ring (GHz)
+     - vtail about its rest (mV)
+     - ring (GHz), differential swing (mV)
      - clk_out
    * - as drawn
-     - 5.178
+     - -25
+     - 5.178, 177
      - fails
    * - as drawn, no mismatch on its own devices
-     - 5.160
+     - -25
+     - 5.160, 179
      - 1.724 GHz, a third of the ring
    * - coupling capacitors 16 fF
-     - 5.163
+     - -25
+     - 5.163, 178
      - fails
    * - cross-coupled pair at 40 nm
-     - 5.309
+     - -25
+     - 5.309, 170
      - 5.313 GHz, clean
+   * - cross-coupled pair at 40 nm
+     - -30
+     - 5.191, 147
+     - fails
    * - cross-coupled pair at 80 nm
-     - 5.324
+     - -25
+     - 5.324, 164
      - 5.328 GHz, clean
+   * - cross-coupled pair at 80 nm
+     - -30
+     - 5.251, 138
+     - 5.257 GHz, clean
    * - input inverters at 4 fins
-     - 5.342
+     - -25
+     - 5.342, 140
      - 5.349 GHz, clean
+   * - pair at 80 nm and inverters at 4 fins
+     - -30
+     - 5.235, 113
+     - 5.237 GHz, clean
+   * - pair at 80 nm and inverters at 4 fins
+     - -35
+     - 5.432, 63
+     - 5.410 GHz, periods 184 to 187 ps
+
+The ring's own frequency depends on the buffer that loads it, and with a working buffer it no
+longer falls from -30 to -35 mV, so in band 7 at ss the ring is monotonic in vtail to about 30 mV
+below rest whatever the buffer.
 
 At ss the loop's band search and the loop benches' preset take band 6, because the band step at
 the window centre is near 1.22 there (4.09, 6.07 and 7.55 GHz in bands 4, 6 and 7 at 0.30 V,
@@ -2211,5 +2239,7 @@ at a load average near 6 on the 8 cores.
 
 The osc, replica, kick, model and loop benches were not run for this change, since est_ring and
 every other circuit are unchanged. The est_d2c variants were run by hand only, at ss and at the top
-of band 7 at ff (vctrl 0.22 V, without mismatch), where the cross-coupled pair at 40 nm gives 16.79
-GHz at clk_out as the drawn buffer does.
+of band 7 at ff (vctrl 0.22 V, without mismatch). There the drawn buffer and the pair at 40 nm give
+16.79 GHz at clk_out, and the pair at 80 nm with inverters at 4 fins gives 16.64 GHz, the ring
+slowed 0.85% by the larger inputs. At the seed's band 6 point at ss, 45 mV below rest, the pair at
+40 nm gives clean edges at 5.147 GHz where the drawn buffer fails.
