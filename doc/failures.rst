@@ -224,6 +224,17 @@ Bias generator
        8.1, 7.8 and 9.2%. The model, kick and loop benches have not been run on
        it, so the bandwidth at ss and the band for N = 12 at ff with the seed are not known
        yet.
+   * - At ss the replica bench read g_shift_pct in band 7 at vctrl 0.347 V, near the top of the
+       control window, while the loop's band search, the loop bench's preset and the osc bench
+       run 6.4 GHz in band 6 there. The row was judged at an operating point that the loop never
+       takes (6.80% there on attempt 4).
+     - The bench guessed the band from band 4 at the window centre with the nominal band step of
+       1.12, but the step is near 1.22 at ss, as in the tuning bench's failure under Oscillator
+       core.
+     - The replica bench probes the band that it guessed and takes the band nearest the target,
+       by the same rule as the tuning bench. At ss it now runs in band 6 at vctrl 0.28564 V and
+       reads g_shift_pct 7.28% (replica bench, schematic, doc/runs.rst, Replica bench in the
+       loop's band).
 
 
 Charge pumps

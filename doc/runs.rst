@@ -2243,3 +2243,44 @@ of band 7 at ff (vctrl 0.22 V, without mismatch). There the drawn buffer and the
 16.79 GHz at clk_out, and the pair at 80 nm with inverters at 4 fins gives 16.64 GHz, the ring
 slowed 0.85% by the larger inputs. At the seed's band 6 point at ss, 45 mV below rest, the pair at
 40 nm gives clean edges at 5.147 GHz where the drawn buffer fails.
+
+Replica bench in the loop's band
+--------------------------------
+
+The replica bench now probes the band that it guessed from band 4 and takes the band nearest 6.4
+GHz, by the tuning bench's rule (doc/failures.rst, Bias generator). It ran at ss by ``signoff sim
+signoff/estlock.toml replica --corner ss --out build/replica_ss`` with two ngspice processes, at a
+load average of 6 to 8.4 on the 8 cores beside other model and loop runs, and took 21 minutes.
+Figures are from the schematic on attempt 4 of the bias generator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, band 7 (Bias that tracks)
+     - ss, band 6 (this run)
+   * - band and vctrl at 6.4 GHz (V)
+     - 7, 0.347
+     - 6, 0.28564
+   * - R at 16 MHz (Ω), ring current (µA), est_cpp (µA)
+     - 1824, 124, 14.8
+     - 1238, 200.6, 25.3
+   * - root sum of squares of the 3-sigma moves of g, plus and minus (%)
+     - 6.49, 6.80
+     - 6.92, 7.23
+   * - the 3-sigma worst-case vector, plus and minus (%)
+     - 6.42, -6.78
+     - 7.28, -6.80
+   * - g_shift_pct (row replica_offset_gain, at most 15%)
+     - 6.80
+     - 7.28
+
+The probe of band 7 at the window centre read 7.594 GHz against 4.111 GHz in band 4, a band step of
+1.23, which gives band 6. The largest single move of g came from the diode's upper device
+(nvd1, 3.63% at -3 sigma), and the vector's vctrl was 0.3016 and 0.2637 V for the plus and minus signs.
+
+The bench was not run again at tt and ff for this change, because the machine's load left no time
+for them. At tt the guess is band 4 and the bench takes it without a probe, so its run is the one
+recorded under Bias that tracks (8.03%). At ff the guess is band 0 and the bench now probes it, so
+the recorded 8.56% in band 0 stands only if the probe keeps band 0, as the osc and tuning benches
+do there.
