@@ -2279,6 +2279,13 @@ The probe of band 7 at the window centre read 7.594 GHz against 4.111 GHz in ban
 1.23, which gives band 6. The largest single move of g came from the diode's upper device
 (nvd1, 3.63% at -3 sigma), and the vector's vctrl was 0.3016 and 0.2637 V for the plus and minus signs.
 
+The planted fault tests/faults/pump_bias_from_replica.patch was applied with ``patch -p1`` to a
+scratch copy of the worktree with this change, and the replica bench ran there at tt by ``signoff
+sim signoff/estlock.toml replica --corner tt --out build/replica_fault_tt`` (about 11 minutes at
+the same load). It took band 4 at vctrl 0.29995 V and read g_shift_pct 32.72% (root sum of
+squares 29.01 and 29.74%, vector 32.72 and -25.18%, largest single move from nvs at -3 sigma), so
+replica_offset_gain fails with the fault as it must. The copy was deleted afterwards.
+
 The bench was not run again at tt and ff for this change, because the machine's load left no time
 for them. At tt the guess is band 4 and the bench takes it without a probe, so its run is the one
 recorded under Bias that tracks (8.03%). At ff the guess is band 0 and the bench now probes it, so
