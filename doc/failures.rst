@@ -686,6 +686,32 @@ Loop bench
        fitted files, by hand). x_p 6% lower gives 24.9 MHz at ff and 15.0 MHz at ss on the same
        files, with no margin at either end, and was not taken. Open: g must spread less over the
        corners.
+   * - g at ss is 0.72 of tt's and at ff 0.99 of it (means of both signs, kick trains of the model
+       bench with C1 at 7.5 pF), so the bandwidth spreads by 1.69 from ss with the seed to ff
+       without it.
+     - The ring's gain against vtail, as a share of its frequency, falls at ss. The model bench's
+       dc deck of the bias generator and pumps, run by hand at each corner's preset, gives
+       est_cpp's current times the diode's resistance as 30.6, 31.9 and 32.4 mV at tt, ss and ff
+       (36.9, 25.6 and 63.2 µA into 828, 1243 and 512 Ω), so the charge of the proportional path
+       follows the reference within 6%, and g over I_p·R at ss is 0.69 of tt's and at ff 0.94.
+       C2 does not bear on g, because the area of a pulse on vtail is I_p·R·t whatever C2 is.
+       With C1 and x_p alone, the sampled loop's closed form on the recorded gains leaves a spread
+       of 1.64 to 1.67 between ss with the seed and ff without it for C1 from 10 to 20 pF, against
+       the 1.67 of the window.
+     - Attempt 2: the tail buffer's diode and its copy in rvt at 330 fins a device, while the
+       pumps' reference and mirrors stay lvt. The diode then sits nearer threshold than the
+       pumps' reference, so its 1/gm grows against the pump current where the devices are slow
+       and shrinks where they are fast. The dc deck by hand gives I_p·R of 30.8, 31.5 and
+       29.1 mV. The model bench at ff read g 0.258 on its nominal UP train against 0.297 on the
+       lvt diode, 13% lower where the dc deck predicts 10%. Projected from the earlier figures,
+       ss would then fall below 15 MHz, so the runs were stopped after that train. Attempt 3
+       takes 316 fins for 4% more resistance (run log, Tail diode in rvt).
+   * - The model bench at ff stopped in its dc deck on the rvt diode at 314 fins: the trim sweep
+       lost its operating point at code 8.5 with the default solver and at code 24.5 with KLU.
+     - The dc solver, as with the steered pumps above. The same deck run by hand with 316 fins
+       holds at tt, ss and ff without mismatch and with the seed, at tt without mismatch only with
+       KLU, which the bench tries second.
+     - The diode has 316 fins a device.
    * - With the seed the model's trim settles at +7 at tt and ss and +8 at ff, and the loop bench's
        model at +8 at tt, against codes -8 to +7 (model and loop benches, model).
      - With the seed est_cpi's DN current is 20% below its UP current at ff (8.44 against

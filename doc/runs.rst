@@ -2078,3 +2078,67 @@ above that ring's 16.26 GHz. At ss_cold the deck's 10.3 GHz lies above that ring
 
 At ff_passives_high the captured code reaches 20, its end, at +60 ps of skew. With τ at 6.07 ps
 the monitor's range there ends at about 61 ps.
+
+Tail diode in rvt
+-----------------
+
+These runs follow the bandwidth at ff (failure notes, Loop bench). Each model bench ran by
+``signoff sim signoff/estlock.toml model --corner C --out build/NAME`` with ``ESTLOCK_JOBS`` at 2
+for ff and 1 for ss, so that the two benches held three ngspice processes between them, beside
+other work at load averages of 4 to 12. Figures are from the schematic, and the bandwidth rows
+from the model fitted to it.
+
+The bias generator's dc deck was run by hand, a copy of the model bench's deck of the bias
+generator, hold and both pumps at each corner's nominal preset (vctrl 0.29914, 0.28381 and
+0.30079 V at tt, ss and ff, C1 at 10 pF). The resistance is vtail's move for ±2 µA, and I_p is
+est_cpp's UP current into vtail held at its rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - diode
+     - R at tt, ss, ff (Ω)
+     - I_p at tt, ss, ff (µA)
+     - I_p·R at tt, ss, ff (mV)
+   * - lvt, 136 fins a device
+     - 828, 1243, 512
+     - 36.9, 25.6, 63.2
+     - 30.6, 31.9, 32.4
+   * - rvt, 330 fins (attempt 2)
+     - 827, 1217, 458
+     - 37.2, 25.9, 63.5
+     - 30.8, 31.5, 29.1
+   * - rvt, 300 fins
+     - 903, 1326, 500
+     - 37.2, 25.9, 63.6
+     - 33.6, 34.4, 31.8
+   * - sram flavour, 300 fins
+     - 4187, 4898, 2043
+     - 37.6, 26.3, 64.3
+     - 157.5, 129.0, 131.3
+
+The sram flavour puts ss and ff at the same share of tt and was not taken. With rvt the diode
+carries about 46 µA at tt (75 µA in lvt), and vtail sits 0.4 mV above vamp against 0.2 mV below
+it in lvt, because nvx sinks more of nvs's current.
+
+Runs of the model bench at ff, in order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - design
+     - result
+   * - build/bw0_model_ff
+     - lvt diode, C1 at 10 pF
+     - stopped after its nominal trains to free the cores: g 0.297 UP, 0.311 DN, h 0.0106 and
+       0.0115
+   * - build/bw1_model_ff
+     - rvt, 330 fins
+     - stopped after its nominal UP train: g 0.258, h 0.0113, r_prop_ohm 461.7
+   * - build/bw2_model_ff
+     - rvt, 314 fins
+     - stopped in its dc deck (failure notes)
+   * - build/bw3_model_ff
+     - rvt, 316 fins (attempt 3)
+     - nominal UP train g 0.272, h 0.0110, r_prop_ohm 480.9; the bench was still running at the commit

@@ -39,24 +39,27 @@ cw_btail btail vss {cwire}
 
 * tail buffer and its copy
 * The ring's tails and both pumps hang on vtail, so an offset of the replicas moves their
-* currents together. The diode's 1/gm is the loop resistor. It is a four-stack of 136 fins,
-* which keeps the resistance of one 32-fin diode and halves the move of g that its offset causes.
+* currents together. The diode's 1/gm is the loop resistor. It is a four-stack, which halves the
+* move of g that its offset causes.
+* The diode is rvt while the pump mirrors are lvt, so it sits nearer threshold than they do. Its
+* 1/gm then grows against the pump current where the devices are slow and shrinks where they are
+* fast, which takes out part of the ring's gain against vtail falling at ss.
 * vtail has no servo of its own. A copy of the buffer on vtr is servoed onto vamp, and nvx takes
 * its gate from that servo, so vtail settles as fast as the copy and the loop sees the diode alone
 * at every frequency.
-Nvs vtail vbp vdd vdd pmos_slvt l=80n nfin=28 $ 1.75 of the diode's current, nvx sinks the rest
-Nvd1 vtail vtail vd1 vss nmos_lvt l=80n nfin=136 $ four-stack, 1/gm near 0.83 k
-Nvd2 vd1 vtail vd2 vss nmos_lvt l=80n nfin=136 $ four-stack, 1/gm near 0.83 k
-Nvd3 vd2 vtail vd3 vss nmos_lvt l=80n nfin=136 $ four-stack, 1/gm near 0.83 k
-Nvd4 vd3 vtail vss vss nmos_lvt l=80n nfin=136 $ four-stack, 1/gm near 0.83 k
+Nvs vtail vbp vdd vdd pmos_slvt l=80n nfin=28 $ 2.8 times the diode's current at tt, nvx sinks the rest
+Nvd1 vtail vtail vd1 vss nmos_rvt l=80n nfin=316 $ four-stack, 1/gm near 0.86 k at tt
+Nvd2 vd1 vtail vd2 vss nmos_rvt l=80n nfin=316 $ four-stack, 1/gm near 0.86 k at tt
+Nvd3 vd2 vtail vd3 vss nmos_rvt l=80n nfin=316 $ four-stack, 1/gm near 0.86 k at tt
+Nvd4 vd3 vtail vss vss nmos_rvt l=80n nfin=316 $ four-stack, 1/gm near 0.86 k at tt
 Nvx1 vtail vx vxm vss nmos_lvt l=80n nfin=32 $ sink under the servo, stacked so its conductance stays small
 Nvx2 vxm vx vxn vss nmos_lvt l=80n nfin=32 $ sink under the servo, stacked so its conductance stays small
 Nvx3 vxn vx vss vss nmos_lvt l=80n nfin=32 $ sink under the servo, stacked so its conductance stays small
 Nws vtr vbp vdd vdd pmos_slvt l=80n nfin=28 $ copy of nvs
-Nwd1 vtr vtr wd1 vss nmos_lvt l=80n nfin=136 $ copy of the diode
-Nwd2 wd1 vtr wd2 vss nmos_lvt l=80n nfin=136 $ copy of the diode
-Nwd3 wd2 vtr wd3 vss nmos_lvt l=80n nfin=136 $ copy of the diode
-Nwd4 wd3 vtr vss vss nmos_lvt l=80n nfin=136 $ copy of the diode
+Nwd1 vtr vtr wd1 vss nmos_rvt l=80n nfin=316 $ copy of the diode
+Nwd2 wd1 vtr wd2 vss nmos_rvt l=80n nfin=316 $ copy of the diode
+Nwd3 wd2 vtr wd3 vss nmos_rvt l=80n nfin=316 $ copy of the diode
+Nwd4 wd3 vtr vss vss nmos_rvt l=80n nfin=316 $ copy of the diode
 Nwx1 vtr vx wxm vss nmos_lvt l=80n nfin=32 $ copy of nvx
 Nwx2 wxm vx wxn vss nmos_lvt l=80n nfin=32 $ copy of nvx
 Nwx3 wxn vx vss vss nmos_lvt l=80n nfin=32 $ copy of nvx
