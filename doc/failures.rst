@@ -704,8 +704,12 @@ Loop bench
        and shrinks where they are fast. The dc deck by hand gives I_p·R of 30.8, 31.5 and
        29.1 mV. The model bench at ff read g 0.258 on its nominal UP train against 0.297 on the
        lvt diode, 13% lower where the dc deck predicts 10%. Projected from the earlier figures,
-       ss would then fall below 15 MHz, so the runs were stopped after that train. Attempt 3
-       takes 316 fins for 4% more resistance (run log, Tail diode in rvt).
+       ss would then fall below 15 MHz, so the runs were stopped after that train. Attempt 3,
+       316 fins for 4% more resistance: I_p·R 32.9 mV at ss and 30.3 mV at ff (model bench's dc
+       fit), and g 0.227 at ss (mean of the nominal trains) and 0.272 at ff (nominal UP train,
+       against 0.297 on the lvt diode). The benches were stopped before their seed trains, and
+       none ran at tt, so the bandwidth rows have no run on this diode. Open: the model bench at
+       every corner, and the replica, osc, tuning and pump benches on the rvt diode.
    * - The model bench at ff stopped in its dc deck on the rvt diode at 314 fins: the trim sweep
        lost its operating point at code 8.5 with the default solver and at code 24.5 with KLU.
      - The dc solver, as with the steered pumps above. The same deck run by hand with 316 fins

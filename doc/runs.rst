@@ -2141,4 +2141,16 @@ Runs of the model bench at ff, in order:
      - stopped in its dc deck (failure notes)
    * - build/bw3_model_ff
      - rvt, 316 fins (attempt 3)
-     - nominal UP train g 0.272, h 0.0110, r_prop_ohm 480.9; the bench was still running at the commit
+     - nominal UP train g 0.272, h 0.0110, r_prop_ohm 480.9; stopped at 18:04 in its seed
+       presets, before the seed trains and the cold starts, so it printed no bandwidth
+
+At ss the bench on 316 fins (build/bw3_model_ss, one ngspice process) read g 0.233 and 0.220
+on its nominal UP and DN trains (h 0.0030 and 0.0032) and r_prop_ohm 1284, and was stopped
+in its seed presets for the same reason. No bench ran at tt on the rvt diode. Against the lvt
+diode's ff train (g 0.297), the ff UP gain fell by 8.5%, while ss's mean of 0.227 lies 2% above
+the 0.222 of the earlier run with C1 at 7.5 pF. Scaled by these gains, the CI's bandwidths of the
+lvt diode (15.64 to 17.58 MHz at ss, 23.53 to 26.36 MHz at ff) would become about 16.0 to 17.9 and
+21.5 to 24.1 MHz. That is an estimate, not a run, and tt, where R rose by 4%, may then reach about
+25 MHz without mismatch.
+
+The replica, osc, tuning and pump benches were not run on the rvt diode.
