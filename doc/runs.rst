@@ -2291,3 +2291,80 @@ for them. At tt the guess is band 4 and the bench takes it without a probe, so i
 recorded under Bias that tracks (8.03%). At ff the guess is band 0 and the bench now probes it, so
 the recorded 8.56% in band 0 stands only if the probe keeps band 0, as the osc and tuning benches
 do there.
+
+Tail diode in rvt
+-----------------
+
+These runs follow the bandwidth at ff (failure notes, Loop bench). Each model bench ran by
+``signoff sim signoff/estlock.toml model --corner C --out build/NAME`` with ``ESTLOCK_JOBS`` at 2
+for ff and 1 for ss, so that the two benches held three ngspice processes between them, beside
+other work at load averages of 4 to 12. Figures are from the schematic, and the bandwidth rows
+from the model fitted to it. The rvt diode was not landed, because no model bench on it reached
+its bandwidth, and the design in the sign-off run keeps the lvt diode.
+
+The bias generator's dc deck was run by hand, a copy of the model bench's deck of the bias
+generator, hold and both pumps at each corner's nominal preset (vctrl 0.29914, 0.28381 and
+0.30079 V at tt, ss and ff, C1 at 10 pF). The resistance is vtail's move for ±2 µA, and I_p is
+est_cpp's UP current into vtail held at its rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - diode
+     - R at tt, ss, ff (Ω)
+     - I_p at tt, ss, ff (µA)
+     - I_p·R at tt, ss, ff (mV)
+   * - lvt, 136 fins a device
+     - 828, 1243, 512
+     - 36.9, 25.6, 63.2
+     - 30.6, 31.9, 32.4
+   * - rvt, 330 fins (attempt 2)
+     - 827, 1217, 458
+     - 37.2, 25.9, 63.5
+     - 30.8, 31.5, 29.1
+   * - rvt, 300 fins
+     - 903, 1326, 500
+     - 37.2, 25.9, 63.6
+     - 33.6, 34.4, 31.8
+   * - sram flavour, 300 fins
+     - 4187, 4898, 2043
+     - 37.6, 26.3, 64.3
+     - 157.5, 129.0, 131.3
+
+The sram flavour puts ss and ff at the same share of tt and was not taken. With rvt the diode
+carries about 46 µA at tt (75 µA in lvt), and vtail sits 0.4 mV above vamp against 0.2 mV below
+it in lvt, because nvx sinks more of nvs's current.
+
+Runs of the model bench at ff, in order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - design
+     - result
+   * - build/bw0_model_ff
+     - lvt diode, C1 at 10 pF
+     - stopped after its nominal trains to free the cores: g 0.297 UP, 0.311 DN, h 0.0106 and
+       0.0115
+   * - build/bw1_model_ff
+     - rvt, 330 fins
+     - stopped after its nominal UP train: g 0.258, h 0.0113, r_prop_ohm 461.7
+   * - build/bw2_model_ff
+     - rvt, 314 fins
+     - stopped in its dc deck (failure notes)
+   * - build/bw3_model_ff
+     - rvt, 316 fins (attempt 3)
+     - nominal UP train g 0.272, h 0.0110, r_prop_ohm 480.9; stopped at 18:04 in its seed
+       presets, before the seed trains and the cold starts, so it printed no bandwidth
+
+At ss the bench on 316 fins (build/bw3_model_ss, one ngspice process) read g 0.233 and 0.220
+on its nominal UP and DN trains (h 0.0030 and 0.0032) and r_prop_ohm 1284, and was stopped
+in its seed presets for the same reason. No bench ran at tt on the rvt diode. Against the lvt
+diode's ff train (g 0.297), the ff UP gain fell by 8.5%, while ss's mean of 0.227 lies 2% above
+the 0.222 of the earlier run with C1 at 7.5 pF. Scaled by these gains, the CI's bandwidths of the
+lvt diode (15.64 to 17.58 MHz at ss, 23.53 to 26.36 MHz at ff) would become about 16.0 to 17.9 and
+21.5 to 24.1 MHz. That is an estimate, not a run, and tt, where R rose by 4%, may then reach about
+25 MHz without mismatch.
+
+The replica, osc, tuning and pump benches were not run on the rvt diode.
