@@ -342,6 +342,26 @@ Charge pumps
      - The charge deck adds events at 5 ps of skew each way. The seed row reads est_cpp's charge
        at the skew where est_cpi's charge is zero, interpolated between 0, ±5 and ±20 ps, and
        est_cpi's charge with the seed is judged only through the trim.
+   * - Under the mismatch rule the DN-to-UP ratio at dc spread by 18.8% at 1σ in est_cpi and by
+       14.1% in est_cpp (vctrl 0.30 V, tt, 148 seeds of a Monte Carlo deck outside the benches),
+       so the trim could not null 3σ within codes -8 to +7.
+     - The rule gives every device line one offset of 30 mV over the square root of its fins and
+       ignores its length. est_cpi's 5-fin sink, a two-stack near 18 per volt of gm/I, gave 17% alone
+       and its 3-fin dn mirror 10%. In est_cpp the 10-fin nmos diode gave 10%.
+     - est_cpi's sink (16 × 40 fins), dn mirror (16 × 24) and diode (16 × 232) and est_cpp's nmos
+       diode (8 × 40) and dn sink (8 × 140) are tall stacks at the W/L of their old two-stacks, so
+       each offset counts over more devices at the same current density. est_trimref keeps its
+       two-stack units, which now set most of the spread that is left.
+   * - Eight-stacks of 4 fins a unit in est_trimref as well lost the pump bench's trim sweeps at ss
+       and ff ("timestep too small" at codes 12.5 and 8.5).
+     - Every unit that a code turns off leaves seven floating inner nodes.
+     - est_trimref keeps its two-stack units.
+   * - At 80 nm the stacks carried about 3% less current than the two-stack units (x_i 0.0657
+       against 0.0689 at tt, pump bench).
+     - A channel 16 times 80 nm long no longer gains from the short-channel effects of the 160 nm
+       two-stack.
+     - est_cpi's sink devices are 77 nm long (x_i 0.0682 at tt). The mirrors' ratios need no
+       change, because each stack mirrors a diode built the same way.
 
 Phase detector
 --------------

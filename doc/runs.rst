@@ -2078,3 +2078,106 @@ above that ring's 16.26 GHz. At ss_cold the deck's 10.3 GHz lies above that ring
 
 At ff_passives_high the captured code reaches 20, its end, at +60 ps of skew. With τ at 6.07 ps
 the monitor's range there ends at about 61 ps.
+
+Pumps against the mismatch seed
+-------------------------------
+
+These runs hold attempt 3 on the trim with the seed: est_cpi's sink, dn mirror and diode as
+sixteen-stacks and est_cpp's nmos diode and dn sink as eight-stacks, each at the W/L of its old
+two-stack (Charge pumps, in Design failures). Every figure comes from the schematic unless it is
+marked as the model's. Each run is ``signoff sim signoff/estlock.toml BENCH --corner C --out
+build/NAME`` on the pumps' worktree, at most four ngspice runs of its own at once, while the other
+helpers' runs kept the load average at 6 to 9 on the 8 cores.
+
+The spread of the DN-to-UP ratios comes from a Monte Carlo deck outside the benches (est_bias, the
+ring and both pumps at dc, vctrl 0.30 V, both halves of each pump switched to its output, one
+``.option seed`` a run, the offsets of benches/mismatch.awk). It is not part of the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - seeds at tt
+     - est_cpi, 1σ (%)
+     - est_cpp, 1σ (%)
+   * - before (c1f61d7)
+     - 148
+     - 18.8
+     - 14.1
+   * - attempt 3
+     - 81
+     - 5.3
+     - 8.8
+
+Mismatch on one group of devices at a time (40 seeds, tt, before) gave est_cpi 17.0% from its sink,
+10.0% from its dn mirror, 4.0% from est_trimref and 3.2% from the diode, and est_cpp 9.9% from its
+nmos diode, 5.6% from both references, 5.0% from its dn sink and 3.7% from Nm. With eight-stack
+units in est_trimref as well, est_cpi read 3.0% and est_cpp 5.3% (100 seeds), but the pump bench
+lost its trim sweeps at ss and ff, so est_trimref now sets most of what is left.
+
+Pump bench (build/pump_v7_C) on the committed cells. Every row is met. x_i was 0.0689 and x_p
+0.4919 at tt before (build/pump_base_tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - window (V)
+     - x_i
+     - x_p
+     - mismatch over 0.22 to 0.38 V, est_cpi and est_cpp (%)
+     - trim fall and rise, est_cpi (%)
+     - trim fall and rise, est_cpp (%)
+     - step, est_cpi (%)
+   * - tt
+     - 0.209 to 0.600
+     - 0.0682
+     - 0.4919
+     - -1.21, 1.01
+     - 33.3, 31.0
+     - 32.8, 30.5
+     - 2.07
+   * - ss
+     - 0.204 to 0.566
+     - 0.0693
+     - 0.5023
+     - -1.41, 1.26
+     - 32.7, 30.5
+     - 32.2, 29.9
+     - 2.04
+   * - ff
+     - 0.2197 to 0.600
+     - 0.0671
+     - 0.4834
+     - 1.16, 1.46
+     - 33.2, 31.0
+     - 32.9, 30.6
+     - 2.07
+
+The window's low edge at ff sits 0.3 mV under its 0.22 V limit. est_cpi's currents rise faster
+than I_D below 0.23 V with the long sink and reach 10% at 0.2197 V.
+
+Pump seed bench (build/pump_seed_C), seed 1. The row is still missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - est_cpi at zero skew (fC)
+     - est_cpp at zero skew (fC)
+     - balance skew (ps)
+     - est_cpp at the balance (fC)
+   * - tt
+     - 0.047
+     - 0.453
+     - -4.60
+     - 0.147
+   * - ff
+     - 0.047
+     - 0.442
+     - -3.19
+     - 0.127
+
+est_cpi's charge at zero skew with the seed is now small, but est_cpp's is not, so the row depends
+on est_cpp's own spread, which est_trimref still dominates. The seed's draws on the merged netlist
+will differ again, because the draws follow the order of every device line before the pumps.
