@@ -711,7 +711,11 @@ Loop bench
      - With the seed est_cpi's DN current is 20% below its UP current at ff (8.44 against
        6.78 µA at dc). Its up sink has 5 fins and its dn mirror 3, about 13 and 17 mV a device
        under the mismatch rule, and the trim moves the DN current by 2% a code.
-     - Open. The integral pump's mirrors must grow for a ratio within about 10% at 3σ.
+     - Attempt 3: est_cpi's sink and mirrors as sixteen-stacks (Charge pumps). The spread of its
+       ratio fell from 18.8% to 5.3% at 1σ (tt, Monte Carlo deck), and the model bench at ff
+       settles at -2 without mismatch and -5 with the seed. Open: 5.3% is about 16% at 3σ,
+       short of the 10% aimed at, because est_trimref's two-stack units are left, and the model
+       and loop benches have not been run at tt and ss on it.
 
 Monitor bench
 -------------

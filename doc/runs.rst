@@ -2181,3 +2181,33 @@ Pump seed bench (build/pump_seed_C), seed 1. The row is still missed.
 est_cpi's charge at zero skew with the seed is now small, but est_cpp's is not, so the row depends
 on est_cpp's own spread, which est_trimref still dominates. The seed's draws on the merged netlist
 will differ again, because the draws follow the order of every device line before the pumps.
+
+Model bench at ff (build/model_ff, ``ESTLOCK_JOBS=2``, 2661 s of wall time), figures of the model
+fitted to the schematic. Every row that it prints a figure for is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - trim at N = 12, 14, 16
+     - static phase error (ps)
+     - bandwidth at N = 12 and 16 (MHz)
+     - peaking at N = 12 (dB)
+     - lock time at N = 16 (µs)
+   * - nominal
+     - -2, -2, -2
+     - -0.36
+     - 24.84, 23.46
+     - 1.23
+     - 1.49
+   * - seed
+     - -5, -5, -5
+     - -0.03
+     - 24.94, 23.64
+     - 1.49
+     - 1.49
+
+So model_trim_low and model_trim_high read -5 and -2 at ff (8 before). The kick rows read sign
+ratios of 1.071 and 1.026 (seed) and damping of 1.452 and 1.328. bandwidth_high reads 24.94 MHz
+at ff against 26.36 MHz before, with 0.06 MHz of margin, and peaking 1.49 dB against its 1.5 dB
+limit. The model bench was not run at tt or ss on attempt 3.
