@@ -348,10 +348,10 @@ Charge pumps
      - The rule gives every device line one offset of 30 mV over the square root of its fins and
        ignores its length. est_cpi's 5-fin sink, a two-stack near 18 per volt of gm/I, gave 17% alone
        and its 3-fin dn mirror 10%. In est_cpp the 10-fin nmos diode gave 10%.
-     - est_cpi's sink (16 × 40 fins), dn mirror (16 × 24) and diode (16 × 232) and est_cpp's nmos
-       diode (8 × 40) and dn sink (8 × 140) are tall stacks at the W/L of their old two-stacks, so
-       each offset counts over more devices at the same current density. est_trimref keeps its
-       two-stack units, which now set most of the spread that is left.
+     - est_cpi's sink (16 × 40 fins), dn mirror (16 × 24) and diode (16 × 232) are tall stacks at
+       the W/L of their old two-stacks, so each offset counts over more devices at the same current
+       density (5.3% at 1σ, 81 seeds). est_trimref keeps its two-stack units, which now set most of
+       the spread that is left. est_cpp is unchanged (next entries).
    * - Eight-stacks of 4 fins a unit in est_trimref as well lost the pump bench's trim sweeps at ss
        and ff ("timestep too small" at codes 12.5 and 8.5).
      - Every unit that a code turns off leaves seven floating inner nodes.
@@ -362,6 +362,12 @@ Charge pumps
        two-stack.
      - est_cpi's sink devices are 77 nm long (x_i 0.0682 at tt). The mirrors' ratios need no
        change, because each stack mirrors a diode built the same way.
+   * - est_cpp's nmos diode and dn sink as eight-stacks (8 × 40 and 8 × 140 fins) cut its spread
+       from 14.1% to 8.8% at 1σ, but its net charge at zero skew read -0.061 fC at ff (pump charge
+       bench) against 0.05 fC.
+     - Not found in the time given. The sink's gate and drain capacitance grew about sixteenfold,
+       behind the 10 kΩ on ndf and at the steering node.
+     - est_cpp keeps its two-stacks. Open: its spread, which sets the seed row of the pump charge.
 
 Phase detector
 --------------

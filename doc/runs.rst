@@ -2083,8 +2083,11 @@ Pumps against the mismatch seed
 -------------------------------
 
 These runs hold attempt 3 on the trim with the seed: est_cpi's sink, dn mirror and diode as
-sixteen-stacks and est_cpp's nmos diode and dn sink as eight-stacks, each at the W/L of its old
-two-stack (Charge pumps, in Design failures). Every figure comes from the schematic unless it is
+sixteen-stacks at the W/L of their old two-stacks (Charge pumps, in Design failures). The pump,
+pump seed, model and loop runs below also had est_cpp's nmos diode and dn sink as eight-stacks.
+That change was taken out after the pump charge bench read -0.061 fC for est_cpp at ff, so the
+committed est_cpp is the one of c1f61d7, and only the runs marked as such were made on the
+committed cells. Every figure comes from the schematic unless it is
 marked as the model's. Each run is ``signoff sim signoff/estlock.toml BENCH --corner C --out
 build/NAME`` on the pumps' worktree, at most four ngspice runs of its own at once, while the other
 helpers' runs kept the load average at 6 to 9 on the 8 cores.
@@ -2211,3 +2214,12 @@ So model_trim_low and model_trim_high read -5 and -2 at ff (8 before). The kick 
 ratios of 1.071 and 1.026 (seed) and damping of 1.452 and 1.328. bandwidth_high reads 24.94 MHz
 at ff against 26.36 MHz before, with 0.06 MHz of margin, and peaking 1.49 dB against its 1.5 dB
 limit. The model bench was not run at tt or ss on attempt 3.
+
+Loop bench at ff (build/loop_ff, ``ESTLOCK_JOBS=2``): the model fitted to the seed's schematic
+runs locks in band 0 at vctrl 0.30145 V with trim -6 and a static phase error of -0.41 ps (12 and
+1.2 ps before). The run was stopped once that line was in its log, so it made no transistor run
+of the whole loop and printed no row. It was not run at tt or ss on attempt 3.
+
+On the committed cells (est_cpp back at c1f61d7's) the pump bench at ff (build/pump_r_ff) gives
+the same figures for est_cpi as above, x_p 0.4832 and est_cpp's mismatch over 0.22 to 0.38 V
+1.08%, with every row met.

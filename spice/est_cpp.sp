@@ -6,7 +6,7 @@
 * density, so both halves carry the same mirror errors and their ratio holds over the window.
 * The trimmed reference sets the dn sink with the same sense as in est_cpi (48 + t units),
 * so one code moves the dn-to-up ratio of both pumps the same way and by the same steps.
-* x_p scales with the fins of Nup1 to Nup3 and of Ndn1 to Ndn8 and Ndnsw; keep both at 35 units
+* x_p scales with the fins of Nup1 to Nup3 and of Ndn1, Ndn2 and Ndnsw; keep both at 35 units
 * As in est_cpi, both halves run all the time and are steered between vtail and a dump node
 * that a buffer holds at vtail.
 
@@ -39,26 +39,14 @@ Nmsw msrc vss vdd vdd pmos_slvt l=20n nfin=4 $ replica density of the diode's sw
 Nm1 msa1 pgd msrc vdd pmos_slvt l=80n nfin=20 $ 20/96 of the reference, 10 units
 Nm2 msa2 pgd msa1 vdd pmos_slvt l=80n nfin=20 $ stacked like the diode
 Nm3 nd pgd msa2 vdd pmos_slvt l=80n nfin=20 $ stacked like the diode
-Nndsw nds vdd vss vss nmos_slvt l=20n nfin=10 $ always-on copy of the dn switch, one fin a unit
-Nnd1 nda1 nd nds vss nmos_lvt l=80n nfin=40 $ diode, 10 units, an eight-stack at the old two-stack's w/l for matching
-Nnd2 nda2 nd nda1 vss nmos_lvt l=80n nfin=40 $ as Nnd1
-Nnd3 nda3 nd nda2 vss nmos_lvt l=80n nfin=40 $ as Nnd1
-Nnd4 nda4 nd nda3 vss nmos_lvt l=80n nfin=40 $ as Nnd1
-Nnd5 nda5 nd nda4 vss nmos_lvt l=80n nfin=40 $ as Nnd1
-Nnd6 nda6 nd nda5 vss nmos_lvt l=80n nfin=40 $ as Nnd1
-Nnd7 nda7 nd nda6 vss nmos_lvt l=80n nfin=40 $ as Nnd1
-Nnd8 nd nd nda7 vss nmos_lvt l=80n nfin=40 $ as Nnd1
+Nndsw nds vdd vss vss nmos_slvt l=20n nfin=10 $ always-on copy of the dn switch, one fin a fin
+Nnd1 nda nd nds vss nmos_lvt l=80n nfin=10 $ diode, one unit a fin
+Nnd2 nd nd nda vss nmos_lvt l=80n nfin=10 $ stacked like the sink
 rf nd ndf {10k*rscale} $ 320 mhz with cf, well above the loop bandwidth
 cf ndf vss {50f*cscale} $ holds the sink gates through a switch edge
-Ndnsw dnsrc vdd vss vss nmos_slvt l=20n nfin=35 $ always-on, one fin a unit of the sink
-Ndn1 dna1 ndf dnsrc vss nmos_lvt l=80n nfin=140 $ 3.5 times the diode, 35 units, stacked like it
-Ndn2 dna2 ndf dna1 vss nmos_lvt l=80n nfin=140 $ as Ndn1
-Ndn3 dna3 ndf dna2 vss nmos_lvt l=80n nfin=140 $ as Ndn1
-Ndn4 dna4 ndf dna3 vss nmos_lvt l=80n nfin=140 $ as Ndn1
-Ndn5 dna5 ndf dna4 vss nmos_lvt l=80n nfin=140 $ as Ndn1
-Ndn6 dna6 ndf dna5 vss nmos_lvt l=80n nfin=140 $ as Ndn1
-Ndn7 dna7 ndf dna6 vss nmos_lvt l=80n nfin=140 $ as Ndn1
-Ndn8 dns ndf dna7 vss nmos_lvt l=80n nfin=140 $ as Ndn1
+Ndnsw dnsrc vdd vss vss nmos_slvt l=20n nfin=35 $ always-on, one fin a fin of the sink
+Ndn1 dna ndf dnsrc vss nmos_lvt l=80n nfin=35 $ 3.5 times the diode, 35 units
+Ndn2 dns ndf dna vss nmos_lvt l=80n nfin=35 $ stacked for output resistance
 Ndno vtail dn dns vss nmos_slvt l=20n nfin=16 $ steering, as the up pair so every input sees one load
 Ndnd dump dnb dns vss nmos_slvt l=20n nfin=16 $ steering, as Ndno
 
@@ -97,8 +85,10 @@ cw_msa1 msa1 vss {cwire}
 cw_msa2 msa2 vss {cwire}
 cw_nd nd vss {cwire}
 cw_nds nds vss {cwire}
+cw_nda nda vss {cwire}
 cw_ndf ndf vss {cwire}
 cw_dnsrc dnsrc vss {cwire}
+cw_dna dna vss {cwire}
 cw_ups ups vss {cwire}
 cw_dns dns vss {cwire}
 cw_bta1 bta1 vss {cwire}
@@ -108,18 +98,4 @@ cw_bm bm vss {cwire}
 cw_bo bo vss {cwire}
 cw_bpa1 bpa1 vss {cwire}
 cw_bpa2 bpa2 vss {cwire}
-cw_nda1 nda1 vss {cwire}
-cw_nda2 nda2 vss {cwire}
-cw_nda3 nda3 vss {cwire}
-cw_nda4 nda4 vss {cwire}
-cw_nda5 nda5 vss {cwire}
-cw_nda6 nda6 vss {cwire}
-cw_nda7 nda7 vss {cwire}
-cw_dna1 dna1 vss {cwire}
-cw_dna2 dna2 vss {cwire}
-cw_dna3 dna3 vss {cwire}
-cw_dna4 dna4 vss {cwire}
-cw_dna5 dna5 vss {cwire}
-cw_dna6 dna6 vss {cwire}
-cw_dna7 dna7 vss {cwire}
 .ends est_cpp
