@@ -2220,6 +2220,9 @@ runs locks in band 0 at vctrl 0.30145 V with trim -6 and a static phase error of
 1.2 ps before). The run was stopped once that line was in its log, so it made no transistor run
 of the whole loop and printed no row. It was not run at tt or ss on attempt 3.
 
-On the committed cells (est_cpp back at c1f61d7's) the pump bench at ff (build/pump_r_ff) gives
-the same figures for est_cpi as above, x_p 0.4832 and est_cpp's mismatch over 0.22 to 0.38 V
-1.08%, with every row met.
+On the committed cells (est_cpp back at c1f61d7's) the pump bench (build/pump_r_C) meets every
+row at tt, ss and ff. est_cpi's figures are those above, x_p reads 0.4918, 0.5020 and 0.4832 and
+est_cpp's mismatch over 0.22 to 0.38 V 0.69%, 0.97% and 1.08% at tt, ss and ff. The pump charge
+bench at ff (build/pump_charge_r_ff) reads +0.0016 fC for est_cpi and -0.0228 fC for est_cpp, both
+met. On the eight-stack est_cpp it had read -0.0029 and -0.0175 fC at tt and +0.0015 and
+-0.061 fC at ff.
