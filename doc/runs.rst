@@ -2226,3 +2226,7 @@ est_cpp's mismatch over 0.22 to 0.38 V 0.69%, 0.97% and 1.08% at tt, ss and ff. 
 bench at ff (build/pump_charge_r_ff) reads +0.0016 fC for est_cpi and -0.0228 fC for est_cpp, both
 met. On the eight-stack est_cpp it had read -0.0029 and -0.0175 fC at tt and +0.0015 and
 -0.061 fC at ff.
+At tt and ss it reads -0.0031 and +0.0036 fC and -0.0025 and +0.0106 fC (build/pump_charge_r_C),
+all met. The pump seed bench at ff (build/pump_seed_r_ff) reads +0.047 fC for est_cpi and
++0.325 fC for est_cpp at zero skew, a balance skew of -3.24 ps and -0.0487 fC there, met by a
+margin of 1.3 aF. It was not run at tt or ss on the committed cells.
