@@ -376,6 +376,32 @@ Charge pumps
      - The charge deck adds events at 5 ps of skew each way. The seed row reads est_cpp's charge
        at the skew where est_cpi's charge is zero, interpolated between 0, ±5 and ±20 ps, and
        est_cpi's charge with the seed is judged only through the trim.
+   * - Under the mismatch rule the DN-to-UP ratio at dc spread by 18.8% at 1σ in est_cpi and by
+       14.1% in est_cpp (vctrl 0.30 V, tt, 148 seeds of a Monte Carlo deck outside the benches),
+       so the trim could not null 3σ within codes -8 to +7.
+     - The rule gives every device line one offset of 30 mV over the square root of its fins and
+       ignores its length. est_cpi's 5-fin sink, a two-stack near 18 per volt of gm/I, gave 17% alone
+       and its 3-fin dn mirror 10%. In est_cpp the 10-fin nmos diode gave 10%.
+     - est_cpi's sink (16 × 40 fins), dn mirror (16 × 24) and diode (16 × 232) are tall stacks at
+       the W/L of their old two-stacks, so each offset counts over more devices at the same current
+       density (5.3% at 1σ, 81 seeds). est_trimref keeps its two-stack units, which now set most of
+       the spread that is left. est_cpp is unchanged (next entries).
+   * - Eight-stacks of 4 fins a unit in est_trimref as well lost the pump bench's trim sweeps at ss
+       and ff ("timestep too small" at codes 12.5 and 8.5).
+     - Every unit that a code turns off leaves seven floating inner nodes.
+     - est_trimref keeps its two-stack units.
+   * - At 80 nm the stacks carried about 3% less current than the two-stack units (x_i 0.0657
+       against 0.0689 at tt, pump bench).
+     - A channel 16 times 80 nm long no longer gains from the short-channel effects of the 160 nm
+       two-stack.
+     - est_cpi's sink devices are 77 nm long (x_i 0.0682 at tt). The mirrors' ratios need no
+       change, because each stack mirrors a diode built the same way.
+   * - est_cpp's nmos diode and dn sink as eight-stacks (8 × 40 and 8 × 140 fins) cut its spread
+       from 14.1% to 8.8% at 1σ, but its net charge at zero skew read -0.061 fC at ff (pump charge
+       bench) against 0.05 fC.
+     - Not found in the time given. The sink's gate and drain capacitance grew about sixteenfold,
+       behind the 10 kΩ on ndf and at the steering node.
+     - est_cpp keeps its two-stacks. Open: its spread, which sets the seed row of the pump charge.
 
 Phase detector
 --------------
@@ -756,7 +782,11 @@ Loop bench
      - With the seed est_cpi's DN current is 20% below its UP current at ff (8.44 against
        6.78 µA at dc). Its up sink has 5 fins and its dn mirror 3, about 13 and 17 mV a device
        under the mismatch rule, and the trim moves the DN current by 2% a code.
-     - Open. The integral pump's mirrors must grow for a ratio within about 10% at 3σ.
+     - Attempt 3: est_cpi's sink and mirrors as sixteen-stacks (Charge pumps). The spread of its
+       ratio fell from 18.8% to 5.3% at 1σ (tt, Monte Carlo deck), and the model bench at ff
+       settles at -2 without mismatch and -5 with the seed. Open: 5.3% is about 16% at 3σ,
+       short of the 10% aimed at, because est_trimref's two-stack units are left, and the model
+       and loop benches have not been run at tt and ss on it.
 
 Monitor bench
 -------------

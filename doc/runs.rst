@@ -2368,3 +2368,155 @@ lvt diode (15.64 to 17.58 MHz at ss, 23.53 to 26.36 MHz at ff) would become abou
 25 MHz without mismatch.
 
 The replica, osc, tuning and pump benches were not run on the rvt diode.
+
+Pumps against the mismatch seed
+-------------------------------
+
+These runs hold attempt 3 on the trim with the seed: est_cpi's sink, dn mirror and diode as
+sixteen-stacks at the W/L of their old two-stacks (Charge pumps, in Design failures). The pump,
+pump seed, model and loop runs below also had est_cpp's nmos diode and dn sink as eight-stacks.
+That change was taken out after the pump charge bench read -0.061 fC for est_cpp at ff, so the
+committed est_cpp is the one of c1f61d7, and only the runs marked as such were made on the
+committed cells. Every figure comes from the schematic unless it is
+marked as the model's. Each run is ``signoff sim signoff/estlock.toml BENCH --corner C --out
+build/NAME`` on the pumps' worktree, at most four ngspice runs of its own at once, while the other
+helpers' runs kept the load average at 6 to 9 on the 8 cores.
+
+The spread of the DN-to-UP ratios comes from a Monte Carlo deck outside the benches (est_bias, the
+ring and both pumps at dc, vctrl 0.30 V, both halves of each pump switched to its output, one
+``.option seed`` a run, the offsets of benches/mismatch.awk). It is not part of the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - seeds at tt
+     - est_cpi, 1σ (%)
+     - est_cpp, 1σ (%)
+   * - before (c1f61d7)
+     - 148
+     - 18.8
+     - 14.1
+   * - attempt 3
+     - 81
+     - 5.3
+     - 8.8
+
+Mismatch on one group of devices at a time (40 seeds, tt, before) gave est_cpi 17.0% from its sink,
+10.0% from its dn mirror, 4.0% from est_trimref and 3.2% from the diode, and est_cpp 9.9% from its
+nmos diode, 5.6% from both references, 5.0% from its dn sink and 3.7% from Nm. With eight-stack
+units in est_trimref as well, est_cpi read 3.0% and est_cpp 5.3% (100 seeds), but the pump bench
+lost its trim sweeps at ss and ff, so est_trimref now sets most of what is left.
+
+Pump bench (build/pump_v7_C) on the committed cells. Every row is met. x_i was 0.0689 and x_p
+0.4919 at tt before (build/pump_base_tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - window (V)
+     - x_i
+     - x_p
+     - mismatch over 0.22 to 0.38 V, est_cpi and est_cpp (%)
+     - trim fall and rise, est_cpi (%)
+     - trim fall and rise, est_cpp (%)
+     - step, est_cpi (%)
+   * - tt
+     - 0.209 to 0.600
+     - 0.0682
+     - 0.4919
+     - -1.21, 1.01
+     - 33.3, 31.0
+     - 32.8, 30.5
+     - 2.07
+   * - ss
+     - 0.204 to 0.566
+     - 0.0693
+     - 0.5023
+     - -1.41, 1.26
+     - 32.7, 30.5
+     - 32.2, 29.9
+     - 2.04
+   * - ff
+     - 0.2197 to 0.600
+     - 0.0671
+     - 0.4834
+     - 1.16, 1.46
+     - 33.2, 31.0
+     - 32.9, 30.6
+     - 2.07
+
+The window's low edge at ff sits 0.3 mV under its 0.22 V limit. est_cpi's currents rise faster
+than I_D below 0.23 V with the long sink and reach 10% at 0.2197 V.
+
+Pump seed bench (build/pump_seed_C), seed 1. The row is still missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - est_cpi at zero skew (fC)
+     - est_cpp at zero skew (fC)
+     - balance skew (ps)
+     - est_cpp at the balance (fC)
+   * - tt
+     - 0.047
+     - 0.453
+     - -4.60
+     - 0.147
+   * - ff
+     - 0.047
+     - 0.442
+     - -3.19
+     - 0.127
+
+est_cpi's charge at zero skew with the seed is now small, but est_cpp's is not, so the row depends
+on est_cpp's own spread, which est_trimref still dominates. The seed's draws on the merged netlist
+will differ again, because the draws follow the order of every device line before the pumps.
+
+Model bench at ff (build/model_ff, ``ESTLOCK_JOBS=2``, 2661 s of wall time), figures of the model
+fitted to the schematic. Every row that it prints a figure for is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - trim at N = 12, 14, 16
+     - static phase error (ps)
+     - bandwidth at N = 12 and 16 (MHz)
+     - peaking at N = 12 (dB)
+     - lock time at N = 16 (µs)
+   * - nominal
+     - -2, -2, -2
+     - -0.36
+     - 24.84, 23.46
+     - 1.23
+     - 1.49
+   * - seed
+     - -5, -5, -5
+     - -0.03
+     - 24.94, 23.64
+     - 1.49
+     - 1.49
+
+So model_trim_low and model_trim_high read -5 and -2 at ff (8 before). The kick rows read sign
+ratios of 1.071 and 1.026 (seed) and damping of 1.452 and 1.328. bandwidth_high reads 24.94 MHz
+at ff against 26.36 MHz before, with 0.06 MHz of margin, and peaking 1.49 dB against its 1.5 dB
+limit. The model bench was not run at tt or ss on attempt 3.
+
+Loop bench at ff (build/loop_ff, ``ESTLOCK_JOBS=2``): the model fitted to the seed's schematic
+runs locks in band 0 at vctrl 0.30145 V with trim -6 and a static phase error of -0.41 ps (12 and
+1.2 ps before). The run was stopped once that line was in its log, so it made no transistor run
+of the whole loop and printed no row. It was not run at tt or ss on attempt 3.
+
+On the committed cells (est_cpp back at c1f61d7's) the pump bench (build/pump_r_C) meets every
+row at tt, ss and ff. est_cpi's figures are those above, x_p reads 0.4918, 0.5020 and 0.4832 and
+est_cpp's mismatch over 0.22 to 0.38 V 0.69%, 0.97% and 1.08% at tt, ss and ff. The pump charge
+bench at ff (build/pump_charge_r_ff) reads +0.0016 fC for est_cpi and -0.0228 fC for est_cpp, both
+met. On the eight-stack est_cpp it had read -0.0029 and -0.0175 fC at tt and +0.0015 and
+-0.061 fC at ff.
+At tt and ss it reads -0.0031 and +0.0036 fC and -0.0025 and +0.0106 fC (build/pump_charge_r_C),
+all met. The pump seed bench at ff (build/pump_seed_r_ff) reads +0.047 fC for est_cpi and
++0.325 fC for est_cpp at zero skew, a balance skew of -3.24 ps and -0.0487 fC there, met by a
+margin of 1.3 aF. It was not run at tt or ss on the committed cells.
