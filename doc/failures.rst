@@ -787,6 +787,23 @@ Loop bench
        settles at -2 without mismatch and -5 with the seed. Open: 5.3% is about 16% at 3σ,
        short of the 10% aimed at, because est_trimref's two-stack units are left, and the model
        and loop benches have not been run at tt and ss on it.
+   * - In the full CI on a clean clone of the commit "Crossings of the osc bench on the tracking
+       bias" the replica bench timed out at two corners, and the fault pump_bias_from_replica, which
+       reads its row, found no figure.
+     - Every bench waited before each ngspice run until fewer than eight ngspice processes ran on
+       the machine. The model and loop benches, four runs each, kept the cores full for most of an
+       hour, so the replica bench started no run at all.
+     - A bench with none of its own ngspice runs going starts one at once, and waits only for its
+       second and later runs. The replica bench's limit is 45 minutes.
+   * - After the matched pumps and the tracking bias were merged, the seed shifted the tuning
+       curves by 18.3 mV at tt and 17.9 mV at ff, against -1.5 and 0.2 mV in the bias's own runs,
+       and est_cpp's charge at est_cpi's balance with the seed rose from +0.072, +0.100 and
+       +0.032 fC to +0.173, +0.141 and +0.164 fC.
+     - The seed's draws follow the order of device lines in the netlist, and the merge changed
+       that order in est_cpi, est_cpp and est_bias, so every device drew another offset. The
+       sizes had been judged on one set of draws.
+     - Sizes are judged against the 3 sigma spread of the mismatch rule, not against the seed's
+       draws alone.
 
 Monitor bench
 -------------

@@ -265,6 +265,19 @@ was not taken" took 60.4 minutes (3621 s) and ended ``SIGNOFF OPEN``, with the f
 longest. It shared the machine with one loop bench at the lowest priority. The commits after it
 change only the documents, the pending list's wording and the plot script.
 
+The whole ``.ci/run`` with an empty HOME on a clean clone of the commit "Crossings of the osc
+bench on the tracking bias: three met, ss_cold without an operating point, listed" took about 110
+minutes (09:13 to 11:03 on 22 Dec 2026) on the 8 cores, beside three replica runs in its first
+minutes and no other work, and ended ``SIGNOFF FAIL``: the specification rows in 4216 s, with
+41 of 51 items passed, and the faults in 2244 s, with 3 of 5 caught. Two items erred. The replica
+bench timed out at two corners, because every bench waited while eight ngspice processes ran on
+the machine and the model and loop benches kept the cores full, and so the fault
+pump_bias_from_replica found no figure to fail. At ss the tuning bench read no frequency with the
+seed 25 mV below the tail's rest. Both are in the failure notes. The figures that it printed
+are in the README and the datasheet. The commit "Bench library: a bench with none of its own
+ngspice runs going starts one at once" mends the first error, and ``make replica CORNER=tt`` on
+it, beside the same CI, gave g_shift_pct 7.97%.
+
 Wall times of the bench's parts in that run, with load averages of 15 to 24 on the 8 cores:
 
 .. list-table::
