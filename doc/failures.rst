@@ -785,8 +785,10 @@ Loop bench
      - Attempt 3: est_cpi's sink and mirrors as sixteen-stacks (Charge pumps). The spread of its
        ratio fell from 18.8% to 5.3% at 1σ (tt, Monte Carlo deck), and the model bench at ff
        settles at -2 without mismatch and -5 with the seed. Open: 5.3% is about 16% at 3σ,
-       short of the 10% aimed at, because est_trimref's two-stack units are left, and the model
-       and loop benches have not been run at tt and ss on it.
+       short of the 10% aimed at, because est_trimref's two-stack units are left. It was not
+       landed, because the model bench's dc deck at ss then lost its operating point in the trim
+       sweep at code 16.5 with both solvers, as the eight-stack units of est_trimref did in the
+       pump bench. Its cause was not taken apart.
    * - In the full CI on a clean clone of the commit "Crossings of the osc bench on the tracking
        bias" the replica bench timed out at two corners, and the fault pump_bias_from_replica, which
        reads its row, found no figure.

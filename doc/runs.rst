@@ -2533,3 +2533,11 @@ At tt and ss it reads -0.0031 and +0.0036 fC and -0.0025 and +0.0106 fC (build/p
 all met. The pump seed bench at ff (build/pump_seed_r_ff) reads +0.047 fC for est_cpi and
 +0.325 fC for est_cpp at zero skew, a balance skew of -3.24 ps and -0.0487 fC there, met by a
 margin of 1.3 aF. It was not run at tt or ss on the committed cells.
+
+On a clean clone of main with these cells, ``signoff sim`` of the pump seed bench read +0.0066 fC
+at tt and +0.023 fC at ss (met), but the model bench at ss stopped in its dc deck of the bias
+generator and pumps, whose trim sweep lost its operating point at code 16.5 with the default
+solver and again with KLU (18:19 to 18:37 on 22 Dec 2026, beside the same bench at tt and ff and
+the loop bench at all three corners, load average near 8). The runs at tt and ff were stopped
+there. The sixteen-stacks were then taken out of est_cpi, so the sign-off run that followed ran
+the pumps of the commit "Crossings of the osc bench on the tracking bias".
