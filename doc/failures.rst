@@ -806,6 +806,13 @@ Loop bench
        sizes had been judged on one set of draws.
      - Sizes are judged against the 3 sigma spread of the mismatch rule, not against the seed's
        draws alone.
+   * - In the full CI on a clean clone of the commit "est_cpi back to its two-stacks" the model
+       bench at ff timed out at its 60-minute limit, in its seed trains.
+     - Every bench now starts its first ngspice run at once, so the replica, tuning and monitor
+       benches ran beside it from the start, and its seed preset alone took 1424 s.
+     - The model bench's limit is 90 minutes. The whole sign-off run still needs well over 110
+       minutes on 8 cores, and the levers of the deck costs (fewer presets, shorter trains) are
+       open.
 
 Monitor bench
 -------------

@@ -278,6 +278,21 @@ are in the README and the datasheet. The commit "Bench library: a bench with non
 ngspice runs going starts one at once" mends the first error, and ``make replica CORNER=tt`` on
 it, beside the same CI, gave g_shift_pct 7.97%.
 
+The whole ``.ci/run`` with an empty HOME on a clean clone of the commit "est_cpi back to its
+two-stacks" started at 18:39 on 22 Dec 2026, with nothing else on the machine, and its verdict is
+not recorded here: at 20:25 the loop bench was still in its transistor runs at tt and ff, after
+104 and 100 minutes, with the faults still to come, so the whole run would last well over 110
+minutes. The model bench at ff printed nothing after 19:31 (started at 18:41, seed up train
+677 s, seed preset 1424 s) and ran no ngspice process after its 60-minute limit, so it timed
+out. Every bench now starts its first ngspice run at once, so the replica, tuning and monitor
+benches shared the cores with the model and loop benches from the start, where in the run on
+c1f61d7 the replica bench had waited. The model bench's limit is now 90 minutes. The figures that
+this run printed equal those of the run on c1f61d7 for the model bench at tt and ss and the loop
+bench at ss (trim 9, spe 5.662 ps, model_error_pct 18.30%, spur -52.07 dBc, 0.640 mW). The loop
+bench's model locked with trim 8, 9 and 12 at tt, ss and ff. The replica bench read g_shift_pct
+7.97, 7.28 and 8.48% in bands 4, 6 and 0, the tuning bench tail_monotonic_seed 1 at every corner
+with seed shifts of 18.33, 22.65 and 17.89 mV, and the monitor bench's worst step 12.03 ps at ss.
+
 Wall times of the bench's parts in that run, with load averages of 15 to 24 on the 8 cores:
 
 .. list-table::

@@ -34,7 +34,8 @@ servo on the loop's own node. C1 on vctrl is 10 pF and C2 on vtail 0.5 pF.
 
 Every figure below is from the full local CI (`make test`) on a clean clone of commit c1f61d7 with
 an empty HOME, on 22 Dec 2026 (about 110 minutes on 8 cores at light extra load), unless its row
-says otherwise. "Schematic" means a pre-layout transistor bench in ngspice 45. "Model" means the
+says otherwise. The tuning and replica rows come from the next full CI, described below.
+"Schematic" means a pre-layout transistor bench in ngspice 45. "Model" means the
 C++ loop model fitted to schematic benches at that corner by the model bench. No figure is from an
 extracted layout. The design is the one described above, with matched pumps and the tracking bias.
 Where only the worst corner's figure is given, it stands in that corner's column.
@@ -72,17 +73,19 @@ The project's own rows on the blocks, from the same run:
 | DN-to-UP ratio of the proportional gain, without mismatch and with the seed | 0.93 and 0.89, worst | 0.8 to 1.25 | model bench trains, schematic | met |
 | damping estimate from the trains, without mismatch and with the seed | 2.06 and 2.12 at tt, worst 1.50 and 1.40 at ff | at least 1.25 at tt, 1.1 | model bench trains, schematic | met |
 | ring frequency rising with vtail over ±25 mV at 6.4 GHz, without mismatch | met at tt, ss and ff | 1 | osc, schematic | met |
-| ring frequency rising with vtail over ±25 mV, with the seed | met at tt and ff, no figure at ss | 1 | tuning, schematic | open at ss |
-| seed's shift of the tuning curves (mV) | 18.33 at tt, 17.89 at ff, no figure at ss | | tuning, schematic | |
-| 3-sigma move of the proportional gain under bias offsets (%) | timed out in this run; 7.97 at tt by `make replica` on the same day | at most 15 | replica, schematic | see below |
+| ring frequency rising with vtail over ±25 mV, with the seed, in the loop's band | 1 at tt, ss and ff | 1 | tuning, schematic | met |
+| seed's shift of the tuning curves (mV) | 18.33 at tt, 22.65 at ss, 17.89 at ff | | tuning, schematic | |
+| 3-sigma move of the proportional gain under bias offsets (%) | 7.97, 7.28 and 8.48 at tt, ss and ff (bands 4, 6 and 0) | at most 15 | replica, schematic | met |
 
-The run ended `SIGNOFF FAIL`, with 41 of the 51 specification items passed and 3 of the 5
-planted faults caught. The verdict came from two benches that stopped with errors. The replica
-bench timed out, which the bench library has fixed since, and the earlier branch runs of the same
-bias generator gave 8.03, 6.80 and 8.56% at tt, ss and ff (Run log, Bias that tracks). The tuning
-bench stopped at ss, because 25 mV below its rest vtail gives the ring with the seed no clean
-frequency, and that row is now listed as open. The divider, capture, logic, reset, kick and lock
-rows were all met.
+The run on c1f61d7 ended `SIGNOFF FAIL`, with 41 of the 51 specification items passed and 3 of
+the 5 planted faults caught, because two benches stopped with errors. The replica bench timed out,
+and the tuning bench took band 7 at ss, where the loop takes band 6, and read no clean frequency
+there. Both benches have been mended since, and their rows above come from the next full CI, on
+the commit "est_cpi back to its two-stacks" (Run log, Earlier runs). That run's
+verdict is not recorded, because the model bench at ff timed out at its 60-minute limit and the
+whole run lasted well over 110 minutes. Its figures of the model bench at tt and ss and of the
+loop bench at ss equal those of the run on c1f61d7, and its monitor step at ss is the same
+12.03 ps. The divider, capture, logic, reset, kick and lock rows were all met.
 
 The whole loop locks at tt, ss and ff in the loop bench, which uses the two-run form. The settling
 run replaces the ring and the dividers by one behavioural oscillator and divider, fitted to the
