@@ -85,7 +85,8 @@ the commit "est_cpi back to its two-stacks" (Run log, Earlier runs). That run's
 verdict is not recorded, because the model bench at ff timed out at its 60-minute limit and the
 whole run lasted well over 110 minutes. Its figures of the model bench at tt and ss and of the
 loop bench at ss equal those of the run on c1f61d7, and its monitor step at ss is the same
-12.03 ps. The divider, capture, logic, reset, kick and lock rows were all met.
+12.03 ps. In the run on c1f61d7 the divider, capture, logic, reset, kick and lock rows were all
+met.
 
 The whole loop locks at tt, ss and ff in the loop bench, which uses the two-run form. The settling
 run replaces the ring and the dividers by one behavioural oscillator and divider, fitted to the
