@@ -807,12 +807,13 @@ Loop bench
      - Sizes are judged against the 3 sigma spread of the mismatch rule, not against the seed's
        draws alone.
    * - In the full CI on a clean clone of the commit "est_cpi back to its two-stacks" the model
-       bench at ff timed out at its 60-minute limit, in its seed trains.
+       bench at ff timed out at its 60-minute limit, in its seed trains, and the loop bench at ff at
+       its 120-minute limit, in its transistor run.
      - Every bench now starts its first ngspice run at once, so the replica, tuning and monitor
        benches ran beside it from the start, and its seed preset alone took 1424 s.
-     - The model bench's limit is 90 minutes. The whole sign-off run still needs well over 110
-       minutes on 8 cores, and the levers of the deck costs (fewer presets, shorter trains) are
-       open.
+     - The model bench's limit is 90 minutes and the loop bench's 150. The whole sign-off run still
+       needs well over 110 minutes on 8 cores, and the levers of the deck costs (fewer presets,
+       shorter trains) are open.
 
 Monitor bench
 -------------

@@ -286,7 +286,9 @@ minutes. The model bench at ff printed nothing after 19:31 (started at 18:41, se
 677 s, seed preset 1424 s) and ran no ngspice process after its 60-minute limit, so it timed
 out. Every bench now starts its first ngspice run at once, so the replica, tuning and monitor
 benches shared the cores with the model and loop benches from the start, where in the run on
-c1f61d7 the replica bench had waited. The model bench's limit is now 90 minutes. The figures that
+c1f61d7 the replica bench had waited. The loop bench at ff then timed out at its 120-minute limit, in its
+transistor run, while the faults began at 20:45. The limits are now 90 minutes for the model
+bench and 150 for the loop bench. The figures that
 this run printed equal those of the run on c1f61d7 for the model bench at tt and ss and the loop
 bench at ss (trim 9, spe 5.662 ps, model_error_pct 18.30%, spur -52.07 dBc, 0.640 mW). The loop
 bench's model locked with trim 8, 9 and 12 at tt, ss and ff. The replica bench read g_shift_pct

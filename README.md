@@ -82,8 +82,8 @@ the 5 planted faults caught, because two benches stopped with errors. The replic
 and the tuning bench took band 7 at ss, where the loop takes band 6, and read no clean frequency
 there. Both benches have been mended since, and their rows above come from the next full CI, on
 the commit "est_cpi back to its two-stacks" (Run log, Earlier runs). That run's
-verdict is not recorded, because the model bench at ff timed out at its 60-minute limit and the
-whole run lasted well over 110 minutes. Its figures of the model bench at tt and ss and of the
+verdict is not recorded. The model bench at ff timed out at its 60-minute limit, the loop bench
+at ff at its 120-minute limit, and the whole run lasted well over 110 minutes. Its figures of the model bench at tt and ss and of the
 loop bench at ss equal those of the run on c1f61d7, and its monitor step at ss is the same
 12.03 ps. In the run on c1f61d7 the divider, capture, logic, reset, kick and lock rows were all
 met.
