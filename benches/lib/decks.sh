@@ -136,6 +136,14 @@ cb2 b2 0 10f
 EOF
 }
 
+# band nearest $4 GHz from the ring at band 4 ($1 GHz) and at a guessed band $3 ($2 GHz), both at
+# the window centre; the band step differs by corner, near 1.22 at ss against the nominal 1.12
+nearest_band() {
+    awk -v f4="$1" -v f="$2" -v b="$3" -v t="$4" 'BEGIN {
+        s = exp(log(f / f4) / (b - 4)); if (s < 1.02) s = 1.02
+        n = b + log(t / f) / log(s) + 0.5; n = (n < 0) ? 0 : int(n); if (n > 7) n = 7; print n }'
+}
+
 # the top's core, every block but the monitor, with its real loads; $1 cells, $2 band, then the
 # deck's own lines on stdin. Nodes inside it are xcore.vctrl, xcore.vtail and so on.
 core_deck() {
