@@ -498,8 +498,18 @@ It prints no jitter, because noise is not modelled yet.
 
 The model bench and the loop bench are the same script, ``benches/loop/run``;
 ``benches/model/run`` is a link to it, and the script takes its part from the folder it is run
-from. They share no results. Each ngspice run waits for one of the bench's own slots
-(``ESTLOCK_JOBS``, 4 unless set) and for a free core on the machine. At a wire load other than the
+from. Both find the seed's preset in the same way (band probes at the window's centre, then
+vctrl within 0.05% of 6.4 GHz with the ring and divider nodes written), so at one corner they run
+the same decks for the monitor taps, the phase detector, the seed's preset points, its dc decks and
+its kick trains. In a sign-off run each such deck is simulated once: the first bench to reach it
+runs it under a lock and leaves the deck, its logs and the files that it writes in
+``estlock_memo`` beside the corner folders, and the other copies them (``benches/lib/memo.sh``,
+tested by ``tests/memo``). A deck's key is its text without the title, with each included file's
+text, comment lines left out, in place of its name, and the ``.spiceinit``, so only decks that
+ngspice would simulate alike share one. Each ngspice run waits for one of the bench's own slots
+(``ESTLOCK_JOBS``, 4 unless set) and for a free core on the machine. The model and loop benches
+are the sign-off run's longest, so the other command benches run their ngspice at niceness 10
+(``ESTLOCK_NICE`` sets it). At a wire load other than the
 drawn 0.15 fF the model bench stops before any run unless ``ESTLOCK_WIRE2X`` is 1, which
 ``make model-wire2x`` sets.
 
@@ -545,10 +555,14 @@ between two feedback edges, and the second meets a reference edge at the model's
    * - transistor run
      - The whole deck, released in the model's lock. The first 16 cycles whose errors stay within
        2 ps of their own mean, starting within 32 cycles of the release, give ``spur_dbc`` and
-       ``power_mw``; without them the bench stops. The reference steps 100 ps early 49 cycles
-       after the release, and the ten cycles after the step must hold N clocks between every two
-       feedback edges and a correction of the right sign (g of the loop equation fitted about
-       the mean error of the four cycles before the step, d = 0).
+       ``power_mw``; without them the bench stops. The run pauses every two cycles from 17
+       cycles after the release, and ``estmeas loop`` looks for that window in what it has
+       written so far. Once the window is complete the reference steps 100 ps early at its next
+       edge and the run ends ten cycles later, so the run is as long as its own settling needs.
+       A run with no such window runs on to a step 49 cycles after the release. The ten cycles
+       after the step must hold N clocks between every two feedback edges and a correction of
+       the right sign (g of the loop equation fitted about the mean error of the four cycles
+       before the step, d = 0).
 
 Before the release the transistor ring runs with the pumps off at the model's vctrl, and it must
 run within 0.05% of the frequency that the preset's two points nearest the target give there

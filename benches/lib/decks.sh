@@ -84,22 +84,76 @@ take_slot() {
     done
 }
 
+# The loop and model benches are the sign-off run's longest, so their runs go first: every other
+# bench's ngspice runs at a lower priority (ESTLOCK_NICE overrides it).
+case "$bench" in
+    loop|model) niceness=${ESTLOCK_NICE:-0} ;;
+    *) niceness=${ESTLOCK_NICE:-10} ;;
+esac
+[[ "$niceness" =~ ^[0-9]+$ ]] && [ "$niceness" -le 19 ] || fail "ESTLOCK_NICE '$niceness' is not a niceness of 0 to 19"
+
 spice_once() {
     local name=$1 slot status=0
     slot=$(take_slot)
     wait_for_core "$(find slots -name running | wc -l)"
     touch "slots/$slot/running"
-    ngspice -b "$name.sp" > "$name.log" 2>&1 || status=$?
+    nice -n "$niceness" ngspice -b "$name.sp" > "$name.log" 2>&1 || status=$?
     rm -f "slots/$slot/running"
     rmdir "slots/$slot"
     return "$status"
+}
+
+# Decks that the model and loop benches both run at one corner (the monitor taps, the phase
+# detector, the seed's preset points, its dc decks and its kick trains) are simulated once in a
+# sign-off run. The first bench to reach such a deck runs it while it holds the deck's lock and
+# leaves the deck, its logs and the files that it writes in the memo folder; the other waits on the
+# lock and copies them. The key is the deck's text without its title line, with each included file
+# read in place of its name and that file's comment lines left out, and the .spiceinit: two decks
+# share a key only if ngspice would simulate the same circuit in the same way. The memo folder sits
+# beside the corner folders of the run (ESTLOCK_MEMO_DIR overrides it), so that a new run starts
+# with none.
+memo_dir=${ESTLOCK_MEMO_DIR:-$(cd "$SIGNOFF_DIR/../.." && pwd)/estlock_memo}
+mkdir -p "$memo_dir" || fail "memo folder $memo_dir could not be made"
+source "$root/benches/lib/memo.sh"
+
+run_spice() {
+    local name=$1 key entry
+    key=$(memo_key "$name.sp") || fail "no memo key for $name.sp"
+    entry=$memo_dir/$key
+    (
+        exec 9> "$entry.lock"
+        flock 9 || fail "memo lock $entry.lock could not be taken"
+        if [ -f "$entry/done" ]; then
+            cp "$entry/deck.sp" "$name.sp"
+            cp "$entry/deck.log" "$name.log"
+            [ -f "$entry/deck.stalled.log" ] && cp "$entry/deck.stalled.log" "$name.stalled.log"
+            local out
+            for out in $(memo_outputs "$name.sp"); do
+                [ -f "$entry/out/$out" ] || fail "memo $entry holds no $out for $name"
+                cp "$entry/out/$out" "$out"
+            done
+            echo "$bench: $name was run by $(cat "$entry/done") at this corner; its results are copied" >&2
+            exit 0
+        fi
+        run_spice_here "$name"
+        rm -rf "$entry"
+        mkdir -p "$entry/out"
+        cp "$name.sp" "$entry/deck.sp"
+        cp "$name.log" "$entry/deck.log"
+        [ -f "$name.stalled.log" ] && cp "$name.stalled.log" "$entry/deck.stalled.log"
+        for out in $(memo_outputs "$name.sp"); do
+            [ -f "$out" ] || fail "$name wrote no $out"
+            cp "$out" "$entry/out/$out"
+        done
+        echo "the $bench bench" > "$entry/done"
+    ) || exit 1
 }
 
 # A transient that stalls with "timestep too small" is run once more at a smaller step, because the
 # kit flip-flops in reset stall a longer step now and then. A dc deck that stalls is run once more
 # with KLU, because the trim sweeps of the steered pumps lose their operating point at some corners
 # with the default solver and at others with KLU. Any other failure stops the bench.
-run_spice() {
+run_spice_here() {
     local name=$1 retry
     if spice_once "$name" && ! grep -qE "$failure_pattern" "$name.log"; then
         return 0
@@ -155,6 +209,9 @@ $seed_option
 .include $cells
 .include $top
 .option method=trap
+* KLU runs these transients some 13% faster than the default solver, with clock edges within a
+* femtosecond of its (seed up train at ff)
+.option klu
 
 vdd vdd 0 {vdd}
 * static inputs through 1k, with the few femtofarads of the gate and wire that drive them

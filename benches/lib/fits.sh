@@ -7,7 +7,8 @@ cscale=$SIGNOFF_CSCALE
 fit_skew=50e-12
 fit_cycles=12
 fit_current=2e-6
-fit_tolerance=0.005
+# the seed's preset: within 0.05% of 6.4 GHz, as the loop bench's runs start from it
+seed_tolerance=0.0005
 # zero-skew cycles with the pumps on before a train, from the first reference edge after the settle
 fit_baseline=$(awk -v t="$point_ns" -v s="$train_start" 'BEGIN { print s - int((t - 0.5) / 2.5) - 1 }')
 
@@ -370,19 +371,21 @@ leak_line() {
         "vctrl from $v9 to $v11 V over zero-skew cycles 9 to 11 at skew $skew s (train_${variant}_up)"
 }
 
-# the seed's preset, starting in the nominal band for 6.4 GHz and moving one band at a time
-# while the target lies beyond the window's edge
+# The seed's preset as the loop bench finds it: the band from probes at the window's centre, and
+# vctrl within seed_tolerance with the ring and divider nodes written, so that the model and loop
+# benches run the same decks and share them (run_spice). Where the target lies beyond the
+# window's edge in that band, it moves one band at a time.
 fit_seed_preset() {
-    local band step message needed
-    read -r band _ < nominal_preset.txt
+    local band="" step message needed
     for step in 1 2 3; do
-        if message=$( (find_preset seed "$fit_tolerance" "$band") 2>&1 ); then
+        if message=$( (open_divider=1; find_preset seed "$seed_tolerance" $band) 2>&1 ); then
             [ -n "$message" ] && echo "$message" >&2
             return 0
         fi
         echo "$message" >&2
-        needed=$(echo "$message" | sed -n "s/.*needs vctrl \([0-9.]*\) V in band $band, outside the control window.*/\1/p")
-        [ -n "$needed" ] || fail "seed preset failed in band $band"
+        read -r needed band < <(echo "$message" \
+            | sed -n "s/.*needs vctrl \([0-9.]*\) V in band \([0-7]\), outside the control window.*/\1 \2/p")
+        [ -n "$needed" ] && [ -n "$band" ] || fail "seed preset failed"
         if awk -v v="$needed" -v hi="$window_hi" 'BEGIN { exit !(v > hi) }'; then
             band=$(( band - 1 ))
         else
@@ -500,16 +503,17 @@ fit_parameters() {
     local start=$SECONDS
     rm -f fit_nominal.txt fit_seed.txt
 
-    # lane a: the osc deck, the nominal dc decks and trains, and one seed check point once the
-    # seed's preset is known; lane b: the monitor and phase detector decks, then, once the osc
-    # deck has given the nominal band, the seed's preset, its dc decks and its trains. Each lane
-    # runs at most two decks at once.
+    # lane a: the osc deck, the nominal dc decks and trains, the monitor and phase detector decks,
+    # and one seed check point once the seed's preset is known; lane b: the seed's preset, found as
+    # the loop bench finds it, then its dc decks and trains. Each lane runs at most two decks at once.
     rm -f nominal_preset.txt seed_preset.txt lane_b.pid
     (
         timed "osc deck" fit_osc
         local nominal_v
         read -r _ nominal_v _ < nominal_preset.txt
         fit_variant nominal "$nominal_v"
+        timed "monitor taps" fit_monitor
+        timed "phase detector" fit_pfd
         while [ ! -s seed_preset.txt ]; do
             if [ -s lane_b.pid ] && ! kill -0 "$(cat lane_b.pid)" 2> /dev/null; then
                 fail "the seed's preset failed"
@@ -519,12 +523,6 @@ fit_parameters() {
         timed "seed check point" fit_seed_check
     ) > lane_a.log & local lane_a=$!
     (
-        timed "monitor taps" fit_monitor
-        timed "phase detector" fit_pfd
-        while [ ! -s nominal_preset.txt ]; do
-            kill -0 "$lane_a" 2> /dev/null || fail "the osc deck gave no nominal band"
-            sleep 2
-        done
         timed "seed preset" fit_seed_preset
         local seed_v
         read -r _ seed_v _ < seed_preset.txt
