@@ -789,6 +789,24 @@ Loop bench
        landed, because the model bench's dc deck at ss then lost its operating point in the trim
        sweep at code 16.5 with both solvers, as the eight-stack units of est_trimref did in the
        pump bench. Its cause was not taken apart.
+   * - On attempt 3 the model bench's dc deck of the bias generator and pumps lost its operating
+       point at ss without mismatch (vctrl 0.28381 V) in its trim sweep, at code 20.5 with the
+       default solver and at 16.5 with KLU. Gmin stepping, source stepping and the transient
+       operating point all failed.
+     - Every code that turns a unit of est_trimref off leaves the unit's source node and inner node
+       floating. They rise by about 0.2 V, held by leakage and the 1 GΩ shunt only, so the plain
+       Newton step from the code before fails at 7 to 11 of the 32 codes, where gmin stepping takes
+       over. With est_cpi's two-stacks that held in every run so far. With the sixteen-stacks it
+       fails now and then, at a code that moves with vctrl and the solver (also at 4.5 at 0.29 V,
+       none at 0.28 and 0.30 V), and a deck that solves every code afresh lost code 19.5 with the
+       seed at 0.30498 V instead. The stacks' own switches are always on, so none of their nodes
+       floats. With 10 MΩ from each unit's source node to vss in a copy of the cells, the sweeps at
+       0.28381 and 0.29 V needed gmin stepping at one code each and held.
+     - Not fixed, so est_cpi keeps its two-stacks. Restarting the sweep at code 16.5 and solving
+       each code afresh were both tried in the deck, and each lost another point. The 10 MΩ paths
+       move the trim ratios by up to 0.38%, so they are no fix. The unit switches moved to the
+       drain side, tried in a copy, held at 0.28381 V but needed gmin stepping at more codes.
+       Open: a dc path for those nodes in est_trimref that takes no unit current.
    * - In the full CI on a clean clone of the commit "Crossings of the osc bench on the tracking
        bias" the replica bench timed out at two corners, and the fault pump_bias_from_replica, which
        reads its row, found no figure.

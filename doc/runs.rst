@@ -2558,3 +2558,137 @@ solver and again with KLU (18:19 to 18:37 on 22 Dec 2026, beside the same bench 
 the loop bench at all three corners, load average near 8). The runs at tt and ff were stopped
 there. The sixteen-stacks were then taken out of est_cpi, so the sign-off run that followed ran
 the pumps of the commit "Crossings of the osc bench on the tracking bias".
+
+Trim sweep of the bias and pump deck on the sixteen-stacks
+-----------------------------------------------------------
+
+These runs take apart the stop of the model bench's dc deck on attempt 3, with est_cpi's sink, dn
+mirror and diode as sixteen-stacks and est_cpp and est_trimref as on main (Loop bench, in Design
+failures). Every figure comes from the schematic. The dc decks are the deck of the bias generator
+and pumps that the model bench writes (bias_deck in the bench library), run by hand with
+``ngspice -b`` in build/trim_dc, at most two at once beside other benches. They use the cell netlists and
+headers that the model bench wrote in its runs of 22 Dec 2026, with est_cpi's sixteen-stack block
+put in where a run had the two-stacks, and for the scan with the seed at 0.22 to 0.30 V the pump
+bench's netlist at ss with est_hold added. The model, loop, monitor, replica and tuning benches
+were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cells and deck
+     - vctrl at ss (V)
+     - seed
+     - trim sweep
+   * - sixteen-stacks, one sweep
+     - 0.28381
+     - no
+     - lost at code 20.5 (default solver) and 16.5 (KLU)
+   * - sixteen-stacks, one sweep
+     - 0.29
+     - no
+     - lost at code 4.5
+   * - sixteen-stacks, one sweep
+     - 0.28 and 0.30
+     - no
+     - held
+   * - sixteen-stacks, one sweep
+     - 0.22, 0.26, 0.28, 0.29, 0.30, 0.30498 and 0.31
+     - yes
+     - held
+   * - two-stacks, one sweep
+     - 0.28381
+     - no
+     - held
+   * - sixteen-stacks, sweep started again at code 15.5
+     - 0.28381
+     - no
+     - held, same points as the sweep from 0.5
+   * - sixteen-stacks, every code solved afresh
+     - 0.28381 and 0.29
+     - no
+     - held
+   * - sixteen-stacks, every code solved afresh
+     - 0.30498
+     - yes
+     - lost at code 19.5, and with KLU at its first point
+   * - sixteen-stacks, 10 MΩ from each unit's source node to vss
+     - 0.28381 and 0.29
+     - no
+     - held, gmin stepping at one code
+   * - sixteen-stacks, unit switches on the drain side
+     - 0.28381
+     - no
+     - held, gmin stepping at more codes than before
+
+At 0.28381 V the sweep from code 0.5 and a sweep started at 15.5 reach the same point at 15.5,
+within 0.02 mV on every floating node of the units switched off and 0.1 ppm in est_cpi's DN
+current, but only the second takes the step to 16.5. A deck with the sweep split at code 16.5
+held at tt (0.31611 V), ss (0.28381 and 0.30498 V) and ff (0.31513 V) with and without the seed,
+and gave the same pump currents and trim ratios to five digits as the single sweep wherever that
+converged (tt with and without the seed and ff without it, at the model bench's own vctrl, and ss
+with the seed at 0.30498 V). Neither deck change was kept. The split deck repeats the single
+sweep up to code 15.5, so it loses code 4.5 at 0.29 V as well, and the deck that solves every
+code afresh lost code 19.5 with the seed.
+
+The pump benches ran on the same cells with ``signoff sim signoff/estlock.toml BENCH --corner C
+--out build/NAME``, one at a time. Every row of the pump bench is met (build/trim_pump_C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - window (V)
+     - x_i
+     - x_p
+     - mismatch over 0.22 to 0.38 V, est_cpi and est_cpp (%)
+     - trim fall and rise, est_cpi (%)
+     - trim fall and rise, est_cpp (%)
+   * - tt
+     - 0.2091 to 0.600
+     - 0.0682
+     - 0.4918
+     - -1.21, 0.69
+     - 33.3, 31.0
+     - 32.6, 30.3
+   * - ss
+     - 0.2040 to 0.566
+     - 0.0693
+     - 0.5020
+     - -1.41, 0.97
+     - 32.7, 30.5
+     - 32.0, 29.7
+   * - ff
+     - 0.2197 to 0.600
+     - 0.0671
+     - 0.4832
+     - 1.16, 1.08
+     - 33.2, 31.0
+     - 32.7, 30.4
+
+The pump seed bench (build/trim_pump_seed_C, seed 1) meets its row at every corner. The figures
+are those of the same cells in the runs of 22 Dec 2026.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - net charge at zero skew, est_cpi and est_cpp (fC)
+     - balance skew (ps)
+     - est_cpp's net charge at the balance (fC)
+   * - tt
+     - +0.0469, +0.362
+     - -4.61
+     - +0.0066
+   * - ss
+     - +0.0933, +0.716
+     - -9.37
+     - +0.0231
+   * - ff
+     - +0.0471, +0.325
+     - -3.24
+     - -0.0487
+
+The pump charge bench (build/trim_pump_charge_C) reads est_cpi's and est_cpp's net charge at zero
+skew as -0.0031 and +0.0036 fC at tt, -0.0025 and +0.0106 fC at ss and +0.0016 and -0.0228 fC at
+ff, all met. The pump, pump charge and pump seed benches ran on est_cpi's sixteen-stacks, which
+are not committed, because the model bench's dc deck still loses its trim sweep on them.
