@@ -787,8 +787,8 @@ Loop bench
        settles at -2 without mismatch and -5 with the seed. Open: 5.3% is about 16% at 3σ,
        short of the 10% aimed at, because est_trimref's two-stack units are left. It was not
        landed, because the model bench's dc deck at ss then lost its operating point in the trim
-       sweep at code 16.5 with both solvers, as the eight-stack units of est_trimref did in the
-       pump bench. Its cause was not taken apart.
+       sweep (at code 20.5 with the default solver and 16.5 with KLU, as the next entry found), as
+       the eight-stack units of est_trimref did in the pump bench.
    * - On attempt 3 the model bench's dc deck of the bias generator and pumps lost its operating
        point at ss without mismatch (vctrl 0.28381 V) in its trim sweep, at code 20.5 with the
        default solver and at 16.5 with KLU. Gmin stepping, source stepping and the transient
