@@ -830,8 +830,23 @@ Loop bench
      - Every bench now starts its first ngspice run at once, so the replica, tuning and monitor
        benches ran beside it from the start, and its seed preset alone took 1424 s.
      - The model bench's limit is 90 minutes and the loop bench's 150. The whole sign-off run still
-       needs well over 110 minutes on 8 cores, and the levers of the deck costs (fewer presets,
-       shorter trains) are open.
+       needed well over 110 minutes on 8 cores, which the next entry takes up.
+   * - CI on the commit "Bench library: the band nearest 6.4 GHz from a probe of the guessed band
+       is one function" did not finish within its 7200 s.
+     - Three causes, found in the local run on "est_cpi back to its two-stacks". The model and loop
+       benches simulated the seed's preset points, dc decks and kick trains twice at every corner,
+       because their decks were the same but their results were not shared. The transistor run
+       lasted 170 ns at every corner (the step 49 cycles after the release, for a hold window
+       that had ended near cycle 29 at tt), and at ff it ran past 50 minutes. Every command bench
+       shared the cores evenly, so the loop bench at ff, the longest chain of runs, waited behind
+       the monitor, replica and tuning benches.
+     - The model bench finds the seed's preset as the loop bench does, and a deck that both
+       benches run at one corner is simulated once and its results copied (``benches/lib/memo.sh``).
+       The transistor run pauses every two cycles and steps at the reference edge after its first
+       hold window, so at tt it ends at 97 ns with the same window. The core and transistor
+       transients use KLU, which ran a seed train at ff 13% faster with clock edges within a
+       femtosecond. The monitor, replica and tuning benches run their ngspice at niceness 10,
+       with longer time-outs.
 
 Monitor bench
 -------------

@@ -2692,3 +2692,60 @@ The pump charge bench (build/trim_pump_charge_C) reads est_cpi's and est_cpp's n
 skew as -0.0031 and +0.0036 fC at tt, -0.0025 and +0.0106 fC at ss and +0.0016 and -0.0228 fC at
 ff, all met. The pump, pump charge and pump seed benches ran on est_cpi's sixteen-stacks, which
 are not committed, because the model bench's dc deck still loses its trim sweep on them.
+
+Shared seed decks and the stepped transistor run
+------------------------------------------------
+
+These runs check the changes that shorten the sign-off run: the model bench finding the seed's
+preset as the loop bench does, the memo through which both benches share a deck, and the
+transistor run that steps after its first hold window. They ran from an uncommitted tree of the
+commit "Sign-off time" before KLU was added, with ``signoff sim`` of the model and loop benches at
+tt and ff side by side and one memo folder (``ESTLOCK_MEMO_DIR``), from 23:07 on 22 Dec 2026, with
+a pump seed bench and two kick trains beside them (load average 6 to 9 on the 8 cores).
+
+The model bench at tt (build/v_model_tt) printed the same 100 figures as the full CI on a clean
+clone of "est_cpi back to its two-stacks", to the last digit, in 1589 s. Its seed preset found
+band 4 at 0.31628 V and 6.401451 GHz, as the loop bench does. Of the seed's decks the loop bench
+ran the monitor taps, the phase detector, the band probes, the preset points and the dc decks,
+and the model bench the kick trains, each copying the other's results. The loop bench at tt with
+the old transistor run (build/v_loop_tt) reached the model's lock with trim 8 at 0.31631 V after
+a seed preset of 907 s and trains of 670 s, and was stopped in its transistor run. The ff runs
+were stopped in the seed preset, whose points took 4 to 21 minutes each under that load.
+
+The loop bench at tt with the stepped transistor run (build/v2_loop_tt, started at 23:18 beside
+the others and sharing their memo) printed the figures of that CI except those of the step. Its
+run found no hold window at 67.07 ns, found one at 72.07 ns (hold_k 13, as before), stepped at
+reference edge 20 instead of 49 and ended at 97 ns instead of 170 ns, in 1495 s against the 2289 s
+of that CI. The bench took 2658 s in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 170 ns run (CI on "est_cpi back to its two-stacks")
+     - stepped run (build/v2_loop_tt)
+   * - spur_dbc
+     - -56.89
+     - -56.88
+   * - power_mw
+     - 0.9824
+     - 0.9824
+   * - trans_before_step_ps
+     - 0.2019
+     - 0.4756
+   * - trans_first_error_ps, trans_last_error_ps
+     - 100.26, -0.93
+     - 100.51, -0.72
+   * - trans_g
+     - 0.26886
+     - 0.26876
+   * - first_correction_error_pct
+     - 6.523
+     - 6.540
+   * - model_error_pct, spe_ps, trim, locked
+     - 11.652, 2.795, 8, 1
+     - 11.652, 2.795, 8, 1
+
+A seed up train at ff (the deck of that CI's loop bench, 61.5 ns) ran in 686 CPU-seconds with KLU
+against 786 with the default solver, both at niceness 19 beside the runs above, and its clock
+edges agreed within 0.0003 ps over all 391 of them.
