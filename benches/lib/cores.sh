@@ -8,12 +8,14 @@ cores=$(nproc --all)
 # $1: how many ngspice runs of the bench's own are going. A bench with none starts at once, so a
 # full machine slows every bench but starves none: a replica bench that waited for a free core
 # beside the loop and model benches of a sign-off run went past its time-out without one run.
+# Only runs at the bench's own niceness ($niceness, 0 unless set) or a higher priority count, so
+# the runs of a bench at niceness 10 never hold back the loop and model benches' runs.
 wait_for_core() {
     local own=${1:-0} running
     [[ "$own" =~ ^[0-9]+$ ]] || { echo "wait_for_core: '$own' is not a count" >&2; return 1; }
     [ "$own" -eq 0 ] && return 0
     while :; do
-        running=$(pgrep -c -x ngspice || true)
+        running=$(ps -e -o ni= -o comm= | awk -v n="${niceness:-0}" '$2 == "ngspice" && $1 <= n' | wc -l)
         [ "${running:-0}" -lt "$cores" ] && return 0
         sleep $(( 1 + RANDOM % 3 ))
     done
