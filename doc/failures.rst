@@ -846,7 +846,10 @@ Loop bench
        hold window, so at tt it ends at 97 ns with the same window. The core and transistor
        transients use KLU, which ran a seed train at ff 13% faster with clock edges within a
        femtosecond. The monitor, replica and tuning benches run their ngspice at niceness 10,
-       with longer time-outs.
+       with longer time-outs, and a bench that waits for a free core counts only the runs at its
+       own priority or a higher one. The first CI with niceness alone still counted every
+       ngspice process, so the monitor's runs held the loop bench at ff at its first band probe
+       for 13 minutes, and it was stopped.
 
 Monitor bench
 -------------

@@ -509,7 +509,8 @@ text, comment lines left out, in place of its name, and the ``.spiceinit``, so o
 ngspice would simulate alike share one. Each ngspice run waits for one of the bench's own slots
 (``ESTLOCK_JOBS``, 4 unless set) and for a free core on the machine. The model and loop benches
 are the sign-off run's longest, so the other command benches run their ngspice at niceness 10
-(``ESTLOCK_NICE`` sets it). At a wire load other than the
+(``ESTLOCK_NICE`` sets it), and a bench waits for a free core only while the machine's cores are
+full of runs at its own priority or a higher one. At a wire load other than the
 drawn 0.15 fF the model bench stops before any run unless ``ESTLOCK_WIRE2X`` is 1, which
 ``make model-wire2x`` sets.
 
