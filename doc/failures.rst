@@ -807,6 +807,24 @@ Loop bench
        move the trim ratios by up to 0.38%, so they are no fix. The unit switches moved to the
        drain side, tried in a copy, held at 0.28381 V but needed gmin stepping at more codes.
        Open: a dc path for those nodes in est_trimref that takes no unit current.
+   * - With est_cpi's sixteen-stacks the model bench's dc deck lost its trim sweep at ss without
+       mismatch (code 20.5 at 0.28381 V, 4.5 at 0.29 V), as in the entry above. On the cells of
+       the fix below, the unfixed units with the same draws of the seed lost the sweep at tt, ss
+       and ff, and at ff unit 0 added 0.100 µA to est_cpi's DN current at one code against
+       0.159 µA at the others.
+     - The source and inner nodes of every switched-off unit of est_trimref had no dc path but
+       leakage and the 1 GΩ shunt, so gmin stepping had nothing to hold them by once the plain
+       Newton step failed. est_cpp's upper reference keeps four such units off at every code.
+     - Each unit has two one-fin slvt pmos on its own bit, from its source node and its inner
+       node to pg. They conduct only while the unit is off and then leave its stack at zero
+       drain-source voltage. While the unit is on, vdd - pg holds them off, so they take no unit
+       current. The deck by hand held every code at tt, ss and ff with and without the seed,
+       with gmin stepping at 15 to 23 of the 32 codes, and the trim ratios moved by at most
+       0.082% (Run log, Ties for the trim's switched-off units). Open: the ten ties change the
+       seed's draws of every later device, and on the new draws the pump seed bench reads
+       est_cpp's charge at the balance as +0.196, +0.163 and +0.207 fC at tt, ss and ff, a miss.
+       The ties and the sixteen-stacks are therefore not landed, and the model and loop benches
+       have not been run on them.
    * - In the full CI on a clean clone of the commit "Crossings of the osc bench on the tracking
        bias" the replica bench timed out at two corners, and the fault pump_bias_from_replica, which
        reads its row, found no figure.

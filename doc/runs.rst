@@ -2749,3 +2749,189 @@ of that CI. The bench took 2658 s in all.
 A seed up train at ff (the deck of that CI's loop bench, 61.5 ns) ran in 686 CPU-seconds with KLU
 against 786 with the default solver, both at niceness 19 beside the runs above, and its clock
 edges agreed within 0.0003 ps over all 391 of them.
+
+Ties for the trim's switched-off units
+--------------------------------------
+
+These runs check the ties that hold the source and inner nodes of est_trimref's switched-off units
+at pg, with est_cpi's sink, dn mirror and diode as sixteen-stacks (Loop bench, in Design failures).
+Every figure comes from the schematic. The dc decks are the model bench's deck of the bias
+generator and pumps (bias_deck in the bench library), run by hand with ``ngspice -b`` in
+build/trim_dc with the default solver, at most two at once (three for about a minute) beside the
+full CI. Their cells are the model bench's netlist of 22 Dec 2026 with est_cpi and est_trimref put
+in as drawn on that branch, and the seed netlist is written from it by benches/mismatch.awk with a sigma of
+0.030 V under the header's ``.option seed=1``. The decks in build/trim_dc/pdeck use the cells of
+the pump bench's run at ss (build/tr_pump_ss) with est_hold added. The model, loop, monitor,
+replica and tuning benches were not run. These cells were made on a branch and are not landed,
+so est_trimref and est_cpi on main are still those without the ties and with two-stacks.
+
+Every sweep below held all 32 codes. The plain Newton step failed at the codes counted in the
+last column, and gmin stepping completed each of them. On the units before the ties the plain
+step failed at 7 to 11 codes, and the sweep was lost where gmin stepping failed as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner and cells
+     - seed
+     - vctrl (V)
+     - codes that needed gmin stepping
+   * - ss
+     - no
+     - 0.28, 0.28381, 0.29 and 0.30
+     - 17, 17, 17 and 18
+   * - ss
+     - yes
+     - 0.22, 0.26, 0.28, 0.28381, 0.30498 and 0.31
+     - 15, 16, 20, 21, 22 and 22
+   * - ss, pump bench cells
+     - no
+     - 0.28, 0.28381, 0.29 and 0.30
+     - 17, 17, 17 and 18
+   * - ss, pump bench cells
+     - yes
+     - 0.22, 0.28381 and 0.30498
+     - 15, 21 and 22
+   * - tt
+     - no
+     - 0.29914 and 0.31611
+     - 20 and 21
+   * - tt
+     - yes
+     - 0.29454 and 0.31628
+     - 22 and 23
+   * - ff
+     - no
+     - 0.30079 and 0.31513
+     - 19 and 20
+   * - ff
+     - yes
+     - 0.31513 and 0.31785
+     - 23 and 22
+
+The trim ratios without mismatch are compared with the same deck on the units without ties,
+where that converged (the deck split at code 16.5 of the runs in Trim sweep of the bias and pump
+deck on the sixteen-stacks, which matched the single sweep to five digits). With the seed the
+ties change the draws of every device after them, so the comparison is with a control netlist
+that has the same devices, each with drain and source on pg. The control lost its sweep at
+every corner and vctrl tried (at code 24.5 at tt, 9.5 at ff, and 4.5, 9.5, 4.5 and 8.5 at ss), so
+only the codes it reached are compared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, seed, vctrl (V)
+     - compared with
+     - largest change of a trim ratio (%)
+   * - ss, no, 0.28381
+     - units without ties
+     - +0.067 at code -16
+   * - tt, no, 0.29914
+     - units without ties
+     - +0.025 at code -16
+   * - tt, no, 0.31611
+     - units without ties
+     - +0.082 at code -9, +0.031 at the other codes
+   * - ff, no, 0.30079
+     - units without ties
+     - +0.012 at code -16
+   * - ff, no, 0.31513
+     - units without ties
+     - +0.015 at code -16
+   * - ss, yes, 0.26, 0.28, 0.30498 and 0.31
+     - control, 4, 9, 4 and 8 codes
+     - -0.003, +0.016, -0.009 and -0.015
+   * - tt, yes, 0.31628
+     - control, 24 codes
+     - -0.008
+   * - ff, yes, 0.31785
+     - control, 9 codes
+     - +0.002, except codes 1 and 7
+
+The one code at +0.082% at tt is within ngspice's default relative tolerance of 0.1%, and its
+neighbours agree to 0.031%. At ff with the seed the control put unit 0's share of est_cpi's DN
+current at 0.100 µA at code 7, against 0.159 µA at the other codes and in the deck with ties, a
+false point of the floating nodes, and read code 1 0.047% low. Without mismatch the change is
+largest at code -16, where every unit is off, and roughly follows the fins switched off, as the
+leakage of the off unit switches would, which now see pg across them.
+
+Against the trim ratios on est_cpi's two-stacks (model bench runs of 22 Dec 2026 at tt, 0.29914
+V, and ff, 0.30079 V, and the two-stack deck at ss, 0.28381 V), the ratios with ties differ by up
+to 0.68, 0.92 and 0.73% at tt, ss and ff, and the units without ties by 0.70, 0.96 and 0.73%. That
+difference comes from est_cpi's sixteen-stacks, not from the ties.
+
+The pump benches ran on the committed cells with ``signoff sim signoff/estlock.toml BENCH
+--corner C --out build/NAME``, one at a time. Every row of the pump bench is met
+(build/tr_pump_C). The trim's fall and rise are up to 0.3 points lower than on the units without
+ties (Trim sweep of the bias and pump deck on the sixteen-stacks), as the off units' switches leak
+more with pg across them and code 0 already has four units off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - window (V)
+     - x_i
+     - x_p
+     - mismatch over 0.22 to 0.38 V, est_cpi and est_cpp (%)
+     - trim fall and rise, est_cpi (%)
+     - trim fall and rise, est_cpp (%)
+   * - tt
+     - 0.2090 to 0.600
+     - 0.0682
+     - 0.4920
+     - -1.21, 0.69
+     - 33.2, 30.9
+     - 32.5, 30.2
+   * - ss
+     - 0.2037 to 0.567
+     - 0.0694
+     - 0.5026
+     - -1.41, 0.97
+     - 32.5, 30.2
+     - 31.8, 29.4
+   * - ff
+     - 0.2197 to 0.600
+     - 0.0671
+     - 0.4833
+     - 1.17, 1.07
+     - 33.2, 30.9
+     - 32.7, 30.4
+
+The pump charge bench (build/tr_pump_charge_C) reads est_cpi's and est_cpp's net charge at zero
+skew as -0.0031 and +0.0036 fC at tt, -0.0026 and +0.0106 fC at ss and +0.0016 and -0.0227 fC at
+ff, all met.
+
+The pump seed bench (build/tr_pump_seed_C, seed 1) misses its row at every corner. The ten ties
+come before the rest of est_cpi and est_cpp in the netlist, so every later device draws another
+offset, as the failure entry on the merge of the matched pumps describes. The pump seed deck of
+the tt run, run by hand on cells whose ties have drain and source on pg (the same devices in the
+same order, no dc path) gives est_cpi's and est_cpp's net charge at zero skew as +0.0455 and
++0.474 fC, against +0.0456 and +0.474 fC with the ties, and on the cells without ties +0.0469
+and +0.362 fC as in the earlier run. The change is in the draws, not in the circuit. The model
+and loop benches, whose trim rows the sixteen-stacks are meant to meet, were not run on these
+cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - net charge at zero skew, est_cpi and est_cpp (fC)
+     - balance skew (ps)
+     - est_cpp's net charge at the balance (fC)
+     - the same on the units without ties (fC)
+   * - tt
+     - +0.0456, +0.474
+     - -4.47
+     - +0.196
+     - +0.0066
+   * - ss
+     - +0.0931, +0.707
+     - -9.07
+     - +0.163
+     - +0.0231
+   * - ff
+     - +0.0451, +0.498
+     - -3.09
+     - +0.207
+     - -0.0487
