@@ -324,23 +324,23 @@ to the step.
      - 1
    * - static phase error at that trim, settling run (ps)
      - 2.80
-     - 5.66
+     - 5.64
      - 1.22
      - at most 20
    * - model_error_pct (model against settling run, %)
-     - 11.65
-     - 18.30
+     - 11.67
+     - 18.29
      - 7.87
      - at most 20
    * - reference spur over 16 cycles in lock, transistor run (dBc)
-     - -56.89
-     - -52.07
-     - -54.02
+     - -56.73
+     - -51.83
+     - -54.26
      - at most -32 (-35 stretch)
    * - reference spur over the settling run's last 16 cycles (dBc)
      - -50.14
-     - -48.48
-     - -46.80
+     - -48.51
+     - -46.79
      -
    * - supply power over 16 cycles in lock, transistor run (mW)
      - 0.982
@@ -348,7 +348,10 @@ to the step.
      - 1.73
      - at most 20 at tt
 
-Loop bench, schematic, except the rows marked model. At ff the settling deck has no dc operating
+Loop bench, schematic, except the rows marked model, from the full local CI on a clean clone of
+commit 9e5765d on 23 Dec 2026. Its transistor run steps once it has held 16 cycles (3, 0 and 4
+cycles after the release at tt, ss and ff), and its core and transistor transients use KLU, so
+its spur differs from the sign-off run of c1f61d7 by up to 0.24 dB. At ff the settling deck has no dc operating
 point, so it starts there from the preset's bias with uic. The trim sits above +7 at every corner,
 because with the seed est_cpi's DN currents lie below its UP and the model's lock needs codes past
 the top of the row. The static phase error there is still well within its row.
@@ -373,7 +376,7 @@ Static phase error
      - not run
    * - after trim (the model's code), settling run, schematic
      - 2.80 (code 8)
-     - 5.66 (code 9)
+     - 5.64 (code 9)
      - 1.22 (code 12)
 
 The sign-off run of c1f61d7 measures the static phase error only at the model's trim, so no figure

@@ -338,8 +338,11 @@ sign-off run and gives their result in the full local CI on a clean clone of com
        bench ramps in 4 ps steps, and the replica bench works at dc.
      - ``signoff/estlock.toml`` holding every bench; CI wall time in the run log.
      - yes (every bench built so far runs in the sign-off run, and the kick bench is gone; the
-       run took about 110 minutes on 8 cores, over the 94 of the plan's budget; the doubled-wire
-       reruns of the model and monitor benches stay make targets, listed)
+       full local CI on 9e5765d took 138 minutes, 86 in the specification rows and 50 in the
+       faults, past CI's 120, with the model and loop benches sharing the seed's decks and the
+       transistor run stepping after its first hold window; the model-row fault now runs only at
+       release, listed; the doubled-wire reruns of the model and monitor benches stay make
+       targets, listed)
    * - R31
      - high
      - model_error_pct read 2450% at tt for a model that matched the settling run, because a

@@ -868,6 +868,17 @@ Loop bench
        own priority or a higher one. The first CI with niceness alone still counted every
        ngspice process, so the monitor's runs held the loop bench at ff at its first band probe
        for 13 minutes, and it was stopped.
+   * - The full local CI on 9e5765d, with the fixes above, ended ``SIGNOFF OPEN`` but took 138
+       minutes, 86 in the specification rows and 50 in the faults.
+     - signoff plants a fault in a copy and reruns its row's bench at tt, ss and ff one after
+       another, even after the row has failed at tt. For cpp_up_source_at_unit_count that is the
+       model bench, 17, about 20 and about 30 minutes alone. The replica fault ran its bench two
+       offset points at a time, 28 minutes over the three corners. The loop bench at ff, the
+       longest bench of the specification rows, started 7 minutes late, after the osc benches
+       listed before it.
+     - The model-row fault is planted only by ``signoff run --release``, with a row in the
+       pending list. The replica bench runs as many offset points at once as it has slots, and
+       the loop and model benches are listed first. No full CI has been run on these changes.
 
 Monitor bench
 -------------

@@ -321,6 +321,59 @@ Wall times of the bench's parts in that run, with load averages of 15 to 24 on t
      - 1961 s
      - 993 s (later run)
 
+The whole ``.ci/run`` with an empty HOME on a clean clone of the commit "Bench library: a bench
+waits for a free core only on ngspice runs at its own niceness or a higher priority" (9e5765d) ran
+from 00:28 to 02:46 on 23 Dec 2026, 138 minutes, beside a helper's dc decks and pump benches at
+niceness 19 (at most two ngspice runs), and ended ``SIGNOFF OPEN`` with exit 0. The specification
+rows took 5141 s, with 43 of 51 items passed and every failing item on the pending list, and the
+faults 2984 s, with 4 of 5 caught and band_segments_swapped the listed miss. A first attempt on
+the commit before it was stopped after 20 minutes, because every bench still counted the
+monitor's runs at niceness 10 while it waited for a core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss
+     - ff
+   * - model, wall time (s)
+     - 2030
+     - 1905
+     - 2593
+   * - loop, wall time (s)
+     - 3898
+     - 3444
+     - 4518
+   * - loop, transistor run (s)
+     - 1656
+     - 1291
+     - 2077
+   * - transistor run, hold window from the release (cycles)
+     - 3
+     - 0
+     - 4
+   * - loop: trim, spe_ps, model_error_pct
+     - 8, 2.795, 11.667
+     - 9, 5.644, 18.289
+     - 12, 1.216, 7.873
+   * - loop: spur_dbc, power_mw
+     - -56.73, 0.9824
+     - -51.83, 0.6404
+     - -54.26, 1.7318
+
+The model bench's rows equal those of the run on c1f61d7 (lock 1.85, 2.03 and 1.49 µs, bandwidth
+22.50 to 26.36 MHz, peaking at most 1.20 dB, trim -5 to 8). The monitor read a worst step of
+12.03 ps at ss, the replica bench g_shift_pct 7.97, 7.28 and 8.48% in bands 4, 6 and 0, the tuning
+bench seed shifts of 18.33, 22.65 and 17.89 mV with tail_monotonic_seed 1, and the pump seed bench
++0.173, +0.141 and +0.164 fC at tt, ss and ff. The loop bench at ff started at 00:37, after the osc
+benches, and ended at 01:53, the last of the specification rows. In the faults signoff ran the
+model bench at tt, ss and ff one after another for cpp_up_source_at_unit_count, from 01:56 to
+02:46 (sign_ratio_nominal 1.687 at tt, caught), and the replica bench for pump_bias_from_replica
+from 01:56 to 02:24 (g_shift_pct 32.72% at tt, caught). The changes after this run (the model-row
+fault at release only, the replica's offset points four at once, the loop and model benches
+listed first) have not been run in a full CI.
+
 The standalone ff settling deck that starts with uic ran 26 ns in 323 s on a lightly loaded
 machine.
 

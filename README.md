@@ -32,9 +32,9 @@ servo on the loop's own node. C1 on vctrl is 10 pF and C2 on vtail 0.5 pF.
 
 ## Results
 
-Every figure below is from the full local CI (`make test`) on a clean clone of commit c1f61d7 with
-an empty HOME, on 22 Dec 2026 (about 110 minutes on 8 cores at light extra load), unless its row
-says otherwise. The tuning and replica rows come from the next full CI, described below.
+Every figure below is from the full local CI (`make test`) on a clean clone of commit 9e5765d with
+an empty HOME, on 23 Dec 2026 (its specification rows in 5141 s on 8 cores, with light extra load),
+unless its row says otherwise.
 "Schematic" means a pre-layout transistor bench in ngspice 45. "Model" means the
 C++ loop model fitted to schematic benches at that corner by the model bench. No figure is from an
 extracted layout. The design is the one described above, with matched pumps and the tracking bias.
@@ -54,9 +54,9 @@ Where only the worst corner's figure is given, it stands in that corner's column
 | trim codes of the model's cold starts | -3 to 7 | -5 to 7 | -3 to 8 | -8 to +7 (project row) | model | missed at ff |
 | whole loop locked at N = 16 | 1 | 1 | 1 | 1 | loop, schematic | met |
 | trim code at which the model locks with the seed | 8 | 9 | 12 | -8 to +7 (project row) | loop, model | missed |
-| static phase error at that trim (ps) | 2.80 | 5.66 | 1.22 | at most 20 | loop (settling run), schematic | met |
-| model against transistors on a 100 ps step, model_error_pct (%) | 11.65 | 18.30 | 7.87 | at most 20 | loop, model and schematic | met |
-| reference spur in lock (dBc) | -56.89 | -52.07 | -54.02 | at most -32 (-35 stretch) | loop (transistor run), schematic | met, stretch met |
+| static phase error at that trim (ps) | 2.80 | 5.64 | 1.22 | at most 20 | loop (settling run), schematic | met |
+| model against transistors on a 100 ps step, model_error_pct (%) | 11.67 | 18.29 | 7.87 | at most 20 | loop, model and schematic | met |
+| reference spur in lock (dBc) | -56.73 | -51.83 | -54.26 | at most -32 (-35 stretch) | loop (transistor run), schematic | met, stretch met |
 | supply power in lock (mW) | 0.982 | 0.640 | 1.73 | at most 20 at tt | loop (transistor run), schematic | met |
 | monitor code step, worst of 8 seeds (ps) | smaller | 12.03 (worst) | smaller | at most 15 at ss | monitor, schematic | met |
 | monitor code monotonic in skew, all 8 seeds | 1 | 1 | 1 | 1 | monitor, schematic | met |
@@ -77,23 +77,23 @@ The project's own rows on the blocks, from the same run:
 | seed's shift of the tuning curves (mV) | 18.33 at tt, 22.65 at ss, 17.89 at ff | | tuning, schematic | |
 | 3-sigma move of the proportional gain under bias offsets (%) | 7.97, 7.28 and 8.48 at tt, ss and ff (bands 4, 6 and 0) | at most 15 | replica, schematic | met |
 
-The run on c1f61d7 ended `SIGNOFF FAIL`, with 41 of the 51 specification items passed and 3 of
-the 5 planted faults caught, because two benches stopped with errors. The replica bench timed out,
-and the tuning bench took band 7 at ss, where the loop takes band 6, and read no clean frequency
-there. Both benches have been mended since, and their rows above come from the next full CI, on
-the commit "est_cpi back to its two-stacks" (Run log, Earlier runs). That run's
-verdict is not recorded. The model bench at ff timed out at its 60-minute limit, the loop bench
-at ff at its 120-minute limit, and the whole run lasted well over 110 minutes. Its figures of the model bench at tt and ss and of the
-loop bench at ss equal those of the run on c1f61d7, and its monitor step at ss is the same
-12.03 ps. In the run on c1f61d7 the divider, capture, logic, reset, kick and lock rows were all
-met.
+The run on 9e5765d ended `SIGNOFF OPEN` with exit 0: 43 of the 51 specification items passed,
+every failing item is on the pending list, and 4 of the 5 planted faults were caught (the fifth,
+band_segments_swapped, is a listed miss). It took 138 minutes, 86 of them in the specification
+rows and 50 in the faults, past CI's 120. The longest fault was cpp_up_source_at_unit_count, for
+which signoff ran the model bench at tt, ss and ff one after another. That fault is now planted
+only by `signoff run --release`, the replica bench runs four of its offset points at once, and
+the loop and model benches are listed first so that they start first. These changes came after
+that run, and no full CI has been run on them. Compared with the run on c1f61d7, the model
+bench's figures are unchanged, and the loop bench's spur moved by up to 0.24 dB because its
+transistor run now steps once it has held 16 cycles and its transients use KLU.
 
 The whole loop locks at tt, ss and ff in the loop bench, which uses the two-run form. The settling
 run replaces the ring and the dividers by one behavioural oscillator and divider, fitted to the
 transistor ring at that corner and seed, and settles a 100 ps reference step from the model's
-lock. The transistor run releases the whole transistor deck at the model's lock and trim, holds
-lock for 16 cycles in which it reads the spur and the power, and then takes the same step for ten
-cycles. The model bench is the same script. It fits the loop model to the block benches at each
+lock. The transistor run releases the whole transistor deck at the model's lock and trim, runs
+until it has held lock for 16 cycles, in which it reads the spur and the power, and then takes the
+same step for ten cycles. The model bench is the same script, and both share the seed's decks at each corner. It fits the loop model to the block benches at each
 corner, reads the kick gains and each pump's net charge from its own trains, and runs the cold
 starts and closed-loop responses. Every bench built so far runs in the sign-off run at the drawn
 wire load.
