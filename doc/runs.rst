@@ -374,6 +374,15 @@ from 01:56 to 02:24 (g_shift_pct 32.72% at tt, caught). The changes after this r
 fault at release only, the replica's offset points four at once, the loop and model benches
 listed first) have not been run in a full CI.
 
+``signoff run signoff/estlock.toml --only faults`` on a clean clone of the commit that made them
+(d5d0404), alone on the machine from 02:56 on 23 Dec 2026, planted four faults and not
+cpp_up_source_at_unit_count, which is now left to ``--release``. Every planted fault had its
+report by 03:17, pump_bias_from_replica last, with its replica runs taking 8, 6 and 7 minutes at
+tt, ss and ff (g_shift_pct 32.72, 28.58 and 28.60%), against 13, 7 and 8 minutes two points at a
+time. Beside them signoff ran its own clean baseline of the faulted rows, which for the model row
+reran the model bench, and the run was stopped at 03:21 in that baseline, so it printed no
+verdict. In a whole sign-off run the specification rows serve as that baseline.
+
 The standalone ff settling deck that starts with uic ran 26 ns in 323 s on a lightly loaded
 machine.
 
