@@ -20,3 +20,10 @@ wait_for_core() {
         sleep $(( 1 + RANDOM % 3 ))
     done
 }
+
+# niceness of the bench's ngspice runs: $1, unless ESTLOCK_NICE sets it
+set_niceness() {
+    niceness=${ESTLOCK_NICE:-$1}
+    [[ "$niceness" =~ ^[0-9]+$ ]] && [ "$niceness" -le 19 ] \
+        || { echo "ESTLOCK_NICE '$niceness' is not a niceness of 0 to 19" >&2; exit 1; }
+}

@@ -87,10 +87,9 @@ take_slot() {
 # The loop and model benches are the sign-off run's longest, so their runs go first: every other
 # bench's ngspice runs at a lower priority (ESTLOCK_NICE overrides it).
 case "$bench" in
-    loop|model) niceness=${ESTLOCK_NICE:-0} ;;
-    *) niceness=${ESTLOCK_NICE:-10} ;;
+    loop|model) set_niceness 0 ;;
+    *) set_niceness 10 ;;
 esac
-[[ "$niceness" =~ ^[0-9]+$ ]] && [ "$niceness" -le 19 ] || fail "ESTLOCK_NICE '$niceness' is not a niceness of 0 to 19"
 
 spice_once() {
     local name=$1 slot status=0
