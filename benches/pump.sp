@@ -66,7 +66,8 @@ xring vbp vtail b0 b1 b2 op on vddr 0 est_ring
 cop op 0 1f
 con on 0 1f
 xcpi vbn up upb dn dnb t0 t1 t2 t3 t4 vctrl vdd 0 est_cpi
-xcpp vbn up upb dn dnb t0 t1 t2 t3 t4 vpo vdd 0 est_cpp
+* range code 4, the reference range
+xcpp vbn up upb dn dnb t0 t1 t2 t3 t4 0 0 vdd vpo vdd 0 est_cpp
 
 .control
 * i_d is the current of the replica tail in est_bias

@@ -57,7 +57,8 @@ vtq vtqs 0 0.3
 vmtq vtqs mtq 0
 rtq mtq vtpq 10
 xcpi vbn up upb dn dnb t0 t1 t2 t3 t4 vcq vdd 0 est_cpi
-xcpp vbn up upb dn dnb t0 t1 t2 t3 t4 vtpq vdd 0 est_cpp
+* range code 4, the reference range
+xcpp vbn up upb dn dnb t0 t1 t2 t3 t4 0 0 vdd vtpq vdd 0 est_cpp
 
 .control
 * est_cpp's output is held at the tail bias that the generator gives at this vctrl

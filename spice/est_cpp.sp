@@ -1,5 +1,5 @@
 * est_cpp
-.subckt est_cpp vbn up upb dn dnb t0 t1 t2 t3 t4 vtail vdd vss
+.subckt est_cpp vbn up upb dn dnb t0 t1 t2 t3 t4 p0 p1 p2 vtail vdd vss
 
 * The pump drives the ring's tail bias, so up sources and dn sinks, the other way round from
 * est_cpi. Each half is mirrored from a reference of its own through pmos diodes of equal

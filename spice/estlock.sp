@@ -1,16 +1,16 @@
 * estlock
-.subckt estlock ref clk_out fb bias_en vctrl_hold pump_en b0 b1 b2 t0 t1 t2 t3 t4 s0 s1
+.subckt estlock ref clk_out fb bias_en vctrl_hold pump_en b0 b1 b2 t0 t1 t2 t3 t4 p0 p1 p2 s0 s1
 + m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 m19 vdd vss
 
 * The monitor comes last in every deck that carries the mismatch seed, because agauss draws
 * follow the order of instances, and the benches run the core alone.
-xcore ref clk_out fb fb bias_en vctrl_hold pump_en b0 b1 b2 t0 t1 t2 t3 t4 s0 s1 refin vdd vss est_core
+xcore ref clk_out fb fb bias_en vctrl_hold pump_en b0 b1 b2 t0 t1 t2 t3 t4 p0 p1 p2 s0 s1 refin vdd vss est_core
 xmonitor refin fb m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 m19 vdd vss est_monitor
 .ends estlock
 
 * everything but the monitor; the divider output fbdiv and the detector input fb are one net in
 * estlock and apart in the benches that drive fb themselves
-.subckt est_core ref clk_out fbdiv fb bias_en vctrl_hold pump_en b0 b1 b2 t0 t1 t2 t3 t4 s0 s1 refin
+.subckt est_core ref clk_out fbdiv fb bias_en vctrl_hold pump_en b0 b1 b2 t0 t1 t2 t3 t4 p0 p1 p2 s0 s1 refin
 + vdd vss
 
 * bias
@@ -19,7 +19,7 @@ xbias bias_en vctrl vbp vbn vtail vdd vss est_bias
 * pumps and loop filter
 xhold vctrl_hold vctrl vdd vss est_hold
 xcpi vbn up upb dn dnb t0 t1 t2 t3 t4 vctrl vdd vss est_cpi
-xcpp vbn up upb dn dnb t0 t1 t2 t3 t4 vtail vdd vss est_cpp
+xcpp vbn up upb dn dnb t0 t1 t2 t3 t4 p0 p1 p2 vtail vdd vss est_cpp
 c1 vctrl vss {10p*cscale} $ peaking under 1.5 db at ff with n = 12, bandwidth over 15 mhz at ss with the seed
 c2 vtail vss {0.5p*cscale} $ with 1/gm of the tail buffer, a pole above 10 omega_c at ss
 cbp vbp vss {0.2p*cscale} $ quiets vbp, which no pump drives

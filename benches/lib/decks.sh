@@ -174,6 +174,21 @@ run_spice_here() {
     fi
 }
 
+# est_cpp's range code p[2:0] where no logic sets it: code 4 is the reference range, at which
+# est_cpp carries its drawn x_p
+prop_code=4
+
+# the range code as rails on est_cpp's pins; it is static in every run, and the dc decks lose
+# their operating point with three more source nodes
+prop_nodes() {
+    local code=${1:-$prop_code} k nodes=()
+    [[ "$code" =~ ^[0-7]$ ]] || fail "range code '$code' outside 0 .. 7"
+    for k in 0 1 2; do
+        if (( (code >> k) & 1 )); then nodes+=(vdd); else nodes+=(0); fi
+    done
+    echo "${nodes[*]}"
+}
+
 band_sources() {
     local band=$1
     local b0=$(( band & 1 )) b1=$(( (band >> 1) & 1 )) b2=$(( (band >> 2) & 1 ))
@@ -230,7 +245,7 @@ EOF
     band_sources "$band"
     cat <<EOF
 
-xcore refs clk fbdiv fb en hold pump_en b0 b1 b2 t0 t1 t2 t3 t4 s0 s1 ref vdd 0 est_core
+xcore refs clk fbdiv fb en hold pump_en b0 b1 b2 t0 t1 t2 t3 t4 $(prop_nodes) s0 s1 ref vdd 0 est_core
 
 * loads: a clock tree buffer, the divider's own load, and copies of the monitor's input gates
 xclkload 0 vdd clk clkb INVx2_ASAP7_75t_R

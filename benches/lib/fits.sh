@@ -163,7 +163,7 @@ rt4 t4s t4 1k
 xbias en vctrl vbp vbn vtail vdd 0 est_bias
 xhold hold vctrl vdd 0 est_hold
 xcpi vbn up upb dn dnb t0 t1 t2 t3 t4 vctrl vdd 0 est_cpi
-xcpp vbn up upb dn dnb t0 t1 t2 t3 t4 vtail vdd 0 est_cpp
+xcpp vbn up upb dn dnb t0 t1 t2 t3 t4 $(prop_nodes) vtail vdd 0 est_cpp
 
 .control
 set wr_singlescale
