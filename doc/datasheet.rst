@@ -100,7 +100,7 @@ Loop constants
 
 A unit is one fin of the 80 nm two-stack sink mirrored from vbn. The replica bench of the same
 bias generator puts the loop resistor at 825, 1824 and 512 Ω at 16 MHz and est_cpp at 36.7, 14.8
-and 63.1 µA at tt, ss and ff (replica bench, schematic, Run log, Bias that tracks).
+and 63.1 µA at tt, ss and ff (replica bench, schematic, Run log, Bias generator benches).
 
 Oscillator
 ----------
@@ -142,7 +142,7 @@ Oscillator
 The osc bench sweeps vctrl over the control window of 0.22 to 0.38 V in every band. The branch
 runs of the same circuits gave 2.24, 1.36 and 4.16 GHz for band 0's lowest frequency, 12.67, 9.24
 and 16.85 GHz for band 7's highest and overlaps of 43.3, 37.7 and 40.6% at tt, ss and ff (Run log,
-Bias that tracks), the same worst figures as the sign-off run of 35e53e7.
+Block benches), the same worst figures as the sign-off run of 35e53e7.
 
 Charge pumps and phase detector
 -------------------------------
@@ -355,7 +355,7 @@ the top of the row. The static phase error there is still well within its row.
 
 The whole transistor loop for the settling run's length (``make loop-full``) was last run on an
 earlier design, with C1 at 5 pF and the first pumps. It locked at tt, and its figures are in the
-run log (Loop runs, Whole transistor loop). It has not been run on this design.
+run log (Whole transistor loop). It has not been run on this design.
 
 Static phase error
 ------------------
@@ -378,8 +378,8 @@ Static phase error
 
 The sign-off run of 35e53e7 measures the static phase error only at the model's trim, so no figure
 at code 0 exists for the matched pumps and the tracking bias. The figures at code 0 in the run log
-(Loop runs, Earlier runs) belong to the first pumps, whose net charge at zero skew set most of the
-error, and do not describe this design.
+(Loop bench) belong to the first pumps, whose net charge at zero skew set most of the error, and
+do not describe this design.
 
 Divider chain and monitor
 -------------------------
@@ -416,8 +416,7 @@ Divider chain and monitor
 The monitor bench ramps the skew over ±62 ps in 4 ps steps for 8 fixed seeds, and at ss runs one
 more period at the midpoint of each code change. Its doubled-wire rerun (``make monitor-wire2x``)
 is outside the sign-off run. Its last recorded figures are 12.04, 15.97 and 8.09 ps at tt, ss and
-ff, with the stretch row missed at ss, and monotonic at all three (Run log, Monitor bench in the
-sign-off run).
+ff, with the stretch row missed at ss, and monotonic at all three (Run log, Monitor bench).
 
 Not built or not run
 --------------------

@@ -83,7 +83,7 @@ covering test or run is in the tree and in CI today; a part that is not built ye
      - The whole transistor loop may take 40 to 75 minutes a corner.
      - Time a 2 ns run first, start from the preset state with the step applied, and use the
        two-run form at a corner that would exceed 30 minutes.
-     - Timing runs recorded in the run log (``doc/runs.rst``).
+     - Timing runs recorded in the run log (Timing of the whole deck).
      - yes
    * - R9
      - high
