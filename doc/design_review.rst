@@ -374,3 +374,99 @@ sign-off run and gives their result in the full local CI on a clean clone of com
        ``recorded_first_loop_run``, which uses the steady gains of each sign and bounds the rms
        difference at 20 ps.
      - yes (the model bench ran at every corner in that run; the test reads 17.04 ps rms)
+
+Review of the matched pumps and the tracking bias
+-------------------------------------------------
+
+The design with matched pump drive, steered pumps and the servoed tail buffer was read as a design
+review: its netlists, the run log, the failure notes, the logic, and the model, loop and monitor
+benches of a clean-clone sign-off run that ended ``SIGNOFF OPEN``. The spur of the transistor run
+at ss was measured again from its clk_out edges, -54.1 dBc against the bench's -50.7 dBc. R34 rests
+on a Monte Carlo deck of the pumps and R35 on a .noise deck, both outside the project's benches.
+The findings below changed the plan, and no requirement was eased. The rows and benches that cover
+them are not in the tree yet, so "exists" reads no until they run in the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 25 7
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - exists
+   * - R34
+     - high
+     - Under the stated mismatch rule the DN-to-UP ratio spreads by 18.8% at 1σ in est_cpi and 14.1%
+       in est_cpp (148 seeds at tt), while the trim spans about ±30%, 1.6σ. One code moves the phase
+       by 0.48 ps at tt, so ±16 codes reach ±7.7 ps, against 8 ps for the monitor's 3σ offset alone.
+       Once the trim nulls est_cpi, about one part in three leaves the 0.8 to 1.25 row on the ratio
+       of the gains. The loop's one seed already settles at codes 8, 9 and 12, and the single-seed
+       rows move whenever a device is added, because the seed then draws other offsets for every
+       later device.
+     - Each pump's DN-to-UP ratio has σ of at most 6% under the stated rule: current sources and
+       mirrors as tall stacks in strong inversion, and est_trimref's units stacked with each unit's
+       switch at its drain end, so a unit that is off leaves no floating node. The trim's reach
+       covers 3σ of the pumps' and the monitor's offsets together, with a larger code step or reset
+       overlap where needed. The loop's one seed stays as one sample.
+     - Pump Monte Carlo bench ``pump_mc`` over 64 fixed seeds at dc: each pump's σ of the DN-to-UP
+       ratio at most 6% and ``trim_reach_sigma`` at least 3, at every corner. The loop bench's trim
+       code.
+     - no
+   * - R35
+     - high
+     - Noise on vtail, the ring's proportional input (6.3e10 Hz/V at tt), can break the jitter row.
+       Below C2's pole the tail diode, Nvs and Nvx, and the servo's 128-fin pair give about 1.5, 2.7
+       and 5.1 ps rms at 6.4 GHz through the loop's high-pass (an estimate). A .noise run of
+       est_bias loaded by est_ring and est_cpp at tt gave 1.5e-16 V²/Hz on vtail from 1 to 40 MHz
+       and 5.1 ps, against the 4 ps row, the 3 ps stretch row and 1.0 ps budgeted for the pumps and
+       bias. An estimate from the ring's own devices alone misses it.
+     - The jitter estimate takes the noise of est_bias and est_cpp on vtail, vbp and vctrl from
+       .noise at the locked operating point, times the ring's measured gain against each node,
+       besides the ring's own devices through its impulse sensitivity, and tabulates each source.
+       Where the row misses, vx is filtered well below the crossover, the servo's pair made quieter
+       and the loop resistor's noise lowered at the same g. .noise decks run without KLU.
+     - The noise bench's ``vtail_jitter_ps``, at most 2 ps at tt and printed at every corner, and
+       later the model bench's ``jitter_ps`` with its table by source.
+     - no
+   * - R36
+     - medium
+     - The lock test needs every code of a 64-cycle window within one code of the window's mean, and
+       no bench or model run has phase noise. At ff one code is 8.0 ps. With 4 ps rms at the
+       detector and a correlation of 0.7 a cycle, a model of the test passes a window about 9% of
+       the time, so about 14% of parts would set fail after three attempts. A behavioural loop
+       around est_ctrl with that noise at an 8 ps code step locked at 1.32 to 1.68 µs with 0 to 3 ps
+       rms, at 3.91 µs with 4 ps, and not within 5 µs with 5 ps (one noise seed each).
+     - Stationarity is judged on the means of the two half-windows, the count and the end codes, not
+       on each code's distance from the mean. The model's phase takes a seeded random term of given
+       rms and correlation.
+     - Logic bench case with 5 ps rms of phase noise and a correlation of 0.7 at ff's 8 ps code
+       step, which must lock.
+     - no
+   * - R37
+     - high
+     - The bandwidth spreads from 15.22 MHz (ss, N = 12, seed) to 26.24 MHz (ff, N = 12, seed), a
+       ratio of 1.72 against the 1.67 that 15 to 25 MHz allows. The corners give 1.49 of it, because
+       the ring's gain against vtail as a share of its frequency is only 0.69 of tt's at ss while
+       I_p·R holds at 30.6, 31.9 and 32.4 mV at tt, ss and ff. N adds 1.075 to 1.155 within a
+       corner, from where vctrl lands in its band. A pump current set by N alone does not help,
+       because the band search already keeps N C_B nearly constant.
+     - The proportional gain follows the ring's speed as the band search finds it: the control logic
+       sets est_cpp's range code p from the chosen band, N and the search's count in that band, so
+       that every N and corner lands inside 15 to 25 MHz with margin, with and without the seed. The
+       band alone cannot single out ff at N = 12, because at ff every N lands in band 0. ζ and the
+       peaking at ff are checked again.
+     - The model bench's bandwidth and peaking rows at every corner, with est_cpp's range code p set
+       by the control logic from the band, N and the search's count.
+     - no (every deck ties p to code 4)
+   * - R38
+     - medium
+     - The datasheet must state the static phase error before and after trim, but no run measures it
+       at code 0, and no row or pending item holds it. The trim moves the loop by 8, 9 and 12 codes,
+       about 3.9 to 5 ps, comparable to the 2.8, 5.6 and 1.2 ps left after trim, so nothing shows
+       that the trim helps.
+     - The loop bench runs the settling run once more at code 0, from the model's lock at code 0,
+       and prints the static phase error there beside the one after trim.
+     - Loop bench ``spe_code0_ps`` at every corner.
+     - no
