@@ -33,8 +33,8 @@ servo on the loop's own node. C1 on vctrl is 10 pF and C2 on vtail 0.5 pF.
 ## Results
 
 Every figure below is from the full local CI (`make test`) on a clean clone of commit 35e53e7 with
-an empty HOME, on 23 Dec 2026 (62 minutes on 8 cores, its specification rows in 3018 s, with a
-helper's runs at niceness 19 beside it), unless its row says otherwise.
+an empty HOME, on 23 Dec 2026 (62 minutes on 8 cores, its specification rows in 3018 s), unless
+its row says otherwise.
 "Schematic" means a pre-layout transistor bench in ngspice 45. "Model" means the
 C++ loop model fitted to schematic benches at that corner by the model bench. No figure is from an
 extracted layout. The design is the one described above, with matched pumps and the tracking bias.
