@@ -75,6 +75,10 @@ ikick 0 op pulse(0 100u 5p 5p 5p 20p)
 .nodeset v(xbias.vamp)=0.37 v(xbias.vx)=0.42 v(xbias.vsm)=0.43 v(xbias.ssrc)=0.14 v(xbias.vtr)=0.35
 
 .control
+* At ss and 0 C a few dc points fail every dc method, and ngspice's last resort, a transient op,
+* fails too at its default 100 ns steps. With 2 ps steps for 200 ns, ten time constants of
+* vctrl on C1, it settles the bias. Where a dc method succeeds, the transient op never runs.
+optran 1 1 1 2p 200n 0
 set wr_singlescale
 save op on vbp vbn vctrl vtail vdd#branch
 setplot const

@@ -62,6 +62,13 @@ cdnb dnb 0 {cwire}
 .option method=trap
 .tran 1p 13.2n 0 1p
 
+* At ss and 0 C every dc method of ngspice runs into NaN, and so does its last resort, a
+* transient op, at its default 100 ns steps. With 1 ps steps for 2 ns the transient op settles
+* the driven nodes with en low. Where a dc method succeeds, the transient op never runs.
+.control
+optran 1 1 1 1p 2n 0
+.endc
+
 * en low
 .meas tran up_off_max max v(up) from=0.2n to=3.2n
 .meas tran dn_off_max max v(dn) from=0.2n to=3.2n
