@@ -60,6 +60,9 @@ Ports
    * - t4 .. t0
      - in
      - DN current trim of both pumps, two's complement, about 2.1% a step
+   * - p2 p1 p0
+     - in
+     - reserved for the proportional pump's range code, not connected at any level
    * - m19 .. m0
      - out
      - phase-error monitor code, a thermometer captured on the falling reference edge
@@ -143,6 +146,18 @@ The osc bench sweeps vctrl over the control window of 0.22 to 0.38 V in every ba
 runs of the same circuits gave 2.24, 1.36 and 4.16 GHz for band 0's lowest frequency, 12.67, 9.24
 and 16.85 GHz for band 7's highest and overlaps of 43.3, 37.7 and 40.6% at tt, ss and ff (Run log,
 Block benches), the same worst figures as the sign-off run of 35e53e7.
+
+The coverage and overlaps are those of the ring alone, and the loop cannot use the whole window.
+est_div2's clocked tails are biased from vbn, which falls as vctrl rises, and in the upper part of
+the window the divider chain stops dividing. With est_bias, est_ring and the chain wired as in
+est_core and vctrl held, a run outside the project's benches counted the wrong number of ring cycles
+per feedback period in the window's upper part at ss and at its top at tt. Where the chain counts
+too few, the feedback runs fast and the detector answers with DN, which raises vctrl further, so the
+loop runs away until the acquisition times out. The band search keeps the band whose count is
+nearest the target with vctrl held at the window's centre, so lock lands near the centre, where the
+chain divides correctly. A band override must place the target there too (Control logic, Registers).
+The divider bench biases the chain from its own diode with an input of fixed swing, so it does not
+cover this case (Divider chain and monitor).
 
 Charge pumps and phase detector
 -------------------------------
@@ -392,7 +407,9 @@ Divider chain and monitor
      - ss
      - ff
      - limit
-   * - divider miscounts at 4.8 GHz and at the ring's top plus 10%, all ratios
+   * - divider miscounts at 4.8 GHz and at the ring's top plus 10%, all ratios, on the divider
+       bench's fixed bias only (biased from vbn, the chain stops dividing in the upper part of the
+       control window at ss, a failing case described under Oscillator)
      - 0
      - 0
      - 0

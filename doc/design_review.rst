@@ -470,3 +470,11 @@ them are not in the tree yet, so "exists" reads no until they run in the sign-of
        and prints the static phase error there beside the one after trim.
      - Loop bench ``spe_code0_ps`` at every corner.
      - no
+   * - R39
+     - medium
+     - Biased from vbn, est_div2 stops dividing in the control window's upper part at ss. The
+       documents claimed the whole window, a trim that always nulls, and trimmed low under
+       override.
+     - Documents narrowed, bias unchanged.
+     - No bench.
+     - no

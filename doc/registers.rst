@@ -120,18 +120,21 @@ the trim resumes from it after the next lock.
 Trim
 ----
 
-The trim nulls the static phase error about the boundary between the monitor's two centre codes,
-where zero skew lies (10 for a small early feedback, 11 for a small late one). On every locked
-cycle it adds the code minus 10.5 to a sum. When the sum reaches +64 (a code of 11 held for 128
-cycles) the feedback is late, so the DN current is too large and trim steps down by one. When the
-sum reaches -64 trim steps up by one. The sum restarts from zero after each step. Near the boundary,
-where the code dithers between 10 and 11, a step takes at least 128 cycles (0.32 µs), which is
-long against the loop's settling at its 15 to 25 MHz bandwidth, so each step is judged on a
-settled phase. Far from the boundary the steps come faster, down to one every 7 cycles.
+The trim reduces the static phase error about the boundary between the monitor's two centre codes,
+where zero skew lies (10 for a small early feedback, 11 for a small late one), within its reach of
+-16 to +15 codes. On every locked cycle it adds the code minus 10.5 to a sum. When the sum reaches
++64 (a code of 11 held for 128 cycles) the feedback is late, so the DN current is too large and trim
+steps down by one. When the sum reaches -64 trim steps up by one. The sum restarts from zero after
+each step. Near the boundary, where the code dithers between 10 and 11, a step takes at least 128
+cycles (0.32 µs), which is long against the loop's settling at its 15 to 25 MHz bandwidth, so each
+step is judged on a settled phase. Far from the boundary the steps come faster, down to one every 7
+cycles.
 
 When the step direction has reversed twice, trimmed is asserted and the trim stops. The trim also
-stops after 256 steps without trimmed being asserted, and a trim at -16 or +15 saturates there.
-With the trim override set, the trim does not run and trimmed stays low.
+stops after 256 steps without trimmed being asserted. Where the pumps' mismatch exceeds the trim's
+reach, the trim saturates at -16 or +15 and part of the static phase error remains (Design review,
+Review of the matched pumps and the tracking bias, R34). The trim override stops the trim, and
+trimmed keeps its value until the next restart.
 
 Feedback counter
 ----------------
@@ -181,7 +184,9 @@ Unlisted bits read 0 and ignore writes.
      - 7
      - rw
      - 0
-     - band override. When set, the band written in bits 2:0 replaces the search's choice.
+     - band override. When set, the band written in bits 2:0 replaces the search's choice. The
+       band must place the target near the centre of the control window, because the divider
+       chain stops dividing in its upper part.
    * -
      -
      - 2:0

@@ -10,7 +10,8 @@ bandwidth stays a fixed fraction of the reference. The proportional pump drives 
 copy of the tail bias on which the ring's tails hang, because the ring's frequency rises with its
 tail bias with one sign at every corner while its frequency against the load bias vbp does not. A
 delay-line monitor reads the skew between reference and feedback on every cycle, for a pump trim
-that nulls the static phase error.
+that reduces the static phase error within its reach of -16 to +15 codes. Where the pumps'
+mismatch exceeds that reach, the trim saturates at an end code and part of the error remains.
 
 ```
  ref ─▶ est_refbuf ─┬─────────────▶ est_pfd ─up/dn─▶ est_cpi ─▶ vctrl (C1, est_hold) ─▶ est_bias
@@ -42,11 +43,11 @@ Where only the worst corner's figure is given, it stands in that corner's column
 
 | figure | tt | ss | ff | limit | bench, source | status |
 |---|---|---|---|---|---|---|
-| lowest frequency of band 0 (GHz) | met | met | 4.16 (worst) | at most 4.8 | osc, schematic | met |
-| highest frequency of band 7 (GHz) | met | 9.24 (worst) | met | at least 6.4 | osc, schematic | met |
-| least overlap of adjacent bands (%) | met | 37.7 (worst) | met | at least 5 | osc, schematic | met |
+| lowest frequency of band 0, ring alone (GHz) | met | met | 4.16 (worst) | at most 4.8 | osc, schematic | met |
+| highest frequency of band 7, ring alone (GHz) | met | 9.24 (worst) | met | at least 6.4 | osc, schematic | met |
+| least overlap of adjacent bands, ring alone (%) | met | 37.7 (worst) | met | at least 5 | osc, schematic | met |
 | the same three with wire loads doubled | met | 7.93 GHz, 46.4% (worst) | 4.13 GHz (worst) | as above (stretch) | osc, schematic | met |
-| divider miscounts at 4.8 GHz and at the ring's top plus 10% | 0 | 0 | 0 | 0 | divider, schematic | met |
+| divider miscounts at 4.8 GHz and at the ring's top plus 10%, chain on a fixed bias | 0 | 0 | 0 | 0 | divider, schematic | met at the fixed bias only, because biased from vbn as in the loop the chain stops dividing in the upper part of the control window at ss and at its top at tt (a failing case) |
 | lock time from a cold start, worst N (µs) | 1.85 | 2.03 | 1.49 | at most 3 | model | met |
 | closed-loop bandwidth over N (MHz) | 22.28 to 23.96 | 15.22 to 17.58 | 23.53 to 26.24 | 15 to 25 | model | missed at ff |
 | closed-loop peaking, worst N (dB) | 0.41 | 0.42 | 1.20 | at most 1.5 | model | met |
