@@ -13,7 +13,16 @@ A full local CI is ``.ci/run`` with an empty HOME on a clean clone of the commit
 tree, runs the unit tests and then ``signoff run signoff/estlock.toml``, whose last line is the
 verdict.
 
-The latest full local CI ran on 116b1ae, which plants the fault cpp_up_source_at_unit_count in
+The latest full local CI ran on a1fa324, which changes only the documents. It ran from 14:55:54
+to 16:34:21 on 24 Dec 2026, 98.5 minutes, alone on the machine, and ended ``SIGNOFF OPEN`` with
+exit 0. The specification rows took 3352 s, with 43 of 51 items passed, every failing item on the
+pending list and the same worst figures as the runs on 35e53e7 and 116b1ae. The faults took 2425 s, with
+4 of 5 caught and band_segments_swapped the listed miss. The run is 34 minutes longer than the one
+on 116b1ae with no change to any bench, so a sign-off run no longer fits in 75 minutes on this
+machine. Its bench times in the table below run from the creation of each bench's run folder to
+its last written file.
+
+The full local CI on 116b1ae plants the fault cpp_up_source_at_unit_count in
 every sign-off run again. It ran from 08:48:54 to 09:52:55 on 23 Dec 2026, 64 minutes, alone on
 the machine, and ended ``SIGNOFF OPEN`` with exit 0. The specification rows took 2063 s, with 43
 of 51 items passed, every failing item on the pending list and every figure equal to the run on
@@ -34,30 +43,39 @@ until 07:05. The figures of both runs are given under each bench below.
    * - bench, wall time (s)
      - 35e53e7, tt, ss and ff
      - 116b1ae, tt, ss and ff
+     - a1fa324, tt, ss and ff
    * - loop
      - 2031, 2100, 2740
      - 1523, 1463, 1879
+     - 2460, 2155, 3178
    * - loop, transistor run
      - 912, 812, 1207
+     - not recorded
      - not recorded
    * - model
      - 1016, 1199, 1376
      - 948, 777, 797
+     - 1219, 1022, 1493
    * - model with cpp_up_source_at_unit_count planted
      - not planted
      - 454, 525, 727
+     - not recorded
    * - monitor
      - 2231, 2592, 1727
      - not recorded
-   * - replica (from 06:53, at niceness 10)
+     - 2527, 2801, 1814
+   * - replica (from 06:53, at niceness 10, on 35e53e7)
      - 883, 859, 909
      - not recorded
+     - 1177, 987, 830
    * - tuning
      - 539, 541, 426
      - not recorded
+     - 506, 487, 496
    * - osc, drawn and doubled wire loads
      - 163 and 195, 186 and 192, 150 and 167
      - not recorded
+     - 196 and 187, 214 and 178, 173 and 159
 
 The logic and reset benches run in every sign-off run as well, and this log records no figures of
 theirs.
